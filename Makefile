@@ -1,0 +1,41 @@
+# Clustershare: the designer's commands. Every figure comes from ngspice through `signoff`, which supplies
+# the kit's models, the corner and the seeds; `make test` is the project's sign-off.
+CONFIG  := signoff/clustershare.toml
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+RANGE   ?= high
+CORNER  ?= tt
+VVP     := build/rtl/sequencer_cosim.vvp
+
+range_param = $(if $(filter high,$(RANGE)),1,$(if $(filter low,$(RANGE)),0,bad))
+
+.PHONY: all vvp sim sweep test check-args layout model datasheet clean
+
+all: vvp
+
+# The sequencer, compiled for ngspice's d_cosim (benches/sequencer.inc loads it).
+vvp: $(VVP)
+$(VVP): rtl/sequencer.sv benches/sequencer_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
+
+check-args:
+	@case "$(RANGE)" in high|low) ;; *) echo "error: RANGE must be high or low, not '$(RANGE)'" >&2; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: CORNER must be one of: $(CORNERS); not '$(CORNER)'" >&2; exit 2;; esac
+
+# 50 nA on each of the four pixels in turn: swing, capacity, settling and power at one corner.
+sim: check-args vvp
+	signoff sim $(CONFIG) readout --corner $(CORNER) --at range=$(range_param)
+
+# Integration-time sweep (20 nA low range, 50 nA high range): nonlinearity at one corner.
+sweep: check-args vvp
+	signoff sim $(CONFIG) linearity --corner $(CORNER) --at range=$(range_param)
+
+# The whole sign-off, then the list of what is still open.
+test: vvp
+	signoff run $(CONFIG); status=$$?; echo; echo "== signoff/pending =="; cat signoff/pending; exit $$status
+
+layout model datasheet:
+	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,282 @@
+#!/usr/bin/env python3
+"""Figures of the system benches, computed from the waveforms that each deck writes with wrdata.
+
+signoff runs `python3 benches/post.py BENCH` after each run of the deck BENCH, in the project's root, with
+SIGNOFF_DIR set to the run's folder; each figure is printed as `name = value`. Every figure comes from
+the waveforms of that run. A missing file, column or event raises, so the run fails (never a zero).
+
+Events come from the sequencer's own outputs in the waveforms: a pixel's integration runs from RST1
+falling to its VSHk falling (its sample); each CT pulse transfers the sample taken before it; the
+column output of a read is OUT at the end of its CT. See rtl/sequencer.sv for the order.
+"""
+import os
+import sys
+
+import numpy as np
+
+Q_E = 1.602176634e-19
+
+
+def load(name):
+    """wrdata file written with wr_singlescale and wr_vecnames: {column name: array}."""
+    path = os.path.join(os.environ["SIGNOFF_DIR"], name)
+    with open(path) as f:
+        head = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(head):
+        raise SystemExit(f"{path}: {data.shape} does not match its header {head}")
+    cols = {}
+    for i, h in enumerate(head):
+        key = h.lower()
+        for pre, post in (("v(", ")"), ("i(", ")")):
+            if key.startswith(pre) and key.endswith(post):
+                key = key[len(pre):-len(post)] if pre == "v(" else "i_" + key[len(pre):-len(post)]
+        cols[key.split(".")[-1] if key.startswith("xdut.") else key] = data[:, i]
+    return cols
+
+
+def crossings(t, x, level, rising):
+    """Times at which x crosses level upwards (rising) or downwards, interpolated."""
+    above = x > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    out = []
+    for i in idx:
+        if bool(above[i + 1]) != rising:
+            continue
+        f = (level - x[i]) / (x[i + 1] - x[i])
+        out.append(t[i] + f * (t[i + 1] - t[i]))
+    return np.array(out)
+
+
+def at(t, x, tq):
+    return np.interp(tq, t, x)
+
+
+def need(cond, what):
+    if not cond:
+        raise SystemExit(f"post: {what}")
+
+
+def fig(name, value, fmt="%.6g"):
+    need(np.isfinite(value), f"{name} is not a number")
+    print(f"{name} = " + fmt % value)
+
+
+class Run:
+    """The sequencer's events in one run of a slice bench."""
+
+    def __init__(self, fname):
+        self.w = w = load(fname)
+        self.t = t = w["time"]
+        self.vdd = float(np.max(w["clk"]))
+        half = self.vdd / 2
+        self.rst1_fall = crossings(t, w["rst1"], half, False)
+        self.ct_rise = crossings(t, w["ct"], half, True)
+        self.ct_fall = crossings(t, w["ct"], half, False)
+        self.cr_rise = crossings(t, w["cr"], half, True)
+        self.fval_rise = crossings(t, w["fval"], half, True)
+        samples = []            # (time of VSHk falling, k)
+        for k in (1, 2):
+            for ts in crossings(t, w[f"vsh{k}"], half, False):
+                samples.append((ts, k))
+        samples.sort()
+        self.samples = []
+        for ts, k in samples:
+            starts = self.rst1_fall[self.rst1_fall < ts]
+            need(len(starts), "a sample with no integration before it")
+            # the read of this sample: the first CT pulse that starts after it
+            reads = np.nonzero(self.ct_rise > ts)[0]
+            if len(reads) == 0 or reads[0] >= len(self.ct_fall):
+                continue        # the run ended before its read
+            r = reads[0]
+            cf = self.ct_fall[self.ct_fall > self.ct_rise[r]][0]
+            self.samples.append(dict(t0=starts[-1], ts=ts, k=k, ct0=self.ct_rise[r], ct1=cf))
+
+    def good(self, rise=0):
+        """The reads from the FVAL rise number `rise` on, in output order (pixel 1, 2, 3, 4, 1, ...):
+        FVAL rises at the end of pixel 1's transfer."""
+        need(len(self.fval_rise) > rise, f"FVAL rose {len(self.fval_rise)} times, {rise + 1} needed")
+        f0 = self.fval_rise[rise]
+        first = [i for i, s in enumerate(self.samples) if abs(s["ct1"] - f0) < 5e-9]
+        need(len(first) == 1, "no transfer ends where FVAL rises")
+        return self.samples[first[0]:]
+
+    def out(self, s, delay=20e-9):
+        """The column output of a read: OUT just after its CT ends."""
+        return float(at(self.t, self.w["out"], s["ct1"] + delay))
+
+    def settle_ns(self, s, tol=1e-3):
+        """Time from CT rising until OUT stays within tol x step of its value at the end of CT."""
+        t, o = self.t, self.w["out"]
+        final = at(t, o, s["ct1"] - 1e-9)
+        start = at(t, o, s["ct0"])
+        band = tol * abs(final - start)
+        m = (t >= s["ct0"]) & (t <= s["ct1"] - 1e-9)
+        outside = np.nonzero(np.abs(o[m] - final) > band)[0]
+        if len(outside) == 0:
+            return 0.0
+        return (t[m][outside[-1]] - s["ct0"]) * 1e9
+
+    def power_mw(self, t0, t1):
+        m = (self.t >= t0) & (self.t <= t1)
+        need(np.count_nonzero(m) > 10, "no points in the power window")
+        i = -(self.w["i_vdd"][m] + self.w["i_vddref"][m])   # the slice's own supply and IREF's
+        return float(np.trapezoid(i, self.t[m]) / (t1 - t0) * self.vdd * 1e3)
+
+
+def line_departure(t, y, fs, lo=0.10, hi=0.50, tol=0.005):
+    """Least-squares line through the points of y between lo and hi of its swing fs (from y[0]); the
+    first time after which y leaves that line by more than tol x fs. y falls with signal."""
+    swing = y[0] - y
+    m = (swing >= lo * fs) & (swing <= hi * fs)
+    need(np.count_nonzero(m) >= 5, "too few points on the straight part")
+    p = np.polyfit(t[m], y[m], 1)
+    dev = np.abs(y - np.polyval(p, t))
+    beyond = np.nonzero((dev > tol * fs) & (swing > hi * fs))[0]
+    need(len(beyond), "the output never leaves its straight line: the frame did not saturate")
+    return t[beyond[0]], p
+
+
+def readout():
+    r = Run("readout.dat")
+    w, t = r.w, r.t
+    iph = float(w["iph"][-1])
+    rng = int(round(float(w["rangev"][-1])))
+    good = r.good()
+    need(len(good) >= 8, f"{len(good)} reads under FVAL, 8 needed")
+    fa, fb = good[0:4], good[4:8]          # frame A (in range) and frame B (saturating)
+    caps, cints, int_sw, out_sw, settle, errs = [], [], [], [], [], []
+    for sa, sb in zip(fa, fb):
+        tk = w[f"t{sb['k']}"]
+        # Column gain from the in-range read of the same pixel: OUT = OUT_cr - g (VREF - T).
+        out_cr_a = float(at(t, w["out"], sa["ct0"] - 5e-9))
+        ta = float(at(t, w[f"t{sa['k']}"], sa["ct0"] - 5e-9))
+        vref_a = float(at(t, w["vref"], sa["ct0"] - 5e-9))
+        g = (out_cr_a - r.out(sa)) / (vref_a - ta)
+        # The tracked sample of frame B through the column, clipped at its real saturated output.
+        m = (t >= sb["t0"] + 20e-9) & (t <= sb["ts"])
+        tt = t[m] - sb["t0"]
+        vref_b = float(at(t, w["vref"], sb["ct0"] - 5e-9))
+        out_cr_b = float(at(t, w["out"], sb["ct0"] - 5e-9))
+        o_sat = r.out(sb)
+        o_eff = np.maximum(out_cr_b - g * (vref_b - tk[m]), o_sat)
+        fs = o_eff[0] - o_sat
+        t_cap, _ = line_departure(tt, o_eff, fs)
+        caps.append(iph * t_cap / Q_E / 1e6)
+        out_sw.append(fs)
+        vint = w["int"][m]
+        isw = vint[0] - vint[-1]
+        int_sw.append(isw)
+        ms = ((vint[0] - vint) >= 0.1 * isw) & ((vint[0] - vint) <= 0.5 * isw)
+        slope = np.polyfit(tt[ms], vint[ms], 1)[0]
+        cints.append(iph / abs(slope) * 1e12)
+        settle.append(r.settle_ns(sb))
+    for s in good[0:8]:
+        # R2: the held sample against the follower's output at the sample instant
+        tk = w[f"t{s['k']}"]
+        held = float(at(t, tk, s["ct0"] - 5e-9))
+        inst = float(at(t, w["sbus"], s["ts"] - 2e-9))
+        errs.append(held - inst)
+    fs = float(np.min(out_sw))
+    fig("capacity_me", min(caps))
+    fig("c_high_pf" if rng == 1 else "c_low_pf", float(np.mean(cints)))
+    fig("int_swing_v", min(int_sw))
+    fig("swing_v", fs)
+    fig("settle_ns", max(settle))
+    fig("sample_error_pct", (max(errs) - min(errs)) / fs * 100)
+    fig("power_mw", r.power_mw(fb[0]["t0"] - 750e-9, fb[3]["ts"]))
+
+
+def frames(reads, n):
+    """The first n frames of reads (four a frame, pixel 1 first)."""
+    need(len(reads) >= 4 * n, f"{len(reads)} reads, {4 * n} needed")
+    return [reads[4 * i:4 * i + 4] for i in range(n)]
+
+
+def ranges():
+    r = Run("ranges.dat")
+    iph = float(r.w["iph"][-1])
+    cg = {}
+    for name, frame in zip(("high", "low"), frames(r.good(), 2)):
+        dark = r.out(frame[0])
+        vals = [(dark - r.out(s)) / (iph * (s["ts"] - s["t0"]) / Q_E / 1e3) for s in frame[1:]]
+        cg[name] = float(np.mean(vals)) * 1e6
+    fig("cg_high_uv_per_ke", cg["high"])
+    fig("cg_low_uv_per_ke", cg["low"])
+    fig("cg_ratio", cg["low"] / cg["high"])
+
+
+def linearity():
+    r = Run("linearity.dat")
+    fr = frames(r.good(), 8)
+    x = np.array([np.mean([s["ts"] - s["t0"] for s in f]) for f in fr])
+    y = np.array([np.mean([r.out(s) for s in f]) for f in fr])
+    y_sat = y[-1]                                  # the last frame saturates
+    x, y = x[:-1], y[:-1]
+    p = np.polyfit(x[:2], y[:2], 1)                # first estimate of the dark level: two lowest points
+    for _ in range(3):
+        fs = p[1] - y_sat
+        swing = p[1] - y
+        m = (swing >= 0.10 * fs) & (swing <= 0.90 * fs)
+        need(np.count_nonzero(m) >= 4, f"{np.count_nonzero(m)} frames within 10-90% of the swing")
+        p = np.polyfit(x[m], y[m], 1)
+    nl = np.max(np.abs(y[m] - np.polyval(p, x[m]))) / fs * 100
+    fig("nl_pct", nl)
+    fig("swing_v", fs)
+    fig("points", np.count_nonzero(m), "%d")
+
+
+def injection():
+    r = Run("injection.dat")
+    w, t = r.w, r.t
+    ical, ilow = float(w["ical"][-1]), float(w["ilow"][-1])
+    f2 = frames(r.samples, 2)[1]                   # frame 2, pixels 1..4 (by sample time)
+    dv, ti = [], []
+    for s in f2:
+        dv.append(float(at(t, w["int"], s["t0"] + 20e-9) - at(t, w["int"], s["ts"] - 2e-9)))
+        ti.append(s["ts"] - s["t0"] - 20e-9)
+    c_eff = ical * ti[0] / (dv[0] - dv[2])
+    eff = [(dv[i] - dv[2]) * c_eff / (ilow * ti[i]) * 100 for i in (1, 3)]
+    m = (t >= f2[1]["t0"]) & (t <= f2[1]["ts"])
+    fig("efficiency_pct", min(eff))
+    fig("det_v", float(np.mean(w["det2"][m])))
+
+
+def offset():
+    r = Run("offset.dat")
+    v = np.array([r.out(s) for s in frames(r.good(), 1)[0]])
+    fig("pixel_offset_mv", (v[0] - v.mean()) * np.sqrt(4 / 3) * 1e3)
+
+
+def overload():
+    r1, r2 = Run("overload1.dat"), Run("overload2.dat")
+    f1 = frames(r1.good(), 2)[1]
+    f2 = frames(r2.good(), 2)[1]
+    fs = r1.out(f1[2]) - r1.out(f1[0])
+    dim = abs(r1.out(f1[1]) - r1.out(f1[3])) / fs * 100
+    dark = abs(r2.out(f2[1]) - r2.out(f2[3])) / fs * 100
+    fig("crosstalk_dim_pct", dim)
+    fig("crosstalk_dark_pct", dark)
+    fig("crosstalk_pct", max(dim, dark))
+    fig("swing_v", fs)
+
+
+def standby():
+    r = Run("standby.dat")
+    t, w = r.t, r.w
+    steady = frames(r.good(0), 3)[2]
+    woke = frames(r.good(1), 1)[0]
+    fs = r.out(steady[0]) - r.out(steady[3])
+    err = max(abs(r.out(a) - r.out(b)) for a, b in zip(steady, woke)) / fs * 100
+
+    def i_mean(t0, t1):
+        m = (t >= t0) & (t <= t1)
+        need(np.count_nonzero(m) > 3, "no points in a current window")
+        return float(np.trapezoid(-w["i_vdd"][m], t[m]) / (t1 - t0))
+    fig("standby_ratio", i_mean(100e-6, 114e-6) / i_mean(125e-6, 134e-6))
+    fig("wake_error_pct", err)
+
+
+if __name__ == "__main__":
+    need(len(sys.argv) == 2, "usage: post.py BENCH")
+    globals()[sys.argv[1]]()

@@ -1,0 +1,28 @@
+* Slice fixture for the system benches: the slice (netlists/slice.sp) with its bench loads and the
+* sequencer (benches/sequencer.inc). The including deck sets:
+*   the nodes tintv and rangev (TINT in clock cycles, range 1 high / 0 low; latched at frame boundaries),
+*   the photocurrent sources IPH1..IPH4 from DETn to ground, and the node sp (0 standby, vdd full).
+* Detector model of every pixel: 1 GOhm || 500 fF from DETn to ground (specification). Loads of the rest of
+* the column (architecture "Budgets"): 1.3 pF on CBUS and on the VREF line, 10 pF on OUT. IREF: 10 uA
+* into the bias block from its own supply VDDREF, so that i(vdd) is the slice's own current.
+* The sequencer is released from reset at 1 us; it then holds every pixel in reset for its wake time
+* (40 clock cycles) and starts at pixel 1 at 22.25 us.
+.include netlists/slice.sp
+.include benches/sequencer.inc
+VDD vdd 0 {vdd}
+VDDREF vddref 0 {vdd}
+IREF vddref iref 10u
+VRSTN rst_n 0 PWL(0 0 1u 0 1.001u {vdd})
+xdut vdd 0 iref sp det1 det2 det3 det4 out cbus vref rst1 rst2 switch1 switch2 switch3 switch4
++ vsh1 vsh2 sw cr ct slice
+CBUSL cbus 0 1.3p
+CVREFL vref 0 1.3p
+CLOAD out 0 10p
+RDET1 det1 0 1G
+RDET2 det2 0 1G
+RDET3 det3 0 1G
+RDET4 det4 0 1G
+CDET1 det1 0 500f
+CDET2 det2 0 500f
+CDET3 det3 0 500f
+CDET4 det4 0 500f

@@ -1,0 +1,185 @@
+* Clustershare cluster: a 2x2 pixel cluster time-sharing one integration node.
+* Four direct-injection inputs, the shared integration node INT (Cint1, Cint2 by RST2), the reset,
+* a clamp, four selected native followers onto SBUS, two bottom-plate sample capacitors with their
+* track, bottom-plate and transfer switches, and the local logic (inverters, XFER decode, the delay
+* that opens BPk before VSHk).
+*
+* Control inputs are 0/VDD, active high, from the sequencer. Currents arrive as currents: ISF (4 uA
+* at full current) is fed INTO this block and taken in a diode-connected NMOS here.
+* Devices: nfet_01v8, pfet_01v8, nfet_03v3_nvt (binned: W = 4 um a finger, L = 0.5 um), cap_mim_m3_1.
+* Junctions: ad = as = W*0.29, pd = ps = 2*(W+0.29) (W, L in um).
+*
+* Nets inside: INT integration node; C2 lower plate side of Cint2 behind RST2; DRn DI drains;
+* FDn follower drains; SBUS follower bus; Tk, Bk plates of Csh k; NISF ISF diode gate.
+
+.subckt cluster VDD VSS DET1 DET2 DET3 DET4 VDI VRST VDUMP ISF VCM VREF CBUS RST1 RST2
++ SWITCH1 SWITCH2 SWITCH3 SWITCH4 VSH1 VSH2 SW CT
+
+*---------------------------------------------------------------------------------------------------
+* Direct injection: one device a pixel, separate instances so that they mismatch independently.
+* W=2 L=1: weak inversion at 1 nA (gm ~ 28 nS against the 1 GOhm detector: ~96% injection), long L
+* for output resistance so that drain steps barely move the detector node (R1). Fixed: refs replicates it.
+XMDI1 DR1 VDI DET1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XMDI2 DR2 VDI DET2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XMDI3 DR3 VDI DET3 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XMDI4 DR4 VDI DET4 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+
+*---------------------------------------------------------------------------------------------------
+* Pixel select: DRn to INT through a transmission gate while SWITCHn is high (INT sits 0.3 to 1.1 V,
+* R14); to VDUMP through a PMOS while SWITCHn is low (VDUMP ~1.1 V: a PMOS alone conducts there).
+* Minimum size: at most 0.5 uA flows, and small junctions keep INT's parasitics and injection low.
+XSWN1 DR1 SWITCH1 INT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSWP1 DR1 SW1B INT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XDMP1 DR1 SWITCH1 VDUMP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSWN2 DR2 SWITCH2 INT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSWP2 DR2 SW2B INT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XDMP2 DR2 SWITCH2 VDUMP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSWN3 DR3 SWITCH3 INT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSWP3 DR3 SW3B INT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XDMP3 DR3 SWITCH3 VDUMP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSWN4 DR4 SWITCH4 INT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSWP4 DR4 SW4B INT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XDMP4 DR4 SWITCH4 VDUMP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+
+*---------------------------------------------------------------------------------------------------
+* Integration node.
+* Reset: PMOS from VRST (gate low while RST1 is high). W=2: Ron ~5 kOhm at ss_cold, x 1.5 pF = 8 ns,
+* settled to far below 0.1% in the 250 ns half cycle; L=0.15 keeps its injection into INT small.
+XRST1 INT RST1B VRST VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* Range: transmission gate INT-C2 (INT up to 1.1 V, R14); carries the full 50 nA and the reset of Cint2.
+XRST2N INT RST2 C2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+XRST2P INT RST2B C2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* Cint1: all of INT in the low range together with INT's parasitics (~40 fF): 0.75 pF in all.
+XCINT1 INT VSS sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
+* Cint2 = Cint1 + INT's parasitics, so that C_high = 2 x C_low = 1.50 pF typical (>= 1.33 pF at cap low).
+XCINT2 C2 VSS sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+* Clamp (R7): source follower from VDD with its gate on VDI, the DI devices' own gate bias. It holds INT
+* near the detector bias when a pixel saturates, so INT never falls to the point where a detector it joins
+* would conduct backwards. W=10 L=0.5: wide and a little shorter than the DI so that it sits a little above
+* the DI's level at the same current. At INT >= 0.55 V its Vgs is ~0.25 V below the DI's at 1 nA:
+* picoamperes, no effect on INT's linear range.
+XCLMP VDD VDI INT VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+
+*---------------------------------------------------------------------------------------------------
+* Followers: one native device a pixel (separate instances: independent mismatch), gate on INT, source on
+* SBUS. W=8 as 2 fingers of 4 um, L=0.5 (binned sizes): sigma Vth = 6 mV um/sqrt(8 x 0.5) = 3 mV.
+* Each is powered in its drain by a PMOS select, on while SWITCHn is high (gate = SWn_b).
+XSF1 FD1 INT SBUS VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 nf=2 ad={4*0.29} as={8*0.29} pd={2*(4+0.29)} ps={4*(4+0.29)}
+XSF2 FD2 INT SBUS VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 nf=2 ad={4*0.29} as={8*0.29} pd={2*(4+0.29)} ps={4*(4+0.29)}
+XSF3 FD3 INT SBUS VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 nf=2 ad={4*0.29} as={8*0.29} pd={2*(4+0.29)} ps={4*(4+0.29)}
+XSF4 FD4 INT SBUS VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 nf=2 ad={4*0.29} as={8*0.29} pd={2*(4+0.29)} ps={4*(4+0.29)}
+* Selects: W=2 L=0.15, ~0.1 V drop at 4 uA; the follower's drain stays near VDD, far into saturation.
+XSEL1 FD1 SW1B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XSEL2 FD2 SW2B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XSEL3 FD3 SW3B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XSEL4 FD4 SW4B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* Follower load: ISF received in a diode, mirrored 1:1 into SBUS. W=4 L=2: Vdsat ~0.12 V so SBUS may
+* fall to ~0.25 V at the bottom of INT's range; long L for output resistance (follower gain).
+XISFD ISF ISF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XISFL SBUS ISF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+
+*---------------------------------------------------------------------------------------------------
+* Sample capacitors (bottom-plate sampling). 19.2 x 19.2 um: (19.2+0.15)^2 x 2.0 fF/um2 = 0.75 pF = Cf.
+XCSH1 T1 B1 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+XCSH2 T2 B2 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+* Track: SBUS (0.25 to 0.95 V) to Tk, transmission gate. Ron ~10 kOhm x 0.75 pF = 8 ns, under the
+* follower's own 1/gm x Csh; minimum size for small injection (it opens after BPk and does not matter).
+XVSN1 SBUS VS1 T1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+XVSP1 SBUS VS1B T1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+XVSN2 SBUS VS2 T2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+XVSP2 SBUS VS2B T2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* Bottom plate to VCM (1.06 to 1.12 V), transmission gate. Its opening defines the sample: the smallest
+* gate that settles (Ron ~4 kOhm x 0.75 pF = 3 ns), so its injection (a fixed pedestal) stays small.
+XBPN1 B1 BP1 VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XBPP1 B1 BP1B VCM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+XBPN2 B2 BP2 VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XBPP2 B2 BP2B VCM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* Transfer: Tk to VREF (~0.85 V) and Bk to CBUS (virtual ground at VCM), transmission gates.
+* PMOS W=4, NMOS W=2: Ron ~1.5 kOhm at ss_cold, x 0.75 pF ~1 ns, far below the OTA's 20 ns.
+XXTN1 T1 X1 VREF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XXTP1 T1 X1B VREF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XXBN1 B1 X1 CBUS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XXBP1 B1 X1B CBUS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XXTN2 T2 X2 VREF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XXTP2 T2 X2B VREF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XXBN2 B2 X2 CBUS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XXBP2 B2 X2B CBUS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+
+*---------------------------------------------------------------------------------------------------
+* Local logic, static CMOS, minimum devices (N 0.42/0.15, P 0.84/0.15; series pairs doubled).
+* Inverters for the PMOS gates: SWn_b, RST1_b, RST2_b, SW_b.
+XIS1N SW1B SWITCH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIS1P SW1B SWITCH1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XIS2N SW2B SWITCH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIS2P SW2B SWITCH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XIS3N SW3B SWITCH3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIS3P SW3B SWITCH3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XIS4N SW4B SWITCH4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIS4P SW4B SWITCH4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XIR1N RST1B RST1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIR1P RST1B RST1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XIR2N RST2B RST2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIR2P RST2B RST2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XISWN SWB SW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XISWP SWB SW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+
+* Transfer decode: X1 = CT & !SW (reads Csh1), X2 = CT & SW (reads Csh2); NAND gives the PMOS gate, an
+* inverter the NMOS gate.
+XNA1N1 X1B CT NA1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XNA1N2 NA1 SWB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XNA1P1 X1B CT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XNA1P2 X1B SWB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XIX1N X1 X1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIX1P X1 X1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XNA2N1 X2B CT NA2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XNA2N2 NA2 SW VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XNA2P1 X2B CT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XNA2P2 X2B SW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XIX2N X2 X2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIX2P X2 X2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+
+* Bottom-plate control: BPk follows VSHk through two inverters (BPk_b for the PMOS, BPk for the NMOS).
+XIB1AN BP1B VSH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIB1AP BP1B VSH1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XIB1BN BP1 BP1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIB1BP BP1 BP1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XIB2AN BP2B VSH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIB2AP BP2B VSH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XIB2BN BP2 BP2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIB2BP BP2 BP2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+
+* Local delay (bottom-plate sampling): BPk_b -> slow inverter -> slow inverter -> inverter = VSHk delayed.
+* Slow inverters: L=8 devices into a 2x2 um NMOS gate load (~35 fF): a few ns a stage at every corner.
+XD1AN D1A BP1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XD1AP D1A BP1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XD1AC VSS D1A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XD1BN D1B D1A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XD1BP D1B D1A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XD1BC VSS D1B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XD1CN D1 D1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XD1CP D1 D1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XD2AN D2A BP2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XD2AP D2A BP2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XD2AC VSS D2A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XD2BN D2B D2A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XD2BP D2B D2A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XD2BC VSS D2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XD2CN D2 D2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XD2CP D2 D2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+
+* Track switch control: VSk_b = NOR(VSHk, VSHk delayed): closes with VSHk, opens only after the delayed
+* copy falls, i.e. after BPk has opened. VSk = its inverse for the NMOS.
+XNO1N1 VS1B VSH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XNO1N2 VS1B D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XNO1P1 NO1 VSH1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
+XNO1P2 VS1B D1 NO1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
+XIV1N VS1 VS1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIV1P VS1 VS1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XNO2N1 VS2B VSH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XNO2N2 VS2B D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XNO2P1 NO2 VSH2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
+XNO2P2 VS2B D2 NO2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
+XIV2N VS2 VS2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIV2P VS2 VS2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+
+.ends cluster

@@ -1,0 +1,211 @@
+// Clustershare sequencer: the integrate-while-read (IWR) frame of one 2x2 cluster.
+//
+// One frame is four pixel slots. The slot in which pixel q (q = 1..4, index p = q-1) integrates is counted
+// in half cycles h of the 2 MHz clock (250 ns each); L = 3 + 2*TINT half cycles a slot:
+//   h = 0        sample of the previous pixel: its VSHk opens (the cluster opens BPk first)
+//   h = 1        previous pixel to the dump line, RST1 and RST2 on            (design review R2)
+//   h = 2        pixel q joins INT, its VSHk tracks; INT is already at VRST   (R2, R7)
+//   h = 3..L-1   RST1 off: pixel q integrates TINT x 500 ns; RST2 stays on in the high range and
+//                opens with RST1 in the low range
+//   h = 3, 4, 5  the column reads the previous pixel's sample: CR, a gap, CT  (R3: never overlapping)
+// Pixels 1 and 3 sample on Csh1, 2 and 4 on Csh2; SW = 1 reads Csh2.
+//
+// RANGE and SP pass through two-flop synchronisers. RANGE and TINT are latched together at the start of
+// a frame and hold for its four pixels (R8); TINT must be stable for one clock cycle around a frame start
+// (the frame boundary is when RST1 turns on after pixel 4's sample). TINT below 2 acts as 2, the shortest
+// slot that holds one read (CR, gap, CT). In an array that reads N clusters of a column in one slot,
+// TINT >= 1.5 N (three half cycles a read, see the README's timing section).
+// SP = 0 (standby) or RST_N = 0 holds every pixel in reset and dump. When SP rises, the hold lasts
+// WAKE_CYCLES more clocks, then the frame restarts at pixel 1 (R9).
+// FVAL is defined on the column output: it rises when the value of pixel 1 of the first good frame has
+// been transferred (end of CT in the slot of pixel 2) and stays high while OUT carries the values of good
+// frames in the order pixel 1, 2, 3, 4, 1, ... Each value is valid from the end of its CT to the next CR.
+// The range of a value on OUT is that of its frame, so it changes at pixel 1's output, one slot after the
+// frame's RANGE latch (the old frame's pixel 4 is read in the new frame's first slot).
+//
+// Outputs change on both clock edges: each output is the XOR of a rising-edge and a falling-edge flop,
+// only one of which changes at a time, so the outputs are glitch-free and the logic uses ordinary flops.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module sequencer #(
+    parameter int WAKE_CYCLES = 40   // 20 us: the reference lines recover from 1/100 current (standby bench)
+) (
+    input  wire       CLK,
+    input  wire       RST_N,         // asynchronous reset, low active
+    input  wire       RANGE,         // 1 = high range (RST2 closed through integration)
+    input  wire       SP,            // 1 = full current, 0 = standby
+    input  wire [7:0] TINT,          // integration time in clock cycles (x 500 ns)
+    output wire       RST1,
+    output wire       RST2,
+    output wire       SWITCH1,
+    output wire       SWITCH2,
+    output wire       SWITCH3,
+    output wire       SWITCH4,
+    output wire       VSH1,
+    output wire       VSH2,
+    output wire       SW,
+    output wire       CR,
+    output wire       CT,
+    output wire       FVAL
+);
+    // Output bit order of the packed vectors below.
+    localparam int O_RST1 = 0, O_RST2 = 1, O_SW1 = 2, O_SW4 = 5, O_VSH1 = 6, O_VSH2 = 7,
+                   O_SW = 8, O_CR = 9, O_CT = 10, O_FVAL = 11, NOUT = 12;
+    // Held in reset and dump: RST1, RST2 and CR on, every pixel to the dump line, no sample, no transfer.
+    localparam logic [NOUT-1:0] HOLD = (1 << O_RST1) | (1 << O_RST2) | (1 << O_CR);
+
+    // ---- synchronisers (R8, R9) ----
+    logic [1:0] range_s, sp_s;
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) begin
+            range_s <= 2'b00;
+            sp_s    <= 2'b00;
+        end else begin
+            range_s <= {range_s[0], RANGE};
+            sp_s    <= {sp_s[0], SP};
+        end
+    wire range_sync = range_s[1];
+    wire sp_sync    = sp_s[1];
+
+    // ---- slot state, advanced two half cycles on each rising edge ----
+    typedef struct packed {
+        logic [1:0] p;   // pixel that integrates in this slot, 0..3
+        logic [8:0] h;   // half cycle in the slot, 0..L-1 (L <= 513)
+    } half_t;
+
+    logic        run;           // 0: reset and dump hold (standby, reset, wake time)
+    logic [5:0]  wake;          // clocks left in the wake hold
+    half_t       s;             // the half cycle that starts at this rising edge
+    logic        rng_q;         // range of the current frame
+    logic        rng_last;      // range of the previous frame (its pixel 4 is sampled at slot 0, h = 0)
+    logic [7:0]  tint_q;        // TINT of the current frame
+    logic        good;          // the current frame started from a wake and is complete so far
+    logic        fval_q;        // FVAL for the half cycle that starts at this rising edge
+
+    wire [8:0] slot_len = 9'd3 + {tint_q < 8'd2 ? 8'd2 : tint_q, 1'b0};
+
+    function automatic half_t next_half(input half_t x, input logic [8:0] len);
+        next_half = x;
+        if (x.h + 9'd1 >= len) begin
+            next_half.h = 9'd0;
+            next_half.p = x.p + 2'd1;
+        end else
+            next_half.h = x.h + 9'd1;
+    endfunction
+
+    // Value of every output in half cycle x. rng: this frame's range; rng_prev: the range under which the
+    // pixel sampled at h = 0 integrated (the previous frame's, in slot 0); fv: FVAL for this half cycle.
+    function automatic logic [NOUT-1:0] outputs(input half_t x, input logic rng, input logic rng_prev,
+                                                input logic fv);
+        logic [NOUT-1:0] o;
+        logic [1:0] prev;
+        prev = x.p - 2'd1;
+        o = '0;
+        o[O_RST1] = (x.h == 9'd1) || (x.h == 9'd2);
+        if (x.h == 9'd0)
+            o[O_RST2] = (x.p == 2'd0) ? rng_prev : rng;        // as the sampled pixel integrated
+        else
+            o[O_RST2] = rng || (x.h == 9'd1) || (x.h == 9'd2);  // low range: Cint2 reset, then open
+        if (x.h == 9'd0)
+            o[O_SW1 + int'(prev)] = 1'b1;                            // previous pixel stays on INT at its sample
+        else if (x.h >= 9'd2)
+            o[O_SW1 + int'(x.p)] = 1'b1;
+        if (x.h >= 9'd2)
+            o[x.p[0] ? O_VSH2 : O_VSH1] = 1'b1;                // pixels 1, 3 on Csh1; 2, 4 on Csh2
+        o[O_SW]   = prev[0];                                   // read the previous pixel's capacitor
+        o[O_CR]   = (x.h == 9'd3);
+        o[O_CT]   = (x.h == 9'd5);
+        o[O_FVAL] = fv;
+        return o;
+    endfunction
+
+    half_t s1, s2;
+    logic  wraps, latch_now, fval_s1, fval_s2;
+    logic [NOUT-1:0] v0, v1;
+    always @* begin   // always @*: Icarus's always_comb is not sensitive to struct members one by one
+        s1 = next_half(s, slot_len);
+        s2 = next_half(s1, slot_len);
+        // A new frame starts when the state leaves pixel 4's slot; its range and TINT are latched then.
+        wraps     = (s.p == 2'd3) && (s2.p == 2'd0);
+        latch_now = run && wraps;
+        // FVAL rises at the end of pixel 1's transfer (slot of pixel 2, h = 6) of a good frame.
+        fval_s1 = fval_q || (good && s1.p == 2'd1 && s1.h == 9'd6);
+        fval_s2 = fval_s1 || (good && s2.p == 2'd1 && s2.h == 9'd6);
+        if (run) begin
+            v0 = outputs(s,  rng_q, latch_now ? rng_q : rng_last, fval_q);
+            v1 = outputs(s1, rng_q, latch_now ? rng_q : rng_last, fval_s1);
+        end else begin
+            v0 = HOLD;
+            v1 = HOLD;
+        end
+    end
+
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) begin
+            run      <= 1'b0;
+            wake     <= 6'(WAKE_CYCLES - 1);
+            s.p      <= 2'd0;
+            s.h      <= 9'd1;
+            rng_q    <= 1'b0;
+            rng_last <= 1'b0;
+            tint_q   <= 8'd2;
+            good     <= 1'b0;
+            fval_q   <= 1'b0;
+        end else if (!sp_sync) begin              // standby: hold, and start the wake count again
+            run    <= 1'b0;
+            wake   <= 6'(WAKE_CYCLES - 1);
+            good   <= 1'b0;
+            fval_q <= 1'b0;
+        end else if (!run) begin                  // wake hold, then restart at pixel 1 (R9)
+            if (wake == 6'd0) begin
+                run      <= 1'b1;
+                s.p      <= 2'd0;                 // h = 1: reset on; pixel 1 joins INT at h = 2
+                s.h      <= 9'd1;
+                rng_q    <= range_sync;
+                rng_last <= range_sync;
+                tint_q   <= TINT;
+                good     <= 1'b1;
+                fval_q   <= 1'b0;
+            end else
+                wake <= wake - 6'd1;
+        end else begin
+            s      <= s2;
+            fval_q <= fval_s2;
+            if (wraps) begin
+                rng_last <= rng_q;
+                rng_q    <= range_sync;
+                tint_q   <= TINT;
+            end
+        end
+
+    // ---- both-edge outputs: out = a ^ b; a changes on rising edges, b on falling edges ----
+    logic [NOUT-1:0] a, b, v_next;
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) begin
+            a      <= HOLD;
+            v_next <= HOLD;
+        end else begin
+            a      <= v0 ^ b;        // out = v0 from this rising edge
+            v_next <= v1;
+        end
+    always_ff @(negedge CLK or negedge RST_N)
+        if (!RST_N) b <= '0;
+        else        b <= v_next ^ a; // out = v1 from this falling edge
+
+    wire [NOUT-1:0] o = a ^ b;
+    assign RST1    = o[O_RST1];
+    assign RST2    = o[O_RST2];
+    assign SWITCH1 = o[O_SW1];
+    assign SWITCH2 = o[O_SW1 + 1];
+    assign SWITCH3 = o[O_SW1 + 2];
+    assign SWITCH4 = o[O_SW4];
+    assign VSH1    = o[O_VSH1];
+    assign VSH2    = o[O_VSH2];
+    assign SW      = o[O_SW];
+    assign CR      = o[O_CR];
+    assign CT      = o[O_CT];
+    assign FVAL    = o[O_FVAL];
+endmodule
+
+`default_nettype wire
