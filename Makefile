@@ -8,7 +8,7 @@ VVP     := build/rtl/sequencer_cosim.vvp
 
 range_param = $(if $(filter high,$(RANGE)),1,$(if $(filter low,$(RANGE)),0,bad))
 
-.PHONY: all vvp sim sweep test check-args layout model datasheet clean
+.PHONY: all vvp seqbench seqtest sim sweep test check-args layout model datasheet clean
 
 all: vvp
 
@@ -17,6 +17,16 @@ vvp: $(VVP)
 $(VVP): rtl/sequencer.sv benches/sequencer_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
+
+# The sequencer's own testbench (Icarus): prints seq_checks and seq_failures. seqbench is the sign-off's
+# command bench (the failures are its figure); seqtest also exits non-zero on a failure.
+seqbench:
+	@mkdir -p build/rtl
+	@iverilog -g2012 -o build/rtl/sequencer_tb.vvp tests/sequencer_tb.sv rtl/sequencer.sv
+	@vvp -n build/rtl/sequencer_tb.vvp | tee build/rtl/sequencer_tb.log
+
+seqtest: seqbench
+	@grep -q '^seq_failures = 0$$' build/rtl/sequencer_tb.log
 
 check-args:
 	@case "$(RANGE)" in high|low) ;; *) echo "error: RANGE must be high or low, not '$(RANGE)'" >&2; exit 2;; esac

@@ -147,19 +147,18 @@ def readout():
     fa, fb = good[0:4], good[4:8]          # frame A (in range) and frame B (saturating)
     caps, cints, int_sw, out_sw, settle, errs = [], [], [], [], [], []
     for sa, sb in zip(fa, fb):
-        tk = w[f"t{sb['k']}"]
-        # Column gain from the in-range read of the same pixel: OUT = OUT_cr - g (VREF - T).
-        out_cr_a = float(at(t, w["out"], sa["ct0"] - 5e-9))
-        ta = float(at(t, w[f"t{sa['k']}"], sa["ct0"] - 5e-9))
-        vref_a = float(at(t, w["vref"], sa["ct0"] - 5e-9))
-        g = (out_cr_a - r.out(sa)) / (vref_a - ta)
-        # The tracked sample of frame B through the column, clipped at its real saturated output.
+        # The column moves Csh x (VREF - CBUS - (T - B)) onto Cf, CBUS = OUT during CR. Its gain g from the
+        # in-range read of the same pixel: OUT = OUT_cr - g x (VREF - OUT_cr - (T - B)).
+        def drive(s, when):
+            k = s["k"]
+            across = at(t, w[f"t{k}"] - w[f"b{k}"], when)
+            return at(t, w["vref"], s["ct0"] - 5e-9) - at(t, w["out"], s["ct0"] - 5e-9) - across
+        g = (at(t, w["out"], sa["ct0"] - 5e-9) - r.out(sa)) / drive(sa, sa["ct0"] - 5e-9)
+        # The tracked sample of frame B through the column, clipped at its real transferred output.
         m = (t >= sb["t0"] + 20e-9) & (t <= sb["ts"])
         tt = t[m] - sb["t0"]
-        vref_b = float(at(t, w["vref"], sb["ct0"] - 5e-9))
-        out_cr_b = float(at(t, w["out"], sb["ct0"] - 5e-9))
         o_sat = r.out(sb)
-        o_eff = np.maximum(out_cr_b - g * (vref_b - tk[m]), o_sat)
+        o_eff = np.maximum(at(t, w["out"], sb["ct0"] - 5e-9) - g * drive(sb, t[m]), o_sat)
         fs = o_eff[0] - o_sat
         t_cap, _ = line_departure(tt, o_eff, fs)
         caps.append(iph * t_cap / Q_E / 1e6)
@@ -172,10 +171,10 @@ def readout():
         cints.append(iph / abs(slope) * 1e12)
         settle.append(r.settle_ns(sb))
     for s in good[0:8]:
-        # R2: the held sample against the follower's output at the sample instant
-        tk = w[f"t{s['k']}"]
-        held = float(at(t, tk, s["ct0"] - 5e-9))
-        inst = float(at(t, w["sbus"], s["ts"] - 2e-9))
+        # R2: the held sample against the tracked one at the sample instant, across Csh
+        across = w[f"t{s['k']}"] - w[f"b{s['k']}"]
+        held = float(at(t, across, s["ct0"] - 5e-9))
+        inst = float(at(t, across, s["ts"] - 2e-9))
         errs.append(held - inst)
     fs = float(np.min(out_sw))
     fig("capacity_me", min(caps))
@@ -249,12 +248,12 @@ def offset():
 
 
 def overload():
-    r1, r2 = Run("overload1.dat"), Run("overload2.dat")
-    f1 = frames(r1.good(), 2)[1]
-    f2 = frames(r2.good(), 2)[1]
-    fs = r1.out(f1[2]) - r1.out(f1[0])
-    dim = abs(r1.out(f1[1]) - r1.out(f1[3])) / fs * 100
-    dark = abs(r2.out(f2[1]) - r2.out(f2[3])) / fs * 100
+    r = Run("overload.dat")
+    fr = frames(r.good(), 4)
+    f2, f4 = fr[1], fr[3]
+    fs = r.out(f2[2]) - r.out(f2[0])
+    dim = abs(r.out(f2[1]) - r.out(f2[3])) / fs * 100
+    dark = abs(r.out(f4[1]) - r.out(f4[3])) / fs * 100
     fig("crosstalk_dim_pct", dim)
     fig("crosstalk_dark_pct", dark)
     fig("crosstalk_pct", max(dim, dark))
@@ -273,7 +272,7 @@ def standby():
         m = (t >= t0) & (t <= t1)
         need(np.count_nonzero(m) > 3, "no points in a current window")
         return float(np.trapezoid(-w["i_vdd"][m], t[m]) / (t1 - t0))
-    fig("standby_ratio", i_mean(100e-6, 114e-6) / i_mean(125e-6, 134e-6))
+    fig("standby_ratio", i_mean(125e-6, 139e-6) / i_mean(150e-6, 159e-6))
     fig("wake_error_pct", err)
 
 

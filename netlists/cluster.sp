@@ -28,17 +28,19 @@ XMDI4 DR4 VDI DET4 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} p
 * Pixel select: DRn to INT through a transmission gate while SWITCHn is high (INT sits 0.3 to 1.1 V,
 * R14); to VDUMP through a PMOS while SWITCHn is low (VDUMP ~1.1 V: a PMOS alone conducts there).
 * Minimum size: at most 0.5 uA flows, and small junctions keep INT's parasitics and injection low.
+* The TG's PMOS sits in an n-well on VRST (the highest level INT reaches), not VDD: less body effect,
+* so it still conducts at INT ~0.9 V at ss_cold, where the NMOS is off (R14).
 XSWN1 DR1 SWITCH1 INT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XSWP1 DR1 SW1B INT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSWP1 DR1 SW1B INT VRST sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XDMP1 DR1 SWITCH1 VDUMP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XSWN2 DR2 SWITCH2 INT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XSWP2 DR2 SW2B INT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSWP2 DR2 SW2B INT VRST sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XDMP2 DR2 SWITCH2 VDUMP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XSWN3 DR3 SWITCH3 INT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XSWP3 DR3 SW3B INT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSWP3 DR3 SW3B INT VRST sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XDMP3 DR3 SWITCH3 VDUMP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XSWN4 DR4 SWITCH4 INT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XSWP4 DR4 SW4B INT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSWP4 DR4 SW4B INT VRST sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XDMP4 DR4 SWITCH4 VDUMP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 
 *---------------------------------------------------------------------------------------------------
@@ -47,12 +49,15 @@ XDMP4 DR4 SWITCH4 VDUMP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29}
 * settled to far below 0.1% in the 250 ns half cycle; L=0.15 keeps its injection into INT small.
 XRST1 INT RST1B VRST VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 * Range: transmission gate INT-C2 (INT up to 1.1 V, R14); carries the full 50 nA and the reset of Cint2.
+* PMOS n-well on VRST (INT and C2 never rise above it): less body effect at ss_cold, 1.62 V.
 XRST2N INT RST2 C2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-XRST2P INT RST2B C2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* Cint1: all of INT in the low range together with INT's parasitics (~40 fF): 0.75 pF in all.
-XCINT1 INT VSS sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
+XRST2P INT RST2B C2 VRST sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* Cint1: all of INT in the low range together with INT's parasitics (~22 fF at tt): 0.75 pF in all.
+* (18.93+0.15)^2 x 2.0 fF/um2 = 0.728 pF.
+XCINT1 INT VSS sky130_fd_pr__cap_mim_m3_1 w=18.93 l=18.93
 * Cint2 = Cint1 + INT's parasitics, so that C_high = 2 x C_low = 1.50 pF typical (>= 1.33 pF at cap low).
-XCINT2 C2 VSS sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+* (19.16+0.15)^2 x 2.0 fF/um2 = 0.746 pF, plus the RST2 gate's junctions on C2.
+XCINT2 C2 VSS sky130_fd_pr__cap_mim_m3_1 w=19.16 l=19.16
 * Clamp (R7): source follower from VDD with its gate on VDI, the DI devices' own gate bias. It holds INT
 * near the detector bias when a pixel saturates, so INT never falls to the point where a detector it joins
 * would conduct backwards. W=10 L=0.5: wide and a little shorter than the DI so that it sits a little above
@@ -82,19 +87,22 @@ XISFL SBUS ISF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad={4*0.29} as={4*0.29} p
 * Sample capacitors (bottom-plate sampling). 19.2 x 19.2 um: (19.2+0.15)^2 x 2.0 fF/um2 = 0.75 pF = Cf.
 XCSH1 T1 B1 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 XCSH2 T2 B2 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-* Track: SBUS (0.25 to 0.95 V) to Tk, transmission gate. Ron ~10 kOhm x 0.75 pF = 8 ns, under the
-* follower's own 1/gm x Csh; minimum size for small injection (it opens after BPk and does not matter).
-XVSN1 SBUS VS1 T1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-XVSP1 SBUS VS1B T1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-XVSN2 SBUS VS2 T2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-XVSP2 SBUS VS2B T2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-* Bottom plate to VCM (1.06 to 1.12 V), transmission gate. Its opening defines the sample: the smallest
-* gate that settles (Ron ~4 kOhm x 0.75 pF = 3 ns), so its injection (a fixed pedestal) stays small.
-XBPN1 B1 BP1 VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XBPP1 B1 BP1B VCM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-XBPN2 B2 BP2 VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XBPP2 B2 BP2B VCM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-* Transfer: Tk to VREF (~0.85 V) and Bk to CBUS (virtual ground at VCM), transmission gates.
+* Track: SBUS (0.65 to 1.25 V: the native follower sits ~0.12 V ABOVE INT) to Tk, transmission gate.
+* P W=8 in an n-well on VREF (the follower's dark output, the highest SBUS and Tk reach): less body effect,
+* so that P and N overlap around 0.8 to 0.95 V at ss_cold, 1.62 V (R14). N W=4. Tracking lag at the 50 nA
+* slope ~0.1 mV at tt. Its injection does not matter: Bk floats by then.
+XVSN1 SBUS VS1 T1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XVSP1 SBUS VS1B T1 VREF sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+XVSN2 SBUS VS2 T2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XVSP2 SBUS VS2B T2 VREF sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+* Bottom plate to VCM (1.06 to 1.12 V), transmission gate. Its opening defines the sample. P W=2, N W=1:
+* Ron ~5 kOhm, small enough for the tracking lag, small enough that its injection (a fixed pedestal:
+* the node sits at VCM) stays ~1 mV.
+XBPN1 B1 BP1 VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+XBPP1 B1 BP1B VCM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XBPN2 B2 BP2 VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+XBPP2 B2 BP2B VCM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* Transfer: Tk to VREF (~1.22 V at tt: the follower's dark output) and Bk to CBUS (virtual ground at VCM), transmission gates.
 * PMOS W=4, NMOS W=2: Ron ~1.5 kOhm at ss_cold, x 0.75 pF ~1 ns, far below the OTA's 20 ns.
 XXTN1 T1 X1 VREF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XXTP1 T1 X1B VREF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
@@ -149,20 +157,21 @@ XIB2BN BP2 BP2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as=
 XIB2BP BP2 BP2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
 
 * Local delay (bottom-plate sampling): BPk_b -> slow inverter -> slow inverter -> inverter = VSHk delayed.
-* Slow inverters: L=8 devices into a 2x2 um NMOS gate load (~35 fF): a few ns a stage at every corner.
-XD1AN D1A BP1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XD1AP D1A BP1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+* Slow inverters: L=2 devices into a 2x2 um NMOS gate load (~35 fF): several ns a stage, well inside
+* the half cycle at ss_cold, far longer than the two gate delays that open BPk.
+XD1AN D1A BP1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XD1AP D1A BP1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XD1AC VSS D1A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XD1BN D1B D1A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XD1BP D1B D1A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XD1BN D1B D1A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XD1BP D1B D1A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XD1BC VSS D1B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XD1CN D1 D1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XD1CP D1 D1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-XD2AN D2A BP2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XD2AP D2A BP2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XD2AN D2A BP2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XD2AP D2A BP2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XD2AC VSS D2A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-XD2BN D2B D2A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XD2BP D2B D2A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XD2BN D2B D2A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XD2BP D2B D2A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XD2BC VSS D2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XD2CN D2 D2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XD2CP D2 D2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
