@@ -10,10 +10,10 @@ Clustershare injection: efficiency at 1 nA, time-shared by the sequencer (design
 VSP sp 0 {vdd}
 VTINT tintv 0 56
 VRANGE rangev 0 1
-IPH1 det1 0 {ical}
-IPH2 det2 0 {ilow}
-IPH3 det3 0 0
-IPH4 det4 0 {ilow}
+IPH1 det1 dgnd {ical}
+IPH2 det2 dgnd {ilow}
+IPH3 det3 dgnd 0
+IPH4 det4 dgnd {ilow}
 VICAL ical 0 {ical}
 VILOW ilow 0 {ilow}
 .control

@@ -17,10 +17,10 @@ VTINT tintv 0 PWL(0 {a1} {f0+1u} {a1} {f0+1.001u} {a2} {f1+1u} {a2} {f1+1.001u} 
 + {f2+1u} {a3} {f2+1.001u} {a4} {f3+1u} {a4} {f3+1.001u} {a5} {f4+1u} {a5} {f4+1.001u} {a6}
 + {f5+1u} {a6} {f5+1.001u} {a7} {f6+1u} {a7} {f6+1.001u} {a8})
 VRANGE rangev 0 {range}
-IPH1 det1 0 {iph}
-IPH2 det2 0 {iph}
-IPH3 det3 0 {iph}
-IPH4 det4 0 {iph}
+IPH1 det1 dgnd {iph}
+IPH2 det2 dgnd {iph}
+IPH3 det3 dgnd {iph}
+IPH4 det4 dgnd {iph}
 VIPH iph 0 {iph}
 .tran 10n {tstop} 0 20n
 .control

@@ -5,10 +5,10 @@ Clustershare offset: pixel-to-pixel output offset of a dark frame, one mismatch 
 VSP sp 0 {vdd}
 VTINT tintv 0 4
 VRANGE rangev 0 1
-IPH1 det1 0 0
-IPH2 det2 0 0
-IPH3 det3 0 0
-IPH4 det4 0 0
+IPH1 det1 dgnd 0
+IPH2 det2 dgnd 0
+IPH3 det3 dgnd 0
+IPH4 det4 dgnd 0
 .control
 set num_threads=1
 save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out)

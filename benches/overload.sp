@@ -12,10 +12,10 @@ Clustershare overload: crosstalk after a saturated pixel (design review R5, R7)
 VSP sp 0 {vdd}
 VTINT tintv 0 16
 VRANGE rangev 0 1
-IPH1 det1 0 500n
-IPH2 det2 0 PWL(0 1n {tc2} 1n {tc2+1n} 0)
-IPH3 det3 0 0
-IPH4 det4 0 PWL(0 1n {tc4} 1n {tc4+1n} 0)
+IPH1 det1 dgnd 500n
+IPH2 det2 dgnd PWL(0 1n {tc2} 1n {tc2+1n} 0)
+IPH3 det3 dgnd 0
+IPH4 det4 dgnd PWL(0 1n {tc4} 1n {tc4+1n} 0)
 .control
 set num_threads=1
 save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out)

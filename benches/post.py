@@ -271,7 +271,7 @@ def standby():
     def i_mean(t0, t1):
         m = (t >= t0) & (t <= t1)
         need(np.count_nonzero(m) > 3, "no points in a current window")
-        return float(np.trapezoid(-w["i_vdd"][m], t[m]) / (t1 - t0))
+        return float(np.trapezoid(-w["i_vdd"][m] - w["i_vdgnd"][m], t[m]) / (t1 - t0))
     fig("standby_ratio", i_mean(125e-6, 139e-6) / i_mean(150e-6, 159e-6))
     fig("wake_error_pct", err)
 

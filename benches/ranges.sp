@@ -7,10 +7,10 @@ Clustershare ranges: conversion gain of both ranges for the same charge
 VSP sp 0 {vdd}
 VTINT tintv 0 20
 VRANGE rangev 0 PWL(0 1 40u 1 40.001u 0)
-IPH1 det1 0 0
-IPH2 det2 0 {iph}
-IPH3 det3 0 {iph}
-IPH4 det4 0 {iph}
+IPH1 det1 dgnd 0
+IPH2 det2 dgnd {iph}
+IPH3 det3 dgnd {iph}
+IPH4 det4 dgnd {iph}
 VIPH iph 0 {iph}
 .control
 set num_threads=1

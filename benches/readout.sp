@@ -14,10 +14,10 @@ Clustershare readout: 50 nA on each pixel in turn; swing, capacity, settling and
 VSP sp 0 {vdd}
 VTINT tintv 0 PWL(0 12 35u 12 35.001u 56)
 VRANGE rangev 0 {range}
-IPH1 det1 0 {iph}
-IPH2 det2 0 {iph}
-IPH3 det3 0 {iph}
-IPH4 det4 0 {iph}
+IPH1 det1 dgnd {iph}
+IPH2 det2 dgnd {iph}
+IPH3 det3 dgnd {iph}
+IPH4 det4 dgnd {iph}
 VIPH iph 0 {iph}
 .control
 set num_threads=1

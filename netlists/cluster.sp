@@ -58,11 +58,11 @@ XCINT1 INT VSS sky130_fd_pr__cap_mim_m3_1 w=18.93 l=18.93
 * Cint2 = Cint1 + INT's parasitics, so that C_high = 2 x C_low = 1.50 pF typical (>= 1.33 pF at cap low).
 * (19.16+0.15)^2 x 2.0 fF/um2 = 0.746 pF, plus the RST2 gate's junctions on C2.
 XCINT2 C2 VSS sky130_fd_pr__cap_mim_m3_1 w=19.16 l=19.16
-* Clamp (R7): source follower from VDD with its gate on VDI, the DI devices' own gate bias. It holds INT
-* near the detector bias when a pixel saturates, so INT never falls to the point where a detector it joins
-* would conduct backwards. W=10 L=0.5: wide and a little shorter than the DI so that it sits a little above
-* the DI's level at the same current. At INT >= 0.55 V its Vgs is ~0.25 V below the DI's at 1 nA:
-* picoamperes, no effect on INT's linear range.
+* Clamp (R7): source follower from VDD with its gate on VDI, the DI devices' own gate bias, so that it
+* tracks the detector bias over corners. W=10 L=0.5: wide and shorter than the DI. It holds INT at
+* ~0.17 V with 500 nA and ~0.24 V with 50 nA (tt), i.e. near, not above, the detector bias; the next
+* pixel stays intact because it joins INT only after reset (R2). At INT >= 0.55 V its Vgs is ~0.25 V
+* below the DI's at 1 nA: picoamperes, no effect on INT's linear range.
 XCLMP VDD VDI INT VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
 
 *---------------------------------------------------------------------------------------------------
@@ -90,7 +90,7 @@ XCSH2 T2 B2 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 * Track: SBUS (0.65 to 1.25 V: the native follower sits ~0.12 V ABOVE INT) to Tk, transmission gate.
 * P W=8 in an n-well on VREF (the follower's dark output, the highest SBUS and Tk reach): less body effect,
 * so that P and N overlap around 0.8 to 0.95 V at ss_cold, 1.62 V (R14). N W=4. Tracking lag at the 50 nA
-* slope ~0.1 mV at tt. Its injection does not matter: Bk floats by then.
+* slope ~0.3 mV at tt (2 mV at ss_cold: still open). Its injection does not matter: Bk floats by then.
 XVSN1 SBUS VS1 T1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 XVSP1 SBUS VS1B T1 VREF sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 XVSN2 SBUS VS2 T2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
