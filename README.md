@@ -1,0 +1,84 @@
+# Clustershare
+
+Clustershare is a column readout slice for a SKY130 imager on a hybridized photodiode array. A 2x2 pixel
+cluster time-shares one integration node through four direct-injection (DI) inputs, so that each pixel
+holds at least 4.0 Me- in the high range; a native source follower per pixel puts the shared node onto two
+sample capacitors that work in integrate-while-read mode; a column charge-transfer stage of gain -1 reads
+each sample into 10 pF and settles to 0.1% within 0.25 us; a bias block carries currents to the other
+blocks and drops them to 1/100 on its standby pin SP; a SystemVerilog sequencer runs the frame from a
+2 MHz clock. Two charge-capacity ranges are selected by the RANGE pin. Supply 1.62 to 1.98 V, -40 to
+85 C, nothing trimmed.
+
+This is the first cut: every block is transistors (hand-written SPICE on the kit's nfet_01v8, pfet_01v8,
+nfet_03v3_nvt and cap_mim_m3_1), every row of the specification has its bench, and the sign-off judges
+them on the schematic netlists. The cluster is not drawn yet; what is open stands in `signoff/pending`.
+
+## Block diagram
+
+```
+ DETn --[MDIn]--+--[SWITCHn]--> INT <--[RST1, PMOS]-- VRST line       (n = 1..4, one DI device a pixel)
+ (1G||500f)     '--[SWITCHn_b]--> VDUMP line          INT --[Cint1]-- VSS
+        VDI line --> all four MDI gates               INT --[RST2]--[Cint2]-- VSS   (RST2 on = high range)
+                                                      INT --> gates of SF1..SF4 (native followers), INT clamp
+ VDD --[SELn, PMOS]-- drain SFn, source --> SBUS --[ISF load]-- VSS
+ SBUS --[VSH1]--> T1 ==Csh1== B1 --[BP1]-- VCM    SBUS --[VSH2]--> T2 ==Csh2== B2 --[BP2]-- VCM
+ read k:  Tk --[XFERk]-- VREF line   Bk --[XFERk]-- CBUS line --> OTA(-);  VCM --> OTA(+)
+          OTA out = OUT (10 pF);  Cf between CBUS and OUT;  CR shorts Cf
+ IREF (10 uA) --> bias (SP: full or 1/100) --> IOTA, IREFS (column stage), ISF (cluster)
+ column stage: the OTA and the reference lines VRST, VDUMP, VDI, VCM, VREF (refs), made from IREFS
+ CLK 2 MHz --> rtl/sequencer.sv --> RST1 RST2 SWITCH1..4 VSH1 VSH2 SW CR CT FVAL
+```
+
+| Block | File | What it is |
+|---|---|---|
+| cluster | `netlists/cluster.sp` | 4 DI devices, pixel and dump switches, reset, range switch, Cint1, Cint2, clamp, 4 selected native followers, ISF load, Csh1, Csh2 with track, bottom-plate and transfer switches, local logic |
+| ota | `netlists/ota.sp` | folded cascode, NMOS input pair, biased from IOTA |
+| refs | `netlists/refs.sp` | the reference lines VRST, VDUMP, VDI, VCM, VREF, from IREFS |
+| column | `netlists/column.sp` | ota, refs, Cf, CR switch (parent) |
+| bias | `netlists/bias.sp` | master mirror 100:99:1 switched by SP, branch mirrors IOTA, IREFS, ISF |
+| slice | `netlists/slice.sp` | cluster + column + bias (parent) |
+| sequencer | `rtl/sequencer.sv` | the frame of four pixel slots; RANGE and SP synchronised; RANGE and TINT latched a frame; wake hold; FVAL |
+
+## Timing
+
+2 MHz clock, half cycles of 250 ns. In the slot in which pixel q integrates: the previous pixel is sampled
+(its bottom-plate switch opens, then its track switch); half a cycle later it goes to the dump line and
+RST1, RST2 close; half a cycle later pixel q joins INT and its sample capacitor tracks; half a cycle later
+RST1 opens and pixel q integrates for TINT x 500 ns (RST2 stays closed in the high range and opens with
+RST1 in the low range). Meanwhile the column reads the previous sample: CR one half cycle, a gap half
+cycle, CT one half cycle; the output then holds until the next CR. Pixels 1 and 3 use Csh1, 2 and 4 Csh2.
+
+- RANGE and TINT are latched together at the start of each frame (when RST1 closes after pixel 4's sample)
+  and hold for its four pixels; TINT must be stable for one clock around that moment. TINT below 2 acts as 2.
+- FVAL is defined on the output: it rises at the end of the transfer of pixel 1 of the first good frame and
+  stays high while OUT carries good frames in the order pixel 1, 2, 3, 4. Each value is valid from the end
+  of its CT to the next CR. A frame's range applies to its outputs, which lag its integration by one slot:
+  the previous frame's pixel 4 is read in the first slot of the next frame.
+- SP = 0 (standby) holds every pixel in reset and dump at 1/100 of the bias current. When SP rises, the
+  sequencer holds for 40 clocks (20 us), restarts at pixel 1 and raises FVAL with the first good output.
+- In an array that reads N clusters of a column in one slot, each read takes three half cycles (CR, gap,
+  CT), so the slot must hold N of them: TINT >= 1.5 N. With TINT[7:0] (at most 255), N is at most 170.
+
+## Results
+
+<!-- RESULTS-BEGIN -->
+Not made yet: run `make test`, then `python3 docs/results.py`.
+<!-- RESULTS-END -->
+
+## Use
+
+    make sim RANGE=high CORNER=tt    # 50 nA on each pixel in turn: swing, capacity, settling, power
+    make sweep RANGE=low             # integration-time sweep: nonlinearity (CORNER=tt unless given)
+    make test                        # the whole sign-off, then the list of what is still open
+
+`make test` is the project's test command: it runs `signoff run signoff/clustershare.toml` and prints
+`signoff/pending`. `signoff` is a tool this project needs (it is on the chip machine's PATH, with ngspice
+45 and Icarus Verilog, which the benches use); its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`. `make layout`,
+`make model` and `make datasheet` are not built yet and say so. `make seqtest` runs the sequencer's own
+testbench.
+
+The benches are plain ngspice decks in `benches/`; the system benches run the slice with the sequencer in
+ngspice's d_cosim (Icarus Verilog, `make vvp` builds it) and `benches/post.py` computes their figures from
+the waveforms of the same run. Design notes: `docs/design-notes.md`; review findings and their tests:
+`docs/review.md`.
