@@ -5,19 +5,36 @@
 * in weak inversion (CTAT, slow/fast process moves them up/down) minus a native nfet_03v3_nvt follower,
 * whose threshold moves about twice as far with process, so the slow/fast shift cancels to first order.
 * V0 ~1.10 V at tt, 1.06 to 1.14 V over the five corners (mostly temperature, -0.5 mV/K).
-* Every line is a copy of V0 made by its own native follower at the same current density as the core's
-* follower F, with its gate on a core stack top (TOP):
-*   VRST  own follower on TOPR, a stack apart from VCM and VREF's gate: restores the reset charge (R5).
-*   VDUMP own follower on TOPR (so VRST - VDUMP carries no stack mismatch): sinks the unselected
+* Every driven line is a copy of V0 made by its own native follower at the same current density as the
+* core's follower F:
+*   VRST  own follower on TOPRF (TOPR filtered), a stack apart from VCM and VREF's gate: restores the
+*         reset charge (R5); also the sample bottom plates' level while tracking (cluster).
+*   VDUMP own follower on TOPRF (so VRST - VDUMP carries no stack mismatch): sinks the unselected
 *         pixels' current (R1).
-*   VCM   own follower on TOPC: OTA + input and sample bottom plates (R11).
-*   V0    the core follower F on TOPC, loaded by gates only: the unloaded copy of the reset level.
-*   VREF  replica of the pixel follower (nfet_03v3_nvt W=4 L=0.5, 2 uA a 4 um finger) with its gate on V0.
-*   VDI   V03 = V0 - Vgs(nfet follower) ~0.3 V, plus a replica DI device at the pixel's 1 nA density.
+*   V0    the core follower F on TOPC, loaded by gates and pseudo-diodes only: the unloaded copy of the
+*         reset level. Its noise reaches no line unfiltered.
+*   VCM   no driver (it feeds the OTA's + gate only): V0 through a pseudo-diode onto 6 pF (R11).
+*   VREF  replica of the pixel follower (nfet_03v3_nvt W=4 L=0.5, 2 uA a 4 um finger) with its gate on
+*         V0F, V0 through a pseudo-diode onto 2 pF.
+*   VDI   V03 = V0 - Vgs(nfet follower) ~0.3 V, plus a replica DI device at the pixel's 1 nA density
+*         (VDIR), through a pseudo-diode onto 2 pF.
+* Noise: a pseudo-diode (pfet_01v8 W=0.42 L=1, gate and n-well on the filtered side; no dc current, so
+* the filtered node sits at its source's level) of ~1e12 ohm into MIM puts the corner of the stacks',
+* followers' and mirrors' noise far below the 10 Hz lower edge of read noise. It conducts exponentially
+* when its source rises above the filtered node and only its off current the other way. Every source
+* node (TOPR, V0, VDIR) falls in standby (1/100 current), so the filtered nodes hold their level through
+* it and the lines are back as soon as the currents are (wake). A sub-hertz filter alone would take
+* seconds to come up at power-up: a start-up node STUP, low for ~0.1 ms after power-up (a small current
+* charging 2 pF, then two inverters), closes a PMOS switch across each pseudo-diode. At dc (and in
+* standby, where the 1/100 current still holds the ramp node at VDD) STUP sits at VDD, switches off.
+* MIM in this block: 2 (TOPRF) + 6 (VCM) + 2 (V0F) + 2 (VDI) + 3 (VRST) + 0.5 (V0) = 15.5 pF,
+* ~7800 um2 at 2.0 fF/um2 (MIM sits over the devices), and 2 pF for start-up.
 * Junctions: ad = as = W*0.29, pd = ps = 2*(W+0.29) (W, L in um).
 *
-* Nets inside: IREFS is also the input diode gate; PB PMOS mirror gate; TOPR, TOPC stack tops;
-* MR, MC stack middles; V0 unloaded reset-level copy; V03 detector-level source of the DI replica.
+* Nets inside: IREFS is also the input diode gate; PB PMOS mirror gate; TOPR, TOPC stack tops and
+* TOPRF the first's filtered copy; MR, MC stack middles; V0 unloaded reset-level copy, V0F its filtered
+* copy; V03 detector-level source of the DI replica; VDIR the replica's level before its filter;
+* SLOW, SLOWM1..3, SLOWB, STUP start-up ramp, its inverters and the start-up node (low ~0.1 ms after power-up).
 
 .subckt refs VDD VSS IREFS VRST VDUMP VDI VCM VREF
 
@@ -46,9 +63,37 @@ XAR MR MR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad={8*0.29} as={8*0.29} pd={2*
 XPC TOPC PB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=8 ad={9*0.29} as={9*0.29} pd={2*(9+0.29)} ps={2*(9+0.29)}
 XSC TOPC TOPC MC VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 XAC MC MC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-* Stack tops decoupled (~1 pF MIM each) so that a driver's gate-source kick barely moves them.
-XCTR TOPR VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCTC TOPC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Low-pass from the reset stack's top to the VRST and VDUMP followers' gates (TOPRF): the stack's noise
+* (its own and the mirrors', flicker included) was most of VRST's noise. Pseudo-diode (~1e12 ohm) into
+* 2 pF: TOPR falls ~0.4 V in standby and TOPRF holds. 2 pF (31.5 x 31.5 um): a follower's gate-source
+* kick (~0.1 pF x VRST's dip at a reset) is charge-neutral over a cycle and moves TOPRF by 1/20 of the dip
+* meanwhile. TOPC needs no filter: V0, the only node on it, is filtered before every use.
+XRR TOPR TOPRF TOPRF TOPRF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XCTR TOPRF VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+*---------------------------------------------------------------------------------------------------
+* Start-up. SLOW: four PMOS W=0.42 L=16 in series from PB (W/L 1/305 of the W=16 L=8 reference: ~6 nA)
+* into 2 pF MIM (31.5 x 31.5 um), a linear capacitor that the supply ramp barely couples up: trips the
+* inverter ~0.1 ms after the currents start, when every source node has settled (VDIR, charged by its
+* 100 nA, is the slowest: ~30 us at ss_cold). Two inverters (L=1: little crowbar current while SLOW
+* ramps) make STUP, held at VSS by an NMOS from the moment VDD passes a threshold until SLOW trips.
+* Powering down discharges SLOW through the PMOS's drain junction into VDD.
+XPST1 SLOWM1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XPST2 SLOWM2 PB SLOWM1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XPST3 SLOWM3 PB SLOWM2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XPST4 SLOW PB SLOWM3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XCSL SLOW VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XIS1P SLOWB SLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIS1N SLOWB SLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIS2P STUP SLOWB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XIS2N STUP SLOWB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+* One PMOS switch across each pseudo-diode, on while STUP is low: W=0.42 L=0.15, tens of kilo-ohms
+* against 2 to 6 pF. Its n-well is on the filtered node, as the pseudo-diode's: a well on VDD would leak
+* the node towards VDD. Off, its gate at VDD and ~0 V across it, it adds no current.
+XSSR TOPR STUP TOPRF TOPRF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSSM V0 STUP VCM VCM sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSSV V0 STUP V0F V0F sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSSD VDIR STUP VDI VDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 
 *---------------------------------------------------------------------------------------------------
 * Native followers, all W=10 L=0.8 (inside the kit's bins) at 6 uA an instance (three 2 uA sink units):
@@ -60,24 +105,33 @@ XCV0 V0 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * VRST: 2 instances, 12 uA: gm ~0.3 mS holds 2.8 pF (INT + line) to far below 0.2 mV inside 250 ns; the
 * large-signal pull-up after the reset step is the native's Vgs rising (hundreds of uA), not a slewing bias.
 * A stiff line also keeps the reset PMOS's Vsg (= VRST) up while it conducts, which matters at ss_cold.
-XFR VDD TOPR VRST VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 m=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+XFR VDD TOPRF VRST VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 m=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
 XKR VRST IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=6 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-* Local reservoir, ~1 pF MIM: supplies the first part of the 0.8 pC reset charge and halves the line's dip.
-XCVR VRST VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Local reservoir, 3 pF MIM (38.6 x 38.6 um): supplies the first part of the 0.8 pC reset charge, and
+* with the follower's gm bounds the line's noise band (1 pF gave 62 uV of read noise from VRST, 3 pF 52).
+XCVR VRST VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 * VDUMP: 1 instance, 6 uA: sinks up to 0.5 uA of pixel current with a few mV of shift.
-XFD VDD TOPR VDUMP VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+XFD VDD TOPRF VDUMP VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
 XKD VDUMP IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=3 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-* VCM: 1 instance, 6 uA: gates and bottom-plate switches only.
-XFM VDD TOPC VCM VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
-XKM VCM IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=3 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* VCM: feeds the OTA's + gate only (the sample bottom plates sit on VRST), so it needs no driver: V0
+* through a pseudo-diode (~1e12 ohm) onto 6 pF MIM. That filters V0's noise (stack, follower, sink, bias)
+* to below a hertz, and holds VCM through standby (V0 falls ~0.26 V). The input pair's kick at a transfer
+* is charge on 6 pF, given back as the OTA settles: 4 pF gave a 2.3 mV kick and 163 ns of settling at tt,
+* 6 pF 135 ns, 12 pF 129 ns (with VREF at 8 uA). 6 pF: 54.6 x 54.6 um (3000 um2).
+XRM V0 VCM VCM VCM sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XCVM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
 
 *---------------------------------------------------------------------------------------------------
-* VREF: replica of the pixel follower (W=4 L=0.5, 2 fingers at 4 uA = 2 uA a 4 um finger), drain at VDD
-* as the pixel's (through its select switch), 2 fingers at 4 uA, gate on V0 (the reset level, unloaded).
-* gm ~0.1 mS: 2.05 pF (Csh + line) settles in ~20 ns a tau; the 0.17 V dip at a transfer is pulled back by
-* the native's rising Vgs.
-XFV VDD V0 VREF VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 m=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-XKV VREF IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* VREF: replica of the pixel follower (W=4 L=0.5 at 2 uA a 4 um finger), drain at VDD as the pixel's
+* (through its select switch), 4 fingers at 8 uA: the pixel's density, twice its width. gm ~0.2 mS: 2.05 pF
+* (Csh + line) recovers with ~10 ns a tau after the ~0.13 V dip at a transfer (2 fingers left a VREF tail
+* that took settling at ss_hot from 145 to 181 ns). Gate on V0F, the reset level unloaded and filtered:
+* V0 through a pseudo-diode onto 2 pF MIM (31.5 x 31.5 um). The replica's gate-source kick at a transfer
+* (~50 fF x 0.13 V: ~3 mV) is given back as VREF recovers.
+XRVF V0 V0F V0F V0F sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XCVF V0F VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XFV VDD V0F VREF VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 m=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XKV VREF IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 *---------------------------------------------------------------------------------------------------
 * VDI. V03 ~0.3 V: nfet_01v8 follower from V0 near its zero-temperature-coefficient density (W=1 L=2
@@ -85,9 +139,15 @@ XKV VREF IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 ad={4*0.29} as={4*0.2
 * 100 nA, 1 nA a device as in the pixel at 1 nA, so the detector sits at V03.
 XF3 VDD V0 V03 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 XK3 V03 IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-XDIR VDI VDI V03 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=100 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XDIR VDIR VDIR V03 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=100 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 * 100 nA source: PMOS W=0.8 L=8, W/L = 1/20 of the W=16 L=8 reference (both in weak inversion).
-XPDI VDI PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=8 ad={0.8*0.29} as={0.8*0.29} pd={2*(0.8+0.29)} ps={2*(0.8+0.29)}
-XCDI VDI VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XPDI VDIR PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=8 ad={0.8*0.29} as={0.8*0.29} pd={2*(0.8+0.29)} ps={2*(0.8+0.29)}
+* The VDI line feeds the DI gates only: the replica's level VDIR reaches it through a pseudo-diode (~1e12
+* ohm) onto 2 pF MIM. Filters the chain's noise, and holds VDI through standby, where VDIR moves by
+* ~0.1 to 0.3 V: a detector pulled up by a moving VDI starves its DI device for ~0.5 ms (1 GOhm x 500 fF)
+* after waking, and one pulled down takes a burst of charge (first frame off by ~0.1% of full swing).
+* 2 pF (31.5 x 31.5 um): a DI drain's step (~1 fF x 0.5 V) moves VDI by ~0.25 mV while it lasts.
+XRDI VDIR VDI VDI VDI sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XCDI VDI VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 .ends refs

@@ -21,7 +21,7 @@ them on the schematic netlists. The cluster is not drawn yet; what is open stand
         VDI line --> all four MDI gates               INT --[RST2]--[Cint2]-- VSS   (RST2 on = high range)
                                                       INT --> gates of SF1..SF4 (native followers), INT clamp
  VDD --[SELn, PMOS]-- drain SFn, source --> SBUS --[ISF load]-- VSS
- SBUS --[VSH1]--> T1 ==Csh1== B1 --[BP1]-- VCM    SBUS --[VSH2]--> T2 ==Csh2== B2 --[BP2]-- VCM
+ SBUS --[VSH1]--> T1 ==Csh1== B1 --[BP1]-- VRST   SBUS --[VSH2]--> T2 ==Csh2== B2 --[BP2]-- VRST
  read k:  Tk --[XFERk]-- VREF line   Bk --[XFERk]-- CBUS line --> OTA(-);  VCM --> OTA(+)
           OTA out = OUT (10 pF);  Cf between CBUS and OUT;  CR shorts Cf
  IREF (10 uA) --> bias (SP: full or 1/100) --> IOTA, IREFS (column stage), ISF (cluster)
@@ -38,6 +38,10 @@ them on the schematic netlists. The cluster is not drawn yet; what is open stand
 | bias | `netlists/bias.sp` | master mirror 100:99:1 switched by SP, branch mirrors IOTA, IREFS, ISF |
 | slice | `netlists/slice.sp` | cluster + column + bias (parent) |
 | sequencer | `rtl/sequencer.sv` | the frame of four pixel slots; RANGE and SP synchronised; RANGE and TINT latched a frame; wake hold; FVAL |
+
+The sample capacitors' bottom plates track on the VRST line, not on VCM as first planned: the tracking
+current of a bright pixel pulled VCM, the OTA's + input, during the read of the pixel before it
+(`docs/design-notes.md`). VRST and VCM come from one level core, so the difference is a fixed offset.
 
 ## Timing
 

@@ -43,9 +43,45 @@ stays >= 77.7 dB at every corner, so no row is lost; the budget is missed and op
 
 **Transmission gates dead at ss_cold** (cluster helper's `cluster_inject` and `cluster_swing` runs): around
 0.8 to 0.95 V at 1.62 V and -40 C neither device of a gate conducts (R14), so the track switch lagged
-11.7 mV behind the follower and RST2 bent the high range. Putting the PMOS wells of the pixel and RST2
-gates on VRST and the track gate's on VREF (no body effect) cut the lag to 2 mV; still open (second round).
+11.7 mV behind the follower and RST2 bent the high range (0.81% nonlinearity). Fix, in two rounds: the
+PMOS wells of the pixel, reset, RST2 and bottom-side transfer gates on VRST and those of the track and
+top-side transfer gates on VREF (no body effect); RST2 from 1/2 to 4/8 um; half-size dummy switches on
+Tk take back the track switch's channel charge. `linearity` at ss_cold: 0.151% high, 0.155% low;
+`readout` sample_error_pct 0.039% at ss_cold. A native nfet_03v3_nvt switch was tried and refused: it
+conducts well (340 to 900 Ohm) but is depletion-mode (0.3 uA off at ss_cold, 40 uA at ff_hot).
+
+**C_high 1.31 to 1.33 pF at cap low** (cluster helper's `cluster_swing`): the MIM's edge term shrinks at
+cap low on top of the -11% an area. Fix: Cint1 and Cint2 2.5% larger: 1.396 pF at ss_cold (`readout`).
+
+**Reset 4.2 mV short at ss_cold** (bias and refs helper's `refs_vrst`, the cluster's W=2 PMOS): fix: RST1
+W=8 with its well on VRST.
+
+**Column settling 294 ns at ss_cold** (`settling`, after the cluster's first changes): the XFER gates at
+4/8 um on both sides were too resistive where they pass VREF (~1.1 V at ss_cold) and carried the track
+switch's charge; 8/16 um on the top side (well on VREF), 4/8 um on the bottom side: 152 ns.
 
 **Crosstalk after a saturated pixel: 0.42% of full swing** (`overload`, tt). The pixel read after a
-saturated one reads 3.4 mV toward dark, dim or dark alike; with the first pixel dark the pair agrees to
-0.01 mV. Open (second round of the cluster).
+saturated one read 3.4 mV toward dark, dim or dark alike; with the first pixel dark the pair agreed to
+0.01 mV. Cause (second-round cluster helper, inner nodes of `overload`): the read of the pixel before
+happens while the 500 nA pixel integrates, and Csh1 tracked SBUS with its bottom plate on VCM, so VCM
+supplied Csh x dSBUS/dt (~0.2 uA) for the 2.8 us that INT slewed; VCM, the OTA's + input, sat 1.57 mV low
+through that read. Fix: the bottom plates track on VRST (the same level from the same refs core; no read
+references it). 0.0007% at tt, at most 0.019% over the corners. Consequence, for the array: VRST now
+carries the tracking current of every cluster of a column at once (noted for R12).
+
+**Read noise 599 to 636 uV rms against the 300 uV stretch row** (`noise`, all corners, first-cut refs).
+Cause (noise helper's per-device breakdown at tt, at OUT): the reference lines' low-frequency noise, the
+level core stacks 439 uV and the VCM follower 333 uV, far above the budget's kT/C terms; decoupling
+alone (ideal 20 pF on five nodes) only reached 325 uV. Fix (second-round refs): each line's gate or
+level is filtered below 0.1 Hz by a pseudo-diode (a PMOS with gate and well on the filtered side, no dc
+current) into MIM; VCM, which since the cluster's change feeds only the OTA's + gate, is V0 through a
+pseudo-diode onto 6 pF with no driver; a start-up node closes a switch across each pseudo-diode for
+~0.1 ms after power-up. 242 to 271 uV over the corners; +13.5 pF of MIM (~6,700 um2). Open risk: the
+filtered nodes' dc level rests on the pseudo-diodes' and junctions' leakage, which ngspice sets through
+gmin (about 1e12 Ohm); in silicon it may move each level by up to some tens of mV, and VCM creeps about
+1 uV/us in simulation as the OTA's input kicks are rectified (listed in `signoff/pending`).
+
+**Column settling tail from VCM** (OTA helper's `ota_settling`, ss_cold 192 to 217 ns): the OTA's input
+pair kicked the VCM line ~7 mV at each transfer and its native follower recovered with a ~45 ns tail.
+Fix: VCM on 6 pF (above), and the VREF replica at 4 fingers (8 uA, the pixel follower's density):
+`settling` 126 to 151 ns over the corners.
