@@ -33,12 +33,18 @@ check-args:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: CORNER must be one of: $(CORNERS); not '$(CORNER)'" >&2; exit 2;; esac
 
 # 50 nA on each of the four pixels in turn: swing, capacity, settling and power at one corner.
+# A row missed at this one corner and range is printed, not an error here (`make test` judges the rows;
+# the high-range capacity rows do not apply to RANGE=low); a run that printed no figures is an error.
 sim: check-args vvp
-	signoff sim $(CONFIG) readout --corner $(CORNER) --at range=$(range_param)
+	@mkdir -p build
+	@signoff sim $(CONFIG) readout --corner $(CORNER) --at range=$(range_param) | tee build/sim.log; \
+	grep -q '^readout $(CORNER).*: capacity_me=[-0-9.e+]*, ' build/sim.log
 
 # Integration-time sweep (20 nA low range, 50 nA high range): nonlinearity at one corner.
 sweep: check-args vvp
-	signoff sim $(CONFIG) linearity --corner $(CORNER) --at range=$(range_param)
+	@mkdir -p build
+	@signoff sim $(CONFIG) linearity --corner $(CORNER) --at range=$(range_param) | tee build/sweep.log; \
+	grep -q '^linearity $(CORNER).*: nl_pct=[-0-9.e+]*, ' build/sweep.log
 
 # The whole sign-off, then the list of what is still open.
 test: vvp

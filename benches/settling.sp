@@ -7,7 +7,7 @@ Clustershare settling: a 0.5 V column output step through the real transfer swit
 * Run 1 measures the step for ipix = 200 nA; run 2 scales ipix to a 0.5 V step.
 * settle_ns: from CT rising until OUT stays within 0.1% of the step around its final value (OUT at 1.45 us
 * after CT). static_error_pct: the final step against the ideal (Csh/Cf) x ((VREF - CBUS) - (T1 - B1)),
-* the charge that the transfer moves, with Csh = Cf drawn alike. vref_err_mv: VREF's distance from its
+* the charge that the transfer moves, with Csh = Cf drawn alike. vref_err_uv: VREF's distance from its
 * final value 250 ns after CT rises.
 .param ipix=200n
 .include netlists/column.sp
@@ -70,10 +70,10 @@ meas tran tlast when dev=$&band cross=last from=5.75u to=7.2u
 let settle_ns = (tlast - 5.75u) * 1e9
 let ideal = (vreff - cbusf) - (t1held - b1held)
 let static_error_pct = (step - ideal) / ideal * 100
-let vref_err_mv = abs(vref250 - vreff) * 1e3
+let vref_err_uv = abs(vref250 - vreff) * 1e6
 echo "step_v = $&step"
 echo "settle_ns = $&settle_ns"
 echo "static_error_pct = $&static_error_pct"
-echo "vref_err_mv = $&vref_err_mv"
+echo "vref_err_uv = $&vref_err_uv"
 .endc
 .end
