@@ -66,7 +66,29 @@ cycle, CT one half cycle; the output then holds until the next CR. Pixels 1 and 
 ## Results
 
 <!-- RESULTS-BEGIN -->
-Not made yet: run `make test`, then `python3 docs/results.py`.
+Made by `python3 docs/results.py` from the run `make test` (`signoff run signoff/clustershare.toml`) of 2026-12-20 19:19 UTC on commit e61db23, schematic netlists (the cluster is not drawn yet).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Charge capacity, high range (extracted, worst corner) | at least 4 | 7.0709 | Me- | ff_cold | 7.0709 | 8.0914 | met on the schematic |
+| Low-range conversion gain over high-range (extracted) | at least 1.8, at most 2.2 | 2.0152 |  | ff_hot | 1.9884 | 2.0152 | met on the schematic |
+| Column settling of a 0.5 V output step to 0.1% into 10 pF | at most 250 | 151.04 | ns | ss_hot | 125.69 | 151.04 | met on the schematic |
+| Column stage phase margin in its charge-transfer loop, 10 pF load | at least 60 | 86.529 | deg | ss_cold | 86.529 | 87.956 | met on the schematic |
+| Injection efficiency at 1 nA, detector 1 GOhm \|\| 500 fF (worst corner) | at least 90 | 96.001 | % | ss_hot | 96.001 | 97.264 | met on the schematic |
+| Nonlinearity from 10% to 90% of swing, % of full scale, each range (extracted) | at most 0.5 | 0.15304 | % | ss_cold range=0 | 0.01769 | 0.15304 | met on the schematic |
+| Pixel-to-pixel output offset sigma within the cluster, uncorrected | at most 5 | 3.7204 | mV | tt, sigma of 30 samples | 3.7204 | 3.7204 | met on the schematic |
+| Slice power from VDD while reading the four pixels (typical) | at most 1 | 0.77613 | mW | tt | 0.77613 | 0.77613 | met on the schematic |
+| Python model against transistors: column output after 6 us at 50 nA, high range, % of full swing | at most 1 |  | % |  |  |  | not measured |
+| Read noise, output-referred: .noise plus kT/C on the integration and sample capacitors | at most 300 | 270.79 | uV | ff_hot | 241.66 | 270.79 | met on the schematic (stretch) |
+| Column settling within 0.2 us | at most 200 | 151.04 | ns | ss_hot | 125.69 | 151.04 | met on the schematic (stretch) |
+| Charge capacity, high range, at tt | at least 4 | 7.8449 | Me- | tt | 7.8449 | 7.8449 | met on the schematic |
+| A dim or dark pixel after a saturated one against the same after a dark one, % of full swing | at most 0.1 | 0.0051221 | % | tt | 0.0051221 | 0.0051221 | met on the schematic |
+| First frame under FVAL after standby against steady state, % of full swing | at most 0.1 | 0.015891 | % | tt | 0.015891 | 0.015891 | met on the schematic |
+| Slice VDD current in standby over full current | at least 0.008, at most 0.012 | 0.011394 |  | tt | 0.011394 | 0.011394 | met on the schematic |
+| Sequencer testbench: failed timing checks (R2, R3, R8, R9, issue 4 cases 2 and 3) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Column settling of a 0.5 V output step to 0.1% into 10 pF, at tt | at most 250 | 135.56 | ns | tt | 135.56 | 135.56 | met on the schematic |
+| VREF line 250 ns after a transfer starts, from its final value: half of the 0.1% band of a 0.5 V step (issue 4, case 1) | at most 250 | 6 | uV | ss_hot | 0 | 6 | met on the schematic |
+| Held samples against the tracked sample at the sample instant, spread over 8 samples, % of full swing (R2) | at most 0.1 | 0.038818 | % | ss_cold | 0.0023278 | 0.038818 | met on the schematic |
 <!-- RESULTS-END -->
 
 ## Use
