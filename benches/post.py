@@ -73,7 +73,6 @@ class Run:
         self.rst1_fall = crossings(t, w["rst1"], half, False)
         self.ct_rise = crossings(t, w["ct"], half, True)
         self.ct_fall = crossings(t, w["ct"], half, False)
-        self.cr_rise = crossings(t, w["cr"], half, True)
         self.fval_rise = crossings(t, w["fval"], half, True)
         samples = []            # (time of VSHk falling, k)
         for k in (1, 2):
@@ -134,7 +133,7 @@ def line_departure(t, y, fs, lo=0.10, hi=0.50, tol=0.005):
     dev = np.abs(y - np.polyval(p, t))
     beyond = np.nonzero((dev > tol * fs) & (swing > hi * fs))[0]
     need(len(beyond), "the output never leaves its straight line: the frame did not saturate")
-    return t[beyond[0]], p
+    return t[beyond[0]]
 
 
 def readout():
@@ -160,7 +159,7 @@ def readout():
         o_sat = r.out(sb)
         o_eff = np.maximum(at(t, w["out"], sb["ct0"] - 5e-9) - g * drive(sb, t[m]), o_sat)
         fs = o_eff[0] - o_sat
-        t_cap, _ = line_departure(tt, o_eff, fs)
+        t_cap = line_departure(tt, o_eff, fs)
         caps.append(iph * t_cap / Q_E / 1e6)
         out_sw.append(fs)
         vint = w["int"][m]
