@@ -21,14 +21,7 @@ xcrp cbus vdd out vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad={32*0.29} as={32*0.
 xclu vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vcm vref cbus lo lo lo lo lo lo lo lo lo vdd
 + cluster
 VLO lo 0 0
-RDET1 det1 0 1G
-RDET2 det2 0 1G
-RDET3 det3 0 1G
-RDET4 det4 0 1G
-CDET1 det1 0 500f
-CDET2 det2 0 500f
-CDET3 det3 0 500f
-CDET4 det4 0 500f
+.include benches/detectors.inc
 CLINE cbus 0 1.3p
 CVREF vref 0 1.3p
 CLOAD out 0 10p

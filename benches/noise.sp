@@ -45,14 +45,7 @@ xclu vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vcm vref cbus rst1 rst2 s1 s2 
 CBUSL cbus 0 1.3p
 CVREFL vref 0 1.3p
 CLOAD out 0 10p
-RDET1 det1 0 1G
-RDET2 det2 0 1G
-RDET3 det3 0 1G
-RDET4 det4 0 1G
-CDET1 det1 0 500f
-CDET2 det2 0 500f
-CDET3 det3 0 500f
-CDET4 det4 0 500f
+.include benches/detectors.inc
 * control levels (0/vdd), set per phase in .control
 VRST1 rst1 0 0
 VRST2 rst2 0 {vdd}

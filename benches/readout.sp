@@ -6,7 +6,7 @@ Clustershare readout: 50 nA on each pixel in turn; swing, capacity, settling and
 * through the column's gain (frame A) and clipped at frame B's real transferred output. Beside it:
 * the integration capacitance from INT's slope, INT's swing and the output swing (swing_v).
 * settle_ns: the slowest of frame B's transfers to 0.1% of its value at the end of CT.
-* sample_error_pct (R2): spread of (held sample - follower output at the sample instant) over 8 samples,
+* sample_error_pct (R2): spread of (held sample - tracked sample at the sample instant) over 8 samples,
 * both taken across Csh (top minus bottom plate: bottom-plate sampling holds the difference).
 * power_mw: mean power from VDD (IREF included) over frame B's four slots.
 .param iph=50n range=1
@@ -22,11 +22,11 @@ VIPH iph 0 {iph}
 .control
 set num_threads=1
 save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(vref) v(xdut.xclu.t1) v(xdut.xclu.t2)
-+ v(xdut.xclu.b1) v(xdut.xclu.b2) v(xdut.xclu.int) v(xdut.xclu.sbus) i(vdd) i(vddref) v(iph) v(rangev)
++ v(xdut.xclu.b1) v(xdut.xclu.b2) v(xdut.xclu.int) i(vdd) i(vddref) v(iph) v(rangev)
 tran 10n 168u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata readout.dat v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(vref) v(xdut.xclu.t1)
-+ v(xdut.xclu.t2) v(xdut.xclu.b1) v(xdut.xclu.b2) v(xdut.xclu.int) v(xdut.xclu.sbus) i(vdd) i(vddref) v(iph) v(rangev)
++ v(xdut.xclu.t2) v(xdut.xclu.b1) v(xdut.xclu.b2) v(xdut.xclu.int) i(vdd) i(vddref) v(iph) v(rangev)
 .endc
 .end

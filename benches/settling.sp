@@ -22,14 +22,7 @@ IPIX det1 0 {ipix}
 CBUSL cbus 0 1.3p
 CVREFL vref 0 1.3p
 CLOAD out 0 10p
-RDET1 det1 0 1G
-RDET2 det2 0 1G
-RDET3 det3 0 1G
-RDET4 det4 0 1G
-CDET1 det1 0 500f
-CDET2 det2 0 500f
-CDET3 det3 0 500f
-CDET4 det4 0 500f
+.include benches/detectors.inc
 VRST1 rst1 0 PWL(0 {vdd} 1u {vdd} 1.0005u 0)
 VRST2 rst2 0 {vdd}
 VS1 s1 0 {vdd}
@@ -45,8 +38,6 @@ VCT ct 0 PWL(0 0 5.75u 0 5.7505u {vdd} 7.25u {vdd} 7.2505u 0)
 set num_threads=1
 save v(out) v(vref) v(xclu.t1) v(xclu.b1) v(cbus)
 tran 0.2n 7.25u 0 2n
-meas tran t1held find v(xclu.t1) at=5.74u
-meas tran vref0 find v(vref) at=5.74u
 meas tran out0 find v(out) at=5.74u
 meas tran outf find v(out) at=7.2u
 let step1 = out0 - outf
@@ -55,7 +46,6 @@ alterparam ipix = $&ipix2
 reset
 tran 0.2n 7.25u 0 2n
 meas tran t1held find v(xclu.t1) at=5.74u
-meas tran vref0 find v(vref) at=5.74u
 meas tran out0 find v(out) at=5.74u
 meas tran outf find v(out) at=7.2u
 meas tran vreff find v(vref) at=7.2u

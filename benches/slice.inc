@@ -2,8 +2,7 @@
 * sequencer (benches/sequencer.inc). The including deck sets:
 *   the nodes tintv and rangev (TINT in clock cycles, range 1 high / 0 low; latched at frame boundaries),
 *   the photocurrent sources IPH1..IPH4 from DETn to dgnd, and the node sp (0 standby, vdd full).
-* Detector model of every pixel: 1 GOhm || 500 fF from DETn to ground (specification); the detectors
-* return to ground through VDGND, so i(vdgnd) is the pixels' current (which the slice draws from VDD). Loads of the rest of
+* Detectors: benches/detectors.inc (1 GOhm || 500 fF, returning through VDGND). Loads of the rest of
 * the column (architecture "Budgets"): 1.3 pF on CBUS and on the VREF line, 10 pF on OUT. IREF: 10 uA
 * into the bias block from its own supply VDDREF, so that i(vdd) is the slice's own current.
 * The sequencer is released from reset at 1 us; it then holds every pixel in reset for its wake time
@@ -19,12 +18,4 @@ xdut vdd 0 iref sp det1 det2 det3 det4 out cbus vref rst1 rst2 switch1 switch2 s
 CBUSL cbus 0 1.3p
 CVREFL vref 0 1.3p
 CLOAD out 0 10p
-VDGND dgnd 0 0
-RDET1 det1 dgnd 1G
-RDET2 det2 dgnd 1G
-RDET3 det3 dgnd 1G
-RDET4 det4 dgnd 1G
-CDET1 det1 dgnd 500f
-CDET2 det2 dgnd 500f
-CDET3 det3 dgnd 500f
-CDET4 det4 dgnd 500f
+.include benches/detectors.inc
