@@ -66,7 +66,7 @@ cycle, CT one half cycle; the output then holds until the next CR. Pixels 1 and 
 ## Results
 
 <!-- RESULTS-BEGIN -->
-Made by `python3 docs/results.py` from the run `make test` (`signoff run signoff/clustershare.toml`) of 2026-12-20 19:19 UTC on commit e61db23, schematic netlists (the cluster is not drawn yet).
+Made by `python3 docs/results.py` from the run `make test` (`signoff run signoff/clustershare.toml`) of 2026-12-20 19:37 UTC on commit 2567e86, schematic netlists (the cluster is not drawn yet).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Made by `python3 docs/results.py` from the run `make test` (`signoff run signoff
 | Pixel-to-pixel output offset sigma within the cluster, uncorrected | at most 5 | 3.7204 | mV | tt, sigma of 30 samples | 3.7204 | 3.7204 | met on the schematic |
 | Slice power from VDD while reading the four pixels (typical) | at most 1 | 0.77613 | mW | tt | 0.77613 | 0.77613 | met on the schematic |
 | Python model against transistors: column output after 6 us at 50 nA, high range, % of full swing | at most 1 |  | % |  |  |  | not measured |
-| Read noise, output-referred: .noise plus kT/C on the integration and sample capacitors | at most 300 | 270.79 | uV | ff_hot | 241.66 | 270.79 | met on the schematic (stretch) |
+| Read noise, output-referred: .noise plus kT/C on the integration and sample capacitors | at most 300 | 270.8 | uV | ff_hot | 241.64 | 270.8 | met on the schematic (stretch) |
 | Column settling within 0.2 us | at most 200 | 151.04 | ns | ss_hot | 125.69 | 151.04 | met on the schematic (stretch) |
 | Charge capacity, high range, at tt | at least 4 | 7.8449 | Me- | tt | 7.8449 | 7.8449 | met on the schematic |
 | A dim or dark pixel after a saturated one against the same after a dark one, % of full swing | at most 0.1 | 0.0051221 | % | tt | 0.0051221 | 0.0051221 | met on the schematic |
@@ -87,7 +87,7 @@ Made by `python3 docs/results.py` from the run `make test` (`signoff run signoff
 | Slice VDD current in standby over full current | at least 0.008, at most 0.012 | 0.011394 |  | tt | 0.011394 | 0.011394 | met on the schematic |
 | Sequencer testbench: failed timing checks (R2, R3, R8, R9, issue 4 cases 2 and 3) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Column settling of a 0.5 V output step to 0.1% into 10 pF, at tt | at most 250 | 135.56 | ns | tt | 135.56 | 135.56 | met on the schematic |
-| VREF line 250 ns after a transfer starts, from its final value: half of the 0.1% band of a 0.5 V step (issue 4, case 1) | at most 250 | 6 | uV | ss_hot | 0 | 6 | met on the schematic |
+| VREF line 250 ns after a transfer starts, from its final value: half of the 0.1% band of a 0.5 V step (issue 4, case 1) | at most 250 | 5 | uV | ss_hot | 0 | 5 | met on the schematic |
 | Held samples against the tracked sample at the sample instant, spread over 8 samples, % of full swing (R2) | at most 0.1 | 0.038818 | % | ss_cold | 0.0023278 | 0.038818 | met on the schematic |
 <!-- RESULTS-END -->
 

@@ -21,7 +21,7 @@ all five corners unless a row names one), and the sequencer testbench in the sam
 | R12 column bus capacitance | 1.3 pF on CBUS and on the VREF line in every bench; derived from the drawn cluster later | 1.3 pF in every bench; the derived value waits for the drawn cluster (pending: cluster-layout) |
 | R13 noise frozen at CR release | `noise` bench | met (stretch): read noise 242 to 271 uV rms over the corners, the CR-release term 159 to 164 uV of it; first cut 599 to 636 uV, cause and fix in docs/design-notes.md |
 | R14 NMOS switches dead at ss_cold | transmission gates for every switch above ~0.6 V; `ranges` and `settling` at ss_cold | met: ranges and settling at ss_cold (cg_ratio 1.988, 132 ns); the gates' dead zone at ss_cold and its fix in docs/design-notes.md |
-| Issue 4.1 settling leaves out VREF | `settling` closes the cluster's real XFER gates onto the VREF that refs makes, with its 1.3 pF line, CT held 1.5 us; vref_err_uv 250 ns after CT (budget 250 uV, half the 0.1% band; project row) | fixed: the judged settling bench now uses the real XFER gates and VREF; vref_err_uv 0 to 6 uV (row <= 250 uV) |
+| Issue 4.1 settling leaves out VREF | `settling` closes the cluster's real XFER gates onto the VREF that refs makes, with its 1.3 pF line, CT held 1.5 us; vref_err_uv 250 ns after CT (budget 250 uV, half the 0.1% band; project row) | fixed: the judged settling bench now uses the real XFER gates and VREF; vref_err_uv 0 to 5 uV (row <= 250 uV) |
 | Issue 4.2 TINT not latched | sequencer latches TINT with RANGE at the frame start; `sequencer` bench writes TINT mid-frame and at a clock edge: all four pixels of a frame integrate alike | fixed: `sequencer` bench 0 failures |
 | Issue 4.3 FVAL not tied to the output | FVAL defined on the output (README, rtl/sequencer.sv); `sequencer` bench: FVAL rises at the end of pixel 1's transfer of the first frame after wake; the system benches number their reads from FVAL | fixed: `sequencer` bench 0 failures |
 | Issue 4.4 TINT >= N too short | rule replaced by TINT >= 1.5 N (N at most 170) in the README and the sequencer's header | fixed in the documents; an array bench is not built (pending: array-read) |
