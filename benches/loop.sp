@@ -1,7 +1,7 @@
 Clustershare loop: loop gain of the column stage in its charge-transfer configuration
 * The transfer as the slice makes it: the bias block, refs, the OTA, Cf and the open CR switch of
 * netlists/column.sp, and the cluster with CT high and SW low, so Csh1 sits between VREF and the column
-* line through the real XFER1 gates; 1.3 pF on CBUS and on the VREF line, 10 pF on OUT.
+* line through the real XFER1 gates; 2.5 pF on CBUS and 3.5 pF on the VREF line, 10 pF on OUT.
 * The loop closes inside the column cell, so Cf and the CR gate are repeated here to break it: keep them
 * equal to netlists/column.sp. The loop is broken between the column line and the OTA's inverting input
 * by Middlebrook's voltage and current injections; a dc-only path (1e15 H) holds OUT at the dark level
@@ -9,6 +9,7 @@ Clustershare loop: loop gain of the column stage in its charge-transfer configur
 * Figures: pm_deg, ugf_mhz (the worse end), gain_db (the OTA's open-loop gain at 10 Hz, the worse end),
 * and each end's.
 .include netlists/column.sp
+.include netlists/cluster.sp
 VDD vdd 0 {vdd}
 VDDREF vddref 0 {vdd}
 IREF vddref iref 10u
@@ -22,8 +23,8 @@ xclu vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vcm vref cbus lo lo lo lo lo l
 + cluster
 VLO lo 0 0
 .include benches/detectors.inc
-CLINE cbus 0 1.3p
-CVREF vref 0 1.3p
+CLINE cbus 0 2.5p
+CVREF vref 0 3.5p
 CLOAD out 0 10p
 * dc-only path: CBUS = OUT + vshift, so the loop holds OUT at VCM - vshift
 EFB fbdc out vdd 0 0

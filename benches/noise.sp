@@ -1,6 +1,6 @@
 Clustershare read noise: sampled noise of each phase, referred to OUT (architecture "Budgets", R13)
 * The slice as the settling and loop benches build it: bias, the column stage (refs, OTA, Cf, CR) of
-* netlists/column.sp and the cluster, with 1.3 pF on CBUS and on the VREF line, 10 pF on OUT and the
+* netlists/column.sp and the cluster, with 2.5 pF on CBUS and 3.5 pF on the VREF line, 10 pF on OUT and the
 * detector model (1 GOhm || 500 fF) on DET1..4. Controls are held by 0/vdd sources, one configuration a
 * phase of the read of pixel 1 (on Csh1) while pixel 2 integrates (on Csh2), high range (RST2 closed).
 * A switch that opens freezes the noise of the node it leaves: each term is the .noise of that node
@@ -33,6 +33,7 @@ Clustershare read noise: sampled noise of each phase, referred to OUT (architect
 * configuration (information for refs); noise_ok = 1 when every analysis gave a positive figure and every
 * gain is in its range, and read_noise_uv is printed only then.
 .include netlists/column.sp
+.include netlists/cluster.sp
 .option sparse
 VDD vdd 0 {vdd}
 VDDREF vddref 0 {vdd}
@@ -42,8 +43,8 @@ xcol vdd 0 cbus out iota irefs cr vrst vdump vdi vcm vref column
 xclu vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vcm vref cbus rst1 rst2 s1 s2 s3 s4 vsh1 vsh2 sw ct
 + cluster
 * bench loads
-CBUSL cbus 0 1.3p
-CVREFL vref 0 1.3p
+CBUSL cbus 0 2.5p
+CVREFL vref 0 3.5p
 CLOAD out 0 10p
 .include benches/detectors.inc
 * control levels (0/vdd), set per phase in .control
@@ -63,8 +64,8 @@ EFB fbdc 0 out 0 1
 LFB fbdc cbus 1e15
 * INT held at the reset level for dc while RST1 is open; CHOLD (1 F, or 1 aF while reset) ac-grounds it
 EHOLD hint 0 vrst 0 1
-LHOLD hint xclu.int 1e15
-CHOLD xclu.int hg 1
+LHOLD hint xclu.xcore.int 1e15
+CHOLD xclu.xcore.int hg 1
 VHG hg 0 0 ac 0
 * frozen column-line charge over Cf: v(efr) = NG x v(CBUS); .noise of v(efr, out)
 EFR efr 0 cbus 0 1
@@ -97,7 +98,7 @@ alter vrst1 dc = $&vddv
 alter vs1 dc = $&vddv
 alter vvsh1 dc = $&vddv
 alter chold 1e-18
-noise v(xclu.int) vnin dec 20 $fmin $fmax
+noise v(xclu.xcore.int) vnin dec 20 $fmin $fmax
 set int_node = "$&onoise_total"
 destroy all
 
@@ -106,11 +107,11 @@ alter vrst1 dc = 0
 alter chold 1
 alter vhg acmag = 1
 ac lin 1 $fgain $fgain
-let g = abs((v(xclu.t1) - v(xclu.b1)) / v(xclu.int))
+let g = abs((v(xclu.xcore.t1) - v(xclu.xcore.b1)) / v(xclu.xcore.int))
 set sf_gain = "$&g"
 destroy all
 alter vhg acmag = 0
-noise v(xclu.t1, xclu.b1) vnin dec 20 $fmin $fmax
+noise v(xclu.xcore.t1, xclu.xcore.b1) vnin dec 20 $fmin $fmax
 set track_csh = "$&onoise_total"
 destroy all
 

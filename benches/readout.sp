@@ -21,12 +21,12 @@ IPH4 det4 dgnd {iph}
 VIPH iph 0 {iph}
 .control
 set num_threads=1
-save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(vref) v(xdut.xclu.t1) v(xdut.xclu.t2)
-+ v(xdut.xclu.b1) v(xdut.xclu.b2) v(xdut.xclu.int) i(vdd) i(vddref) v(iph) v(rangev)
+save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(vref) v(xdut.xclu.xcore.t1) v(xdut.xclu.xcore.t2)
++ v(xdut.xclu.xcore.b1) v(xdut.xclu.xcore.b2) v(xdut.xclu.xcore.int) i(vdd) i(vddref) v(iph) v(rangev)
 tran 10n 168u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata readout.dat v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(vref) v(xdut.xclu.t1)
-+ v(xdut.xclu.t2) v(xdut.xclu.b1) v(xdut.xclu.b2) v(xdut.xclu.int) i(vdd) i(vddref) v(iph) v(rangev)
+wrdata readout.dat v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(vref) v(xdut.xclu.xcore.t1)
++ v(xdut.xclu.xcore.t2) v(xdut.xclu.xcore.b1) v(xdut.xclu.xcore.b2) v(xdut.xclu.xcore.int) i(vdd) i(vddref) v(iph) v(rangev)
 .endc
 .end

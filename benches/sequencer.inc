@@ -2,8 +2,11 @@
 * `make vvp` into build/rtl/sequencer_cosim.vvp. The including deck drives the nodes tintv (TINT as a
 * number of clock cycles, volts = cycles) and rangev (1 high, 0 low), which the sequencer latches at each
 * frame boundary, and the 0/vdd nodes sp (0 standby) and rst_n.
-* Outputs are 0/vdd analog nodes named as the sequencer's ports, with 0.5 ns edges (a local driver's).
-VCLK clk 0 PULSE(0 {vdd} 250n 0.5n 0.5n 249.5n 500n)
+* Outputs are 0/vdd analog nodes named as the sequencer's ports, each through its driver and line
+* (benches/drivers.inc).
+.include benches/drivers.inc
+VCLK clksrc 0 PULSE(0 {vdd} 250n 1n 1n 249n 500n)
+xlclk clksrc clk ctl_line r=1k c=0.2p
 BRANGE range_a 0 V={vdd}*v(rangev)
 BT0 tb0 0 V={vdd}*(floor(v(tintv)+0.5)-2*floor((v(tintv)+0.5)/2))
 BT1 tb1 0 V={vdd}*(floor((v(tintv)+0.5)/2)-2*floor((v(tintv)+0.5)/4))
@@ -21,5 +24,16 @@ aseq [d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_sp d_range d_rstn d_clk]
 + [d_fval d_ct d_cr d_sw d_vsh2 d_vsh1 d_s4 d_s3 d_s2 d_s1 d_rst2 d_rst1] seq_cosim
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
 aseq_out [d_rst1 d_rst2 d_s1 d_s2 d_s3 d_s4 d_vsh1 d_vsh2 d_sw d_cr d_ct d_fval]
-+ [rst1 rst2 switch1 switch2 switch3 switch4 vsh1 vsh2 sw cr ct fval] seq_dac
-.model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.5n t_fall=0.5n
++ [drst1 drst2 dswitch1 dswitch2 dswitch3 dswitch4 dvsh1 dvsh2 dsw dcr dct fval] seq_dac
+.model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n
+xlrst1 drst1 rst1 ctl_line c=0.8p
+xlrst2 drst2 rst2 ctl_line c=1.7p
+xlsw1 dswitch1 switch1 ctl_line c=1p
+xlsw2 dswitch2 switch2 ctl_line c=1p
+xlsw3 dswitch3 switch3 ctl_line c=1p
+xlsw4 dswitch4 switch4 ctl_line c=1p
+xlvsh1 dvsh1 vsh1 ctl_line c=1.27p
+xlvsh2 dvsh2 vsh2 ctl_line c=1.27p
+xlsw dsw sw ctl_line c=1.18p
+xlct dct ct ctl_line c=1.27p
+xlcr dcr cr ctl_line r=1k c=0.1p

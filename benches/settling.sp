@@ -1,6 +1,6 @@
 Clustershare settling: a 0.5 V column output step through the real transfer switches and VREF
 * Column stage (OTA, Cf, CR, refs) and bias with the cluster's own pixel, sample and transfer path, loads
-* as in the slice: 1.3 pF on CBUS and on the VREF line, 10 pF on OUT (issue 4, case 1).
+* as in the slice: 2.5 pF on CBUS and 3.5 pF on the VREF line, 10 pF on OUT (issue 4, case 1).
 * Csh1 is charged through the real chain: INT is reset to VRST until 1 us, then pixel 1 integrates the
 * current ipix for 4 us and VSH1 opens at 5 us (the sample). CR stays closed until 5.5 us, a gap of half a
 * cycle, then CT is held for 1.5 us, well past 250 ns, so that the step's final value is seen.
@@ -11,6 +11,7 @@ Clustershare settling: a 0.5 V column output step through the real transfer swit
 * final value 250 ns after CT rises.
 .param ipix=200n
 .include netlists/column.sp
+.include netlists/cluster.sp
 VDD vdd 0 {vdd}
 VDDREF vddref 0 {vdd}
 IREF vddref iref 10u
@@ -19,8 +20,8 @@ xcol vdd 0 cbus out iota irefs cr vrst vdump vdi vcm vref column
 xclu vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vcm vref cbus rst1 rst2 s1 s2 s3 s4 vsh1 vsh2 sw ct
 + cluster
 IPIX det1 0 {ipix}
-CBUSL cbus 0 1.3p
-CVREFL vref 0 1.3p
+CBUSL cbus 0 2.5p
+CVREFL vref 0 3.5p
 CLOAD out 0 10p
 .include benches/detectors.inc
 VRST1 rst1 0 PWL(0 {vdd} 1u {vdd} 1.0005u 0)
@@ -36,7 +37,7 @@ VCR cr 0 PWL(0 {vdd} 5.5u {vdd} 5.5005u 0)
 VCT ct 0 PWL(0 0 5.75u 0 5.7505u {vdd} 7.25u {vdd} 7.2505u 0)
 .control
 set num_threads=1
-save v(out) v(vref) v(xclu.t1) v(xclu.b1) v(cbus)
+save v(out) v(vref) v(xclu.xcore.t1) v(xclu.xcore.b1) v(cbus)
 tran 0.2n 7.25u 0 2n
 meas tran out0 find v(out) at=5.74u
 meas tran outf find v(out) at=7.2u
@@ -45,11 +46,11 @@ let ipix2 = 200e-9 * 0.5 / step1
 alterparam ipix = $&ipix2
 reset
 tran 0.2n 7.25u 0 2n
-meas tran t1held find v(xclu.t1) at=5.74u
+meas tran t1held find v(xclu.xcore.t1) at=5.74u
 meas tran out0 find v(out) at=5.74u
 meas tran outf find v(out) at=7.2u
 meas tran vreff find v(vref) at=7.2u
-meas tran b1held find v(xclu.b1) at=5.74u
+meas tran b1held find v(xclu.xcore.b1) at=5.74u
 meas tran cbusf find v(cbus) at=7.2u
 meas tran vref250 find v(vref) at=6.0u
 let step = out0 - outf

@@ -4,6 +4,7 @@
 * on the VREF line (1.3 pF each, architecture "Budgets"), 10 pF on OUT, IREF (10 uA into the pin).
 * SP: 1 full current, 0 standby (1/100). The control inputs are the sequencer's 0/VDD outputs.
 .include netlists/column.sp
+.include netlists/cluster.sp
 .subckt slice VDD VSS IREF SP DET1 DET2 DET3 DET4 OUT CBUS VREF
 + RST1 RST2 SWITCH1 SWITCH2 SWITCH3 SWITCH4 VSH1 VSH2 SW CR CT
 xbias VDD VSS IREF SP IOTA IREFS ISF bias
