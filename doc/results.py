@@ -4,7 +4,7 @@
 Reads build/signoff/clustershare/spec/table.md, which `signoff run signoff/clustershare.toml` (make test)
 leaves, and replaces the part of README.md between the markers RESULTS-BEGIN and RESULTS-END with that
 table, headed by the run that made it (date, commit, command). Run it after `make test`:
-    python3 docs/results.py
+    python3 doc/results.py
 """
 import datetime
 import pathlib
@@ -26,7 +26,7 @@ def main():
     stamp = datetime.datetime.fromtimestamp(TABLE.stat().st_mtime, datetime.timezone.utc)
     commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True, check=True).stdout.strip()
-    head = (f"Made by `python3 docs/results.py` from the run `make test` (`signoff run "
+    head = (f"Made by `python3 doc/results.py` from the run `make test` (`signoff run "
             f"signoff/clustershare.toml`) of {stamp:%Y-%m-%d %H:%M} UTC on commit {commit}, "
             f"schematic netlists (the cluster is not drawn yet).")
     text = README.read_text()

@@ -41,7 +41,7 @@ them on the schematic netlists. The cluster is not drawn yet; what is open stand
 
 The sample capacitors' bottom plates track on the VRST line, not on VCM as first planned: the tracking
 current of a bright pixel pulled VCM, the OTA's + input, during the read of the pixel before it
-(`docs/design-notes.md`). VRST and VCM come from one level core, so the difference is a fixed offset.
+(`doc/design-notes.md`). VRST and VCM come from one level core, so the difference is a fixed offset.
 
 ## Timing
 
@@ -66,7 +66,7 @@ cycle, CT one half cycle; the output then holds until the next CR. Pixels 1 and 
 ## Results
 
 <!-- RESULTS-BEGIN -->
-Made by `python3 docs/results.py` from the run `make test` (`signoff run signoff/clustershare.toml`) of 2026-12-20 19:37 UTC on commit 2567e86, schematic netlists (the cluster is not drawn yet).
+Made by `python3 doc/results.py` from the run `make test` (`signoff run signoff/clustershare.toml`) of 2026-12-20 19:37 UTC on commit 2567e86, schematic netlists (the cluster is not drawn yet).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -106,5 +106,5 @@ testbench.
 
 The benches are plain ngspice decks in `benches/`; the system benches run the slice with the sequencer in
 ngspice's d_cosim (Icarus Verilog, `make vvp` builds it) and `benches/post.py` computes their figures from
-the waveforms of the same run. Design notes: `docs/design-notes.md`; review findings and their tests:
-`docs/review.md`.
+the waveforms of the same run. Design notes: `doc/design-notes.md`; review findings and their tests:
+`doc/design_review.rst`.
