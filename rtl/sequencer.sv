@@ -1,30 +1,9 @@
-// Clustershare sequencer: the integrate-while-read (IWR) frame of one 2x2 cluster.
-//
-// One frame is four pixel slots. The slot in which pixel q (q = 1..4, index p = q-1) integrates is counted
-// in half cycles h of the 2 MHz clock (250 ns each); L = 3 + 2*TINT half cycles a slot:
-//   h = 0        sample of the previous pixel: its VSHk opens (the cluster opens BPk first)
-//   h = 1        previous pixel to the dump line, RST1 and RST2 on            (design review R2)
-//   h = 2        pixel q joins INT, its VSHk tracks; INT is already at VRST   (R2, R7)
-//   h = 3..L-1   RST1 off: pixel q integrates TINT x 500 ns; RST2 stays on in the high range and
-//                opens with RST1 in the low range
-//   h = 3, 4, 5  the column reads the previous pixel's sample: CR, a gap, CT  (R3: never overlapping)
-// Pixels 1 and 3 sample on Csh1, 2 and 4 on Csh2; SW = 1 reads Csh2.
-//
-// RANGE and SP pass through two-flop synchronisers. RANGE and TINT are latched together at the start of
-// a frame and hold for its four pixels (R8); TINT must be stable for one clock cycle around a frame start
-// (the frame boundary is when RST1 turns on after pixel 4's sample). TINT below 2 acts as 2, the shortest
-// slot that holds one read (CR, gap, CT). In an array that reads N clusters of a column in one slot,
-// TINT >= 1.5 N (three half cycles a read, see the README's timing section).
-// SP = 0 (standby) or RST_N = 0 holds every pixel in reset and dump. When SP rises, the hold lasts
-// WAKE_CYCLES more clocks, then the frame restarts at pixel 1 (R9).
-// FVAL is defined on the column output: it rises when the value of pixel 1 of the first good frame has
-// been transferred (end of CT in the slot of pixel 2) and stays high while OUT carries the values of good
-// frames in the order pixel 1, 2, 3, 4, 1, ... Each value is valid from the end of its CT to the next CR.
-// The range of a value on OUT is that of its frame, so it changes at pixel 1's output, one slot after the
-// frame's RANGE latch (the old frame's pixel 4 is read in the new frame's first slot).
-//
-// Outputs change on both clock edges: each output is the XOR of a rising-edge and a falling-edge flop,
-// only one of which changes at a time, so the outputs are glitch-free and the logic uses ordinary flops.
+// Clustershare sequencer: the integrate-while-read frame of one 2x2 cluster, from a 2 MHz clock.
+// A frame is four pixel slots of 3 + 2*TINT half cycles; in each, the previous pixel is sampled, then INT is
+// reset and the next pixel joined half a cycle apart each, while the column reads the sample with CR, a gap
+// and CT. RANGE and TINT are latched at each frame start, and standby or reset holds every pixel in reset and
+// dump until a wake count ends. Each output is the XOR of a rising-edge and a falling-edge flop, so outputs
+// change on both clock edges without glitches.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -94,7 +73,8 @@ module sequencer #(
             next_half.h = x.h + 9'd1;
     endfunction
 
-    // Value of every output in half cycle x. rng: this frame's range; rng_prev: the range under which the
+    // Slot schedule by half cycle h: 0 sample, 1 reset and dump, 2 next pixel joins INT, 3 RST1 opens and
+    // integration starts; CR at 3, CT at 5. Value of every output in half cycle x. rng: this frame's range; rng_prev: the range under which the
     // pixel sampled at h = 0 integrated (the previous frame's, in slot 0); fv: FVAL for this half cycle.
     function automatic logic [NOUT-1:0] outputs(input half_t x, input logic rng, input logic rng_prev,
                                                 input logic fv);
