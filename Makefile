@@ -50,7 +50,12 @@ sweep: check-args vvp
 test: vvp
 	signoff run $(CONFIG); status=$$?; echo; echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
-layout model datasheet:
+# The drawn cluster core (klayout.db) and its picture for the documents.
+layout: build/layout/cluster_core.gds
+build/layout/cluster_core.gds: layout/cluster.py netlists/cluster_core.sp
+	klayout -zz -r layout/cluster.py
+
+model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:
