@@ -24,7 +24,7 @@ TAP = 410
 GAP, GROUP_GAP, WELL_GAP = 300, 700, 1700
 STRAP_PITCH, TRUNK_PITCH = 460, 700
 CAPS = {"XCINT1": 19300, "XCINT2": 19540, "XCSH1": 19200, "XCSH2": 19200}   # square, side in nm
-CELL = 21740                          # cap array pitch
+CELL_X, CELL_Y = 23140, 21740         # cap array pitch; the wider gap between columns holds the far plates' vias
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -53,19 +53,20 @@ class Column:
         self.cell, self.width, self.y = layout.create_cell(name), width, 0
         self.left, self.right, self.items = [], [], []
 
-    def strip(self, net, y1, y2, x1, x2):
+    def strip(self, net, y1, y2, x1, x2, quiet=False):
+        """A contacted strip. A quiet strip has no met1 along it, only a contact at its right end."""
         yc = (y1 + y2) // 2
         first, last = cut_row(self.cell, "licon", x1, x2, yc, 170, 170)
         start, end = first - 80, max(last + 80, first + 320)
         rect(self.cell, "li", start, yc - 85, end, yc + 85)
-        mcon, _ = cut_row(self.cell, "mcon", start, end, yc, 170, 190)
+        mcon, _ = cut_row(self.cell, "mcon", end - 170 if quiet else start, end, yc, 170, 190)
         self.right.append((net, yc, mcon - 60))
 
-    def mos(self, kind, w, l, nets, gate):
+    def mos(self, kind, w, l, nets, gate, quiet=False):
         y = y0 = self.y
         for i, net in enumerate(nets):
             height = END if i in (0, len(nets) - 1) else MID
-            self.strip(net, y, y + height, 60, w - 60)
+            self.strip(net, y, y + height, 60, w - 60, quiet)
             y += height
             if i < len(nets) - 1:
                 yc, half = y + l // 2, max(135, l // 2)
@@ -124,67 +125,91 @@ inputs.gap(GROUP_GAP)
 inputs.tap("ptap", "VSS")
 inputs.finish()
 
-# Column B: NMOS switches, clamp and follower load
-nmos = Column("nmos", 5000)
-nmos.tap("ptap", "VSS")
+# Column B: NMOS switches, the clamp, and every device on CBUS and VREF, so that the column lines keep
+# to short straps of their own. The track switches are ordered so that a held top plate faces SBUS only
+# across its own gates, and their strips are contacted at one end only, to keep met1 of SBUS and Tk apart.
+transfers = Column("transfers", 5000)
+transfers.tap("ptap", "VSS")
 for pixel in range(1, 5):
-    nmos.mos("n", 420, 150, [f"DR{pixel}", "INT"], f"SWITCH{pixel}")
-nmos.mos("n", 4000, 150, ["INT", "C2"], "RST2")
-nmos.mos("n", 5000, 500, ["VDD", "INT", "VDD"], "VDI")
-nmos.tap("ptap", "VSS")
-nmos.mos("n", 4000, 2000, ["ISF", "VSS"], "ISF")
-nmos.mos("n", 4000, 2000, ["SBUS", "VSS"], "ISF")
+    transfers.mos("n", 420, 150, [f"DR{pixel}", "INT"], f"SWITCH{pixel}")
+transfers.mos("n", 4000, 150, ["INT", "C2"], "RST2")
+transfers.mos("n", 5000, 500, ["VDD", "INT", "VDD"], "VDI")
+transfers.tap("ptap", "VSS")
+transfers.mos("n", 2000, 150, ["T1", "T1"], "VS1B")
+transfers.mos("n", 4000, 150, ["T1", "SBUS"], "VS1", quiet=True)
+transfers.mos("n", 4000, 150, ["SBUS", "T2"], "VS2", quiet=True)
+transfers.mos("n", 2000, 150, ["T2", "T2"], "VS2B")
+transfers.tap("ptap", "VSS")
 for k in (1, 2):
-    nmos.mos("n", 4000, 150, ["SBUS", f"T{k}"], f"VS{k}")
-    nmos.mos("n", 2000, 150, [f"T{k}", f"T{k}"], f"VS{k}B")
-    nmos.mos("n", 4000, 150, ["VREF", f"T{k}", "VREF"], f"X{k}")
-    nmos.mos("n", 4000, 150, [f"B{k}", "CBUS"], f"X{k}")
-    nmos.mos("n", 1000, 150, [f"B{k}", "VRST"], f"BP{k}")
-    nmos.tap("ptap", "VSS")
-nmos.finish()
+    transfers.mos("n", 4000, 150, ["VREF", f"T{k}", "VREF"], f"X{k}")
+    transfers.mos("n", 4000, 150, [f"B{k}", "CBUS"], f"X{k}")
+transfers.tap("ptap", "VSS")
+transfers.gap(GROUP_GAP)
+first = len(transfers.items)
+transfers.tap("ntap", "VRST")
+for k in (1, 2):
+    transfers.mos("p", 4000, 150, ["CBUS", f"B{k}", "CBUS"], f"X{k}B")
+transfers.mark(["nwell"], first, 180, 180)
+transfers.gap(WELL_GAP)
+first = len(transfers.items)
+transfers.tap("ntap", "VREF")
+transfers.mos("p", 4000, 150, ["T1", "T1"], "VS1")
+transfers.mos("p", 4000, 150, ["VREF", "T1", "VREF", "T1", "VREF"], "X1B")
+transfers.mos("p", 4000, 150, ["SBUS", "T1", "SBUS"], "VS1B", quiet=True)
+transfers.mos("p", 4000, 150, ["SBUS", "T2", "SBUS"], "VS2B", quiet=True)
+transfers.mos("p", 4000, 150, ["VREF", "T2", "VREF", "T2", "VREF"], "X2B")
+transfers.mos("p", 4000, 150, ["T2", "T2"], "VS2")
+transfers.mark(["nwell"], first, 180, 180)
+transfers.finish()
 
-# Column C: PMOS in three n-wells, on VRST, VREF and VDD
-pmos = Column("pmos", 4000)
-first = len(pmos.items)
-pmos.tap("ntap", "VRST")
+# Column C: the pixel and reset PMOS on VRST, the dump, select and bottom-plate PMOS on VDD, the
+# follower load and the bottom-plate NMOS
+selects = Column("selects", 4000)
+first = len(selects.items)
+selects.tap("ntap", "VRST")
 for pixel in range(1, 5):
-    pmos.mos("p", 420, 150, [f"DR{pixel}", "INT"], f"SW{pixel}B")
-pmos.mos("p", 4000, 150, ["VRST", "INT", "VRST"], "RST1B")
-pmos.mos("p", 4000, 150, ["C2", "INT", "C2"], "RST2B")
-for k in (1, 2):
-    pmos.mos("p", 4000, 150, ["CBUS", f"B{k}", "CBUS"], f"X{k}B")
-pmos.mark(["nwell"], first, 180, 180)
-pmos.gap(WELL_GAP)
-first = len(pmos.items)
-pmos.tap("ntap", "VREF")
-for k in (1, 2):
-    pmos.mos("p", 4000, 150, ["SBUS", f"T{k}", "SBUS"], f"VS{k}B")
-    pmos.mos("p", 4000, 150, [f"T{k}", f"T{k}"], f"VS{k}")
-    pmos.mos("p", 4000, 150, ["VREF", f"T{k}", "VREF", f"T{k}", "VREF"], f"X{k}B")
-pmos.mark(["nwell"], first, 180, 180)
-pmos.gap(WELL_GAP)
-first = len(pmos.items)
-pmos.tap("ntap", "VDD")
+    selects.mos("p", 420, 150, [f"DR{pixel}", "INT"], f"SW{pixel}B")
+selects.mos("p", 4000, 150, ["VRST", "INT", "VRST"], "RST1B")
+selects.mos("p", 4000, 150, ["C2", "INT", "C2"], "RST2B")
+selects.mark(["nwell"], first, 180, 180)
+selects.gap(WELL_GAP)
+first = len(selects.items)
+selects.tap("ntap", "VDD")
 for pixel in range(1, 5):
-    pmos.mos("p", 420, 150, [f"DR{pixel}", "VDUMP"], f"SWITCH{pixel}")
+    selects.mos("p", 420, 150, [f"DR{pixel}", "VDUMP"], f"SWITCH{pixel}")
 for pixel in range(1, 5):
-    pmos.mos("p", 2000, 150, [f"FD{pixel}", "VDD"], f"SW{pixel}B")
+    selects.mos("p", 2000, 150, [f"FD{pixel}", "VDD"], f"SW{pixel}B")
 for k in (1, 2):
-    pmos.mos("p", 2000, 150, [f"B{k}", "VRST"], f"BP{k}B")
-pmos.mark(["nwell"], first, 180, 180)
-pmos.finish()
+    selects.mos("p", 2000, 150, [f"B{k}", "VRST"], f"BP{k}B")
+selects.mark(["nwell"], first, 180, 180)
+selects.gap(GROUP_GAP)
+selects.tap("ptap", "VSS")
+selects.mos("n", 4000, 2000, ["ISF", "VSS"], "ISF")
+selects.mos("n", 4000, 2000, ["SBUS", "VSS"], "ISF")
+for k in (1, 2):
+    selects.mos("n", 1000, 150, [f"B{k}", "VRST"], f"BP{k}")
+selects.tap("ptap", "VSS")
+selects.finish()
 
 # Cap array: Cint1 and Cint2 on one diagonal, Csh1 and Csh2 on the other; the strip is on the left
 ROWS = {"XCINT1": (0, 0), "XCSH2": (0, 1), "XCSH1": (1, 0), "XCINT2": (1, 1)}   # (column from the strip, row)
-MIDDLE = CELL                         # y of the channel between the rows
+PLATES = {"XCINT1": ("INT", "VSS"), "XCINT2": ("C2", "VSS"), "XCSH1": ("T1", "B1"), "XCSH2": ("T2", "B2")}
+MIDDLE = CELL_Y                       # y of the channel between the rows
 
-# Trunks: met3 tracks across the strip, 700 nm apart; T1 and C2 take the channel's two tracks
-BELOW = ["SBUS", "VDI", "INT", "VSS", "B1", "FD1", "FD2", "FD3", "FD4", "DR1", "DR2", "DR3", "DR4",
+# Trunks: met3 tracks across the strip, 700 nm apart, two of them in the channel. The held samples
+# (T1, B1, T2, B2) have quiet neighbours, because SBUS, INT and C2 swing by the full signal while a
+# sample waits for its read.
+BELOW = ["VDD", "VSS", "T1", "B1", "VDI", "INT", "SBUS", "FD1", "FD2", "FD3", "FD4", "DR1", "DR2", "DR3", "DR4",
          "SWITCH1", "SWITCH2", "SWITCH3", "SWITCH4"]
-ABOVE = ["ISF", "VREF", "T2", "B2", "VSS", "VS1", "VS1B", "VS2", "VS2B", "CBUS", "VRST", "VDD"]
+CHANNEL = ["C2", "VSS"]
+SHIELDS = {"VDD", "VSS", "VDI"}       # quiet trunks, drawn across the whole strip
+ABOVE = ["ISF", "VRST", "VDD", "T2", "B2", "VSS"]
 TRACKS = [(net, MIDDLE - 350 - TRUNK_PITCH * (i + 1)) for i, net in enumerate(BELOW)]
-TRACKS += [("T1", MIDDLE - 350), ("C2", MIDDLE + 350)]
+TRACKS += [(net, MIDDLE - 350 + TRUNK_PITCH * i) for i, net in enumerate(CHANNEL)]
 TRACKS += [(net, MIDDLE + 350 + TRUNK_PITCH * (i + 1)) for i, net in enumerate(ABOVE)]
+# Straps nearest the devices first: the column lines, then the held samples between quiet supplies
+ORDER = {"transfers.drains": ["SBUS", "VREF", "CBUS", "T1", "B1", "VSS", "B2", "T2", "VDD"],
+         "selects.drains": ["B1", "VSS", "B2", "VDD"]}
 
 # Place the columns with a bundle of met2 straps on each side
 straps = {}                           # (bundle, net) -> x
@@ -192,13 +217,17 @@ x = 0
 
 
 def bundle(name, nets, x):
-    for i, net in enumerate(dict.fromkeys(nets)):
+    order = ORDER.get(name, [])
+    nets = sorted(dict.fromkeys(nets), key=lambda net: order.index(net) if net in order else len(order))
+    if name.endswith(".gates"):
+        nets.reverse()
+    for i, net in enumerate(nets):
         straps[name, net] = x + 160 + i * STRAP_PITCH
-    return x + len(dict.fromkeys(nets)) * STRAP_PITCH + 300
+    return x + len(nets) * STRAP_PITCH + 300
 
 
 stubs = []                            # (bundle, net, y, x of the device end of the stub)
-for column in (inputs, nmos, pmos):
+for column in (inputs, transfers, selects):
     dy = MIDDLE - column.height // 2
     x = bundle(column.cell.name + ".gates", [net for net, *_ in column.left], x) + 700
     top.insert(db.CellInstArray(column.cell.cell_index(), db.Trans(x, dy)))
@@ -227,18 +256,26 @@ for (name, net), xs in straps.items():
             rect(top, "via2", xs - 100, y - 100, xs + 100, y + 100)
 for net, y in TRACKS:
     xs = [x for (_, n), x in straps.items() if n == net]
-    rect(top, "met3", min(xs) - 200, y - 180, STRIP if net in cap_nets else max(xs) + 200, y + 180)
+    if net in SHIELDS:
+        xs = list(straps.values())
+    rect(top, "met3", min(xs) - 200, y - 180, STRIP if net in cap_nets | SHIELDS else max(xs) + 200, y + 180)
 
-# Capacitors: top plate on the capm, met4 over via3; bottom plate on met3
-CENTRES = [STRIP + 1500 + max(CAPS.values()) // 2, STRIP + 1500 + max(CAPS.values()) // 2 + CELL]
-PLATES = {"XCINT1": ("INT", "VSS"), "XCINT2": ("C2", "VSS"), "XCSH1": ("T1", "B1"), "XCSH2": ("T2", "B2")}
+# Capacitors: top plate on the capm, met4 over via3; bottom plate on met3. The near column's plates run
+# straight into the strip. Of the far column, Csh1's plates reach the strip on met2 under Cint1, whose
+# VSS bottom plate shields them from INT; Cint2's run on met4 in the channel, its VSS between C2 and T2.
 tracks = {}
 for net, y in TRACKS:
     tracks.setdefault(net, []).append(y)
+near = STRIP + 1500 + max(CAPS.values()) // 2
+
+
+def via(layer, x, y):
+    rect(top, layer, x - 100, y - 100, x + 100, y + 100)
+
 
 for name, side in CAPS.items():
     column, row = ROWS[name]
-    cx, cy, half = CENTRES[column], MIDDLE + (2 * row - 1) * CELL // 2, side // 2
+    cx, cy, half = near + column * CELL_X, MIDDLE + (2 * row - 1) * CELL_Y // 2, side // 2
     left, bottom, right, top_edge = cx - half, cy - half, cx + half, cy + half
     rect(top, "capm", left, bottom, right, top_edge)
     rect(top, "met3", left - 140, bottom - 140, right + 140, top_edge + 140)
@@ -246,24 +283,30 @@ for name, side in CAPS.items():
     for y in range(bottom + 240, top_edge - 200, 1000):
         cut_row(top, "via3", left + 140, right - 140, y, 200, 800)
     upper, lower = PLATES[name]
-    y_upper = tracks[upper][0]
-    y_lower = tracks[lower][row] if lower == "VSS" else tracks[lower][0]
-    if column == 0:
-        # near column: met4 and met3 straight from the trunk ends
-        rect(top, "via3", STRIP - 300, y_upper - 100, STRIP - 100, y_upper + 100)
+    y_upper, y_lower = tracks[upper][0], tracks[lower][1 if name == "XCINT2" else 0]
+    gap = near + CELL_X // 2              # centre of the gap between the columns
+    if name in ("XCINT1", "XCSH2"):
+        via("via3", STRIP - 200, y_upper)
         rect(top, "met4", STRIP - 365, y_upper - 200, left + 400, y_upper + 200)
         rect(top, "met3", STRIP - 400, y_lower - 180, left, y_lower + 180)
+    elif name == "XCSH1":
+        rect(top, "met4", gap - 465, y_upper - 200, left + 400, y_upper + 200)
+        rect(top, "met3", gap - 400, y_upper - 200, gap + 400, y_upper + 200)
+        via("via3", gap - 200, y_upper)
+        via("via2", gap + 200, y_upper)
+        rect(top, "met3", left - 600, y_lower - 200, left, y_lower + 200)
+        via("via2", left - 350, y_lower)
+        for y, end in ((y_upper, gap + 385), (y_lower, left - 165)):
+            rect(top, "met2", STRIP - 385, y - 160, end, y + 160)
+            via("via2", STRIP - 200, y)
     else:
-        # far column: the top plate reaches the channel between the rows, the bottom plate runs on met2
-        # under the near capacitor from a ledge in the gap between the columns
-        reach = y_upper + (200 if row == 0 else -200)
-        rect(top, "met4", left + 200, top_edge if row == 0 else bottom, left + 600, reach)
-        rect(top, "via3", STRIP - 300, y_upper - 100, STRIP - 100, y_upper + 100)
+        rect(top, "met4", left + 200, bottom, left + 600, y_upper - 200)
         rect(top, "met4", STRIP - 365, y_upper - 200, left + 600, y_upper + 200)
-        rect(top, "met3", left - 600, y_lower - 250, left, y_lower + 250)
-        rect(top, "via2", left - 450, y_lower - 100, left - 250, y_lower + 100)
-        rect(top, "met2", STRIP - 385, y_lower - 160, left - 165, y_lower + 160)
-        rect(top, "via2", STRIP - 300, y_lower - 100, STRIP - 100, y_lower + 100)
+        via("via3", STRIP - 200, y_upper)
+        rect(top, "met3", left - 600, y_lower - 200, left, bottom + 400)
+        via("via3", left - 350, y_lower)
+        rect(top, "met4", STRIP - 365, y_lower - 200, left - 185, y_lower + 200)
+        via("via3", STRIP - 200, y_lower)
 
 
 # Port labels: on the trunk where the net has one, else on its strap
