@@ -63,6 +63,7 @@ class Column:
         self.right.append((net, yc, mcon - 60))
 
     def mos(self, kind, w, l, nets, gate, quiet=False):
+        """One device of len(nets) - 1 fingers stacked upwards; nets of its strips from the bottom."""
         y = y0 = self.y
         for i, net in enumerate(nets):
             height = END if i in (0, len(nets) - 1) else MID

@@ -95,14 +95,19 @@ Made by `python3 doc/results.py` from the run `make test` (`signoff run signoff/
 
     make sim RANGE=high CORNER=tt    # 50 nA on each pixel in turn: swing, capacity, settling, power
     make sweep RANGE=low             # integration-time sweep: nonlinearity (CORNER=tt unless given)
+    make layout                      # the drawn cluster core: build/layout/cluster_core.gds
     make test                        # the whole sign-off, then the list of what is still open
 
 `make test` is the project's test command: it runs `signoff run signoff/clustershare.toml` and prints
 `signoff/pending`. `signoff` is a tool this project needs (it is on the chip machine's PATH, with ngspice
 45 and Icarus Verilog, which the benches use); its last line is the verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`. `make layout`,
-`make model` and `make datasheet` are not built yet and say so. `make seqtest` runs the sequencer's own
-testbench.
+signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`. `make model` and
+`make datasheet` are not built yet and say so. `make seqtest` runs the sequencer's own testbench.
+
+`make layout` draws the cluster core with klayout.db (`layout/cluster.py`, picture in
+`doc/cluster_layout.png`), and `signoff run signoff/cluster.toml` judges it: DRC, LVS, a C-only extraction
+and the `cluster_cap` bench on the extracted core. The slice's configuration simulates that extraction, so
+the GDS must be built before `make test`.
 
 The benches are plain ngspice decks in `benches/`; the system benches run the slice with the sequencer in
 ngspice's d_cosim (Icarus Verilog, `make vvp` builds it) and `benches/post.py` computes their figures from
