@@ -44,18 +44,18 @@ XDMP4 DR4 SWITCH4 VDUMP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29}
 *---------------------------------------------------------------------------------------------------
 * Integration node.
 * Reset: PMOS from VRST (gate low while RST1 is high). W=8, n-well on VRST (INT never rises above it):
-* no body effect, so Vsg = VRST ~1.1 V still drives it well at ss_cold, 1.62 V, where the first cut's W=2
+* no body effect, so Vsg = VRST ~1.1 V still drives it well at ss_cold, 1.62 V, where a W=2 device
 * with its well on VDD left INT 4.2 mV short of VRST after 250 ns. L=0.15 keeps its injection small
 * (a fixed pedestal, the same for every pixel).
 XRST1 INT RST1B VRST VRST sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 * Range: transmission gate INT-C2 (INT 0.2 to 1.1 V, R14); carries half the pixel current and the reset of
 * Cint2. PMOS n-well on VRST (INT and C2 never rise above it): less body effect at ss_cold, 1.62 V.
 * N W=4, P W=8: the TG's worst Ron at ss_cold (INT ~0.85 V, both devices near threshold) drops 4x from
-* the first cut's 1/2 um (~0.4 MOhm there), so C2 lags INT by well under 1 mV at 25 nA (linearity).
+* a 1/2 um gate (~0.4 MOhm there), so C2 lags INT by well under 1 mV at 25 nA (linearity).
 XRST2N INT RST2 C2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 XRST2P INT RST2B C2 VRST sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 * Cint1: all of INT in the low range together with INT's parasitics (~30 fF at tt): 0.78 pF in all.
-* (19.3+0.15)^2 x 2.0 fF/um2 = 0.757 pF; 4% above the first cut, which gave C_high = 1.32 pF at cap low.
+* (19.3+0.15)^2 x 2.0 fF/um2 = 0.757 pF; 4% above the size that gave C_high = 1.32 pF at cap low.
 XCINT1 INT VSS sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 * Cint2 = Cint1 + INT's parasitics, so that C_high = 2 x C_low = 1.56 pF typical (>= 1.33 pF at cap low,
 * architecture budget, with ~3% to spare). (19.54+0.15)^2 x 2.0 fF/um2 = 0.776 pF, plus the RST2 junctions on C2.
@@ -87,8 +87,10 @@ XISFL SBUS ISF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad={4*0.29} as={4*0.29} p
 
 *---------------------------------------------------------------------------------------------------
 * Sample capacitors (bottom-plate sampling). 19.2 x 19.2 um: (19.2+0.15)^2 x 2.0 fF/um2 = 0.75 pF = Cf.
-XCSH1 T1 B1 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-XCSH2 T2 B2 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+* Bk on the top plate (capm): the held bottom-plate node then has almost no capacitance to the substrate,
+* which would turn Tk's movement after the sample into a change across Csh (R2); Tk takes the met3 plate.
+XCSH1 B1 T1 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+XCSH2 B2 T2 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 * Track: SBUS (0.65 to 1.25 V: the native follower sits ~0.12 V ABOVE INT) to Tk, transmission gate.
 * P W=8 in an n-well on VREF (the follower's dark output, the highest SBUS and Tk reach): less body effect,
 * so that P and N overlap around 0.8 to 0.95 V at ss_cold, 1.62 V (R14). N W=4. Tracking lag at the 50 nA
@@ -116,21 +118,20 @@ XBPN1 B1 BP1 VRST VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29}
 XBPP1 B1 BP1B VRST VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XBPN2 B2 BP2 VRST VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 XBPP2 B2 BP2B VRST VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* Transfer: Tk to VREF (~1.22 V at tt: the follower's dark output) and Bk to CBUS (virtual ground at VCM), transmission gates.
-* At ss_cold the ~1.1 V nodes sit in the TG's weak zone and Ron x (Csh + lines) sets the column's settling
-* (OTA helper, ideal lines: ~390 ns with 1/2 um, 188 ns with 2/4, 134 ns with 4/8; settling bench at ss_cold
-* with 4/8 on both sides: 235 ns, with 8/16 on both: 155 ns).
-* Tk side (carries the 0.5 V step): N 8, P 16, the PMOS's well on VREF (Tk never rises above it): no body
-* effect. Bk side (small step): N 4, P 8, the PMOS's well on VRST (~VCM): kept small, since Bk's junctions
-* set how much of Tk's movement after the sample shows across Csh (R2); Bk rises at most ~70 mV above it
-* for a few ns at the start of a transfer.
+* Transfer: Tk to VREF (~1.22 V at tt: the follower's dark output) and Bk to CBUS (virtual ground at VCM).
+* Tk side, transmission gate (carries the 0.5 V step, through the TG's weak zone near 1 V at ss_cold):
+* N 8, P 16, the PMOS's well on VREF (Tk never rises above it), so no body effect. Settling bench at
+* ss_cold with 4/8 um here: 235 ns; with 8/16: 155 ns.
+* Bk side, PMOS alone (R14 allows it: Bk and CBUS both sit near 1.1 V, where Vsg ~1.1 V turns it fully on
+* at every corner, while an NMOS would be off at ss_cold). W=2, well on VRST: a few kOhm in series with
+* Csh, a pole far above the loop's crossover. Every cluster of the column hangs this switch on CBUS, so its
+* junction and overlap set most of the line's capacitance (beta and settling): the first layout's 4/8 um
+* gate put 28 fF a cluster on CBUS, 4 pF for 128 clusters.
 XXTN1 T1 X1 VREF VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 XXTP1 T1 X1B VREF VREF sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
-XXBN1 B1 X1 CBUS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-XXBP1 B1 X1B CBUS VRST sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+XXBP1 B1 X1B CBUS VRST sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XXTN2 T2 X2 VREF VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 XXTP2 T2 X2B VREF VREF sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
-XXBN2 B2 X2 CBUS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-XXBP2 B2 X2B CBUS VRST sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+XXBP2 B2 X2B CBUS VRST sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
 .ends cluster_core
