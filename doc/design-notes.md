@@ -1,10 +1,10 @@
 # Design notes
 
 Each design failure met while building Clustershare, with its cause and its fix (or what is still open).
-Runs are named by their bench and corner (`signoff sim signoff/clustershare.toml BENCH --corner C`) or by
-the helper's development deck that showed them.
+Runs are named by their bench and corner (`signoff sim signoff/clustershare.toml BENCH --corner C`). Where
+a block's own development deck showed a failure and that deck was not kept, the note says so.
 
-## First cut (issue 2)
+## First cut
 
 **Sequencer outputs scrambled in d_cosim.** The first fixture listed the d_cosim nodes least significant
 bit first; ngspice's d_cosim takes the first node of a list as the vector's most significant bit, so
@@ -29,19 +29,19 @@ own photocurrent (570 nA, drawn from VDD by the dump-line driver) and was taken 
 the 0.1 uA branches were still settling. Split by block (bias 0.0104, column 0.0114, both settled). Fix:
 the detectors return through VDGND, the bench subtracts their current, and waits 40 us: 0.0113 at tt.
 
-**Bias: wake stalled at ss_cold** (bias and refs helper's `bias_wake` run). Switching the 99-unit master
+**Bias: wake stalled at ss_cold** (a bias-and-refs development deck, not kept). Switching the 99-unit master
 device by its gate left a 1/100-current node to recharge; fix: an NMOS switch in its drain.
 
-**Column reset slow at ss_cold** (OTA helper's `ota_settling` run): the CR switch at 4/8 um against ~1.7 pF
+**Column reset slow at ss_cold** (an OTA development deck, not kept): the CR switch at 4/8 um against ~1.7 pF
 on CBUS reset in 208 ns; 16/32 um resets in 160 ns for a fixed 3 mV dark offset, the same for every pixel.
 
-**VCM outside 1.06 to 1.12 V at the cold corners** (bias and refs helper's `refs_levels` runs): 1.1217 V at
+**VCM outside 1.06 to 1.12 V at the cold corners** (refs development decks, not kept): 1.1217 V at
 ss_cold and 1.1361 V at ff_cold. Cause: the resistor-free level core (two stacked diodes less a native
 follower) drifts about -0.5 mV/K and 53 mV/V; three bounded searches of core topologies reached +-33 to
-+-39 mV around 1.09 V (recorded in the helper's notes). Effect: the loop bench's gain at the dark level
++-39 mV around 1.09 V (the searches' own records were not kept). Effect: the loop bench's gain at the dark level
 stays >= 77.7 dB at every corner, so no row is lost; the budget is missed and open.
 
-**Transmission gates dead at ss_cold** (cluster helper's `cluster_inject` and `cluster_swing` runs): around
+**Transmission gates dead at ss_cold** (cluster development decks, not kept): around
 0.8 to 0.95 V at 1.62 V and -40 C neither device of a gate conducts (R14), so the track switch lagged
 11.7 mV behind the follower and RST2 bent the high range (0.81% nonlinearity). Fix, in two rounds: the
 PMOS wells of the pixel, reset, RST2 and bottom-side transfer gates on VRST and those of the track and
@@ -50,10 +50,10 @@ Tk take back the track switch's channel charge. `linearity` at ss_cold: 0.151% h
 `readout` sample_error_pct 0.039% at ss_cold. A native nfet_03v3_nvt switch was tried and refused: it
 conducts well (340 to 900 Ohm) but is depletion-mode (0.3 uA off at ss_cold, 40 uA at ff_hot).
 
-**C_high 1.31 to 1.33 pF at cap low** (cluster helper's `cluster_swing`): the MIM's edge term shrinks at
+**C_high 1.31 to 1.33 pF at cap low** (a cluster development deck, not kept): the MIM's edge term shrinks at
 cap low on top of the -11% an area. Fix: Cint1 and Cint2 2.5% larger: 1.396 pF at ss_cold (`readout`).
 
-**Reset 4.2 mV short at ss_cold** (bias and refs helper's `refs_vrst`, the cluster's W=2 PMOS): fix: RST1
+**Reset 4.2 mV short at ss_cold** (a refs development deck, not kept; the cluster's W=2 PMOS): fix: RST1
 W=8 with its well on VRST.
 
 **Column settling 294 ns at ss_cold** (`settling`, after the cluster's first changes): the XFER gates at
@@ -62,17 +62,17 @@ switch's charge; 8/16 um on the top side (well on VREF), 4/8 um on the bottom si
 
 **Crosstalk after a saturated pixel: 0.42% of full swing** (`overload`, tt). The pixel read after a
 saturated one read 3.4 mV toward dark, dim or dark alike; with the first pixel dark the pair agreed to
-0.01 mV. Cause (second-round cluster helper, inner nodes of `overload`): the read of the pixel before
+0.01 mV. Cause (inner nodes of `overload`): the read of the pixel before
 happens while the 500 nA pixel integrates, and Csh1 tracked SBUS with its bottom plate on VCM, so VCM
 supplied Csh x dSBUS/dt (~0.2 uA) for the 2.8 us that INT slewed; VCM, the OTA's + input, sat 1.57 mV low
 through that read. Fix: the bottom plates track on VRST (the same level from the same refs core; no read
 references it). 0.0007% at tt, at most 0.019% over the corners. Consequence, for the array: VRST now
-carries the tracking current of every cluster of a column at once (noted for R12).
+carries the tracking current of every cluster of a column at once (noted for R18).
 
-**Read noise 599 to 636 uV rms against the 300 uV stretch row** (`noise`, all corners, first-cut refs).
-Cause (noise helper's per-device breakdown at tt, at OUT): the reference lines' low-frequency noise, the
+**Read noise 599 to 636 uV rms against the 300 uV stretch row** (`noise`, all corners, the first refs).
+Cause (a per-device .noise breakdown at tt, at OUT, in a development deck not kept): the reference lines' low-frequency noise, the
 level core stacks 439 uV and the VCM follower 333 uV, far above the budget's kT/C terms; decoupling
-alone (ideal 20 pF on five nodes) only reached 325 uV. Fix (second-round refs): each line's gate or
+alone (ideal 20 pF on five nodes) only reached 325 uV. Fix: each line's gate or
 level is filtered below 0.1 Hz by a pseudo-diode (a PMOS with gate and well on the filtered side, no dc
 current) into MIM; VCM, which since the cluster's change feeds only the OTA's + gate, is V0 through a
 pseudo-diode onto 6 pF with no driver; a start-up node closes a switch across each pseudo-diode for
@@ -81,7 +81,7 @@ filtered nodes' dc level rests on the pseudo-diodes' and junctions' leakage, whi
 gmin (about 1e12 Ohm); in silicon it may move each level by up to some tens of mV, and VCM creeps about
 1 uV/us in simulation as the OTA's input kicks are rectified (listed in `signoff/pending`).
 
-**Column settling tail from VCM** (OTA helper's `ota_settling`, ss_cold 192 to 217 ns): the OTA's input
+**Column settling tail from VCM** (an OTA development deck, not kept; ss_cold 192 to 217 ns): the OTA's input
 pair kicked the VCM line ~7 mV at each transfer and its native follower recovered with a ~45 ns tail.
 Fix: VCM on 6 pF (above), and the VREF replica at 4 fingers (8 uA, the pixel follower's density):
 `settling` 126 to 151 ns over the corners.
