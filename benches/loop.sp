@@ -1,13 +1,16 @@
-Clustershare loop: loop gain of the column stage in its charge-transfer configuration
-* The transfer as the slice makes it: the bias block, refs, the OTA, Cf and the open CR switch of
-* netlists/column.sp, and the cluster with CT high and SW low, so Csh1 sits between VREF and the column
-* line through the real XFER1 gates; 2.5 pF on CBUS and 3.5 pF on the VREF line, 10 pF on OUT.
-* The loop closes inside the column cell, so Cf and the CR gate are repeated here to break it: keep them
-* equal to netlists/column.sp. The loop is broken between the column line and the OTA's inverting input
-* by Middlebrook's voltage and current injections; a dc-only path (1e15 H) holds OUT at the dark level
-* (vshift = 0) and at VCM - 0.5 V (vshift = 0.5), the two ends of the output range (R4, R11).
-* Figures: pm_deg, ugf_mhz (the worse end), gain_db (the OTA's open-loop gain at 10 Hz, the worse end),
-* and each end's.
+Clustershare loop: loop gain of the column stage in its charge-transfer and reset configurations
+* The column stage as the slice builds it: the bias block, refs, the OTA and column_feedback (Cf, the CR
+* gate and its inverter) of netlists/column.sp, with the cluster on the column line, 2.5 pF on CBUS,
+* 3.5 pF on the VREF line and 10 pF on OUT. The loop closes inside the column cell, so the bench builds
+* the stage from the same subcircuits and breaks it between the column line and the OTA's inverting input
+* with Middlebrook's voltage and current injections.
+* Transfer (CT high, SW low, CR open): Csh1 sits between VREF and the column line through the real XFER1
+* gates. A dc-only path (1e15 H) holds OUT at the dark level (vshift = 0) and at VCM - 0.5 V
+* (vshift = 0.5), the two ends of the output range (R4, R11).
+* Reset (CR high, CT low): unity feedback through the CR gate, XFER open (R15). The dc path stays in at
+* vshift = 0, where it agrees with the CR gate and carries no current.
+* Figures: pm_deg, ugf_mhz and gain_db (the OTA's open-loop gain at 10 Hz), each the worse end of the
+* transfer, with each end's; pm_reset_deg and ugf_reset_mhz.
 .include netlists/column.sp
 .include netlists/cluster.sp
 VDD vdd 0 {vdd}
@@ -16,28 +19,34 @@ IREF vddref iref 10u
 xbias vdd 0 iref vdd iota irefs isf bias
 xrefs vdd 0 irefs vrst vdump vdi vcm vref refs
 xota vdd 0 vcm inm out iota ota
-xcf out cbus sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xcrn cbus 0 out 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
-xcrp cbus vdd out vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
-xclu vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vcm vref cbus lo lo lo lo lo lo lo lo lo vdd
+xfb vdd 0 out cbus cr column_feedback
+xclu vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vcm vref cbus lo lo lo lo lo lo lo lo lo ct
 + cluster
 VLO lo 0 0
+VCR cr 0 0
+VCT ct 0 {vdd}
 .include benches/detectors.inc
 CLINE cbus 0 2.5p
 CVREF vref 0 3.5p
 CLOAD out 0 10p
+
 * dc-only path: CBUS = OUT + vshift, so the loop holds OUT at VCM - vshift
 EFB fbdc out vdd 0 0
 VSHIFT fbdc2 fbdc 0
 LBIG fbdc2 cbus 1e15
+
 * injections at the break between the line and the OTA's inverting input
 VINJ inm cbus 0 ac 1
 IINJ 0 cbus 0 ac 0
+
 .control
 set num_threads=1
-* --- dark end ---
+let vddv = @vdd[dc]
+
+* transfer, dark end
 op
-let vout_dark = v(out)
+let vout = v(out)
+set vout_dark = "$&vout"
 ac dec 20 10 1g
 let tv = -v(cbus)/v(inm)
 let a = -v(out)/v(inm)
@@ -53,12 +62,14 @@ meas ac ugf0 when tdb=0
 meas ac ph0 find tph at=ugf0
 let adb = db(ac1.a)
 meas ac gain0 find adb at=10
-* --- low end: OUT at VCM - 0.5 V ---
+
+* transfer, OUT at VCM - 0.5 V
 alter vshift dc = 0.5
 alter @vinj[acmag] = 1
 alter @iinj[acmag] = 0
 op
-let vout_low = v(out)
+let vout = v(out)
+set vout_low = "$&vout"
 ac dec 20 10 1g
 let tv = -v(cbus)/v(inm)
 let a = -v(out)/v(inm)
@@ -74,16 +85,43 @@ meas ac ugf1 when tdb=0
 meas ac ph1 find tph at=ugf1
 let adb = db(ac3.a)
 meas ac gain1 find adb at=10
-* --- figures ---
+
+* reset: CR closed, XFER open
+alter vshift dc = 0
+alter vcr dc = $&vddv
+alter vct dc = 0
+alter @vinj[acmag] = 1
+alter @iinj[acmag] = 0
+op
+let vout = v(out)
+set vout_reset = "$&vout"
+ac dec 20 10 1g
+let tv = -v(cbus)/v(inm)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 10 1g
+let ix = -i(vinj)
+let ti = (1 - ix)/ix
+let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf2 when tdb=0
+meas ac ph2 find tph at=ugf2
+
+* figures
 let pm_dark_deg = 180 + ac2.ph0
-let pm_low_deg = 180 + ph1
+let pm_low_deg = 180 + ac4.ph1
 let pm_deg = min(pm_dark_deg, pm_low_deg)
-let ugf_mhz = min(ac2.ugf0, ugf1)/1e6
+let ugf_mhz = min(ac2.ugf0, ac4.ugf1)/1e6
 let gain_dark_db = ac2.gain0
-let gain_low_db = gain1
+let gain_low_db = ac4.gain1
 let gain_db = min(gain_dark_db, gain_low_db)
-let vout_dark_v = op1.vout_dark
-let vout_low_v = op2.vout_low
-print vout_dark_v vout_low_v pm_dark_deg pm_low_deg pm_deg ugf_mhz gain_dark_db gain_low_db gain_db
+let pm_reset_deg = 180 + ph2
+let ugf_reset_mhz = ugf2/1e6
+let vout_dark_v = $vout_dark
+let vout_low_v = $vout_low
+let vout_reset_v = $vout_reset
+print vout_dark_v vout_low_v vout_reset_v pm_dark_deg pm_low_deg pm_deg ugf_mhz gain_dark_db gain_low_db gain_db
+print pm_reset_deg ugf_reset_mhz
 .endc
 .end
