@@ -1,8 +1,9 @@
 Clustershare read noise: sampled noise of each phase, referred to OUT (architecture "Budgets", R13)
 * The slice as the settling and loop benches build it: bias, the column stage (refs, OTA, Cf, CR) of
 * netlists/column.sp and the cluster, with 2.5 pF on CBUS and 3.5 pF on the VREF line, 10 pF on OUT and the
-* detector model (1 GOhm || 500 fF) on DET1..4. Controls are held by 0/vdd sources, one configuration a
-* phase of the read of pixel 1 (on Csh1) while pixel 2 integrates (on Csh2), high range (RST2 closed).
+* detector model (1 GOhm || 500 fF) on DET1..4. Controls are held by 0/vdd sources behind their drivers and
+* lines (benches/drivers.inc), one configuration a phase of the read of pixel 1 (on Csh1) while pixel 2
+* integrates (on Csh2), high range (RST2 closed).
 * A switch that opens freezes the noise of the node it leaves: each term is the .noise of that node
 * integrated from fmin to fmax (kT/C comes out of the integral; no capacitance is typed in), then
 * referred to OUT with a gain that an .ac run of this deck measures at fgain in the configuration that
@@ -47,18 +48,30 @@ CBUSL cbus 0 2.5p
 CVREFL vref 0 3.5p
 CLOAD out 0 10p
 .include benches/detectors.inc
-* control levels (0/vdd), set per phase in .control
-VRST1 rst1 0 0
-VRST2 rst2 0 {vdd}
-VS1 s1 0 0
-VS2 s2 0 0
-VS3 s3 0 0
-VS4 s4 0 0
-VVSH1 vsh1 0 0
-VVSH2 vsh2 0 0
-VSW sw 0 0
-VCR cr 0 0
-VCT ct 0 0
+* control levels (0/vdd), set per phase in .control, through each line's driver
+.include benches/drivers.inc
+VRST1 drst1 0 0
+VRST2 drst2 0 {vdd}
+VS1 ds1 0 0
+VS2 ds2 0 0
+VS3 ds3 0 0
+VS4 ds4 0 0
+VVSH1 dvsh1 0 0
+VVSH2 dvsh2 0 0
+VSW dsw 0 0
+VCR dcr 0 0
+VCT dct 0 0
+xlrst1 drst1 rst1 ctl_line c=0.8p
+xlrst2 drst2 rst2 ctl_line c=1.7p
+xls1 ds1 s1 ctl_line c=1p
+xls2 ds2 s2 ctl_line c=1p
+xls3 ds3 s3 ctl_line c=1p
+xls4 ds4 s4 ctl_line c=1p
+xlvsh1 dvsh1 vsh1 ctl_line c=1.27p
+xlvsh2 dvsh2 vsh2 ctl_line c=1.27p
+xlsw dsw sw ctl_line c=1.18p
+xlct dct ct ctl_line c=1.27p
+xlcr dcr cr ctl_line r=1k c=0.1p
 * dc path CBUS = OUT (noiseless, open above ~1 mHz): the floating column line gets a dc level
 EFB fbdc 0 out 0 1
 LFB fbdc cbus 1e15

@@ -1,14 +1,15 @@
 Clustershare settling: a 0.5 V column output step through the real transfer switches and VREF
 * Column stage (OTA, Cf, CR, refs) and bias with the cluster's own pixel, sample and transfer path, loads
-* as in the slice: 2.5 pF on CBUS and 3.5 pF on the VREF line, 10 pF on OUT (issue 4, case 1).
+* as in the slice: 2.5 pF on CBUS and 3.5 pF on the VREF line, 10 pF on OUT. Every control reaches the
+* slice through its driver and line (benches/drivers.inc) from a 1 ns edge, as the sequencer's do.
 * Csh1 is charged through the real chain: INT is reset to VRST until 1 us, then pixel 1 integrates the
 * current ipix for 4 us and VSH1 opens at 5 us (the sample). CR stays closed until 5.5 us, a gap of half a
 * cycle, then CT is held for 1.5 us, well past 250 ns, so that the step's final value is seen.
 * Run 1 measures the step for ipix = 200 nA; run 2 scales ipix to a 0.5 V step.
-* settle_ns: from CT rising until OUT stays within 0.1% of the step around its final value (OUT at 1.45 us
-* after CT). static_error_pct: the final step against the ideal (Csh/Cf) x ((VREF - CBUS) - (T1 - B1)),
-* the charge that the transfer moves, with Csh = Cf drawn alike. vref_err_uv: VREF's distance from its
-* final value 250 ns after CT rises.
+* settle_ns: from CT rising at its driver until OUT stays within 0.1% of the step around its final value
+* (OUT at 1.45 us after CT). static_error_pct: the final step against the ideal (Csh/Cf) x ((VREF - CBUS)
+* - (T1 - B1)), the charge that the transfer moves, with Csh = Cf drawn alike. vref_err_uv: VREF's
+* distance from its final value 250 ns after CT rises. dark_offset_mv: OUT after CR opens, less VCM.
 .param ipix=200n
 .include netlists/column.sp
 .include netlists/cluster.sp
@@ -24,20 +25,34 @@ CBUSL cbus 0 2.5p
 CVREFL vref 0 3.5p
 CLOAD out 0 10p
 .include benches/detectors.inc
-VRST1 rst1 0 PWL(0 {vdd} 1u {vdd} 1.0005u 0)
-VRST2 rst2 0 {vdd}
-VS1 s1 0 {vdd}
-VS2 s2 0 0
-VS3 s3 0 0
-VS4 s4 0 0
-VVSH1 vsh1 0 PWL(0 {vdd} 5u {vdd} 5.0005u 0)
-VVSH2 vsh2 0 0
-VSW sw 0 0
-VCR cr 0 PWL(0 {vdd} 5.5u {vdd} 5.5005u 0)
-VCT ct 0 PWL(0 0 5.75u 0 5.7505u {vdd} 7.25u {vdd} 7.2505u 0)
+.include benches/drivers.inc
+
+* controls: 1 ns edges into each line's driver
+VRST1 drst1 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
+VRST2 drst2 0 {vdd}
+VS1 ds1 0 {vdd}
+VS2 ds2 0 0
+VS3 ds3 0 0
+VS4 ds4 0 0
+VVSH1 dvsh1 0 PWL(0 {vdd} 5u {vdd} 5.001u 0)
+VVSH2 dvsh2 0 0
+VSW dsw 0 0
+VCR dcr 0 PWL(0 {vdd} 5.5u {vdd} 5.501u 0)
+VCT dct 0 PWL(0 0 5.75u 0 5.751u {vdd} 7.25u {vdd} 7.251u 0)
+xlrst1 drst1 rst1 ctl_line c=0.8p
+xlrst2 drst2 rst2 ctl_line c=1.7p
+xls1 ds1 s1 ctl_line c=1p
+xls2 ds2 s2 ctl_line c=1p
+xls3 ds3 s3 ctl_line c=1p
+xls4 ds4 s4 ctl_line c=1p
+xlvsh1 dvsh1 vsh1 ctl_line c=1.27p
+xlvsh2 dvsh2 vsh2 ctl_line c=1.27p
+xlsw dsw sw ctl_line c=1.18p
+xlct dct ct ctl_line c=1.27p
+xlcr dcr cr ctl_line r=1k c=0.1p
 .control
 set num_threads=1
-save v(out) v(vref) v(xclu.xcore.t1) v(xclu.xcore.b1) v(cbus)
+save v(out) v(vref) v(vcm) v(xclu.xcore.t1) v(xclu.xcore.b1) v(cbus)
 tran 0.2n 7.25u 0 2n
 meas tran out0 find v(out) at=5.74u
 meas tran outf find v(out) at=7.2u
@@ -52,6 +67,7 @@ meas tran outf find v(out) at=7.2u
 meas tran vreff find v(vref) at=7.2u
 meas tran b1held find v(xclu.xcore.b1) at=5.74u
 meas tran cbusf find v(cbus) at=7.2u
+meas tran vcm0 find v(vcm) at=5.74u
 meas tran vref250 find v(vref) at=6.0u
 let step = out0 - outf
 let band = 1e-3 * abs(step)
@@ -66,5 +82,7 @@ echo "step_v = $&step"
 echo "settle_ns = $&settle_ns"
 echo "static_error_pct = $&static_error_pct"
 echo "vref_err_uv = $&vref_err_uv"
+let dark_offset_mv = (out0 - vcm0) * 1e3
+echo "dark_offset_mv = $&dark_offset_mv"
 .endc
 .end
