@@ -11,14 +11,22 @@
 * Cf = 0.75 pF MIM (2.0 fF/um2 x (19.2 + 0.15 um)^2), the same drawn size as Csh for gain -1
 XCF   OUT CBUS sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 * CR transmission gate across Cf: both nodes sit near VCM (~1.1 V), where an NMOS alone is off at
-* ss_cold (R14) and the PMOS carries the current. R_on x ~1.7 pF on CBUS is a pole inside the ~25 MHz
-* reset loop: W 16/32 um brings the reset at ss_cold to ~160 ns (4/8: ~210 ns) for ~3 mV of fixed
-* charge-injection offset on the dark level (the same for every pixel).
-XCRN  CBUS CR OUT VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
-XCRP  CBUS crb OUT VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=1 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
-* local inverter for the PMOS gate of the CR switch (1/0.5 um: ~60 fF of gate, edges of a few ns)
-XINP  crb CR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-XINN  crb CR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+* ss_cold (R14) and the PMOS carries the current. With CR closed the OTA runs at unity feedback through
+* this gate, and R_on against the ~3.3 pF on CBUS is a pole near the reset loop's crossover (R15):
+* 16/32 um cost 20 deg of phase margin at ss_cold, 128/160 about 7.
+* The NMOS is wider than it needs for R_on so that its channel charge cancels the PMOS's: the dark level
+* moves from -26 to -17 mV at ss_hot and from -18 to -3 mV at tt (fixed, the same for every pixel).
+* CBUS takes the inner diffusions of the fingers, OUT the outer ones, to keep CBUS's capacitance down.
+XCRN  CBUS CR OUT VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad={128*0.29/2} as={9*8*0.29} pd={128+16*0.29} ps={9*2*(8+0.29)}
+XCRP  CBUS crb OUT VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad={160*0.29/2} as={9*10*0.29} pd={160+16*0.29} ps={9*2*(10+0.29)}
+* local inverter for the PMOS gate (~0.3 pF): edges of ~2 ns
+XINP  crb CR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+XINN  crb CR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+
+* estimated wire loads
+CWCB  CBUS VSS 8f   $ est. 80 um: Cf, the CR gate and the OTA's input
+CWOUT OUT  VSS 10f  $ est. 100 um: the OTA's output to Cf, the CR gate and the port
+CWCRB crb  VSS 4f   $ est. 40 um
 .ends column_feedback
 
 .subckt column VDD VSS CBUS OUT IOTA IREFS CR VRST VDUMP VDI VCM VREF

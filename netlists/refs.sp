@@ -150,4 +150,22 @@ XPDI VDIR PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=8 ad={0.8*0.29} as={0.8*0.2
 XRDI VDIR VDI VDI VDI sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XCDI VDI VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
+*---------------------------------------------------------------------------------------------------
+* Estimated wire loads inside the block (about 100 x 100 um under its MIM), 0.1 fF/um (met1-met2),
+* removed once it is drawn. The column lines themselves are the benches' loads.
+CWIR IREFS VSS 15f  $ est. 150 um: the gates of every sink
+CWPB PB    VSS 10f  $ est. 100 um: the PMOS mirror gates
+CWV0 V0    VSS 15f  $ est. 150 um: core follower to the VCM, VREF and VDI branches
+CWTF TOPRF VSS 8f   $ est. 80 um
+CWTR TOPR  VSS 3f   $ est. 30 um
+CWTC TOPC  VSS 3f   $ est. 30 um
+CWVF V0F   VSS 5f   $ est. 50 um
+CWDR VDIR  VSS 5f   $ est. 50 um
+CWST STUP  VSS 10f  $ est. 100 um: the four start-up switches
+CWCM VCM   VSS 15f  $ est. 150 um: to the OTA's + input
+CWRS VRST  VSS 5f   $ est. 50 um
+CWDU VDUMP VSS 5f   $ est. 50 um
+CWDI VDI   VSS 5f   $ est. 50 um
+CWRF VREF  VSS 5f   $ est. 50 um
+
 .ends refs
