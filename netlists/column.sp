@@ -13,9 +13,9 @@ XCF   OUT CBUS sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
 * CR transmission gate across Cf: both nodes sit near VCM (~1.1 V), where an NMOS alone is off at
 * ss_cold (R14) and the PMOS carries the current. With CR closed the OTA runs at unity feedback through
 * this gate, and R_on against the ~3.3 pF on CBUS is a pole near the reset loop's crossover (R15):
-* 16/32 um cost 20 deg of phase margin at ss_cold, 128/160 about 7.
-* The NMOS is wider than it needs for R_on so that its channel charge cancels the PMOS's: the dark level
-* moves from -26 to -17 mV at ss_hot and from -18 to -3 mV at tt (fixed, the same for every pixel).
+* 16/32 um cost 20 deg of phase margin at ss_cold with the first cut's OTA, 128/160 costs about 7.
+* The NMOS is wider than it needs for R_on so that its channel charge cancels most of the PMOS's: the
+* dark level sits -1 mV from VCM at tt, -13 to +20 mV over the corners (fixed, the same for every pixel).
 * CBUS takes the inner diffusions of the fingers, OUT the outer ones, to keep CBUS's capacitance down.
 XCRN  CBUS CR OUT VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad={128*0.29/2} as={9*8*0.29} pd={128+16*0.29} ps={9*2*(8+0.29)}
 XCRP  CBUS crb OUT VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad={160*0.29/2} as={9*10*0.29} pd={160+16*0.29} ps={9*2*(10+0.29)}
