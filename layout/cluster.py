@@ -24,7 +24,16 @@ TAP = 410
 GAP, GROUP_GAP, WELL_GAP = 300, 700, 1700
 STRAP_PITCH, TRUNK_PITCH = 460, 700
 CAPS = {"XCINT1": 19300, "XCINT2": 19540, "XCSH1": 19200, "XCSH2": 19200}   # square, side in nm
-CELL_X, CELL_Y = 23140, 21740         # cap array pitch; the wider gap between columns holds the far plates' vias
+KEEPOUT = 1340                        # met3 that is no plate of a capacitor stays this far from its capm
+
+# The cell abuts its neighbours of the column at its own height, unmirrored. Every capm stays MARGIN from
+# the top and bottom edges, so that a plate of the next cluster is unrelated met3 at 1.34 um (capm.11);
+# nothing but the column tracks comes nearer than 0.7 um.
+MARGIN = 740
+ROW = 21200                           # cap row pitch; the channel between the rows holds two met4 lines
+MIDDLE = MARGIN + CAPS["XCINT1"] // 2 + ROW // 2
+HEIGHT = MIDDLE + ROW // 2 + CAPS["XCINT2"] // 2 + MARGIN
+GAP_WIDTH = 14500                     # between the cap columns: the bottom-plate devices and the CBUS track
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -45,6 +54,10 @@ def cut_row(cell, layer, x1, x2, yc, size, space):
     return start, start + span
 
 
+def via(layer, x, y):
+    rect(top, layer, x - 100, y - 100, x + 100, y + 100)
+
+
 class Column:
     """Devices stacked upwards with their diffusion from x = 0 to their width. Every gate finger leaves to the
     left on its own met1 stub and every source, drain and tap strip to the right, to straps beside the column."""
@@ -63,7 +76,9 @@ class Column:
         self.right.append((net, yc, mcon - 60))
 
     def mos(self, kind, w, l, nets, gate, quiet=False):
-        """One device of len(nets) - 1 fingers stacked upwards; nets of its strips from the bottom."""
+        """One device of len(nets) - 1 fingers stacked upwards; nets of its strips from the bottom. A list of
+        gates gives each finger its own, for two devices that share a strip."""
+        gates = gate if isinstance(gate, list) else [gate] * (len(nets) - 1)
         y = y0 = self.y
         for i, net in enumerate(nets):
             height = END if i in (0, len(nets) - 1) else MID
@@ -76,7 +91,7 @@ class Column:
                 rect(self.cell, "licon", -585, yc - 85, -415, yc + 85)
                 rect(self.cell, "li", -700, yc - 85, -300, yc + 85)
                 rect(self.cell, "mcon", -585, yc - 85, -415, yc + 85)
-                self.left.append((gate, yc, -355))
+                self.left.append((gates[i], yc, -355))
                 y += l
         rect(self.cell, "diff", 0, y0, w, y)
         self.items.append((kind, y0, y))
@@ -126,15 +141,16 @@ inputs.gap(GROUP_GAP)
 inputs.tap("ptap", "VSS")
 inputs.finish()
 
-# Column B: NMOS switches, the clamp, and every device on CBUS and VREF, so that the column lines keep
-# to short straps of their own. The track switches are ordered so that a held top plate faces SBUS only
-# across its own gates, and their strips are contacted at one end only, to keep met1 of SBUS and Tk apart.
-transfers = Column("transfers", 5000)
+# Column B: NMOS switches, the clamp, and the track and top-side transfer switches with their VREF well.
+# The track switches are ordered so that a held top plate faces SBUS only across its own gates, and their
+# strips are contacted at one end only, to keep met1 of SBUS and Tk apart. VREF takes the middle strip of
+# the transfer NMOS, which halves its junction on the line.
+transfers = Column("transfers", 4000)
 transfers.tap("ptap", "VSS")
 for pixel in range(1, 5):
     transfers.mos("n", 420, 150, [f"DR{pixel}", "INT"], f"SWITCH{pixel}")
 transfers.mos("n", 4000, 150, ["INT", "C2"], "RST2")
-transfers.mos("n", 5000, 500, ["VDD", "INT", "VDD"], "VDI")
+transfers.mos("n", 2500, 500, ["VDD", "INT", "VDD", "INT", "VDD"], "VDI")
 transfers.tap("ptap", "VSS")
 transfers.mos("n", 2000, 150, ["T1", "T1"], "VS1B")
 transfers.mos("n", 4000, 150, ["T1", "SBUS"], "VS1", quiet=True)
@@ -142,15 +158,8 @@ transfers.mos("n", 4000, 150, ["SBUS", "T2"], "VS2", quiet=True)
 transfers.mos("n", 2000, 150, ["T2", "T2"], "VS2B")
 transfers.tap("ptap", "VSS")
 for k in (1, 2):
-    transfers.mos("n", 4000, 150, ["VREF", f"T{k}", "VREF"], f"X{k}")
-    transfers.mos("n", 4000, 150, [f"B{k}", "CBUS"], f"X{k}")
+    transfers.mos("n", 4000, 150, [f"T{k}", "VREF", f"T{k}"], f"X{k}")
 transfers.tap("ptap", "VSS")
-transfers.gap(GROUP_GAP)
-first = len(transfers.items)
-transfers.tap("ntap", "VRST")
-for k in (1, 2):
-    transfers.mos("p", 4000, 150, ["CBUS", f"B{k}", "CBUS"], f"X{k}B")
-transfers.mark(["nwell"], first, 180, 180)
 transfers.gap(WELL_GAP)
 first = len(transfers.items)
 transfers.tap("ntap", "VREF")
@@ -163,8 +172,7 @@ transfers.mos("p", 4000, 150, ["T2", "T2"], "VS2")
 transfers.mark(["nwell"], first, 180, 180)
 transfers.finish()
 
-# Column C: the pixel and reset PMOS on VRST, the dump, select and bottom-plate PMOS on VDD, the
-# follower load and the bottom-plate NMOS
+# Column C: the pixel and reset PMOS on VRST, the dump and select PMOS on VDD, and the follower load
 selects = Column("selects", 4000)
 first = len(selects.items)
 selects.tap("ntap", "VRST")
@@ -180,39 +188,68 @@ for pixel in range(1, 5):
     selects.mos("p", 420, 150, [f"DR{pixel}", "VDUMP"], f"SWITCH{pixel}")
 for pixel in range(1, 5):
     selects.mos("p", 2000, 150, [f"FD{pixel}", "VDD"], f"SW{pixel}B")
-for k in (1, 2):
-    selects.mos("p", 2000, 150, [f"B{k}", "VRST"], f"BP{k}B")
 selects.mark(["nwell"], first, 180, 180)
 selects.gap(GROUP_GAP)
 selects.tap("ptap", "VSS")
 selects.mos("n", 4000, 2000, ["ISF", "VSS"], "ISF")
 selects.mos("n", 4000, 2000, ["SBUS", "VSS"], "ISF")
-for k in (1, 2):
-    selects.mos("n", 1000, 150, [f"B{k}", "VRST"], f"BP{k}")
 selects.tap("ptap", "VSS")
 selects.finish()
 
-# Cap array: Cint1 and Cint2 on one diagonal, Csh1 and Csh2 on the other; the strip is on the left
-ROWS = {"XCINT1": (0, 0), "XCSH2": (0, 1), "XCSH1": (1, 0), "XCINT2": (1, 1)}   # (column from the strip, row)
-PLATES = {"XCINT1": ("INT", "VSS"), "XCINT2": ("C2", "VSS"), "XCSH1": ("T1", "B1"), "XCSH2": ("T2", "B2")}
-MIDDLE = CELL_Y                       # y of the channel between the rows
+# Column D, between the cap columns: every device on a held bottom plate. B1's devices sit below the
+# bottom-side transfer pair and B2's above it, so that each plate's wiring stays short; the pair shares
+# its CBUS strip, the only diffusion the column bus sees in a cluster.
+plates = Column("plates", 2000)
+plates.tap("ptap", "VSS")
+plates.mos("n", 1000, 150, ["B1", "VRST"], "BP1", quiet=True)
+plates.gap(GROUP_GAP)
+first = len(plates.items)
+plates.tap("ntap", "VDD")
+plates.mos("p", 2000, 150, ["VRST", "B1"], "BP1B", quiet=True)
+plates.mark(["nwell"], first, 180, 180)
+plates.gap(WELL_GAP)
+first = len(plates.items)
+plates.tap("ntap", "VRST")
+plates.mos("p", 2000, 150, ["B1", "CBUS", "B2"], ["X1B", "X2B"], quiet=True)
+plates.mark(["nwell"], first, 180, 180)
+plates.gap(WELL_GAP)
+first = len(plates.items)
+plates.mos("p", 2000, 150, ["B2", "VRST"], "BP2B", quiet=True)
+plates.tap("ntap", "VDD")
+plates.mark(["nwell"], first, 180, 180)
+plates.gap(GROUP_GAP)
+plates.mos("n", 1000, 150, ["VRST", "B2"], "BP2", quiet=True)
+plates.tap("ptap", "VSS")
+plates.finish()
 
-# Trunks: met3 tracks across the strip, 700 nm apart, two of them in the channel. The held samples
-# (T1, B1, T2, B2) have quiet neighbours, because SBUS, INT and C2 swing by the full signal while a
-# sample waits for its read.
-BELOW = ["VDD", "VSS", "T1", "B1", "VDI", "INT", "SBUS", "FD1", "FD2", "FD3", "FD4", "DR1", "DR2", "DR3", "DR4",
-         "SWITCH1", "SWITCH2", "SWITCH3", "SWITCH4"]
+# Trunks: met3 tracks across the strip, 700 nm apart, two of them in the channel. The held top plates
+# (T1, T2) have quiet neighbours, because SBUS, INT and C2 swing by the full signal while a sample waits
+# for its read. The trunks continued into the gap (TO_PLATES) leave the strip under Cint1: T1's just below
+# the channel, with no other line beside it, and those of column D's X1B, X2B, VRST and VDD below D.
+BELOW = ["VDD", "T1", "VSS", "VDI", "INT", "SBUS", "FD1", "FD2", "FD3", "FD4", "DR1", "X1B", "X2B", "VRST", "VDD",
+         "DR2", "DR3", "DR4", "SWITCH1", "SWITCH2", "SWITCH3", "SWITCH4"]
 CHANNEL = ["C2", "VSS"]
 SHIELDS = {"VDD", "VSS", "VDI"}       # quiet trunks, drawn across the whole strip
-ABOVE = ["ISF", "VRST", "VDD", "T2", "B2", "VSS"]
+ABOVE = ["ISF", "VDD", "T2", "VSS"]
 TRACKS = [(net, MIDDLE - 350 - TRUNK_PITCH * (i + 1)) for i, net in enumerate(BELOW)]
 TRACKS += [(net, MIDDLE - 350 + TRUNK_PITCH * i) for i, net in enumerate(CHANNEL)]
 TRACKS += [(net, MIDDLE + 350 + TRUNK_PITCH * (i + 1)) for i, net in enumerate(ABOVE)]
-# Straps nearest the devices first: the column lines, then the held samples between quiet supplies
-ORDER = {"transfers.drains": ["SBUS", "VREF", "CBUS", "T1", "B1", "VSS", "B2", "T2", "VDD"],
-         "selects.drains": ["B1", "VSS", "B2", "VDD"]}
+TO_CAPS = {"INT", "C2", "T1", "T2", "VSS"}
+TO_PLATES = ["T1", "X1B", "X2B", "VRST", "VDD"]
 
-# Place the columns with a bundle of met2 straps on each side
+# Straps nearest the devices first; None leaves a lane empty, to keep VREF's line apart from its neighbours
+ORDER = {"transfers.drains": ["SBUS", None, "VREF", None, "T1", "VSS", "T2", "VDD"]}
+
+# Column lines: each runs the full height on its strap, so that stacked cells join them by abutment.
+# The transfer drives (X1, X1B, X2, X2B) and the detector inputs belong to one cluster and do not.
+COLUMN_LINES = {"VDI": "inputs.gates", "VSS": "inputs.drains", "VREF": "transfers.drains", "RST2": "transfers.gates",
+                "VS1": "transfers.gates", "VS1B": "transfers.gates", "VS2": "transfers.gates",
+                "VS2B": "transfers.gates", "RST1B": "selects.gates", "RST2B": "selects.gates",
+                "ISF": "selects.gates", "VRST": "selects.drains", "VDUMP": "selects.drains", "VDD": "selects.drains"}
+COLUMN_LINES.update({f"SWITCH{pixel}": "selects.gates" for pixel in range(1, 5)})
+COLUMN_LINES.update({f"SW{pixel}B": "selects.gates" for pixel in range(1, 5)})
+
+# Place the strip's columns with a bundle of met2 straps on each side
 straps = {}                           # (bundle, net) -> x
 x = 0
 
@@ -222,9 +259,11 @@ def bundle(name, nets, x):
     nets = sorted(dict.fromkeys(nets), key=lambda net: order.index(net) if net in order else len(order))
     if name.endswith(".gates"):
         nets.reverse()
-    for i, net in enumerate(nets):
-        straps[name, net] = x + 160 + i * STRAP_PITCH
-    return x + len(nets) * STRAP_PITCH + 300
+    lanes = [net for net in order if net is None or net in nets] + [net for net in nets if net not in order]
+    for i, net in enumerate(lanes):
+        if net:
+            straps[name, net] = x + 160 + i * STRAP_PITCH
+    return x + len(lanes) * STRAP_PITCH + 300
 
 
 stubs = []                            # (bundle, net, y, x of the device end of the stub)
@@ -235,7 +274,39 @@ for column in (inputs, transfers, selects):
     stubs += [(column.cell.name + ".gates", net, y + dy, x + end) for net, y, end in column.left]
     stubs += [(column.cell.name + ".drains", net, y + dy, x + end) for net, y, end in column.right]
     x = bundle(column.cell.name + ".drains", [net for net, *_ in column.right], x + column.width + 500)
-STRIP = x + 300                       # right end of the strip; met3 stops here, 1.34 um from the capacitors
+STRIP = x + 300                       # right end of the strip; met3 stops here, KEEPOUT from the capacitors
+
+# Cap array: Cint1 and Cint2 on one diagonal, Csh1 and Csh2 on the other; the strip is on the left
+near = STRIP + KEEPOUT + 160 + CAPS["XCINT2"] // 2
+far = near + CAPS["XCINT1"] // 2 + GAP_WIDTH + CAPS["XCINT2"] // 2
+CENTRES = {"XCINT1": (near, MIDDLE - ROW // 2), "XCSH2": (near, MIDDLE + ROW // 2),
+           "XCSH1": (far, MIDDLE - ROW // 2), "XCINT2": (far, MIDDLE + ROW // 2)}
+EDGES = {name: (cx - CAPS[name] // 2, cy - CAPS[name] // 2, cx + CAPS[name] // 2, cy + CAPS[name] // 2)
+         for name, (cx, cy) in CENTRES.items()}
+gap_left = EDGES["XCINT1"][2]          # right edge of the near column's capm
+gap_right = EDGES["XCINT2"][0]         # left edge of the far column's capm
+patch_left, patch_right = gap_left + 2540, gap_right - KEEPOUT
+
+# Column D in the gap: gate lanes on its left, drain lanes on its right. CBUS has a lane to itself, a
+# micron from its neighbours. VSS runs full height on both sides, between D's diffusion and the
+# bottom-plate drives, and between CBUS and the far column's plates.
+PLATE_GATES = ["X1B", "X2B", "BP1", "BP1B", "BP2", "BP2B", "VSS.gates"]
+PLATE_DRAINS = ["B1", "VRST", "VDD", None, None, "CBUS", None, None, "VSS"]
+lanes = {net: gap_left + 2400 + i * STRAP_PITCH for i, net in enumerate(PLATE_GATES)}
+plates_x = gap_left + 2240 + len(PLATE_GATES) * STRAP_PITCH + 300 + 700
+lanes.update({net: plates_x + plates.width + 660 + i * STRAP_PITCH for i, net in enumerate(PLATE_DRAINS) if net})
+lanes["B2"] = lanes["B1"]
+plates_y = MIDDLE - plates.height // 2
+top.insert(db.CellInstArray(plates.cell.cell_index(), db.Trans(plates_x, plates_y)))
+stubs += [("plates", net, y + plates_y, plates_x + end) for net, y, end in plates.left + plates.right]
+for net in PLATE_GATES + PLATE_DRAINS:
+    if net:
+        straps["plates", net] = lanes[net]
+straps["plates", "B2"] = lanes["B2"]
+PLATE_LINES = {"BP1", "BP1B", "BP2", "BP2B", "CBUS", "VSS", "VSS.gates"}
+assert lanes["VSS"] + 225 <= patch_right, "the gap is too narrow for its lanes"
+y_b1 = plates_y - 800                 # B1 leaves below column D for Csh1, B2 above it for Csh2
+y_b2 = plates_y + plates.height + 800
 
 # Stubs
 for name, net, y, end in stubs:
@@ -243,80 +314,136 @@ for name, net, y, end in stubs:
     rect(top, "met1", xs + 160 if end < xs else xs - 160, y - 130, end, y + 130)
     rect(top, "via1", xs - 75, y - 75, xs + 75, y + 75)
 
-# Straps and trunks
-nets = {net for _, net in straps}
-cap_nets = {"INT", "C2", "T1", "T2", "B1", "B2", "VSS"}
-trunked = {net for net in nets if sum(n == net for _, n in straps) > 1} | cap_nets
+# Strip straps and trunks
+nets = {net for (name, net) in straps if name != "plates"}
+trunked = {net for net in nets if sum(n == net for b, n in straps if b != "plates") > 1} | TO_CAPS | set(TO_PLATES)
 missing = trunked ^ {net for net, _ in TRACKS}
 assert not missing, f"nets without a track, or tracks without a net: {sorted(missing)}"
-for (name, net), xs in straps.items():
-    ys = [y for n, y in TRACKS if n == net] + [y for b, n, y, _ in stubs if (b, n) == (name, net)]
-    rect(top, "met2", xs - 160, min(ys) - 200, xs + 160, max(ys) + 200)
-    for n, y in TRACKS:
-        if n == net:
-            rect(top, "via2", xs - 100, y - 100, xs + 100, y + 100)
-for net, y in TRACKS:
-    xs = [x for (_, n), x in straps.items() if n == net]
-    if net in SHIELDS:
-        xs = list(straps.values())
-    rect(top, "met3", min(xs) - 200, y - 180, STRIP if net in cap_nets | SHIELDS else max(xs) + 200, y + 180)
-
-# Capacitors: top plate on the capm, met4 over via3; bottom plate on met3. The near column's plates run
-# straight into the strip. Of the far column, Csh1's plates reach the strip on met2 under Cint1, whose
-# VSS bottom plate shields them from INT; Cint2's run on met4 in the channel, its VSS between C2 and T2.
 tracks = {}
 for net, y in TRACKS:
     tracks.setdefault(net, []).append(y)
-near = STRIP + 1500 + max(CAPS.values()) // 2
+lines_below = {net: min(tracks[net]) for net in TO_PLATES}    # the lowest trunk of each net continues under Cint1
+for (name, net), xs in straps.items():
+    if name == "plates":
+        continue
+    ys = tracks.get(net, []) + [y for b, n, y, _ in stubs if (b, n) == (name, net)]
+    y1, y2 = min(ys) - 200, max(ys) + 200
+    if COLUMN_LINES.get(net) == name:
+        y1, y2 = 0, HEIGHT
+    rect(top, "met2", xs - 160, y1, xs + 160, y2)
+    for y in tracks.get(net, []):
+        via("via2", xs, y)
+for net, y in TRACKS:
+    xs = [x for (b, n), x in straps.items() if n == net and b != "plates"]
+    if net in SHIELDS:
+        xs = [x for (b, _), x in straps.items() if b != "plates"]
+    reach = net in TO_CAPS | SHIELDS or (net in TO_PLATES and y == lines_below[net])
+    rect(top, "met3", min(xs) - 200, y - 180, STRIP if reach else max(xs) + 200, y + 180)
 
+# Lines under Cint1, whose VSS plate shields them, from the strip to column D. T1 turns up to met4 before
+# the lanes; VRST and VDD cross the gate lanes on met1 to reach D's drain lanes.
+for net in TO_PLATES:
+    y = lines_below[net]
+    via("via2", STRIP - 200, y)
+    if net == "T1":
+        rect(top, "met2", STRIP - 385, y - 160, gap_left + 1785, y + 160)
+    elif net in ("X1B", "X2B"):
+        rect(top, "met2", STRIP - 385, y - 160, lanes[net] + 160, y + 160)
+    else:
+        hop = gap_left + (1600 if net == "VRST" else 1900)
+        rect(top, "met2", STRIP - 385, y - 160, hop + 160, y + 160)
+        rect(top, "via1", hop - 75, y - 75, hop + 75, y + 75)
+        rect(top, "met1", hop - 160, y - 130, lanes[net] + 160, y + 130)
+        rect(top, "via1", lanes[net] - 75, y - 75, lanes[net] + 75, y + 75)
 
-def via(layer, x, y):
-    rect(top, layer, x - 100, y - 100, x + 100, y + 100)
+# Column D's lanes: the column lines full height, the others from their stubs to their routes
+ends = {"X1B": [lines_below["X1B"]], "X2B": [lines_below["X2B"]], "VRST": [lines_below["VRST"]],
+        "VDD": [lines_below["VDD"]], "B1": [y_b1], "B2": [y_b2]}
+for net in PLATE_GATES + PLATE_DRAINS + ["B2"]:
+    if not net:
+        continue
+    xs = lanes[net]
+    if net in PLATE_LINES:
+        rect(top, "met2", xs - 160, 0, xs + 160, HEIGHT)
+        continue
+    ys = ends.get(net, []) + [y for b, n, y, _ in stubs if (b, n) == ("plates", net)]
+    rect(top, "met2", xs - 160, min(ys) - 200, xs + 160, max(ys) + 200)
 
-
-for name, side in CAPS.items():
-    column, row = ROWS[name]
-    cx, cy, half = near + column * CELL_X, MIDDLE + (2 * row - 1) * CELL_Y // 2, side // 2
-    left, bottom, right, top_edge = cx - half, cy - half, cx + half, cy + half
+# Capacitors: top plate on the capm, met4 over via3; bottom plate on met3
+for name, (left, bottom, right, top_edge) in EDGES.items():
     rect(top, "capm", left, bottom, right, top_edge)
     rect(top, "met3", left - 140, bottom - 140, right + 140, top_edge + 140)
     rect(top, "met4", left, bottom, right, top_edge)
     for y in range(bottom + 240, top_edge - 200, 1000):
         cut_row(top, "via3", left + 140, right - 140, y, 200, 800)
-    upper, lower = PLATES[name]
-    y_upper, y_lower = tracks[upper][0], tracks[lower][1 if name == "XCINT2" else 0]
-    gap = near + CELL_X // 2              # centre of the gap between the columns
-    if name in ("XCINT1", "XCSH2"):
-        via("via3", STRIP - 200, y_upper)
-        rect(top, "met4", STRIP - 365, y_upper - 200, left + 400, y_upper + 200)
-        rect(top, "met3", STRIP - 400, y_lower - 180, left, y_lower + 180)
-    elif name == "XCSH1":
-        rect(top, "met4", gap - 465, y_upper - 200, left + 400, y_upper + 200)
-        rect(top, "met3", gap - 400, y_upper - 200, gap + 400, y_upper + 200)
-        via("via3", gap - 200, y_upper)
-        via("via2", gap + 200, y_upper)
-        rect(top, "met3", left - 600, y_lower - 200, left, y_lower + 200)
-        via("via2", left - 350, y_lower)
-        for y, end in ((y_upper, gap + 385), (y_lower, left - 165)):
-            rect(top, "met2", STRIP - 385, y - 160, end, y + 160)
-            via("via2", STRIP - 200, y)
-    else:
-        rect(top, "met4", left + 200, bottom, left + 600, y_upper - 200)
-        rect(top, "met4", STRIP - 365, y_upper - 200, left + 600, y_upper + 200)
-        via("via3", STRIP - 200, y_upper)
-        rect(top, "met3", left - 600, y_lower - 200, left, bottom + 400)
-        via("via3", left - 350, y_lower)
-        rect(top, "met4", STRIP - 365, y_lower - 200, left - 185, y_lower + 200)
-        via("via3", STRIP - 200, y_lower)
 
+# Near column from the strip: INT on met4 into Cint1's top plate, VSS and T2 on met3 into the bottom plates
+left = EDGES["XCINT1"][0]
+y = tracks["INT"][0]
+via("via3", STRIP - 200, y)
+rect(top, "met4", STRIP - 365, y - 200, left + 400, y + 200)
+y = tracks["VSS"][0]
+rect(top, "met3", STRIP - 400, y - 180, left, y + 180)
+y = tracks["T2"][0]
+rect(top, "met3", STRIP - 400, y - 180, EDGES["XCSH2"][0], y + 180)
 
-# Port labels: on the trunk where the net has one, else on its strap
+# Channel: two met4 lines from the strip. Along the near column C2 faces Cint1's INT plate and VSS faces
+# B2's plate; along the far column VSS faces B1's plate and C2 runs into Cint2. They change places in the
+# gap, where VSS passes under on the patch.
+low, high = MIDDLE - 350, MIDDLE + 350
+jog = gap_left + 7000
+for y in (low, high):
+    via("via3", STRIP - 200, y)
+rect(top, "met4", STRIP - 365, low - 165, jog + 165, low + 165)
+rect(top, "met4", jog - 165, low - 165, jog + 165, high + 165)
+rect(top, "met4", jog - 165, high - 165, gap_right + 500, high + 165)
+rect(top, "met4", gap_right, high - 165, gap_right + 500, EDGES["XCINT2"][1])
+rect(top, "met4", STRIP - 365, high - 165, jog - 465, high + 165)
+via("via3", jog - 700, high)
+rect(top, "met4", jog + 465, low - 165, EDGES["XCSH1"][2], low + 165)
+via("via3", jog + 700, low)
+
+# VSS patches on met3 over the gap's lanes wherever a held plate's wire or C2 crosses them: one across the
+# channel and T1's crossing, joined to Cint2's bottom plate, one under each bottom-plate route.
+y_t1 = lines_below["T1"]
+rect(top, "met3", patch_left, y_t1 - 500, patch_right, high + 1150)
+rect(top, "met3", patch_right, EDGES["XCINT2"][1] - 140, gap_right - 140, high + 1150)
+rect(top, "met3", lanes["B1"] + 1000, y_b1 - 600, patch_right, y_b1 + 600)
+rect(top, "met3", gap_left + 1440, y_b2 - 1200, lanes["B1"] - 1000, y_b2 + 600)
+rect(top, "met3", gap_left + 1440, y_b2 - 1200, lanes["VSS"] + 300, y_b2 - 600)
+for y in (y_t1, MIDDLE, y_b1, y_b2 - 900):
+    via("via2", lanes["VSS"], y)
+for y in (MIDDLE, y_b2 - 900):
+    via("via2", lanes["VSS.gates"], y)
+
+# T1: out of Csh1's bottom plate into the gap on met3, over the patch on met4, down to the line under Cint1
+csh1 = EDGES["XCSH1"]
+rect(top, "met3", gap_right - 800, y_t1 - 200, csh1[0], y_t1 + 200)
+via("via3", gap_right - 500, y_t1)
+rect(top, "met4", gap_left + 1740, y_t1 - 200, gap_right - 335, y_t1 + 200)
+rect(top, "met3", gap_left + 1400, y_t1 - 200, gap_left + 2140, y_t1 + 200)
+via("via3", gap_left + 1940, y_t1)
+via("via2", gap_left + 1600, y_t1)
+
+# B1 and B2: from their lane up to met4, then straight to their plate
+xb = lanes["B1"]
+for y, step, plate in ((y_b1, 1, csh1[0]), (y_b2, -1, EDGES["XCSH2"][2])):
+    rect(top, "met3", xb - 200 * step, y - 200, xb + 600 * step, y + 200)
+    via("via2", xb, y)
+    via("via3", xb + 400 * step, y)
+    rect(top, "met4", xb + 235 * step, y - 200, plate + 400 * step, y + 200)
+
+# Port labels: on the column line where the net has one, else on its trunk, else on its strap
 with open(os.path.join(ROOT, "netlists", "cluster_core.sp")) as netlist:
     text = netlist.read().replace("\n+", " ")
 ports = next(line.split()[2:] for line in text.splitlines() if line.lower().startswith(".subckt cluster_core"))
 for port in ports:
-    if port in tracks:
-        place = min(xs for (_, n), xs in straps.items() if n == port), tracks[port][0]
+    if port in COLUMN_LINES:
+        place, layer = (straps[COLUMN_LINES[port], port], HEIGHT // 2), "met2.label"
+    elif port in PLATE_LINES:
+        place, layer = (lanes[port], HEIGHT // 2), "met2.label"
+    elif port in tracks:
+        place = min(xs for (b, n), xs in straps.items() if n == port and b != "plates"), tracks[port][0]
         layer = "met3.label"
     else:
         (name, xs), = [(b, xs) for (b, n), xs in straps.items() if n == port]
@@ -329,7 +456,8 @@ options = db.SaveLayoutOptions()
 options.write_timestamp = False
 layout.write(GDS, options)
 box = top.dbbox()
-print(f"cluster_core: {box.width():.2f} x {box.height():.2f} um, written to {os.path.relpath(GDS, ROOT)}")
+print(f"cluster_core: {box.width():.2f} x {box.height():.2f} um (column pitch {HEIGHT / 1000:.2f} um), "
+      f"written to {os.path.relpath(GDS, ROOT)}")
 
 # Picture for the documents; the text chunk marks it as generated
 
