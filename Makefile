@@ -50,9 +50,9 @@ sweep: check-args vvp
 test: vvp
 	signoff run $(CONFIG); status=$$?; echo; echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
-# The drawn cluster core (klayout.db) and its picture for the documents.
-layout: build/layout/cluster_core.gds
-build/layout/cluster_core.gds: layout/cluster.py netlists/cluster_core.sp
+# The drawn cluster core (klayout.db), two cores stacked for the abutment check, and the picture.
+layout: build/layout/cluster_core.gds build/layout/cluster_pair.gds
+build/layout/cluster_core.gds build/layout/cluster_pair.gds &: layout/cluster.py netlists/cluster_core.sp
 	klayout -zz -r layout/cluster.py
 
 model datasheet:

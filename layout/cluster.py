@@ -9,6 +9,7 @@ import klayout.lay as lay
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 GDS = os.path.join(ROOT, "build", "layout", "cluster_core.gds")
+PAIR_GDS = os.path.join(ROOT, "build", "layout", "cluster_pair.gds")
 PNG = os.path.join(ROOT, "doc", "cluster_layout.png")
 
 LAYERS = {
@@ -437,6 +438,7 @@ for y, step, plate in ((y_b1, 1, csh1[0]), (y_b2, -1, EDGES["XCSH2"][2])):
 with open(os.path.join(ROOT, "netlists", "cluster_core.sp")) as netlist:
     text = netlist.read().replace("\n+", " ")
 ports = next(line.split()[2:] for line in text.splitlines() if line.lower().startswith(".subckt cluster_core"))
+labels = []
 for port in ports:
     if port in COLUMN_LINES:
         place, layer = (straps[COLUMN_LINES[port], port], HEIGHT // 2), "met2.label"
@@ -450,14 +452,28 @@ for port in ports:
         place = xs, next(y for b, n, y, _ in stubs if (b, n) == (name, port))
         layer = "met2.label"
     top.shapes(layout.layer(*LAYERS[layer])).insert(db.Text(port, db.Trans(*place)))
+    labels.append((port, place, layer))
+
+# Two cores stacked at the column pitch, for the abutment check (netlists/cluster_pair.sp). The column
+# lines join and are labelled once; each cluster's own ports take the suffix of its place.
+pair = layout.create_cell("cluster_pair")
+for level, suffix in enumerate(("_LOW", "_UP")):
+    pair.insert(db.CellInstArray(top.cell_index(), db.Trans(0, level * HEIGHT)))
+    for port, (x, y), layer in labels:
+        shared = port in COLUMN_LINES or port in PLATE_LINES
+        if not (shared and level):
+            name = port if shared else port + suffix
+            pair.shapes(layout.layer(*LAYERS[layer])).insert(db.Text(name, db.Trans(x, y + level * HEIGHT)))
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
-options = db.SaveLayoutOptions()
-options.write_timestamp = False
-layout.write(GDS, options)
+for cell, path in ((top, GDS), (pair, PAIR_GDS)):
+    options = db.SaveLayoutOptions()
+    options.write_timestamp = False
+    options.select_cell(cell.cell_index())
+    layout.write(path, options)
 box = top.dbbox()
 print(f"cluster_core: {box.width():.2f} x {box.height():.2f} um (column pitch {HEIGHT / 1000:.2f} um), "
-      f"written to {os.path.relpath(GDS, ROOT)}")
+      f"written to {os.path.relpath(GDS, ROOT)} and {os.path.relpath(PAIR_GDS, ROOT)}")
 
 # Picture for the documents; the text chunk marks it as generated
 
