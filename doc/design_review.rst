@@ -18,7 +18,7 @@ all five corners unless a row names one), and the sequencer testbench in the sam
 | R9 leaving standby corrupts a frame | SP synchronised, wake hold, restart at pixel 1, FVAL (`sequencer` bench); `standby` wake_error_pct and standby_ratio | met at tt: wake_error_pct 0.016%, standby_ratio 0.0114; `sequencer` bench 0 failures |
 | R10 OTA current split | OTA 240 uA tail, 60 uA folded branches; `settling` at ss_hot, `readout` power_mw at tt | met: settling at ss_hot 151 ns; power 0.776 mW at tt |
 | R11 VCM window and PMOS headroom | `loop` gain_dark_db at ss_cold; `readout` swing_v | gain at the dark level >= 77.6 dB at every corner (80.3 dB at ss_cold); swing_v >= 0.66 V; the VCM window itself is missed at the cold corners (pending: vcm-window) |
-| R12 column bus capacitance | 1.3 pF on CBUS and on the VREF line in every bench; derived from the drawn cluster later | 1.3 pF in every bench; the derived value waits for the drawn cluster (pending: cluster-layout) |
+| R12 column bus capacitance | 1.3 pF on CBUS and on the VREF line in every bench; derived from the drawn cluster later (`cluster_ports` on the extracted core) | drawn cluster, 42.10 um pitch: 1.47 to 1.51 pF on CBUS and 12.6 to 13.3 pF on the VREF line for 128 clusters; the benches still carry their first values (pending: column-lines) |
 | R13 noise frozen at CR release | `noise` bench | met (stretch): read noise 242 to 271 uV rms over the corners, the CR-release term 159 to 164 uV of it; first cut 599 to 636 uV, cause and fix in doc/design-notes.md |
 | R14 NMOS switches dead at ss_cold | transmission gates for every switch above ~0.6 V; `ranges` and `settling` at ss_cold | met: ranges and settling at ss_cold (cg_ratio 1.988, 132 ns); the gates' dead zone at ss_cold and its fix in doc/design-notes.md |
 | Issue 4.1 settling leaves out VREF | `settling` closes the cluster's real XFER gates onto the VREF that refs makes, with its 1.3 pF line, CT held 1.5 us; vref_err_uv 250 ns after CT (budget 250 uV, half the 0.1% band; project row) | fixed: the judged settling bench now uses the real XFER gates and VREF; vref_err_uv 0 to 5 uV (row <= 250 uV) |

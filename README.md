@@ -63,6 +63,49 @@ cycle, CT one half cycle; the output then holds until the next CR. Pixels 1 and 
 - In an array that reads N clusters of a column in one slot, each read takes three half cycles (CR, gap,
   CT), so the slot must hold N of them: TINT >= 1.5 N. With TINT[7:0] (at most 255), N is at most 170.
 
+## Layout
+
+The cluster core is one cell of 105.96 x 42.10 um, drawn by `layout/cluster.py` (picture in
+`doc/cluster_layout.png`). Cells are stacked in a column at their own height, unmirrored, so the column
+pitch is 42.10 um. The four MIM capacitors sit in a 2 x 2 array, Cint1 and Cint2 on one diagonal and Csh1
+and Csh2 on the other. The followers, injection devices and switches fill a strip to the left of the array,
+with the followers and injection devices in A B C D D C B A rows between end dummies.
+
+Every device on a held bottom plate (B1, B2) sits in a short column of its own in the gap between the two
+cap columns: the bottom-plate switches to VRST and the PMOS transfer pair to CBUS, which share their CBUS
+diffusion. The held plates' wires are then a few microns long. CBUS is one met2 track in that gap, a micron
+from its neighbours, and where T1, C2 or a bottom-plate route crosses the gap on met4, a VSS patch on met3
+lies between them. The held top plates' trunks in the strip run between quiet supply trunks.
+
+Every column line runs straight through the cell on met2 (0.32 um wide), so that stacked cells join it by
+abutment; x is that of the track's centre in the cell. The transfer drives (X1, X1B, X2, X2B) and the
+detector inputs belong to one cluster and end inside it. `cluster_pair`, two cores stacked, holds the
+abutment to DRC and LVS in `signoff/cluster.toml`.
+
+| Line | x (um) | Line | x (um) | Line | x (um) |
+|---|---|---|---|---|---|
+| VDI | 0.62 | SWITCH3 | 33.38 | VDD | 46.24 |
+| VSS | 7.04 | SWITCH2 | 33.84 | VDUMP | 46.70 |
+| VS2B | 15.62 | SWITCH1 | 34.30 | BP1 | 75.06 |
+| VS2 | 16.08 | RST2B | 34.76 | BP1B | 75.52 |
+| VS1 | 16.54 | RST1B | 35.22 | BP2 | 75.98 |
+| VS1B | 17.00 | SW4B | 35.68 | BP2B | 76.44 |
+| RST2 | 17.92 | SW3B | 36.14 | VSS | 76.90 |
+| VREF | 26.64 | SW2B | 36.60 | CBUS | 83.16 |
+| ISF | 32.46 | SW1B | 37.06 | VSS | 84.54 |
+| SWITCH4 | 32.92 | VRST | 43.02 | | |
+
+Each idle cluster loads the column lines with the capacitance that `cluster_ports` measures on the
+extracted core (every switch open, 1 MHz), and the line itself adds 0.1 fF/um. For 128 clusters:
+
+| Line | One idle cluster | 128-cluster line | Row in `signoff/cluster.toml` |
+|---|---|---|---|
+| CBUS | 7.32 to 7.61 fF | 1.47 to 1.51 pF | at most 13.08 fF, so that the line stays within the benches' 2.2 pF |
+| VREF | 94.7 to 100.7 fF | 12.6 to 13.3 pF | at most 111 fF, the drawn figure plus 10% |
+
+Most of VREF's load is the gate-to-body capacitance of the track and top-side transfer PMOS, whose wells
+are on VREF: the same bench on the schematic gives 69 fF at tt, against 98.8 fF extracted.
+
 ## Results
 
 <!-- RESULTS-BEGIN -->
@@ -104,10 +147,10 @@ Made by `python3 doc/results.py` from the run `make test` (`signoff run signoff/
 signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`. `make model` and
 `make datasheet` are not built yet and say so. `make seqtest` runs the sequencer's own testbench.
 
-`make layout` draws the cluster core with klayout.db (`layout/cluster.py`, picture in
-`doc/cluster_layout.png`), and `signoff run signoff/cluster.toml` judges it: DRC, LVS, a C-only extraction
-and the `cluster_cap` bench on the extracted core. The slice's configuration simulates that extraction, so
-the GDS must be built before `make test`.
+`make layout` draws the cluster core and the stacked pair with klayout.db, and `signoff run
+signoff/cluster.toml` judges them: DRC and LVS of both, a C-only extraction, and the `cluster_cap` and
+`cluster_ports` benches on the extracted core. The slice's configuration simulates that extraction, so the
+GDS must be built before `make test`.
 
 The benches are plain ngspice decks in `benches/`; the system benches run the slice with the sequencer in
 ngspice's d_cosim (Icarus Verilog, `make vvp` builds it) and `benches/post.py` computes their figures from

@@ -85,3 +85,27 @@ gmin (about 1e12 Ohm); in silicon it may move each level by up to some tens of m
 pair kicked the VCM line ~7 mV at each transfer and its native follower recovered with a ~45 ns tail.
 Fix: VCM on 6 pF (above), and the VREF replica at 4 fingers (8 uA, the pixel follower's density):
 `settling` 126 to 151 ns over the corners.
+
+## Cluster layout
+
+**Bottom-plate drives coupled into a held plate** (`signoff extract signoff/cluster.toml cluster_core`, the
+extracted netlist's coupling capacitors). With the gate lanes of column D running full height beside its
+diffusion, the lane nearest D (BP2B) put 0.11 fF on B1 and 0.19 fF on CBUS. BP2B falls while B1 still
+holds its sample (Csh2 starts tracking before Csh1 is read), which moves about 0.2 fC into B1, some 0.27 mV
+across Csh1 and the same for every pixel on Csh1. Fix: a VSS lane, full height, between the gate lanes and
+D. No drive of the other sample then couples more than 0.002 fF into B1. B2 sees BP1 and BP1B at 0.042 and
+0.037 fF, which cancel on their opposite edges, and C2 at 0.056 fF (0.03 fC for a 0.5 V swing).
+
+**Stacked cells failed DRC across the boundary** (a column of three cores through the kit's decks). With
+every capm 0.6 um from the cell's edges, the bottom plates of neighbouring clusters came 0.92 um apart
+(capm.2b asks 1.2 um) and each capm stood 1.06 um from the next cluster's plate, which Magic treats as
+unrelated met3 (capm.11 asks 1.34 um). Fix: 0.74 um from capm to the edge, a cell height of 42.10 um. The
+`cluster_pair` cell in `signoff/cluster.toml` keeps the abutment checked.
+
+**Clamp wider than its column** (first DRC and LVS of the new script): the 5 um clamp was left as two
+fingers in a 4 um column, so its diffusion ran out of its implant and under the next column's well (an
+extra PMOS gated by VDI in LVS). Fix: four fingers of 2.5 um. The narrower column also narrowed the VREF
+well, which took 2.6 fF off the VREF line.
+
+**Wide met3 spacing** (KLayout m3.3cd, Magic met3.3d): the VSS patches in the gap are wider than 3 um, so
+other met3 must stay 0.4 um away, not 0.3 um. The T1 and bottom-plate via pads were moved out to 0.4 um.
