@@ -1,7 +1,7 @@
 Clustershare loop: loop gain of the column stage in its charge-transfer and reset configurations
 * The column stage as the slice builds it: the bias block, refs, the OTA and column_feedback (Cf, the CR
-* gate and its inverter) of netlists/column.sp, with the cluster on the column line, 2.5 pF on CBUS,
-* 3.5 pF on the VREF line and 10 pF on OUT. The loop closes inside the column cell, so the bench builds
+* gate and its inverter) of netlists/column.sp, with the cluster on the column line, 1.6 pF on CBUS,
+* 14.5 pF on the VREF line and 10 pF on OUT. The loop closes inside the column cell, so the bench builds
 * the stage from the same subcircuits and breaks it between the column line and the OTA's inverting input
 * with Middlebrook's voltage and current injections.
 * Transfer (CT high, SW low, CR open): Csh1 sits between VREF and the column line through the real XFER1
@@ -26,8 +26,8 @@ VLO lo 0 0
 VCR cr 0 0
 VCT ct 0 {vdd}
 .include benches/detectors.inc
-CLINE cbus 0 2.5p
-CVREF vref 0 3.5p
+CLINE cbus 0 1.6p
+CVREF vref 0 14.5p
 CLOAD out 0 10p
 
 * dc-only path: CBUS = OUT + vshift, so the loop holds OUT at VCM - vshift

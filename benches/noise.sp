@@ -1,6 +1,6 @@
 Clustershare read noise: sampled noise of each phase, referred to OUT (architecture "Budgets", R13)
 * The slice as the settling and loop benches build it: bias, the column stage (refs, OTA, Cf, CR) of
-* netlists/column.sp and the cluster, with 2.5 pF on CBUS and 3.5 pF on the VREF line, 10 pF on OUT and the
+* netlists/column.sp and the cluster, with 1.6 pF on CBUS and 14.5 pF on the VREF line, 10 pF on OUT and the
 * detector model (1 GOhm || 500 fF) on DET1..4. Controls are held by 0/vdd sources behind their drivers and
 * lines (benches/drivers.inc), one configuration a phase of the read of pixel 1 (on Csh1) while pixel 2
 * integrates (on Csh2), high range (RST2 closed).
@@ -44,8 +44,8 @@ xcol vdd 0 cbus out iota irefs cr vrst vdump vdi vcm vref column
 xclu vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vcm vref cbus rst1 rst2 s1 s2 s3 s4 vsh1 vsh2 sw ct
 + cluster
 * bench loads
-CBUSL cbus 0 2.5p
-CVREFL vref 0 3.5p
+CBUSL cbus 0 1.6p
+CVREFL vref 0 14.5p
 CLOAD out 0 10p
 .include benches/detectors.inc
 * control levels (0/vdd), set per phase in .control, through each line's driver

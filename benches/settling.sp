@@ -1,6 +1,6 @@
 Clustershare settling: a 0.5 V column output step through the real transfer switches and VREF
 * Column stage (OTA, Cf, CR, refs) and bias with the cluster's own pixel, sample and transfer path, loads
-* as in the slice: 2.5 pF on CBUS and 3.5 pF on the VREF line, 10 pF on OUT. Every control reaches the
+* as in the slice: 1.6 pF on CBUS and 14.5 pF on the VREF line, 10 pF on OUT. Every control reaches the
 * slice through its driver and line (benches/drivers.inc) from a 1 ns edge, as the sequencer's do.
 * Csh1 is charged through the real chain: INT is reset to VRST until 1 us, then pixel 1 integrates the
 * current ipix for 4 us and VSH1 opens at 5 us (the sample). CR stays closed until 5.5 us, a gap of half a
@@ -21,8 +21,8 @@ xcol vdd 0 cbus out iota irefs cr vrst vdump vdi vcm vref column
 xclu vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vcm vref cbus rst1 rst2 s1 s2 s3 s4 vsh1 vsh2 sw ct
 + cluster
 IPIX det1 0 {ipix}
-CBUSL cbus 0 2.5p
-CVREFL vref 0 3.5p
+CBUSL cbus 0 1.6p
+CVREFL vref 0 14.5p
 CLOAD out 0 10p
 .include benches/detectors.inc
 .include benches/drivers.inc

@@ -3,7 +3,7 @@
 *   the nodes tintv and rangev (TINT in clock cycles, range 1 high / 0 low; latched at frame boundaries),
 *   the photocurrent sources IPH1..IPH4 from DETn to dgnd, and the node sp (0 standby, vdd full).
 * Detectors: benches/detectors.inc (1 GOhm || 500 fF, returning through VDGND). Loads of the rest of
-* the column: 2.5 pF on CBUS and 3.5 pF on the VREF line (a 128-cluster column), 10 pF on OUT. IREF: 10 uA
+* the column: 1.6 pF on CBUS and 14.5 pF on the VREF line (a 128-cluster column), 10 pF on OUT. IREF: 10 uA
 * into the bias block from its own supply VDDREF, so that i(vdd) is the slice's own current.
 * The sequencer is released from reset at 1 us; it then holds every pixel in reset for its wake time
 * (40 clock cycles) and starts at pixel 1 at 22.25 us.
@@ -15,7 +15,7 @@ IREF vddref iref 10u
 VRSTN rst_n 0 PWL(0 0 1u 0 1.001u {vdd})
 xdut vdd 0 iref sp det1 det2 det3 det4 out cbus vref rst1 rst2 switch1 switch2 switch3 switch4
 + vsh1 vsh2 sw cr ct slice
-CBUSL cbus 0 2.5p
-CVREFL vref 0 3.5p
+CBUSL cbus 0 1.6p
+CVREFL vref 0 14.5p
 CLOAD out 0 10p
 .include benches/detectors.inc

@@ -123,15 +123,15 @@ XCVM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
 
 *---------------------------------------------------------------------------------------------------
 * VREF: replica of the pixel follower (W=4 L=0.5 at 2 uA a 4 um finger), drain at VDD as the pixel's
-* (through its select switch), 4 fingers at 8 uA: the pixel's density, twice its width. gm ~0.2 mS: 2.05 pF
-* (Csh + line) recovers with ~10 ns a tau after the ~0.13 V dip at a transfer (2 fingers left a VREF tail
-* that took settling at ss_hot from 145 to 181 ns). Gate on V0F, the reset level unloaded and filtered:
-* V0 through a pseudo-diode onto 2 pF MIM (31.5 x 31.5 um). The replica's gate-source kick at a transfer
-* (~50 fF x 0.13 V: ~3 mV) is given back as VREF recovers.
+* (through its select switch), 12 fingers at 24 uA: the pixel's density. The line carries ~14.5 pF (128
+* drawn clusters, mostly the wells of their VREF-side PMOS), so a transfer's 0.375 pC dips it ~25 mV and
+* the follower's gm (~0.6 mS) sets the recovery: 4 fingers left 1.5 mV at 250 ns and 374 ns of settling
+* at ss_hot, 12 fingers 13 uV and 175 ns, 16 fingers 160 ns for 8 uA more. Gate on V0F, the reset level
+* unloaded and filtered: V0 through a pseudo-diode onto 2 pF MIM (31.5 x 31.5 um).
 XRVF V0 V0F V0F V0F sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XCVF V0F VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XFV VDD V0F VREF VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 m=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-XKV VREF IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XFV VDD V0F VREF VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 m=12 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XKV VREF IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=12 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 *---------------------------------------------------------------------------------------------------
 * VDI. V03 ~0.3 V: nfet_01v8 follower from V0 near its zero-temperature-coefficient density (W=1 L=2

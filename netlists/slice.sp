@@ -1,7 +1,7 @@
 * Clustershare slice: one 2x2 cluster, its column stage and the bias block (parent; the leaves are
 * cluster.sp, ota.sp, refs.sp and bias.sp, and column.sp is the column stage's parent).
 * Bench loads, not part of the slice: the detectors on DET1..4, the rest of the column's bus on CBUS and
-* on the VREF line (1.3 pF each, architecture "Budgets"), 10 pF on OUT, IREF (10 uA into the pin).
+* on the VREF line (benches/slice.inc gives their values), 10 pF on OUT, IREF (10 uA into the pin).
 * SP: 1 full current, 0 standby (1/100). The control inputs are the sequencer's 0/VDD outputs.
 .include netlists/column.sp
 .include netlists/cluster.sp
