@@ -4,7 +4,7 @@
 * SP switches M2's drain; its gate stays on IREF, so a mode change moves no gate charge.
 * The PMOS diode's branch mirrors SOURCE the block currents INTO the receiving blocks' NMOS diodes:
 *   IOTA 10 uA, IREFS 10 uA, ISF 4 uA at full current; 1/100 of that in standby.
-* Every output current stays in saturation from ~0.4 V to VDD - 0.4 V (it moves 2 to 4% over that range).
+* Every output current stays in saturation from ~0.4 V to VDD - 0.4 V (it moves about 1% over that range).
 * Junctions: ad = as = W*0.29, pd = ps = 2*(W+0.29) (W, L in um).
 *
 * Nets inside: IREF is the master gate (M1 diode); D2 drain of the switched 99 part; PG PMOS diode gate.
@@ -28,17 +28,20 @@ XM3 PG IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad={0.5*0.29} as={0.5*0.2
 XSW PG SP D2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 *---------------------------------------------------------------------------------------------------
-* PMOS branch mirrors, all of one unit W=16 L=8 at 2 uA (full current): ~0.15 V of overdrive, so an
-* output stays saturated up to VDD - 0.4 V; L=8 for output resistance (2 to 4% from 0.4 V to VDD-0.4 V).
-* 128 um2 a unit: the unit's Vth mismatch moves full (strong inversion) and standby (weak inversion)
-* currents differently, so it is sized for ~1% in the standby ratio as well.
+* PMOS branch mirrors, all of one unit W=16 L=4 at 2 uA (full current), moderate inversion: an output
+* stays saturated up to VDD - 0.4 V (9.92 to 9.85 uA from 0.4 V to 1.22 V at ss_cold).
+* L=4, not longer: in standby the units run in weak inversion at 20 nA, with the diode's drain ~0.9 to
+* 1.2 V and the receiving diodes' ~0.4 V, and the kit's model gives L=6 to 20 um a drain sensitivity
+* there that no longer L removes. Into the receiving diodes, L=8 sourced 1.044% (tt) to 1.067% (ff_hot)
+* of full current in standby and L=4 sources 1.008 to 1.010% at every corner (operating points).
+* 64 um2 a unit, half the L=8 unit's area, so its mismatch moves the standby ratio ~1.4x as much.
 * PMOS diode: 5 units take the master's 10 uA.
-XPD PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 m=5 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
+XPD PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 m=5 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 * IOTA: 5 units, 10 uA into the OTA's diode.
-XPOTA IOTA PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 m=5 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
+XPOTA IOTA PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 m=5 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 * IREFS: 5 units, 10 uA into the reference lines' diode.
-XPREFS IREFS PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 m=5 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
+XPREFS IREFS PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 m=5 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 * ISF: 2 units, 4 uA into the cluster's follower-load diode.
-XPSF ISF PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 m=2 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
+XPSF ISF PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 
 .ends bias
