@@ -3,7 +3,8 @@
 
 signoff runs `python3 benches/post.py BENCH` after each run of the deck BENCH, in the project's root, with
 SIGNOFF_DIR set to the run's folder; each figure is printed as `name = value`. Every figure comes from
-the waveforms of that run. A missing file, column or event raises, so the run fails (never a zero).
+the waveforms of that run. A missing file, column or event, or a line that is not numbers in time order,
+raises, so the run fails (never a zero).
 
 Events come from the sequencer's own outputs in the waveforms: a pixel's integration runs from RST1
 falling to its VSHk falling (its sample); each CT pulse transfers the sample taken before it; the
@@ -25,6 +26,8 @@ def load(name):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[0] < 10 or data.shape[1] != len(head):
         raise SystemExit(f"{path}: {data.shape} does not match its header {head}")
+    need(np.all(np.isfinite(data)), f"{path}: a value that is not a number")
+    need(np.all(np.diff(data[:, 0]) >= 0), f"{path}: time runs backwards")
     cols = {}
     for i, h in enumerate(head):
         key = h.lower()
@@ -50,6 +53,15 @@ def crossings(t, x, level, rising):
 
 def at(t, x, tq):
     return np.interp(tq, t, x)
+
+
+def mean(t, x, t0, t1):
+    """Time average of x over exactly [t0, t1], the ends interpolated."""
+    m = (t > t0) & (t < t1)
+    need(np.count_nonzero(m) > 3, "too few points in an averaging window")
+    tt = np.concatenate([[t0], t[m], [t1]])
+    xx = np.concatenate([[at(t, x, t0)], x[m], [at(t, x, t1)]])
+    return float(np.trapezoid(xx, tt) / (t1 - t0))
 
 
 def need(cond, what):
@@ -111,16 +123,21 @@ class Run:
         start = at(t, o, s["ct0"])
         band = tol * abs(final - start)
         m = (t >= s["ct0"]) & (t <= s["ct1"] - 1e-9)
-        outside = np.nonzero(np.abs(o[m] - final) > band)[0]
+        tm, error = t[m], np.abs(o[m] - final)
+        outside = np.nonzero(error > band)[0]
         if len(outside) == 0:
             return 0.0
-        return (t[m][outside[-1]] - s["ct0"]) * 1e9
+        # The band is crossed between the last point outside it and the next: the simulator's steps grow
+        # to 20 ns in the tail, so the last point outside alone reads up to a step early.
+        i = outside[-1]
+        if i + 1 < len(tm):
+            f = (error[i] - band) / (error[i] - error[i + 1])
+            return (tm[i] + f * (tm[i + 1] - tm[i]) - s["ct0"]) * 1e9
+        return (tm[i] - s["ct0"]) * 1e9
 
     def power_mw(self, t0, t1):
-        m = (self.t >= t0) & (self.t <= t1)
-        need(np.count_nonzero(m) > 10, "no points in the power window")
-        i = -(self.w["i_vdd"][m] + self.w["i_vddref"][m])   # the slice's own supply and IREF's
-        return float(np.trapezoid(i, self.t[m]) / (t1 - t0) * self.vdd * 1e3)
+        i = -(self.w["i_vdd"] + self.w["i_vddref"])   # the slice's own supply and IREF's
+        return mean(self.t, i, t0, t1) * self.vdd * 1e3
 
 
 def line_departure(t, y, fs, lo=0.10, hi=0.50, tol=0.005):
@@ -268,10 +285,17 @@ def standby():
     err = max(abs(r.out(a) - r.out(b)) for a, b in zip(steady, woke)) / fs * 100
 
     def i_mean(t0, t1):
-        m = (t >= t0) & (t <= t1)
-        need(np.count_nonzero(m) > 3, "no points in a current window")
-        return float(np.trapezoid(-w["i_vdd"][m] - w["i_vdgnd"][m], t[m]) / (t1 - t0))
-    fig("standby_ratio", i_mean(125e-6, 139e-6) / i_mean(150e-6, 159e-6))
+        return mean(t, -w["i_vdd"] - w["i_vdgnd"], t0, t1)
+
+    # current windows from SP's own edges: standby once settled, full current in the wake hold
+    sp_fall = crossings(t, w["sp"], r.vdd / 2, False)
+    sp_rise = crossings(t, w["sp"], r.vdd / 2, True)
+    need(len(sp_fall) == 1 and len(sp_rise) == 1, "SP must fall and rise once")
+    asleep = (sp_fall[0] + 40e-6, sp_rise[0] - 1e-6)
+    awake = (sp_rise[0] + 10e-6, sp_rise[0] + 19e-6)
+    need(asleep[1] - asleep[0] >= 5e-6, "standby too short to settle")
+    need(not np.any((r.rst1_fall > sp_rise[0]) & (r.rst1_fall < awake[1])), "the wake hold ends too early")
+    fig("standby_ratio", i_mean(*asleep) / i_mean(*awake))
     fig("wake_error_pct", err)
 
 

@@ -2,8 +2,9 @@ Clustershare standby: current in standby, and the first frame after waking (desi
 * TINT = 8 (4 us), high range. Pixel 1 dark, pixel 2 at 50 nA, pixel 3 at 20 nA, pixel 4 at 500 nA
 * (saturated: full swing = OUT1 - OUT4). SP falls at 85 us, in the fourth frame, and rises at 140 us.
 * standby_ratio: the slice's VDD current, less the pixels' own current (i(vdgnd), which flows in from the
-* dump line), in standby (125 to 139 us, after 40 us of settling) over that at full current during the
-* wake hold (150 to 159 us, the same static state). wake_error_pct: the largest difference between the
+* dump line), in standby (from 40 us after SP falls to 1 us before it rises: 125 to 139 us) over that at
+* full current during the wake hold (10 to 19 us after SP rises: 150 to 159 us, the same static state).
+* post.py takes both windows from v(sp). wake_error_pct: the largest difference between the
 * first frame under FVAL after waking and the third frame before standby, in % of the full swing.
 .include benches/slice.inc
 VSP sp 0 PWL(0 {vdd} 85u {vdd} 85.01u 0 140u 0 140.01u {vdd})
