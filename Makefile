@@ -8,7 +8,7 @@ VVP     := build/rtl/sequencer_cosim.vvp
 
 range_param = $(if $(filter high,$(RANGE)),1,$(if $(filter low,$(RANGE)),0,bad))
 
-.PHONY: all vvp seqbench seqtest sim sweep test check-args layout model datasheet clean
+.PHONY: all vvp seqbench seqtest posttest sim sweep test check-args layout model datasheet clean
 
 all: vvp
 
@@ -46,8 +46,12 @@ sweep: check-args vvp
 	@signoff sim $(CONFIG) linearity --corner $(CORNER) --at range=$(range_param) | tee build/sweep.log; \
 	grep -q '^linearity $(CORNER).*: nl_pct=[-0-9.e+]*, ' build/sweep.log
 
+# Tests of the benches' measurement code (benches/post.py) on synthetic waveforms from tests/cases.
+posttest:
+	python3 tests/test_post.py -q
+
 # The whole sign-off, then the list of what is still open.
-test: vvp
+test: vvp posttest
 	signoff run $(CONFIG); status=$$?; echo; echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
 layout model datasheet:

@@ -1,0 +1,353 @@
+#!/usr/bin/env python3
+"""Synthetic bench waveforms for the tests of benches/post.py, written as the decks' wrdata files."""
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+HALF = 250e-9                     # half cycle of the 2 MHz clock
+EDGE = 1e-9                       # a control edge runs from T - EDGE to T + EDGE and crosses VDD/2 at T
+WAKE_HALVES = 2 * 40 + 4          # the sequencer's 40 wake clocks after its two-flop SP synchroniser
+BASE_STEP = 10e-9
+# Points of a transfer, from CT rising: dense first, then the 20 ns steps that ngspice takes in the tail.
+CT_POINTS = np.concatenate([np.arange(0, 100e-9, 0.5e-9), np.arange(100e-9, 241e-9, 20e-9)])
+
+
+def columns(bench):
+    """The vectors that benches/BENCH.sp writes with wrdata, after the time column."""
+    text = re.sub(r"\n\+", " ", (ROOT / "benches" / f"{bench}.sp").read_text())
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "wrdata":
+            return ["time"] + words[2:]
+    raise SystemExit(f"wavegen: benches/{bench}.sp writes no wrdata")
+
+
+def per_frame(table, frame):
+    """Row `frame` of a per-frame table; the last row holds for later frames."""
+    return table[min(frame, len(table) - 1)]
+
+
+class Sequence:
+    """The sequencer's half cycles (rtl/sequencer.sv) and the slots and reads they make."""
+
+    def __init__(self, case):
+        n_end = int(round(case["t_end"] / HALF))
+        starts = [int(round(case["t_run"] / HALF))]
+        stops = []
+        if "standby" in case:
+            fall, rise = case["standby"]
+            stops.append(math.ceil(fall / HALF - 1e-9) + 4)
+            starts.append(math.ceil(rise / HALF - 1e-9) + WAKE_HALVES)
+        stops.append(n_end)
+
+        hold = dict(rst1=1, cr=1, ct=0, vsh1=0, vsh2=0, fval=0, switch=0)
+        self.out = [dict(hold) for _ in range(n_end + 1)]
+        slots = []                     # dict(frame, pixel, join, t0, ts, cut)
+        reads = []                     # dict(ct0, ct1, slot): the slot whose sample the transfer reads
+        frame = 0
+        for start, stop in zip(starts, stops):
+            p, h, fval = 0, 1, 0
+            length = 3 + 2 * max(per_frame(case["tint"], frame), 2)
+            current, previous = None, None
+            for n in range(start, stop):
+                t = n * HALF
+                if h == 0 or current is None:
+                    if current is not None:
+                        slots[current]["ts"] = t
+                    previous, current = current, len(slots)
+                    slots.append(dict(frame=frame, pixel=p + 1, join=None, t0=None, ts=None, cut=False))
+                if h == 2:
+                    slots[current]["join"] = t
+                if h == 3:
+                    slots[current]["t0"] = t
+                if h == 5:
+                    reads.append(dict(ct0=t, ct1=t + HALF, slot=previous))
+                if p == 1 and h == 6:
+                    fval = 1
+                if h == 0:
+                    switch = (p - 1) % 4 + 1    # the sampled pixel stays on INT through its sample
+                elif h == 1:
+                    switch = 0
+                else:
+                    switch = p + 1
+                self.out[n] = dict(rst1=int(h in (1, 2)), cr=int(h == 3), ct=int(h == 5), fval=fval,
+                                   vsh1=int(h >= 2 and p % 2 == 0), vsh2=int(h >= 2 and p % 2 == 1),
+                                   switch=switch)
+                h += 1
+                if h >= length:
+                    h = 0
+                    p = (p + 1) % 4
+                    if p == 0:
+                        frame += 1
+                        length = 3 + 2 * max(per_frame(case["tint"], frame), 2)
+            # Standby drops VSHk at once: the integrating pixel is cut off there.
+            if stop < n_end and current is not None and slots[current]["t0"] is not None:
+                slots[current]["ts"] = stop * HALF
+                slots[current]["cut"] = True
+            frame += 1
+        self.out[n_end] = dict(self.out[n_end - 1])
+
+        kept = [i for i, s in enumerate(slots) if s["t0"] is not None and s["ts"] is not None]
+        index = {old: new for new, old in enumerate(kept)}
+        self.slots = [slots[i] for i in kept]
+        self.reads = [dict(r, slot=index.get(r["slot"])) for r in reads]
+
+    def edges(self, name):
+        """(time, new value) at each change of one output."""
+        result = []
+        for n in range(1, len(self.out)):
+            if self.out[n][name] != self.out[n - 1][name]:
+                result.append((n * HALF, self.out[n][name]))
+        return result
+
+
+def steps(initial, changes):
+    """Breakpoints of a signal that steps at the given times, each step an edge of 2 x EDGE."""
+    bt, bv, value = [0.0], [initial], initial
+    for t, v in changes:
+        bt += [t - EDGE, t + EDGE]
+        bv += [value, v]
+        value = v
+    return bt, bv
+
+
+class Slice:
+    """A plain model of the slice for one case: INT, the held samples across Csh and the column output."""
+
+    def __init__(self, case, seq):
+        self.case, self.seq = case, seq
+        self.vrst = case.get("vrst", 1.1)
+        self.gain_sf, self.offset_sf = case.get("follower", [0.85, -0.98])
+        self.vref = case.get("vref", 1.22)
+        self.out_cr = case.get("out_cr", 1.1)
+        self.gain_col = case.get("column_gain", 0.98)
+
+    def slope(self, s):
+        c = self.case
+        rng = per_frame(c.get("range", [1]), s["frame"])
+        cap = c.get("c_high", 1.5e-12) if rng else c.get("c_low", 0.75e-12)
+        current = per_frame(c.get("pixel_current", [[c.get("iph", 0.0)] * 4]), s["frame"])[s["pixel"] - 1]
+        return (current + c.get("leak", 0.0)) / cap
+
+    def floor(self, s):
+        return per_frame(self.case.get("floor", [[0.55] * 4]), s["frame"])[s["pixel"] - 1]
+
+    def int_breakpoints(self):
+        bt, bv = [0.0], [self.vrst]
+        for s in self.seq.slots:
+            slope, floor = self.slope(s), self.floor(s)
+            t_end = s["ts"] if s["cut"] else s["ts"] + HALF   # the next reset: half a cycle after the sample
+            bt.append(s["t0"])
+            bv.append(self.vrst)
+            if slope > 0:
+                knee = s["t0"] + (self.vrst - floor) / slope
+                if knee < t_end - EDGE:
+                    bt.append(knee)
+                    bv.append(floor)
+            bt.append(t_end - EDGE)
+            bv.append(self.int_at(s, t_end - EDGE))
+            bt.append(t_end + EDGE)
+            bv.append(self.vrst)
+        return bt, bv
+
+    def int_at(self, s, t):
+        return max(self.vrst - self.slope(s) * max(t - s["t0"], 0.0), self.floor(s))
+
+    def sample_error(self, s):
+        return per_frame(self.case.get("sample_error", [[0.0] * 4]), s["frame"])[s["pixel"] - 1]
+
+    def held(self, s):
+        return self.gain_sf * self.int_at(s, s["ts"]) + self.offset_sf + self.sample_error(s)
+
+    def across_breakpoints(self, k):
+        """T - B of Csh k: it tracks INT through the follower while VSHk is high, then holds."""
+        dark = self.gain_sf * self.vrst + self.offset_sf
+        bt, bv, last = [0.0], [dark], dark
+        for s in self.seq.slots:
+            if (s["pixel"] - 1) % 2 != k - 1:
+                continue
+            bt += [s["join"] - EDGE, s["join"] + EDGE, s["t0"]]
+            bv += [last, dark, dark]
+            knee_t, knee_v = [], []
+            slope = self.slope(s)
+            if slope > 0:
+                knee = s["t0"] + (self.vrst - self.floor(s)) / slope
+                if knee < s["ts"] - EDGE:
+                    knee_t, knee_v = [knee], [self.gain_sf * self.floor(s) + self.offset_sf]
+            bt += knee_t + [s["ts"] - EDGE, s["ts"] + EDGE]
+            last = self.held(s)
+            bv += knee_v + [self.gain_sf * self.int_at(s, s["ts"] - EDGE) + self.offset_sf, last]
+        return bt, bv
+
+    def read_value(self, read):
+        """OUT after a transfer: from the case's table where it gives one, else through the column."""
+        c = self.case
+        if read["slot"] is None:
+            return c.get("out_unread", self.out_cr)
+        s = self.seq.slots[read["slot"]]
+        if "out" in c:
+            if s["frame"] < len(c["out"]):
+                return c["out"][s["frame"]][s["pixel"] - 1]
+            return c.get("out_unread", self.out_cr)
+        return self.out_cr - self.gain_col * (self.vref - self.out_cr - self.held(s))
+
+    def tau(self, read):
+        if read["slot"] is None:
+            return 20e-9
+        s = self.seq.slots[read["slot"]]
+        return per_frame(self.case.get("tau_ns", [[20] * 4]), s["frame"])[s["pixel"] - 1] * 1e-9
+
+
+def generate(case, path):
+    """Write the case's waveforms to path in the deck's wrdata format (header line, then one row a point)."""
+    bench = case["bench"]
+    names = columns(bench)
+    vdd = case.get("vdd", 1.8)
+    seq = Sequence(case)
+    model = Slice(case, seq)
+    t_end = case["t_end"]
+
+    # time points
+    ct_windows = [(r["ct0"], r["ct1"]) for r in seq.reads]
+    grid = np.arange(0.0, t_end, case.get("base_step", BASE_STEP))
+    inside = np.zeros(len(grid), bool)
+    for a, b in ct_windows:
+        inside |= (grid > a) & (grid < b + EDGE)
+    points = [grid[~inside]]
+    for a, _ in ct_windows:
+        points.append(a + CT_POINTS)
+    n_half = len(seq.out)
+    edges = np.arange(1, n_half) * HALF
+    points += [edges - EDGE, edges, edges + EDGE]
+    extra = []
+    for s in seq.slots:
+        extra += [s["t0"] + 20e-9, s["ts"] - 2e-9]
+    points.append(np.array(extra))
+    t = np.unique(np.concatenate(points))
+    t = t[(t >= 0) & (t <= t_end)]
+    t = np.unique(np.round(t, 15))
+
+    def logic(name):
+        bt, bv = steps(seq.out[0][name] * vdd, [(tt, v * vdd) for tt, v in seq.edges(name)])
+        return np.interp(t, bt, bv)
+
+    def clock():
+        bt, bv = [0.0], [0.0]
+        for n in range(1, n_half):
+            v = vdd if n % 2 == 1 else 0.0
+            bt += [n * HALF - EDGE, n * HALF + EDGE]
+            bv += [vdd - v, v]
+        return np.interp(t, bt, bv)
+
+    def output():
+        cr = seq.edges("cr")
+        bt, bv = [0.0], [model.out_cr]
+        level = model.out_cr
+        events = sorted([(tt, "cr", v) for tt, v in cr] + [(r["ct0"], "ct", r) for r in seq.reads],
+                        key=lambda e: e[0])
+        for tt, kind, v in events:
+            if kind == "cr":
+                if v == 1:
+                    bt += [tt - EDGE, tt + EDGE]
+                    bv += [level, model.out_cr]
+                    level = model.out_cr
+            else:
+                final = model.read_value(v)
+                tau = model.tau(v)
+                bt.append(tt)
+                bv.append(level)
+                for dt in CT_POINTS[1:]:
+                    bt.append(tt + dt)
+                    bv.append(final + (level - final) * math.exp(-dt / tau))
+                bt.append(v["ct1"] + EDGE)
+                bv.append(final + (level - final) * math.exp(-(HALF + EDGE) / tau))
+                level = bv[-1]
+        order = np.argsort(bt, kind="stable")
+        return np.interp(t, np.array(bt)[order], np.array(bv)[order])
+
+    def current(key, default):
+        if f"{key}_steps" in case:
+            changes = case[f"{key}_steps"]
+            bt, bv = steps(changes[0][1], [(a, b) for a, b in changes[1:]])
+            return np.interp(t, bt, bv)
+        if f"{key}_frames" in case:
+            values = case[f"{key}_frames"]
+            starts = {}
+            for s in seq.slots:
+                if s["pixel"] == 1 and s["frame"] not in starts:
+                    starts[s["frame"]] = s["join"] - 2 * HALF
+            changes = [(starts[f], per_frame(values, f)) for f in sorted(starts) if f > 0]
+            bt, bv = steps(values[0], changes)
+            return np.interp(t, bt, bv)
+        return np.full(len(t), case.get(key, default))
+
+    def detector():
+        on, off = case.get("det2", [0.3, 0.3])
+        changes = []
+        for n in range(1, n_half):
+            a, b = seq.out[n - 1]["switch"] == 2, seq.out[n]["switch"] == 2
+            if a != b:
+                changes.append((n * HALF, on if b else off))
+        bt, bv = steps(off, changes)
+        return np.interp(t, bt, bv)
+
+    def sp():
+        if "standby" not in case:
+            return np.full(len(t), vdd)
+        fall, rise = case["standby"]
+        return np.interp(t, [0, fall, fall + 10e-9, rise, rise + 10e-9, t_end + 1],
+                         [vdd, vdd, 0, 0, vdd, vdd])
+
+    b_level = case.get("bottom_plate", 1.1)
+    ibt, ibv = model.int_breakpoints()
+    columns_made = {
+        "time": lambda: t,
+        "v(clk)": clock,
+        "v(rst1)": lambda: logic("rst1"),
+        "v(ct)": lambda: logic("ct"),
+        "v(cr)": lambda: logic("cr"),
+        "v(fval)": lambda: logic("fval"),
+        "v(vsh1)": lambda: logic("vsh1"),
+        "v(vsh2)": lambda: logic("vsh2"),
+        "v(out)": output,
+        "v(vref)": lambda: np.full(len(t), model.vref),
+        "v(xdut.xclu.xcore.int)": lambda: np.interp(t, ibt, ibv),
+        "v(xdut.xclu.xcore.b1)": lambda: np.full(len(t), b_level),
+        "v(xdut.xclu.xcore.b2)": lambda: np.full(len(t), b_level),
+        "v(xdut.xclu.xcore.t1)": lambda: b_level + np.interp(t, *model.across_breakpoints(1)),
+        "v(xdut.xclu.xcore.t2)": lambda: b_level + np.interp(t, *model.across_breakpoints(2)),
+        "i(vdd)": lambda: current("i_vdd", -400e-6),
+        "i(vddref)": lambda: current("i_vddref", -10e-6),
+        "i(vdgnd)": lambda: current("i_vdgnd", 0.0),
+        "v(iph)": lambda: np.full(len(t), case.get("iph", 0.0)),
+        "v(rangev)": lambda: np.full(len(t), per_frame(case.get("range", [1]), 0)),
+        "v(ical)": lambda: np.full(len(t), case.get("ical", 0.0)),
+        "v(ilow)": lambda: np.full(len(t), case.get("ilow", 0.0)),
+        "v(det2)": detector,
+        "v(sp)": sp,
+    }
+    data = np.column_stack([columns_made[name]() for name in names])
+    with open(path, "w") as f:
+        f.write(" ".join(f"{name:<17s}" for name in names) + "\n")
+        np.savetxt(f, data, fmt="% .10e")
+    return names
+
+
+def load_cases(path):
+    with open(path, "rb") as f:
+        return tomllib.load(f)["case"]
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: wavegen.py CASES.toml CASE_NAME OUTPUT_FOLDER")
+    cases = {c["name"]: c for c in load_cases(sys.argv[1])}
+    case = cases[sys.argv[2]]
+    out = Path(sys.argv[3]) / f"{case['bench']}.dat"
+    generate(case, out)
+    print(out)
