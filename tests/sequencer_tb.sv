@@ -5,8 +5,8 @@
 //       joins INT half a cycle later, while RST1 is on; RST1 opens half a cycle after that
 //   R3  CR and CT never overlap: a gap of half a cycle between CR falling and CT rising
 //   R8  RST2's state during integration changes only between frames (RANGE latched at the frame start)
-//   issue 4, case 2: the four pixels of a frame integrate for the same time, TINT x 500 ns of its latch
-//   issue 4, case 3: FVAL rises at the end of the transfer of pixel 1 of the first frame after a wake
+//   TINT the four pixels of a frame integrate for the same time, TINT x 500 ns of its latch
+//   FVAL rises at the end of the transfer of pixel 1 of the first frame after a wake
 //   R9  SP low holds every pixel in reset and dump at once; after SP rises the hold lasts the wake time
 `timescale 1ns / 1ps
 module sequencer_tb;
@@ -23,7 +23,7 @@ module sequencer_tb;
         checks++;
         if (!ok) begin
             failures++;
-            $display("seq_fail at %0t ns: %s", $time, what);
+            $display("seq_fail at %0.1f ns: %s", $realtime, what);
         end
     endtask
 
@@ -81,7 +81,7 @@ module sequencer_tb;
     always @(negedge rst1) if (running && t_rst1_rise >= 0)
         check($realtime - t_rst1_rise >= 2 * HALF - 1, "RST1 opens within a cycle of closing");
 
-    // issue 4 case 3: FVAL rises at the end of the transfer of pixel 1's sample, the first after wake
+    // FVAL rises at the end of the transfer of pixel 1's sample, the first after wake
     always @(posedge fval) begin
         #1;
         check(!ct && $realtime - t_ct_fall < 2.0, "FVAL does not rise at the end of a transfer");
