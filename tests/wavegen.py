@@ -89,7 +89,7 @@ class Sequence:
             if stop < n_end and current is not None and slots[current]["t0"] is not None:
                 slots[current]["ts"] = stop * HALF
                 slots[current]["cut"] = True
-            frame += 1
+            frame += 1                 # the sequencer restarts a wake at pixel 1 of a new frame
         self.out[n_end] = dict(self.out[n_end - 1])
 
         kept = [i for i, s in enumerate(slots) if s["t0"] is not None and s["ts"] is not None]
@@ -213,14 +213,11 @@ def generate(case, path):
     t_end = case["t_end"]
 
     # time points
-    ct_windows = [(r["ct0"], r["ct1"]) for r in seq.reads]
     grid = np.arange(0.0, t_end, case.get("base_step", BASE_STEP))
     inside = np.zeros(len(grid), bool)
-    for a, b in ct_windows:
-        inside |= (grid > a) & (grid < b + EDGE)
-    points = [grid[~inside]]
-    for a, _ in ct_windows:
-        points.append(a + CT_POINTS)
+    for r in seq.reads:
+        inside |= (grid > r["ct0"]) & (grid < r["ct1"] + EDGE)
+    points = [grid[~inside]] + [r["ct0"] + CT_POINTS for r in seq.reads]
     n_half = len(seq.out)
     edges = np.arange(1, n_half) * HALF
     points += [edges - EDGE, edges, edges + EDGE]
