@@ -23,7 +23,7 @@ module sequencer_tb;
         checks++;
         if (!ok) begin
             failures++;
-            $display("seq_fail at %0t ns: %s", $time, what);
+            $display("seq_fail at %0.1f ns: %s", $realtime, what);
         end
     endtask
 
