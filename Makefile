@@ -50,9 +50,13 @@ sweep: check-args vvp
 posttest:
 	python3 tests/test_post.py -q
 
-# The whole sign-off, then the list of what is still open.
-test: vvp posttest
-	signoff run $(CONFIG); status=$$?; echo; echo "== signoff/pending =="; cat signoff/pending; exit $$status
+# The whole sign-off (the drawn cluster core alone, then the slice on its extraction), then the list of
+# what is still open.
+test: vvp posttest layout
+	signoff run signoff/cluster.toml; cluster=$$?; \
+	signoff run $(CONFIG); slice=$$?; \
+	echo; echo "== signoff/pending =="; cat signoff/pending; \
+	[ $$cluster -eq 0 ] && [ $$slice -eq 0 ]
 
 # The drawn cluster core (klayout.db), two cores stacked for the abutment check, and the picture.
 layout: build/layout/cluster_core.gds build/layout/cluster_pair.gds
