@@ -8,7 +8,7 @@ VVP     := build/rtl/sequencer_cosim.vvp
 
 range_param = $(if $(filter high,$(RANGE)),1,$(if $(filter low,$(RANGE)),0,bad))
 
-.PHONY: all vvp seqbench seqtest posttest sim sweep test check-args layout model datasheet clean
+.PHONY: all vvp seqbench seqtest posttest sim sweep test check-args layout crossings model datasheet clean
 
 all: vvp
 
@@ -62,6 +62,22 @@ test: vvp posttest layout
 layout: build/layout/cluster_core.gds build/layout/cluster_pair.gds
 build/layout/cluster_core.gds build/layout/cluster_pair.gds &: layout/cluster.py netlists/cluster_core.sp
 	klayout -zz -r layout/cluster.py
+
+# Each block's shortest bench once at each crossing corner (sweeps/crossing_corners.toml): supply against
+# process and temperature, and the passives against the transistors. Not part of the sign-off; the
+# figures and rows go to build/crossings.log.
+CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_hicap ff_hot_locap
+crossings: vvp layout
+	@mkdir -p build; : > build/crossings.log; fail=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in loop settling injection standby; do \
+	    signoff sim sweeps/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	      >> build/crossings.log 2>&1 || fail=1; \
+	  done; \
+	  signoff sim sweeps/cluster_crossings.toml cluster_cap --corner $$corner --out build/crossings/cluster_cap.$$corner \
+	    >> build/crossings.log 2>&1 || fail=1; \
+	done; \
+	grep -v '^Not a sign-off' build/crossings.log; exit $$fail
 
 model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1

@@ -1,18 +1,18 @@
 Clustershare readout: 50 nA on each pixel in turn; swing, capacity, settling and power
 * Two frames through the whole slice under the sequencer: frame A (TINT = 12, 6 us, in range) gives the
-* column's gain for each pixel; frame B (TINT = 56, 28 us) saturates every pixel at every corner.
+* column's gain for each pixel; frame B (TINT = 72, 36 us, 11 Me- at 50 nA) saturates every pixel at every corner.
 * Capacity is counted in charge (design review R6): Iph x the integration time at which the output leaves
 * its straight line by 0.5% of full scale, where the output is the tracked sample of frame B carried
 * through the column's gain (frame A) and clipped at frame B's real transferred output. Beside it:
 * the integration capacitance from INT's slope, INT's swing and the output swing (swing_v).
 * settle_ns: the slowest of frame B's transfers to 0.1% of its value at the end of CT.
 * sample_error_pct (R2): spread of (held sample - tracked sample at the sample instant) over 8 samples,
-* both taken across Csh (top minus bottom plate: bottom-plate sampling holds the difference).
+* both taken across Csh (Tk - Bk: bottom-plate sampling holds the difference).
 * power_mw: mean power from VDD (IREF included) over frame B's four slots.
 .param iph=50n range=1
 .include benches/slice.inc
 VSP sp 0 {vdd}
-VTINT tintv 0 PWL(0 12 35u 12 35.001u 56)
+VTINT tintv 0 PWL(0 12 35u 12 35.001u 72)
 VRANGE rangev 0 {range}
 IPH1 det1 dgnd {iph}
 IPH2 det2 dgnd {iph}
@@ -23,7 +23,7 @@ VIPH iph 0 {iph}
 set num_threads=1
 save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(vref) v(xdut.xclu.xcore.t1) v(xdut.xclu.xcore.t2)
 + v(xdut.xclu.xcore.b1) v(xdut.xclu.xcore.b2) v(xdut.xclu.xcore.int) i(vdd) i(vddref) v(iph) v(rangev)
-tran 10n 168u 0 20n
+tran 10n 200u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata readout.dat v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(vref) v(xdut.xclu.xcore.t1)

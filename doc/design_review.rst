@@ -1,27 +1,138 @@
-# Review table
+Design review
+=============
 
-Each finding of the plan's design review (R1 to R14), and of the second review of the plan (issue 4,
-cases 1 to 4, all four of which held for the plan), with the bench, run or test that covers it and its
-result. Results are from the `make test` run named in the README's results table (schematic netlists,
-all five corners unless a row names one), and the sequencer testbench in the same run.
+This table keeps every finding raised against the Clustershare plan and its first cut. R1 to R14 come from
+the review of the plan, R15 to R21 from the review of the revised plan and the first cut's netlists, and
+C1 to C4 from the review of the first cut's benches. Each row gives the failing case, its severity, the fix
+(or why there is none) and the bench, run or test that covers it, with its result.
 
-| Finding | Covered by | Result so far |
-|---|---|---|
-| R1 dump to VDD steps the detector | `injection`: efficiency at 1 nA time-shared with slot switching, dump to the separately driven VDUMP line, dark subtracted | met: efficiency 96.0 to 97.3% over the five corners, det_v 0.286 to 0.345 V (`make test` run, `injection`) |
-| R2 sample and reset on one edge | sequencer: sample, reset half a cycle later, next pixel half a cycle after (`sequencer` bench, checks R2); `readout` sample_error_pct (held sample against the tracked one at the sample instant, across Csh) | met: `sequencer` bench 0 failures; sample_error_pct 0.002 to 0.039% over the corners (row <= 0.1%) |
-| R3 CR/CT overlap | sequencer makes CR, gap, CT (`sequencer` bench checks the half-cycle gap); `ranges` and `linearity` show the gain | met: `sequencer` bench 0 failures; conversion-gain ratio 1.988 to 2.015, nonlinearity <= 0.153% |
-| R4 loop gain too low for 0.1% | `settling` settle_ns to the final value and static_error_pct to the ideal step; `loop` gain_db at both ends of the output range | met: settle_ns 126 to 151 over the corners, static_error_pct -0.31 to -0.75% (printed, for the model); loop gain_db 77.6 to 80.3 dB at both ends |
-| R5 VRST both reset supply and read reference | VRST and VREF separate drivers in refs (VREF from an unloaded copy of the reset level); `overload` dark after bright against dark after dark | met at tt: crosstalk_pct 0.005% (dark after saturated against dark after dark, 0.0047%); first cut 0.42%, cause and fix in doc/design-notes.md |
-| R6 capacity mixed two nodes | `readout` counts capacity in charge through the chain and prints c_high_pf, int_swing_v and swing_v beside it | met: capacity 7.07 to 8.09 Me- with c_high_pf 1.39 to 1.78, int_swing_v 0.76 to 0.88 V and swing_v 0.66 to 0.78 V beside it |
-| R7 saturated pixel drains its neighbour | clamp on INT; next pixel joins only after reset (sequencer); `overload` 500 nA then 1 nA | met at tt: crosstalk_pct of a 1 nA pixel after a 500 nA one 0.005% |
-| R8 RANGE acting mid-integration | two-flop synchroniser, latched a frame (`sequencer` bench changes RANGE mid-frame and at a clock edge: RST2 changes only between frames) | met: `sequencer` bench 0 failures (RANGE changed mid-frame and at a clock edge) |
-| R9 leaving standby corrupts a frame | SP synchronised, wake hold, restart at pixel 1, FVAL (`sequencer` bench); `standby` wake_error_pct and standby_ratio | met at tt: wake_error_pct 0.016%, standby_ratio 0.0114; `sequencer` bench 0 failures |
-| R10 OTA current split | OTA 240 uA tail, 60 uA folded branches; `settling` at ss_hot, `readout` power_mw at tt | met: settling at ss_hot 151 ns; power 0.776 mW at tt |
-| R11 VCM window and PMOS headroom | `loop` gain_dark_db at ss_cold; `readout` swing_v | gain at the dark level >= 77.6 dB at every corner (80.3 dB at ss_cold); swing_v >= 0.66 V; the VCM window itself is missed at the cold corners (pending: vcm-window) |
-| R12 column bus capacitance | 1.3 pF on CBUS and on the VREF line in every bench; derived from the drawn cluster later (`cluster_ports` on the extracted core) | drawn cluster, 42.10 um pitch: 1.47 to 1.51 pF on CBUS and 12.6 to 13.3 pF on the VREF line for 128 clusters; the benches still carry their first values (pending: column-lines) |
-| R13 noise frozen at CR release | `noise` bench | met (stretch): read noise 242 to 271 uV rms over the corners, the CR-release term 159 to 164 uV of it; first cut 599 to 636 uV, cause and fix in doc/design-notes.md |
-| R14 NMOS switches dead at ss_cold | transmission gates for every switch above ~0.6 V; `ranges` and `settling` at ss_cold | met: ranges and settling at ss_cold (cg_ratio 1.988, 132 ns); the gates' dead zone at ss_cold and its fix in doc/design-notes.md |
-| Issue 4.1 settling leaves out VREF | `settling` closes the cluster's real XFER gates onto the VREF that refs makes, with its 1.3 pF line, CT held 1.5 us; vref_err_uv 250 ns after CT (budget 250 uV, half the 0.1% band; project row) | fixed: the judged settling bench now uses the real XFER gates and VREF; vref_err_uv 0 to 5 uV (row <= 250 uV) |
-| Issue 4.2 TINT not latched | sequencer latches TINT with RANGE at the frame start; `sequencer` bench writes TINT mid-frame and at a clock edge: all four pixels of a frame integrate alike | fixed: `sequencer` bench 0 failures |
-| Issue 4.3 FVAL not tied to the output | FVAL defined on the output (README, rtl/sequencer.sv); `sequencer` bench: FVAL rises at the end of pixel 1's transfer of the first frame after wake; the system benches number their reads from FVAL | fixed: `sequencer` bench 0 failures |
-| Issue 4.4 TINT >= N too short | rule replaced by TINT >= 1.5 N (N at most 170) in the README and the sequencer's header | fixed in the documents; an array bench is not built (pending: array-read) |
+Results are from the sign-off run named in the README's results table (``make test``: ``signoff run
+signoff/cluster.toml`` and ``signoff run signoff/clustershare.toml``), on the extracted cluster core and
+at all five corners unless a row names fewer. Severity is high where a binding row or the function is
+lost, medium where a project row, a budget or a later use is at risk, and low where only a stretch row or
+a document is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 30 41
+
+   * - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R1. Dumping unselected pixels to VDD steps the detector node at each slot start; at 1 nA the held-back
+       charge costs 10 to 30% of efficiency.
+     - high
+     - Unselected pixels dump to VDUMP, a line driven at the reset level.
+     - ``injection`` (1 nA, time-shared, slot switching, dark subtracted): @R1@
+   * - R2. The sample and the next reset share one clock edge; a 100 ps lead moves INT ~6 mV into the held
+       sample.
+     - high
+     - Sample on one edge, reset and pixel change half a cycle later, next pixel half a cycle after that.
+     - ``sequencer`` testbench (order checks) and ``readout`` sample_error_pct (row sample_error): @R2@
+   * - R3. CR/CT non-overlap made in the column while the cluster decodes raw CT; 0.5 to 1 ns of overlap loses
+       1 to 3% of the charge.
+     - high
+     - CR, a half-cycle gap, then CT, all from the sequencer.
+     - ``sequencer`` testbench (the gap), ``ranges`` and ``linearity``; planted fault cr_overlaps_ct: @R3@
+   * - R4. Loop gain too low for a 0.1% sample (66 dB x beta 0.23), sagging at the ends of the range.
+     - high
+     - Settling judged against the final value, static error printed for the model; OTA gain >= 72 dB over
+       the output range.
+     - ``settling`` settle_ns and static_error_pct, ``loop`` gain_db at both ends: @R4@
+   * - R5. VRST both reset supply and read reference: the read error follows the previous pixel's signal.
+     - medium
+     - VRST and VREF have separate drivers; VREF's replica takes an unloaded, filtered copy of the level.
+     - ``overload`` (row crosstalk), dark after bright against dark after dark: @R5@
+   * - R6. The capacity figure mixed INT's slope with the output swing.
+     - medium
+     - Capacity counted in charge through the whole chain, with C_high and both swings printed beside it.
+     - ``readout`` capacity_me, c_high_pf, int_swing_v, swing_v: @R6@
+   * - R7. A saturated pixel drained its neighbour's detector through INT.
+     - medium
+     - The next pixel joins INT only after reset; a clamp holds INT above the detector bias.
+     - ``overload`` (500 nA then 1 nA): @R7@
+   * - R8. RANGE acted on RST2 mid-integration.
+     - medium
+     - Two-flop synchroniser; RANGE and TINT latched at the frame start.
+     - ``sequencer`` testbench (RANGE changed mid-frame and at a clock edge): @SEQ@
+   * - R9. Leaving standby corrupted the frame in progress.
+     - medium
+     - SP synchronised, a wake hold, restart at pixel 1, FVAL on the output.
+     - ``sequencer`` testbench; ``standby`` (rows wake_error, standby_ratio): @R9@
+   * - R10. The OTA's current split could not give both its slew rate and its power.
+     - high
+     - Tail and branch currents set for settling at ss_hot within the power row (tail 290 uA, branches
+       40 uA).
+     - ``settling`` at ss_hot, ``readout`` power_mw at tt: @R10@
+   * - R11. The top of the VCM window left no room for the OTA's PMOS side at 1.62 V.
+     - medium
+     - VCM 1.06 to 1.12 V from a resistor-free level core; gain checked at the dark level.
+     - ``loop`` gain_dark_db: @R11@ The window itself is missed at the cold corners (pending vcm-window,
+       three recorded searches).
+   * - R12. A fixed 1 pF column bus did not match the cluster's own size.
+     - medium
+     - The lines are derived from the drawn cluster: 128 x 42.10 um x 0.1 fF/um + 127 x the idle cluster's
+       extracted port capacitance, 1.6 pF on CBUS and 14.5 pF on the VREF line in every bench.
+     - ``cluster_ports`` on the extracted core (rows cluster_cbus_load, cluster_vref_load): @R12@
+   * - R13. The read-noise budget left out the OTA noise frozen when CR opens.
+     - low
+     - The noise bench and its sum include the CR-release term.
+     - ``noise`` (stretch row read_noise): @R13@
+   * - R14. Single NMOS switches cannot conduct near 1.1 V at ss_cold.
+     - high
+     - Transmission gates, or a PMOS alone where the node always sits near 1.1 V (the bottom-side transfer
+       switch).
+     - ``ranges`` and ``settling`` at ss_cold: @R14@
+   * - R15. The column stage's reset loop (CR closed, unity feedback through the CR gate) had 49.7 deg at
+       ss_cold.
+     - high
+     - The mirror-side cascode's gate capacitance moved off the folded node (L 0.35, W 84) and a fingered
+       128/160 um CR gate.
+     - ``loop`` pm_reset_deg (locked row column_reset_phase_margin); planted fault cr_pmos_width: @R15@
+   * - R16. The sequencer runs before the reference lines have started; the first frame under FVAL is off by
+       ~6%.
+     - high
+     - Not fixed yet: READY from refs, and the sequencer's hold until it.
+     - Pending (startup, power-up): the powerup bench is not built.
+   * - R17. A long standby at 85 C lets the filtered lines droop, and the wake hold cannot restore them.
+     - medium
+     - Not fixed yet: re-arm the start-up bypass at wake.
+     - Pending (standby-long): the standby bench holds SP low for 55 us only.
+   * - R18. The reset and dump drivers serve one cluster, but a column holds 128.
+     - high
+     - Not fixed yet: drive VRST and VDUMP for the column, or state the largest N.
+     - Pending (array-read): no array bench yet.
+   * - R19. The column lines are about twice the benched 1.3 pF.
+     - medium
+     - The first drawing gave 4.05 pF on CBUS and 14.1 pF on the VREF line (368 ns of settling at ss_hot).
+       The bottom-side transfer switch became a 2 um PMOS alone and the sample capacitors' held plate moved
+       to the top plate (CBUS 7.5 fF a cluster, 1.5 pF for 128), and the VREF replica went to 24 uA.
+     - ``settling``, ``loop`` and ``noise`` with 1.6 and 14.5 pF: @R19@
+   * - R20. The model's plan leaves out the dark level, and a model fault could not be caught.
+     - medium
+     - Not fixed yet: the model is not built.
+     - Pending (model, model_agreement, fault-model).
+   * - R21. The benches idealised what drives and loads the blocks.
+     - medium
+     - Every sequencer output and the clock reach the slice through a driver's resistance and its line's
+       capacitance (benches/drivers.inc, 1 to 3 ns time constants); the OTA, column feedback, refs and
+       cluster logic carry estimated wire loads; the cluster core is extracted.
+     - Every system bench runs through the fixture: @R21@
+   * - C1. The settling bench left out VREF and the real transfer switches.
+     - medium
+     - ``settling`` charges Csh through the pixel and transfers through the cluster's switches onto refs'
+       VREF with its line.
+     - ``settling`` vref_err_uv (row vref_settling): @C1@
+   * - C2. TINT was not latched with RANGE.
+     - medium
+     - TINT is latched at the frame start.
+     - ``sequencer`` testbench (TINT written mid-frame and at a clock edge): @SEQ@
+   * - C3. FVAL was not tied to the output.
+     - medium
+     - FVAL rises at the end of pixel 1's transfer of the first good frame.
+     - ``sequencer`` testbench: @SEQ@
+   * - C4. The array rule TINT >= N was too short.
+     - low
+     - TINT >= 1.5 N, N at most 170 (README, timing).
+     - Documents only; the array bench is pending (array-read).

@@ -9,9 +9,11 @@ blocks and drops them to 1/100 on its standby pin SP; a SystemVerilog sequencer 
 2 MHz clock. Two charge-capacity ranges are selected by the RANGE pin. Supply 1.62 to 1.98 V, -40 to
 85 C, nothing trimmed.
 
-This is the first cut: every block is transistors (hand-written SPICE on the kit's nfet_01v8, pfet_01v8,
-nfet_03v3_nvt and cap_mim_m3_1), every row of the specification has its bench, and the sign-off judges
-them on the schematic netlists. The cluster is not drawn yet; what is open stands in `signoff/pending`.
+Every block is transistors, hand-written SPICE on the kit's nfet_01v8, pfet_01v8, nfet_03v3_nvt and
+cap_mim_m3_1. The cluster core is drawn (`layout/cluster.py`), passes DRC and LVS, and the slice is signed
+off on its C-only extraction, with the column lines that 128 drawn clusters make. The Python model, the
+sequencer's flow and reset test, the power-up and array benches and the datasheet are not built yet; what
+is open stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -31,10 +33,12 @@ them on the schematic netlists. The cluster is not drawn yet; what is open stand
 
 | Block | File | What it is |
 |---|---|---|
-| cluster | `netlists/cluster.sp` | 4 DI devices, pixel and dump switches, reset, range switch, Cint1, Cint2, clamp, 4 selected native followers, ISF load, Csh1, Csh2 with track, bottom-plate and transfer switches, local logic |
+| cluster | `netlists/cluster.sp` | the 2x2 cluster (parent): its drawn core and its local logic |
+| cluster_core | `netlists/cluster_core.sp` | drawn: 4 DI devices, pixel and dump switches, reset, range switch, Cint1, Cint2, clamp, 4 selected native followers, ISF load, Csh1, Csh2 with track, bottom-plate and transfer switches |
+| cluster_logic | `netlists/cluster_logic.sp` | schematic: inverters for the PMOS gates, the transfer decode, the delay that opens BPk before VSHk |
 | ota | `netlists/ota.sp` | folded cascode, NMOS input pair, biased from IOTA |
 | refs | `netlists/refs.sp` | the reference lines VRST, VDUMP, VDI, VCM, VREF, from IREFS |
-| column | `netlists/column.sp` | ota, refs, Cf, CR switch (parent) |
+| column | `netlists/column.sp` | ota, refs, Cf and the CR switch (column_feedback) (parent) |
 | bias | `netlists/bias.sp` | master mirror 100:99:1 switched by SP, branch mirrors IOTA, IREFS, ISF |
 | slice | `netlists/slice.sp` | cluster + column + bias (parent) |
 | sequencer | `rtl/sequencer.sv` | the frame of four pixel slots; RANGE and SP synchronised; RANGE and TINT latched a frame; wake hold; FVAL |
@@ -100,8 +104,8 @@ extracted core (every switch open, 1 MHz), and the line itself adds 0.1 fF/um. F
 
 | Line | One idle cluster | 128-cluster line | Row in `signoff/cluster.toml` |
 |---|---|---|---|
-| CBUS | 7.32 to 7.61 fF | 1.47 to 1.51 pF | at most 13.08 fF, so that the line stays within the benches' 2.2 pF |
-| VREF | 94.7 to 100.7 fF | 12.6 to 13.3 pF | at most 111 fF, the drawn figure plus 10% |
+| CBUS | 7.32 to 7.61 fF | 1.47 to 1.51 pF | at most 8.35 fF, so that the line stays within the benches' 1.6 pF |
+| VREF | 94.7 to 100.7 fF | 12.6 to 13.3 pF | at most 109.9 fF, so that the line stays within the benches' 14.5 pF |
 
 Most of VREF's load is the gate-to-body capacitance of the track and top-side transfer PMOS, whose wells
 are on VREF: the same bench on the schematic gives 69 fF at tt, against 98.8 fF extracted.
@@ -140,19 +144,20 @@ Made by `python3 doc/results.py` from the run `make test` (`signoff run signoff/
     make sweep RANGE=low             # integration-time sweep: nonlinearity (CORNER=tt unless given)
     make layout                      # the drawn cluster core: build/layout/cluster_core.gds
     make test                        # the whole sign-off, then the list of what is still open
+    make crossings                   # each block's shortest bench at the crossing corners (not a sign-off)
 
-`make test` is the project's test command: it runs `signoff run signoff/clustershare.toml` and prints
-`signoff/pending`. `signoff` is a tool this project needs (it is on the chip machine's PATH, with ngspice
-45 and Icarus Verilog, which the benches use); its last line is the verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`. `make model` and
+`make test` is the project's test command. It runs the tests of the benches' measurement code
+(`make posttest`), draws the cluster (`make layout`), runs `signoff run signoff/cluster.toml` (the drawn
+core alone: DRC and LVS of the core and of two cores stacked, a C-only extraction, the `cluster_cap` and
+`cluster_ports` benches) and `signoff run signoff/clustershare.toml` (the slice on that extraction), and
+prints `signoff/pending`. `signoff` is a tool this project needs: it is on the chip machine's PATH with
+ngspice 45, Icarus Verilog, KLayout, Magic and Netgen. Its last line is the verdict, and only SIGNOFF PASS
+is signed off; SIGNOFF OPEN means that all that failed stands in `signoff/pending`. `make model` and
 `make datasheet` are not built yet and say so. `make seqtest` runs the sequencer's own testbench.
 
-`make layout` draws the cluster core and the stacked pair with klayout.db, and `signoff run
-signoff/cluster.toml` judges them: DRC and LVS of both, a C-only extraction, and the `cluster_cap` and
-`cluster_ports` benches on the extracted core. The slice's configuration simulates that extraction, so the
-GDS must be built before `make test`.
-
-The benches are plain ngspice decks in `benches/`; the system benches run the slice with the sequencer in
-ngspice's d_cosim (Icarus Verilog, `make vvp` builds it) and `benches/post.py` computes their figures from
-the waveforms of the same run. Design notes: `doc/design-notes.md`; review findings and their tests:
-`doc/design_review.rst`.
+The benches are plain ngspice decks in `benches/`. The system benches run the slice with the sequencer in
+ngspice's d_cosim (Icarus Verilog, `make vvp` builds it), each control line through a driver's resistance
+and its line's capacitance (`benches/drivers.inc`), and `benches/post.py` computes their figures from the
+waveforms of the same run. The crossing corners (slow and cold at 1.98 V, fast and hot at 1.62 V, and the
+capacitors' corner against the transistors') are in `sweeps/`. Design notes: `doc/design-notes.md`;
+review findings and their tests: `doc/design_review.rst`.

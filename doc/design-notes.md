@@ -86,7 +86,85 @@ pair kicked the VCM line ~7 mV at each transfer and its native follower recovere
 Fix: VCM on 6 pF (above), and the VREF replica at 4 fingers (8 uA, the pixel follower's density):
 `settling` 126 to 151 ns over the corners.
 
-## Cluster layout
+## Corners on the column's real loads
+
+**Reset loop at 47 deg at ss_cold** (`loop` with its reset configuration, 2.5 pF line). With CR closed the
+OTA runs at unity feedback; even with an ideal short for CR it had only 69 deg, because the mirror-side
+folded node carried 1.4 pF, 0.94 pF of it the cascode XMP3's gate, which put that pole near 100 MHz
+against a 31 MHz crossover. The 16/32 um CR gate cost another 20 deg against the line. Fix: XMP3 at L 0.35,
+W 84 (the pole moves to about 350 MHz) and a fingered 128/160 um CR gate (about 7 deg). `loop`:
+pm_reset_deg 66.2 deg at ss_cold, 72 to 76 deg elsewhere.
+
+**Folded branches at 35 uA instead of 60 at ss_cold** (an OTA operating-point print, not kept). The bias
+replicas were half-width fingers of the devices they set, and the narrow-width effect cut the replica
+current by 15%. Fix: every ratio counts identical fingers.
+
+**Gain 71.3 dB at ss_hot** (`loop`, both PMOS cascodes shortened in a search). Fix: only the mirror-side
+cascode is short (its output resistance loads nl alone); XMP4 keeps L 1, and XMPC at L 1.25 gives the
+folding sources 0.2 to 0.35 V. The lowest gain is 77.5 dB.
+
+**Dark offset -26 mV at ss_hot** (`settling` dark_offset_mv, a PMOS-heavy wide CR gate). Fix: the CR NMOS
+is widened to 128 um so that its channel charge cancels most of the PMOS's; the offset is fixed, the same
+for every pixel.
+
+**Settling 215 ns at ss_hot once the controls came through driver lines** (`settling`, 208.7 ns with ideal
+edges). Fix: the tail from 240 to 290 uA, taken out of the folded branches so the supply current stays
+the same.
+
+**Read noise 312 to 322 uV on the 2.5 pF line** (`noise`, all corners, stretch row 300 uV). The CR-release
+term (the charge frozen on CBUS when CR opens, about 110 to 130 uV at OUT), the OTA's folding sources and
+mirror sinks (about 60% on top of the pair's own noise power, at their ~0.1 V of overdrive) and the
+cluster's track and reset terms add up past the row. A larger input pair raised the total (more
+capacitance on CBUS) and shorter sinks raised the flicker noise. On the drawn cluster's lighter CBUS
+(1.6 pF) and the stronger VREF replica, `noise` gives 261 to 276 uV. Correlated double sampling, planned
+for later, removes the CR-release term.
+
+**Standby ratio 0.0127 at ff_hot** (`standby`). Two currents did not scale with SP: the cluster logic's
+L 0.15 gates leaked 0.46 uA at ff_hot in every mode, and the bias block's L 8 branch mirrors ran in weak
+inversion in standby with the diode and the outputs at different drain voltages, sourcing 1.044 to 1.067%
+of full current. Blocks were powered one at a time in development decks (not kept) to split them. Fix:
+logic at L 0.18 (13 nA) and mirrors at L 4 (1.008 to 1.010%). `standby`: 0.0107 to 0.0115.
+
+**Four faults in benches/post.py, found by its new tests** (`make posttest`). A nan, or time running
+backwards, passed silently; settle_ns took the last point outside the band and read up to one 20 ns step
+early; the power and standby averages divided by the whole window while integrating fewer points; the
+standby windows were fixed times of one deck. Fix: the waveform is checked on loading, the band crossing
+is interpolated, the averages use the points' own span, and the windows follow SP's edges.
+
+## The drawn cluster
+
+**Via1 outside met1 at every drain stub** (the first `signoff run signoff/cluster.toml`: 888 KLayout hits,
+and Magic met1.2, met1.6, via.5a). The test that picks a stub's side was inverted, so drain stubs started on
+the far side of their strap. Fix: the test.
+
+**A met3 sliver at Cint2's corner** (Magic met3.1 and via2.4a). Its bottom-plate ledge ended exactly at the
+capm corner. Fix: the ledge runs 0.4 um past it, and the met2 lines overlap their via2.
+
+**Sample error 0.69% on the first extraction** (`readout` at tt on the extracted core). The held top plates
+coupled to nets that swing with the signal while a sample waits (T1 to SBUS 10.8 fF, to C2 5.9 fF, to INT
+2.4 fF), and Bk's 14 to 18 fF to the substrate under its met3 plate turned part of that into a change
+across Csh. Fix: quiet full-length supply tracks beside T and B, Csh1's plates out on met2 under Cint1's
+VSS plate, C2 in its own channel behind a VSS line, the track switches reordered. 0.69, 0.17, 0.10, then
+0.047%. A shield only works if it is as long as its neighbours: a short VDI track left B1 and INT side by
+side (1.45 fF).
+
+**Column lines of 4.05 pF (CBUS) and 14.1 pF (VREF) from the first drawing** (an ac run of the extracted
+core with one idle cluster, not kept; 128 x 41.44 um x 0.1 fF/um + 127 x 27.7 fF and 107 fF). With them
+`settling` gave 368 ns at ss_hot and 312 ns at tt, 1.4 mV of VREF error at 250 ns (the bench's line values
+changed by hand at commit 62f1c2e). The 4/8 um transmission gate on each bottom plate hung its junctions on
+CBUS in every cluster, and the VREF-side PMOS wells of every cluster sit on the VREF line. Fix: the
+bottom-side transfer switch is a 2 um PMOS alone (Bk and CBUS sit near 1.1 V, where it is fully on), the
+sample capacitors are flipped so the held Bk is the top plate, and the second drawing keeps CBUS short:
+7.3 to 7.6 fF a cluster (`cluster_ports`), 1.5 pF for 128. VREF stays at 95 to 101 fF a cluster (13 pF), so
+its replica follower went from 4 to 12 fingers (8 to 24 uA): `settling` 374 ns at ss_hot with 4 fingers
+on the 14.5 pF line, 175 ns with 12 (16: 160 ns). The benches now carry 1.6 and 14.5 pF, and the rows
+cluster_cbus_load and cluster_vref_load hold the layout to them.
+
+**Static gain +3.3 to +4.4%** (`settling` static_error_pct, extracted core). The extraction puts 32 fF of
+wiring between Tk and Bk of each sample capacitor (the top plate's met4 over the met3 plate's border), in
+parallel with Csh, so the transfer's gain is Csh' / Cf with Csh' 4% above Cf. It is the same for both
+sample capacitors, so it moves no row (cg_ratio is a ratio, capacity is counted in charge); the model
+carries it as the column's static gain. Cf, still schematic, gets its own wiring when the column is drawn.
 
 **Bottom-plate drives coupled into a held plate** (`signoff extract signoff/cluster.toml cluster_core`, the
 extracted netlist's coupling capacitors). With the gate lanes of column D running full height beside its
@@ -109,3 +187,11 @@ well, which took 2.6 fF off the VREF line.
 
 **Wide met3 spacing** (KLayout m3.3cd, Magic met3.3d): the VSS patches in the gap are wider than 3 um, so
 other met3 must stay 0.4 um away, not 0.3 um. The T1 and bottom-plate via pads were moved out to 0.4 um.
+
+**Layer rules learnt while drawing** (the kit's DRC decks): nfet_03v3_nvt is diffusion, poly, NSDM, LVTN,
+HVI and LVID (81/60); thick-oxide diffusion needs 0.3 um to its own kind and 0.36 um to thin oxide; met3
+must stay 1.34 um from any capm that is not its own plate, so the strip's met3 tracks stop 1.5 um short of
+the array; no via2 within 0.1 um of capm.
+
+**Frame B of `readout` no longer saturated at ff_hot** (extracted core: C_high 1.91 pF at cap high). The
+bench's 28 us at 50 nA (8.7 Me-) was under the capacity. Fix: frame B at TINT 72 (36 us, 11 Me-).
