@@ -195,3 +195,16 @@ the array; no via2 within 0.1 um of capm.
 
 **Frame B of `readout` no longer saturated at ff_hot** (extracted core: C_high 1.91 pF at cap high). The
 bench's 28 us at 50 nA (8.7 Me-) was under the capacity. Fix: frame B at TINT 72 (36 us, 11 Me-).
+
+## Crossing corners
+
+`make crossings` ran each block's shortest bench once at the four crossing corners of
+`sweeps/crossing_corners.toml`, on the extracted cluster core, with the netlists and benches of commit
+44f7452. Every row that these benches carry was met; nothing needed mending.
+
+| Corner | loop pm / pm_reset / gain | settling | injection | standby ratio / wake error | cluster_cap C_high |
+|---|---|---|---|---|---|
+| ss_cold_hv (ss, 1.98 V, -40 C, cap low) | 89.6 / 68.3 deg / 84.6 dB | 136.9 ns | 98.33% | 0.01094 / 0.047% | 1.529 pF |
+| ff_hot_lv (ff, 1.62 V, 85 C, cap high) | 88.4 / 74.2 deg / 76.5 dB | 169.4 ns | 96.61% | 0.01127 / 0.016% | 1.909 pF |
+| ss_cold_hicap (ss, 1.62 V, -40 C, cap high) | 90.5 / 66.1 deg / 80.7 dB | 140.8 ns | 97.41% | 0.01072 / 0.013% | 1.906 pF |
+| ff_hot_locap (ff, 1.98 V, 85 C, cap low) | 88.2 / 75.8 deg / 80.4 dB | 173.4 ns | 97.31% | 0.01154 / 0.027% | 1.534 pF |
