@@ -1,7 +1,7 @@
 Clustershare cluster core: high-range integration capacitance at INT from a known injection current
 * The core alone, high range (RST2 closed), pixel 1 on INT, the others on the dump line. The reference
-* lines are bench sources at their typical levels, ISF is 4 uA, and the local gate drives reach the core
-* through short control lines. INT is reset until 2 us; then 200 nA drawn from DET1 through the
+* lines are bench sources at their typical levels, ISF is 4 uA into a diode as at the column foot, and
+* the local gate drives reach the core through short control lines. INT is reset until 2 us; then 200 nA drawn from DET1 through the
 * injection device discharges it. c_high_pf is that current over INT's slope between 0.1 V and 0.4 V
 * below its level at 2.5 us (the reset pedestal settled); sf_gain is SBUS's slope over INT's there.
 .include benches/drivers.inc
@@ -11,7 +11,9 @@ VDUMP vdump 0 1.1
 VREF vref 0 1.22
 VDI vdi 0 0.75
 VCBUS cbus 0 1.09
+* ISF: 4 uA into the column foot's diode (as in the bias block), whose gate line feeds the follower load
 IISF vdd isf 4u
+XISFD isf isf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 VPIX det1 detm 0
 IPIX detm 0 200n
 RDET2 det2 0 1G

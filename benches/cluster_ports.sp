@@ -10,7 +10,9 @@ VDUMP vdump 0 1.1
 VREF vref 0 dc 1.22 ac 0
 VDI vdi 0 0.75
 VCBUS cbus 0 dc 1.09 ac 1
+* ISF: 4 uA into the column foot's diode (as in the bias block), whose gate line feeds the follower load
 IISF vdd isf 4u
+XISFD isf isf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 RDET1 det1 0 1G
 RDET2 det2 0 1G
 RDET3 det3 0 1G

@@ -3,7 +3,8 @@
 * (M2 + M3) = IREF to a PMOS diode at full current (SP = 1) and M3 alone = IREF/100 in standby (SP = 0):
 * SP switches M2's drain; its gate stays on IREF, so a mode change moves no gate charge.
 * The PMOS diode's branch mirrors SOURCE the block currents INTO the receiving blocks' NMOS diodes:
-*   IOTA 10 uA, IREFS 10 uA, ISF 4 uA at full current; 1/100 of that in standby.
+*   IOTA 10 uA, IREFS 10 uA at full current; 1/100 of that in standby. ISF (4 uA) goes into a diode
+*   here, whose gate line feeds the follower loads of the column's clusters.
 * Every output current stays in saturation from ~0.4 V to VDD - 0.4 V (it moves about 1% over that range).
 * Junctions: ad = as = W*0.29, pd = ps = 2*(W+0.29) (W, L in um).
 *
@@ -41,7 +42,9 @@ XPD PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 m=5 ad={16*0.29} as={16*0.29}
 XPOTA IOTA PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 m=5 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 * IREFS: 5 units, 10 uA into the reference lines' diode.
 XPREFS IREFS PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 m=5 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
-* ISF: 2 units, 4 uA into the cluster's follower-load diode.
+* ISF: 2 units, 4 uA into the follower loads' diode. The diode sits here, at the column's foot, and ISF
+* runs up the column as the gate line of every cluster's follower load (one mirror device a cluster).
 XPSF ISF PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 m=2 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
+XISFD ISF ISF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 .ends bias

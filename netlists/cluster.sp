@@ -1,7 +1,7 @@
 * Clustershare cluster: the 2x2 pixel cluster time-sharing one integration node (parent; the leaves are
 * cluster_core.sp, drawn, and cluster_logic.sp). VCM is not used inside: the sample capacitors' bottom
 * plates track on VRST, so that nothing in the cluster loads the OTA's + input while the column reads.
-* ISF (4 uA at full current) is fed into the cluster and taken in a diode there.
+* ISF is the gate line of the follower load, from the ISF diode in the bias block at the column's foot.
 
 .subckt cluster VDD VSS DET1 DET2 DET3 DET4 VDI VRST VDUMP ISF VCM VREF CBUS RST1 RST2
 + SWITCH1 SWITCH2 SWITCH3 SWITCH4 VSH1 VSH2 SW CT

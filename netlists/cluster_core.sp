@@ -80,9 +80,10 @@ XSEL1 FD1 SW1B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29
 XSEL2 FD2 SW2B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XSEL3 FD3 SW3B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 XSEL4 FD4 SW4B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* Follower load: ISF received in a diode, mirrored 1:1 into SBUS. W=4 L=2: Vdsat ~0.12 V so SBUS may
-* fall to ~0.25 V at the bottom of INT's range; long L for output resistance (follower gain).
-XISFD ISF ISF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* Follower load: a mirror of the ISF diode at the column's foot (bias), 1:1 into SBUS. The ISF line runs
+* up the column as a gate line; a diode in every cluster would split the 4 uA between the column's 128
+* clusters. W=4 L=2: Vdsat ~0.12 V so SBUS may fall to ~0.25 V at the bottom of INT's range; long L for
+* output resistance (follower gain).
 XISFL SBUS ISF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 *---------------------------------------------------------------------------------------------------
