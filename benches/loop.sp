@@ -1,7 +1,7 @@
 Clustershare loop: loop gain of the column stage in its charge-transfer and reset configurations
 * The column stage as the slice builds it: the bias block, refs, the OTA and column_feedback (Cf, the CR
-* gate and its inverter) of netlists/column.sp, with the cluster on the column line, 1.6 pF on CBUS,
-* 14.5 pF on the VREF line and 10 pF on OUT. The loop closes inside the column cell, so the bench builds
+* gate and its inverter) of netlists/column.sp, with the cluster at the far end of the column's
+* lines (benches/lines.inc: CBUS 1.6 pF, the VREF line 14.5 pF) and 10 pF on OUT. The loop closes inside the column cell, so the bench builds
 * the stage from the same subcircuits and breaks it between the column line and the OTA's inverting input
 * with Middlebrook's voltage and current injections.
 * Transfer (CT high, SW low, CR open): Csh1 sits between VREF and the column line through the real XFER1
@@ -17,27 +17,28 @@ VDD vdd 0 {vdd}
 VDDREF vddref 0 {vdd}
 IREF vddref iref 10u
 xbias vdd 0 iref vdd iota irefs isf bias
-xrefs vdd 0 irefs vrst vdump vdi vcm vref refs
+xrefs vdd 0 irefs vrst vdump vdi vcm vref_foot refs
 xota vdd 0 vcm inm out iota ota
-xfb vdd 0 out cbus cr column_feedback
+xfb vdd 0 out cbus_foot cr column_feedback
 xclu vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vcm vref cbus lo lo lo lo lo lo lo lo lo ct
 + cluster
 VLO lo 0 0
 VCR cr 0 0
 VCT ct 0 {vdd}
 .include benches/detectors.inc
-CLINE cbus 0 1.6p
-CVREF vref 0 14.5p
+.include benches/lines.inc
+xlcbus cbus_foot cbus column_line w=1 c=1.6p
+xlvref vref_foot vref column_line w=1 c=14.5p
 CLOAD out 0 10p
 
 * dc-only path: CBUS = OUT + vshift, so the loop holds OUT at VCM - vshift
 EFB fbdc out vdd 0 0
 VSHIFT fbdc2 fbdc 0
-LBIG fbdc2 cbus 1e15
+LBIG fbdc2 cbus_foot 1e15
 
 * injections at the break between the line and the OTA's inverting input
-VINJ inm cbus 0 ac 1
-IINJ 0 cbus 0 ac 0
+VINJ inm cbus_foot 0 ac 1
+IINJ 0 cbus_foot 0 ac 0
 
 .control
 set num_threads=1
@@ -48,7 +49,7 @@ op
 let vout = v(out)
 set vout_dark = "$&vout"
 ac dec 20 10 1g
-let tv = -v(cbus)/v(inm)
+let tv = -v(cbus_foot)/v(inm)
 let a = -v(out)/v(inm)
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
@@ -71,7 +72,7 @@ op
 let vout = v(out)
 set vout_low = "$&vout"
 ac dec 20 10 1g
-let tv = -v(cbus)/v(inm)
+let tv = -v(cbus_foot)/v(inm)
 let a = -v(out)/v(inm)
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
@@ -96,7 +97,7 @@ op
 let vout = v(out)
 set vout_reset = "$&vout"
 ac dec 20 10 1g
-let tv = -v(cbus)/v(inm)
+let tv = -v(cbus_foot)/v(inm)
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 20 10 1g

@@ -1,7 +1,7 @@
 Clustershare read noise: sampled noise of each phase, referred to OUT (architecture "Budgets", R13)
 * The slice as the settling and loop benches build it: bias, the column stage (refs, OTA, Cf, CR) of
-* netlists/column.sp and the cluster, with 1.6 pF on CBUS and 14.5 pF on the VREF line, 10 pF on OUT and the
-* detector model (1 GOhm || 500 fF) on DET1..4. Controls are held by 0/vdd sources behind their drivers and
+* netlists/column.sp and the cluster, at the far end of the column's lines (benches/lines.inc), 10 pF on
+* OUT and the detector model (1 GOhm || 500 fF) on DET1..4. Controls are held by 0/vdd sources behind their drivers and
 * lines (benches/drivers.inc), one configuration a phase of the read of pixel 1 (on Csh1) while pixel 2
 * integrates (on Csh2), high range (RST2 closed).
 * A switch that opens freezes the noise of the node it leaves: each term is the .noise of that node
@@ -40,12 +40,13 @@ VDD vdd 0 {vdd}
 VDDREF vddref 0 {vdd}
 IREF vddref iref 10u
 xbias vdd 0 iref vdd iota irefs isf bias
-xcol vdd 0 cbus out iota irefs cr vrst vdump vdi vcm vref column
+xcol vdd 0 cbus_foot out iota irefs cr vrst vdump vdi vcm vref_foot column
 xclu vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vcm vref cbus rst1 rst2 s1 s2 s3 s4 vsh1 vsh2 sw ct
 + cluster
 * bench loads
-CBUSL cbus 0 1.6p
-CVREFL vref 0 14.5p
+.include benches/lines.inc
+xlcbus cbus_foot cbus column_line w=1 c=1.6p
+xlvref vref_foot vref column_line w=1 c=14.5p
 CLOAD out 0 10p
 .include benches/detectors.inc
 * control levels (0/vdd), set per phase in .control, through each line's driver
@@ -74,16 +75,16 @@ xlct dct ct ctl_line c=1.27p
 xlcr dcr cr ctl_line r=1k c=0.1p
 * dc path CBUS = OUT (noiseless, open above ~1 mHz): the floating column line gets a dc level
 EFB fbdc 0 out 0 1
-LFB fbdc cbus 1e15
+LFB fbdc cbus_foot 1e15
 * INT held at the reset level for dc while RST1 is open; CHOLD (1 F, or 1 aF while reset) ac-grounds it
 EHOLD hint 0 vrst 0 1
 LHOLD hint xclu.xcore.int 1e15
 CHOLD xclu.xcore.int hg 1
 VHG hg 0 0 ac 0
 * frozen column-line charge over Cf: v(efr) = NG x v(CBUS); .noise of v(efr, out)
-EFR efr 0 cbus 0 1
+EFR efr 0 cbus_foot 0 1
 * ac probes for the gains and the .noise input
-IVREF 0 vref 0 ac 0
+IVREF 0 vref_foot 0 ac 0
 IVCM 0 vcm 0 ac 0
 VNIN nin 0 0 ac 1
 .control
@@ -146,7 +147,7 @@ alter @efr[gain] = $cr_ng
 noise v(efr, out) vnin dec 20 $fmin $fmax
 set cr_rel = "$&onoise_total"
 destroy all
-noise v(cbus) vnin dec 20 $fmin $fmax
+noise v(cbus_foot) vnin dec 20 $fmin $fmax
 set cr_cbus = "$&onoise_total"
 destroy all
 
@@ -155,7 +156,7 @@ alter vcr dc = 0
 alter vct dc = $&vddv
 alter ivref acmag = 1
 ac lin 1 $fgain $fgain
-let g = abs(v(out) / v(vref))
+let g = abs(v(out) / v(vref_foot))
 set xfer_gain = "$&g"
 destroy all
 alter ivref acmag = 0
@@ -166,7 +167,7 @@ destroy all
 noise v(vcm) vnin dec 20 $fmin $fmax
 set xfer_vcm = "$&onoise_total"
 destroy all
-noise v(vref) vnin dec 20 $fmin $fmax
+noise v(vref_foot) vnin dec 20 $fmin $fmax
 set xfer_vref = "$&onoise_total"
 destroy all
 

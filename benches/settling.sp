@@ -1,7 +1,8 @@
 Clustershare settling: a 0.5 V column output step through the real transfer switches and VREF
 * Column stage (OTA, Cf, CR, refs) and bias with the cluster's own pixel, sample and transfer path, loads
-* as in the slice: 1.6 pF on CBUS and 14.5 pF on the VREF line, 10 pF on OUT. Every control reaches the
-* slice through its driver and line (benches/drivers.inc) from a 1 ns edge, as the sequencer's do.
+* as in the slice: the cluster at the far end of the column's lines (benches/lines.inc), 10 pF on OUT.
+* Every control reaches the slice through its driver and line (benches/drivers.inc) from a 1 ns edge, as
+* the sequencer's do.
 * Csh1 is charged through the real chain: INT is reset to VRST until 1 us, then pixel 1 integrates the
 * current ipix for 4 us and VSH1 opens at 5 us (the sample). CR stays closed until 5.5 us, a gap of half a
 * cycle, then CT is held for 1.5 us, well past 250 ns, so that the step's final value is seen.
@@ -17,12 +18,13 @@ VDD vdd 0 {vdd}
 VDDREF vddref 0 {vdd}
 IREF vddref iref 10u
 xbias vdd 0 iref vdd iota irefs isf bias
-xcol vdd 0 cbus out iota irefs cr vrst vdump vdi vcm vref column
+xcol vdd 0 cbus_foot out iota irefs cr vrst vdump vdi vcm vref_foot column
 xclu vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vcm vref cbus rst1 rst2 s1 s2 s3 s4 vsh1 vsh2 sw ct
 + cluster
 IPIX det1 0 {ipix}
-CBUSL cbus 0 1.6p
-CVREFL vref 0 14.5p
+.include benches/lines.inc
+xlcbus cbus_foot cbus column_line w=1 c=1.6p
+xlvref vref_foot vref column_line w=1 c=14.5p
 CLOAD out 0 10p
 .include benches/detectors.inc
 .include benches/drivers.inc

@@ -2,8 +2,9 @@
 * sequencer (benches/sequencer.inc). The including deck sets:
 *   the nodes tintv and rangev (TINT in clock cycles, range 1 high / 0 low; latched at frame boundaries),
 *   the photocurrent sources IPH1..IPH4 from DETn to dgnd, and the node sp (0 standby, vdd full).
-* Detectors: benches/detectors.inc (1 GOhm || 500 fF, returning through VDGND). Loads of the rest of
-* the column: 1.6 pF on CBUS and 14.5 pF on the VREF line (a 128-cluster column), 10 pF on OUT. IREF: 10 uA
+* Detectors: benches/detectors.inc (1 GOhm || 500 fF, returning through VDGND). The column lines of a
+* 128-cluster column (benches/lines.inc), with the cluster at their far end: CBUS 1.6 pF and the VREF line
+* 14.5 pF; the column stage's ends are cbus_foot and vref_foot. 10 pF on OUT. IREF: 10 uA
 * into the bias block from its own supply VDDREF, so that i(vdd) is the slice's own current.
 * The sequencer is released from reset at 1 us; it then holds every pixel in reset for its wake time
 * (40 clock cycles) and starts at pixel 1 at 22.25 us.
@@ -13,9 +14,10 @@ VDD vdd 0 {vdd}
 VDDREF vddref 0 {vdd}
 IREF vddref iref 10u
 VRSTN rst_n 0 PWL(0 0 1u 0 1.001u {vdd})
-xdut vdd 0 iref sp det1 det2 det3 det4 out cbus vref rst1 rst2 switch1 switch2 switch3 switch4
+xdut vdd 0 iref sp det1 det2 det3 det4 out cbus_foot vref_foot cbus vref rst1 rst2 switch1 switch2 switch3 switch4
 + vsh1 vsh2 sw cr ct slice
-CBUSL cbus 0 1.6p
-CVREFL vref 0 14.5p
+.include benches/lines.inc
+xlcbus cbus_foot cbus column_line w=1 c=1.6p
+xlvref vref_foot vref column_line w=1 c=14.5p
 CLOAD out 0 10p
 .include benches/detectors.inc
