@@ -2,8 +2,10 @@ Design review
 =============
 
 This table keeps every finding raised against the Clustershare plan and its first cut. R1 to R14 come from
-the review of the plan, R15 to R21 from the review of the revised plan and the first cut's netlists, and
-C1 to C4 from the review of the first cut's benches. Each row gives the failing case, its severity, the fix
+the review of the plan, R15 to R21 from the review of the revised plan and the first cut's netlists, C1 to
+C4 from the review of the first cut's benches, and V1 to V5 from the review of the drawn cluster and the
+column stage's repairs (the changes to the plan that they made: the split cluster, the PMOS-only
+bottom-side transfer switch, the flipped sample capacitors, the column lines and the VREF replica). Each row gives the failing case, its severity, the fix
 (or why there is none) and the bench, run or test that covers it, with its result.
 
 Results are from the sign-off run named in the README's results table (``make test``: ``signoff run
@@ -136,3 +138,34 @@ a document is.
      - low
      - TINT >= 1.5 N, N at most 170 (README, timing).
      - Documents only; the array bench is pending (array-read).
+   * - V1. Every column line was one 0.32 um met2 strap, ~2.1 kOhm over 128 clusters; with CBUS and VREF as
+       distributed lines and the read cluster at the far end, settling at ss_hot went from 174 to 252 ns.
+     - high
+     - The column lines are widened in the drawn cell (@V1LINES@), and every bench carries CBUS and the VREF
+       line as distributed lines of the kit's metal resistor with the read cluster at the far end
+       (benches/lines.inc).
+     - ``settling``, ``loop``, ``noise`` and the system benches through benches/lines.inc: @V1@
+   * - V2. ISF ran up the column into a diode in every cluster, so 128 diodes shared the 4 uA and each
+       follower load got 31 nA (the dark output 130 to 190 mV high, OTA gain 55 dB at ss_hot).
+     - high
+     - The diode moved to the bias block at the column's foot; each cluster keeps its mirror device, and ISF
+       runs up the column as a gate line. A column of 128 loads then draws 512 uA, which the array's power
+       budget must hold.
+     - ``readout`` and ``cluster_cap`` with the diode at the foot: @V2@ The column's power stands in the
+       pending list (array-read).
+   * - V3. VRST, VDUMP, VDD and VSS carry the column's reset, dump and supply currents; on 2.1 kOhm the top
+       INT is 43 mV short after the reset and VDUMP sags 0.2 V.
+     - medium
+     - The lines are widened in the drawn cell (@V3LINES@); the array bench that checks the budgets is not
+       built yet.
+     - Pending (array-read).
+   * - V4. The slice draws 0.881 mW at tt against the 0.85 mW budget, and 1.002 mW at ff_hot.
+     - medium
+     - None yet: the row (1.0 mW at tt) is met; the VREF replica's current is kept and the budget is
+       listed open.
+     - ``readout`` power_mw at tt (row slice_power): @V4@ Pending (power-budget).
+   * - V5. Magic's extraction counts the met4-over-met3 overlap through each MIM's capm (32 fF between Tk and
+       Bk), which makes the column's static gain read +3 to +4% and C_high ~4% high.
+     - low
+     - Met4 covers each MIM only where its via3 needs it, which shrinks the counted overlap (@V5@).
+     - ``settling`` static_error_pct and ``cluster_cap`` on the extraction: @V5R@
