@@ -192,7 +192,6 @@ for pixel in range(1, 5):
 selects.mark(["nwell"], first, 180, 180)
 selects.gap(GROUP_GAP)
 selects.tap("ptap", "VSS")
-selects.mos("n", 4000, 2000, ["ISF", "VSS"], "ISF")
 selects.mos("n", 4000, 2000, ["SBUS", "VSS"], "ISF")
 selects.tap("ptap", "VSS")
 selects.finish()
@@ -231,7 +230,7 @@ BELOW = ["VDD", "T1", "VSS", "VDI", "INT", "SBUS", "FD1", "FD2", "FD3", "FD4", "
          "DR2", "DR3", "DR4", "SWITCH1", "SWITCH2", "SWITCH3", "SWITCH4"]
 CHANNEL = ["C2", "VSS"]
 SHIELDS = {"VDD", "VSS", "VDI"}       # quiet trunks, drawn across the whole strip
-ABOVE = ["ISF", "VDD", "T2", "VSS"]
+ABOVE = ["VDD", "T2", "VSS"]
 TRACKS = [(net, MIDDLE - 350 - TRUNK_PITCH * (i + 1)) for i, net in enumerate(BELOW)]
 TRACKS += [(net, MIDDLE - 350 + TRUNK_PITCH * i) for i, net in enumerate(CHANNEL)]
 TRACKS += [(net, MIDDLE + 350 + TRUNK_PITCH * (i + 1)) for i, net in enumerate(ABOVE)]
