@@ -35,6 +35,7 @@ ROW = 21200                           # cap row pitch; the channel between the r
 MIDDLE = MARGIN + CAPS["XCINT1"] // 2 + ROW // 2
 HEIGHT = MIDDLE + ROW // 2 + CAPS["XCINT2"] // 2 + MARGIN
 GAP_WIDTH = 14500                     # between the cap columns: the bottom-plate devices and the CBUS track
+PAD = 250                             # half side of a via stack's met3 pad
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -339,6 +340,25 @@ for net, y in TRACKS:
         xs = [x for (b, _), x in straps.items() if b != "plates"]
     reach = net in TO_CAPS | SHIELDS or (net in TO_PLATES and y == lines_below[net])
     rect(top, "met3", min(xs) - 200, y - 180, STRIP if reach else max(xs) + 200, y + 180)
+
+# Supply and reference lines of the strip on met4, full height beside their met2 straps, for their
+# resistance along the column (widths and ohms in the README). Each is tied to its strap by via stacks
+# in the bands above and below the trunks, where the strip has no met3.
+lines = {net: (straps[COLUMN_LINES[net], net], width) for net, width in (("VSS", 3000), ("VREF", 800))}
+x = straps["selects.drains", "VRST"] - 500
+for net, width in (("VRST", 1000), ("VDD", 3000), ("VDUMP", 2000)):
+    lines[net] = (x + width // 2, width)
+    x += width + 400
+assert x - 400 <= STRIP - 765, "the strip's met4 lines run into the via3 of the trunks to the capacitors"
+lowest, highest = min(y for _, y in TRACKS) - 180 - 300 - PAD, max(y for _, y in TRACKS) + 180 + 300 + PAD
+for i, (net, (xc, width)) in enumerate(lines.items()):
+    rect(top, "met4", xc - width // 2, 0, xc + width // 2, HEIGHT)
+    xs = straps[COLUMN_LINES[net], net]
+    for y in (PAD + 350 + 800 * i, highest + 800 + 800 * i, highest + 8800 + 800 * i):
+        assert y <= lowest or y >= highest
+        rect(top, "met3", min(xs, xc) - PAD, y - PAD, max(xs, xc) + PAD, y + PAD)
+        via("via2", xs, y)
+        via("via3", xc, y)
 
 # Lines under Cint1, whose VSS plate shields them, from the strip to column D. T1 turns up to met4 before
 # the lanes; VRST and VDD cross the gate lanes on met1 to reach D's drain lanes.
