@@ -17,6 +17,7 @@ LAYERS = {
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "hvi": (75, 20), "lvtn": (125, 44), "lvid": (81, 60), "met2.label": (69, 5), "met3.label": (70, 5),
+    "met4.label": (71, 5),
 }
 
 # Dimensions in nm
@@ -34,8 +35,9 @@ MARGIN = 740
 ROW = 21200                           # cap row pitch; the channel between the rows holds two met4 lines
 MIDDLE = MARGIN + CAPS["XCINT1"] // 2 + ROW // 2
 HEIGHT = MIDDLE + ROW // 2 + CAPS["XCINT2"] // 2 + MARGIN
-GAP_WIDTH = 14500                     # between the cap columns: the bottom-plate devices and the CBUS track
+GAP_WIDTH = 15000                     # between the cap columns: the bottom-plate devices and the CBUS track
 PAD = 250                             # half side of a via stack's met3 pad
+HOLE = PAD + 400                      # half side of its opening in a VSS patch (wide-metal spacing)
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -58,6 +60,20 @@ def cut_row(cell, layer, x1, x2, yc, size, space):
 
 def via(layer, x, y):
     rect(top, layer, x - 100, y - 100, x + 100, y + 100)
+
+
+def stack(x, y, low="met1", high="met4"):
+    """Stacked vias from low to high metal at one point, with pads on the metals between."""
+    order = ["met1", "met2", "met3", "met4"]
+    levels = order[order.index(low):order.index(high) + 1]
+    for lower, upper in zip(levels, levels[1:]):
+        if lower == "met1":
+            rect(top, "via1", x - 75, y - 75, x + 75, y + 75)
+        else:
+            via("via2" if lower == "met2" else "via3", x, y)
+    for metal in levels[1:-1]:
+        half = PAD if metal == "met3" else 240
+        rect(top, metal, x - half, y - half, x + half, y + half)
 
 
 class Column:
@@ -288,26 +304,34 @@ gap_left = EDGES["XCINT1"][2]          # right edge of the near column's capm
 gap_right = EDGES["XCINT2"][0]         # left edge of the far column's capm
 patch_left, patch_right = gap_left + 2540, gap_right - KEEPOUT
 
-# Column D in the gap: gate lanes on its left, drain lanes on its right. CBUS has a lane to itself, a
-# micron from its neighbours. VSS runs full height on both sides, between D's diffusion and the
-# bottom-plate drives, and between CBUS and the far column's plates.
+# Column D in the gap: gate lanes on its left, drain lanes on its right. VSS runs full height on both
+# sides; the one between D's diffusion and the bottom-plate drives keeps them off the held plates. CBUS is
+# a met4 line of its own right of the drain lanes, and whatever crosses it passes under on met1.
 PLATE_GATES = ["X1B", "X2B", "BP1", "BP1B", "BP2", "BP2B", "VSS.gates"]
-PLATE_DRAINS = ["B1", "VRST", "VDD", None, None, "CBUS", None, None, "VSS"]
+PLATE_DRAINS = ["B1", "VRST", "VDD", "VSS"]
 lanes = {net: gap_left + 2400 + i * STRAP_PITCH for i, net in enumerate(PLATE_GATES)}
 plates_x = gap_left + 2240 + len(PLATE_GATES) * STRAP_PITCH + 300 + 700
-lanes.update({net: plates_x + plates.width + 660 + i * STRAP_PITCH for i, net in enumerate(PLATE_DRAINS) if net})
+lanes.update({net: plates_x + plates.width + 660 + i * STRAP_PITCH for i, net in enumerate(PLATE_DRAINS)})
 lanes["B2"] = lanes["B1"]
 plates_y = MIDDLE - plates.height // 2
 top.insert(db.CellInstArray(plates.cell.cell_index(), db.Trans(plates_x, plates_y)))
 stubs += [("plates", net, y + plates_y, plates_x + end) for net, y, end in plates.left + plates.right]
 for net in PLATE_GATES + PLATE_DRAINS:
-    if net:
-        straps["plates", net] = lanes[net]
+    straps["plates", net] = lanes[net]
 straps["plates", "B2"] = lanes["B2"]
-PLATE_LINES = {"BP1", "BP1B", "BP2", "BP2B", "CBUS", "VSS", "VSS.gates"}
-assert lanes["VSS"] + 225 <= patch_right, "the gap is too narrow for its lanes"
+PLATE_LINES = {"BP1", "BP1B", "BP2", "BP2B", "VSS", "VSS.gates"}
 y_b1 = plates_y - 800                 # B1 leaves below column D for Csh1, B2 above it for Csh2
 y_b2 = plates_y + plates.height + 800
+
+# CBUS: 0.7 um of met4, 362 Ohm over 128 clusters, with nothing but VSS beside it. Its stub from D rises in
+# an opening of the channel's patch. C2 rises from its jumper right of CBUS as far from it as capm.11 lets
+# a met3 pad come to Cint2.
+CBUS_WIDTH = 700
+CBUS_X = lanes["VSS"] + 160 + 300 + CBUS_WIDTH // 2
+straps["plates", "CBUS"] = CBUS_X
+c2_rise = patch_right - PAD
+b1_rise = EDGES["XCSH1"][0] - KEEPOUT - PAD
+assert c2_rise - CBUS_X - CBUS_WIDTH // 2 >= 1500, "the gap is too narrow for CBUS and the C2 crossing"
 
 # Stubs
 for name, net, y, end in stubs:
@@ -380,8 +404,6 @@ for net in TO_PLATES:
 ends = {"X1B": [lines_below["X1B"]], "X2B": [lines_below["X2B"]], "VRST": [lines_below["VRST"]],
         "VDD": [lines_below["VDD"]], "B1": [y_b1], "B2": [y_b2]}
 for net in PLATE_GATES + PLATE_DRAINS + ["B2"]:
-    if not net:
-        continue
     xs = lanes[net]
     if net in PLATE_LINES:
         rect(top, "met2", xs - 160, 0, xs + 160, HEIGHT)
@@ -389,69 +411,114 @@ for net in PLATE_GATES + PLATE_DRAINS + ["B2"]:
     ys = ends.get(net, []) + [y for b, n, y, _ in stubs if (b, n) == ("plates", net)]
     rect(top, "met2", xs - 160, min(ys) - 200, xs + 160, max(ys) + 200)
 
-# Capacitors: top plate on the capm, met4 over via3; bottom plate on met3
+# Capacitors: bottom plate on met3, top plate on the capm, contacted by one row of via3 under a met4
+# strip across the plate at the height where its wire comes in. Magic counts met4 over the bottom plate
+# as wiring capacitance between the plates although the capm screens it, so the strip is all the met4 a
+# plate gets.
+low, high = MIDDLE - 350, MIDDLE + 350
+y_cbus = next(y for b, n, y, _ in stubs if (b, n) == ("plates", "CBUS"))
+above = sorted(y + plates_y for _, y, _ in plates.right if y + plates_y > y_cbus)
+y_c2 = (above[0] + above[1]) // 2     # C2's crossing of CBUS, between B2's stubs above the pair
+STRAPS_ON_PLATES = {"XCINT1": None, "XCSH1": y_b1, "XCSH2": y_b2, "XCINT2": y_c2}
 for name, (left, bottom, right, top_edge) in EDGES.items():
     rect(top, "capm", left, bottom, right, top_edge)
     rect(top, "met3", left - 140, bottom - 140, right + 140, top_edge + 140)
-    rect(top, "met4", left, bottom, right, top_edge)
-    for y in range(bottom + 240, top_edge - 200, 1000):
-        cut_row(top, "via3", left + 140, right - 140, y, 200, 800)
+    y = STRAPS_ON_PLATES[name]
+    if y is None:
+        continue
+    rect(top, "met4", left, y - 250, right, y + 250)
+    cut_row(top, "via3", left + 140, right - 140, y, 200, 200)
 
 # Near column from the strip: INT on met4 into Cint1's top plate, VSS and T2 on met3 into the bottom plates
-left = EDGES["XCINT1"][0]
+left, _, right, _ = EDGES["XCINT1"]
 y = tracks["INT"][0]
 via("via3", STRIP - 200, y)
-rect(top, "met4", STRIP - 365, y - 200, left + 400, y + 200)
+rect(top, "met4", STRIP - 365, y - 200, left, y + 200)
+rect(top, "met4", left, y - 250, right, y + 250)
+cut_row(top, "via3", left + 140, right - 140, y, 200, 200)
 y = tracks["VSS"][0]
 rect(top, "met3", STRIP - 400, y - 180, left, y + 180)
 y = tracks["T2"][0]
 rect(top, "met3", STRIP - 400, y - 180, EDGES["XCSH2"][0], y + 180)
 
-# Channel: two met4 lines from the strip. Along the near column C2 faces Cint1's INT plate and VSS faces
-# B2's plate; along the far column VSS faces B1's plate and C2 runs into Cint2. They change places in the
-# gap, where VSS passes under on the patch.
-low, high = MIDDLE - 350, MIDDLE + 350
+# Channel: two met4 lines from the strip. Along the near column C2 faces Cint1 and VSS faces Csh2. In the
+# gap C2 turns up over column D and goes down to met1 above the patch, to pass under the drain lanes and
+# CBUS behind VSS met3, and comes up again right of CBUS for Cint2. VSS goes down onto the patch and runs
+# on along the far column from the other side of CBUS.
 jog = gap_left + 7000
 for y in (low, high):
     via("via3", STRIP - 200, y)
 rect(top, "met4", STRIP - 365, low - 165, jog + 165, low + 165)
-rect(top, "met4", jog - 165, low - 165, jog + 165, high + 165)
-rect(top, "met4", jog - 165, high - 165, gap_right + 500, high + 165)
-rect(top, "met4", gap_right, high - 165, gap_right + 500, EDGES["XCINT2"][1])
+rect(top, "met4", jog - 165, low - 165, jog + 165, y_c2 + 165)
+stack(jog, y_c2)
+rect(top, "met1", jog - 160, y_c2 - 130, c2_rise + 160, y_c2 + 130)
+stack(c2_rise, y_c2)
+for y, end in ((y_c2 - 550, CBUS_X + 500), (y_c2 + 550, lanes["VSS"] + 160)):
+    rect(top, "met1", jog + 400, y - 130, end, y + 130)
+    rect(top, "via1", lanes["VSS"] - 75, y - 75, lanes["VSS"] + 75, y + 75)
+rect(top, "met4", c2_rise - 165, y_c2 - 200, gap_right, y_c2 + 200)
 rect(top, "met4", STRIP - 365, high - 165, jog - 465, high + 165)
 via("via3", jog - 700, high)
-rect(top, "met4", jog + 465, low - 165, EDGES["XCSH1"][2], low + 165)
+rect(top, "met4", jog + 465, low - 165, CBUS_X - CBUS_WIDTH // 2 - 300, low + 165)
 via("via3", jog + 700, low)
+rect(top, "met4", CBUS_X + CBUS_WIDTH // 2 + 300, low - 165, EDGES["XCSH1"][2], low + 165)
+via("via3", CBUS_X + CBUS_WIDTH // 2 + 500, low)
 
-# VSS patches on met3 over the gap's lanes wherever a held plate's wire or C2 crosses them: one across the
-# channel and T1's crossing, joined to Cint2's bottom plate, one under each bottom-plate route.
+# Magic couples parallel edges of one metal up to 8 um apart. VSS stands between C2 and what it passes:
+# on met4 beside its rises, which face CBUS, and on met1 on both sides of its jumper, which passes B2's
+# and CBUS's stubs.
+rect(top, "met4", jog + 465, low - 165, jog + 765, y_c2 + 165)
+rect(top, "met4", CBUS_X + CBUS_WIDTH // 2 + 300, y_c2 - 600, CBUS_X + CBUS_WIDTH // 2 + 700, y_c2 + 600)
+via("via3", CBUS_X + CBUS_WIDTH // 2 + 500, y_c2 - 300)
+
+# CBUS, full height, and its stub's rise
+rect(top, "met4", CBUS_X - CBUS_WIDTH // 2, 0, CBUS_X + CBUS_WIDTH // 2, HEIGHT)
+stack(CBUS_X, y_cbus)
+
+# T1: out of Csh1's bottom plate into the gap on met3, under CBUS and the drain lanes on met1, up over
+# column D to met4 across the patch, down to the line under Cint1
 y_t1 = lines_below["T1"]
-rect(top, "met3", patch_left, y_t1 - 500, patch_right, high + 1150)
-rect(top, "met3", patch_right, EDGES["XCINT2"][1] - 140, gap_right - 140, high + 1150)
-rect(top, "met3", lanes["B1"] + 1000, y_b1 - 600, patch_right, y_b1 + 600)
-rect(top, "met3", gap_left + 1440, y_b2 - 1200, lanes["B1"] - 1000, y_b2 + 600)
-rect(top, "met3", gap_left + 1440, y_b2 - 1200, lanes["VSS"] + 300, y_b2 - 600)
-for y in (y_t1, MIDDLE, y_b1, y_b2 - 900):
-    via("via2", lanes["VSS"], y)
-for y in (MIDDLE, y_b2 - 900):
-    via("via2", lanes["VSS.gates"], y)
-
-# T1: out of Csh1's bottom plate into the gap on met3, over the patch on met4, down to the line under Cint1
+t1_drop = jog + 700
 csh1 = EDGES["XCSH1"]
 rect(top, "met3", gap_right - 800, y_t1 - 200, csh1[0], y_t1 + 200)
-via("via3", gap_right - 500, y_t1)
-rect(top, "met4", gap_left + 1740, y_t1 - 200, gap_right - 335, y_t1 + 200)
+stack(gap_right - 500, y_t1, high="met3")
+rect(top, "met1", t1_drop - 160, y_t1 - 130, gap_right - 340, y_t1 + 130)
+stack(t1_drop, y_t1)
+rect(top, "met4", gap_left + 1740, y_t1 - 200, t1_drop + 200, y_t1 + 200)
 rect(top, "met3", gap_left + 1400, y_t1 - 200, gap_left + 2140, y_t1 + 200)
 via("via3", gap_left + 1940, y_t1)
 via("via2", gap_left + 1600, y_t1)
 
-# B1 and B2: from their lane up to met4, then straight to their plate
+# B1 under the lanes and CBUS on met1, up to met4 short of Csh1; B2 from its lane up to met4 and across
+# the gate lanes to Csh2
 xb = lanes["B1"]
-for y, step, plate in ((y_b1, 1, csh1[0]), (y_b2, -1, EDGES["XCSH2"][2])):
-    rect(top, "met3", xb - 200 * step, y - 200, xb + 600 * step, y + 200)
-    via("via2", xb, y)
-    via("via3", xb + 400 * step, y)
-    rect(top, "met4", xb + 235 * step, y - 200, plate + 400 * step, y + 200)
+rect(top, "via1", xb - 75, y_b1 - 75, xb + 75, y_b1 + 75)
+rect(top, "met1", xb - 160, y_b1 - 130, b1_rise + 160, y_b1 + 130)
+stack(b1_rise, y_b1)
+rect(top, "met4", b1_rise - 165, y_b1 - 200, csh1[0], y_b1 + 200)
+rect(top, "met3", xb + 200, y_b2 - 200, xb - 600, y_b2 + 200)
+via("via2", xb, y_b2)
+via("via3", xb - 400, y_b2)
+rect(top, "met4", xb - 235, y_b2 - 200, EDGES["XCSH2"][2], y_b2 + 200)
+
+# VSS patches on met3 over the gap's lanes wherever a held plate's wire or C2 crosses them: one across the
+# channel, T1's crossing and C2's, joined to Cint2's bottom plate, one under each bottom-plate route.
+# Every via stack that rises through a patch gets an opening.
+patch = db.Region()
+for box in [(patch_left, y_t1 - 500, patch_right, y_c2 - HOLE),
+            (jog + HOLE, y_c2 - HOLE, patch_right, y_c2 + 500),
+            (patch_right, EDGES["XCINT2"][1] - 140, gap_right - 140, y_c2 - HOLE),
+            (lanes["B1"] + 1000, y_b1 - 600, patch_right, y_b1 + 600),
+            (gap_left + 1440, y_b2 - 1200, lanes["B1"] - 1000, y_b2 + 600),
+            (gap_left + 1440, y_b2 - 1200, lanes["VSS"] + 300, y_b2 - 600)]:
+    patch.insert(db.Box(*box))
+for x, y in [(t1_drop, y_t1), (jog, y_c2), (c2_rise, y_c2), (CBUS_X, y_cbus), (b1_rise, y_b1)]:
+    patch -= db.Region(db.Box(x - HOLE, y - HOLE, x + HOLE, y + HOLE))
+top.shapes(layout.layer(*LAYERS["met3"])).insert(patch.merged())
+for y in (y_t1 + 700, y_b1, y_b2 - 900):
+    via("via2", lanes["VSS"], y)
+for y in (MIDDLE, y_b2 - 900):
+    via("via2", lanes["VSS.gates"], y)
 
 # Port labels: on the column line where the net has one, else on its trunk, else on its strap
 with open(os.path.join(ROOT, "netlists", "cluster_core.sp")) as netlist:
@@ -459,7 +526,9 @@ with open(os.path.join(ROOT, "netlists", "cluster_core.sp")) as netlist:
 ports = next(line.split()[2:] for line in text.splitlines() if line.lower().startswith(".subckt cluster_core"))
 labels = []
 for port in ports:
-    if port in COLUMN_LINES:
+    if port == "CBUS":
+        place, layer = (CBUS_X, HEIGHT // 2), "met4.label"
+    elif port in COLUMN_LINES:
         place, layer = (straps[COLUMN_LINES[port], port], HEIGHT // 2), "met2.label"
     elif port in PLATE_LINES:
         place, layer = (lanes[port], HEIGHT // 2), "met2.label"
@@ -479,7 +548,7 @@ pair = layout.create_cell("cluster_pair")
 for level, suffix in enumerate(("_LOW", "_UP")):
     pair.insert(db.CellInstArray(top.cell_index(), db.Trans(0, level * HEIGHT)))
     for port, (x, y), layer in labels:
-        shared = port in COLUMN_LINES or port in PLATE_LINES
+        shared = port in COLUMN_LINES or port in PLATE_LINES or port == "CBUS"
         if not (shared and level):
             name = port if shared else port + suffix
             pair.shapes(layout.layer(*LAYERS[layer])).insert(db.Text(name, db.Trans(x, y + level * HEIGHT)))
