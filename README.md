@@ -69,7 +69,7 @@ cycle, CT one half cycle; the output then holds until the next CR. Pixels 1 and 
 
 ## Layout
 
-The cluster core is one cell of 105.96 x 42.10 um, drawn by `layout/cluster.py` (picture in
+The cluster core is one cell of 106.00 x 42.10 um, drawn by `layout/cluster.py` (picture in
 `doc/cluster_layout.png`). Cells are stacked in a column at their own height, unmirrored, so the column
 pitch is 42.10 um. The four MIM capacitors sit in a 2 x 2 array, Cint1 and Cint2 on one diagonal and Csh1
 and Csh2 on the other. The followers, injection devices and switches fill a strip to the left of the array,
@@ -77,38 +77,61 @@ with the followers and injection devices in A B C D D C B A rows between end dum
 
 Every device on a held bottom plate (B1, B2) sits in a short column of its own in the gap between the two
 cap columns: the bottom-plate switches to VRST and the PMOS transfer pair to CBUS, which share their CBUS
-diffusion. The held plates' wires are then a few microns long. CBUS is one met2 track in that gap, a micron
-from its neighbours, and where T1, C2 or a bottom-plate route crosses the gap on met4, a VSS patch on met3
-lies between them. The held top plates' trunks in the strip run between quiet supply trunks.
+diffusion. The held plates' wires are then a few microns long. CBUS is a met4 line of its own in that gap,
+right of the column's drain lanes, and T1, B1 and C2 cross under it on met1. Where a held plate's wire or
+C2 crosses the gap's lanes, a VSS patch on met3 lies between them. C2 also has VSS on met1 on both sides
+of its crossing and VSS met4 between CBUS and the two places where it rises to met4, because the
+extraction couples parallel edges of one metal up to 8 um apart. The held top plates' trunks in the strip
+run between quiet supply trunks.
 
-Every column line runs straight through the cell on met2 (0.32 um wide), so that stacked cells join it by
-abutment; x is that of the track's centre in the cell. The transfer drives (X1, X1B, X2, X2B) and the
-detector inputs belong to one cluster and end inside it. `cluster_pair`, two cores stacked, holds the
-abutment to DRC and LVS in `signoff/cluster.toml`.
+Each capacitor's top plate is contacted by one row of via3 under a met4 strip 0.5 um wide across the
+plate, at the height where its wire comes in, and gets no other met4. Magic's extraction counts met4 over
+the bottom plate as capacitance between the plates although the capm screens it: with the plates
+covered, each sample capacitor read 32 fF of such wiring in parallel, and with the strips 3.4 to 3.6 fF.
+
+Every column line runs straight through the cell, so that stacked cells join it by abutment; x is that of
+the line's centre in the cell. The control lines and VDI are met2 tracks 0.32 um wide (2.1 kOhm over 128
+clusters). The transfer drives (X1, X1B, X2, X2B) and the detector inputs belong to one cluster and end
+inside it. `cluster_pair`, two cores stacked, holds the abutment to DRC and LVS in
+`signoff/cluster.toml`.
 
 | Line | x (um) | Line | x (um) | Line | x (um) |
 |---|---|---|---|---|---|
-| VDI | 0.62 | SWITCH3 | 33.38 | VDD | 46.24 |
-| VSS | 7.04 | SWITCH2 | 33.84 | VDUMP | 46.70 |
-| VS2B | 15.62 | SWITCH1 | 34.30 | BP1 | 75.06 |
-| VS2 | 16.08 | RST2B | 34.76 | BP1B | 75.52 |
-| VS1 | 16.54 | RST1B | 35.22 | BP2 | 75.98 |
-| VS1B | 17.00 | SW4B | 35.68 | BP2B | 76.44 |
-| RST2 | 17.92 | SW3B | 36.14 | VSS | 76.90 |
-| VREF | 26.64 | SW2B | 36.60 | CBUS | 83.16 |
-| ISF | 32.46 | SW1B | 37.06 | VSS | 84.54 |
-| SWITCH4 | 32.92 | VRST | 43.02 | | |
+| VDI | 0.62 | SWITCH4 | 32.92 | SW3B | 36.14 |
+| VS2B | 15.62 | SWITCH3 | 33.38 | SW2B | 36.60 |
+| VS2 | 16.08 | SWITCH2 | 33.84 | SW1B | 37.06 |
+| VS1 | 16.54 | SWITCH1 | 34.30 | BP1 | 74.60 |
+| VS1B | 17.00 | RST2B | 34.76 | BP1B | 75.06 |
+| RST2 | 17.92 | RST1B | 35.22 | BP2 | 75.52 |
+| ISF | 32.46 | SW4B | 35.68 | BP2B | 75.98 |
+
+The supplies, the references and CBUS carry the column's currents or its signal over the whole column, so
+they have met4 lines beside their met2 tracks (CBUS has met4 alone). Their resistance over 128 clusters
+(5.39 mm) is taken at 27 C from the kit's sheet resistances (met2 0.125, met4 0.047 Ohm/sq), with the
+layers of a line in parallel.
+
+| Line | met4 width (um) | met4 x (um) | met2 tracks x (um) | Over 128 clusters |
+|---|---|---|---|---|
+| CBUS | 0.70 | 82.59 | none | 362 Ohm |
+| VREF | 0.80 | 26.64 | 26.64 | 275 Ohm |
+| VRST | 1.00 | 43.02 | 43.02 | 226 Ohm |
+| VDUMP | 2.00 | 48.32 | 46.70 | 119 Ohm |
+| VDD | 3.00 | 45.42 | 46.24 | 81 Ohm |
+| VSS | 3.00 | 7.04 | 7.04, 76.44, 81.78 | 75 Ohm |
+
+With 384 pixels dumping 500 nA, the 192 uA are drawn all along VDUMP, which then sags by
+192 uA x 119 Ohm / 2 = 11 mV at the column's far end, inside its 20 mV.
 
 Each idle cluster loads the column lines with the capacitance that `cluster_ports` measures on the
 extracted core (every switch open, 1 MHz), and the line itself adds 0.1 fF/um. For 128 clusters:
 
 | Line | One idle cluster | 128-cluster line | Row in `signoff/cluster.toml` |
 |---|---|---|---|
-| CBUS | 7.32 to 7.61 fF | 1.47 to 1.51 pF | at most 8.35 fF, so that the line stays within the benches' 1.6 pF |
-| VREF | 94.7 to 100.7 fF | 12.6 to 13.3 pF | at most 109.9 fF, so that the line stays within the benches' 14.5 pF |
+| CBUS | 7.57 to 7.85 fF | 1.50 to 1.54 pF | at most 8.35 fF, so that the line stays within the benches' 1.6 pF |
+| VREF | 99.8 to 105.7 fF | 13.2 to 14.0 pF | at most 109.9 fF, so that the line stays within the benches' 14.5 pF |
 
 Most of VREF's load is the gate-to-body capacitance of the track and top-side transfer PMOS, whose wells
-are on VREF: the same bench on the schematic gives 69 fF at tt, against 98.8 fF extracted.
+are on VREF: the same bench on the schematic gives 69 fF at tt, against 103.8 fF extracted.
 
 ## Results
 
