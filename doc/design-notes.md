@@ -160,11 +160,14 @@ its replica follower went from 4 to 12 fingers (8 to 24 uA): `settling` 374 ns a
 on the 14.5 pF line, 175 ns with 12 (16: 160 ns). The benches now carry 1.6 and 14.5 pF, and the rows
 cluster_cbus_load and cluster_vref_load hold the layout to them.
 
-**Static gain +3.3 to +4.4%** (`settling` static_error_pct, extracted core). The extraction puts 32 fF of
-wiring between Tk and Bk of each sample capacitor (the top plate's met4 over the met3 plate's border), in
-parallel with Csh, so the transfer's gain is Csh' / Cf with Csh' 4% above Cf. It is the same for both
-sample capacitors, so it moves no row (cg_ratio is a ratio, capacity is counted in charge); the model
-carries it as the column's static gain. Cf, still schematic, gets its own wiring when the column is drawn.
+**Static gain +3.3 to +4.4%** (`settling` static_error_pct, extracted core). Magic counts met4 over a MIM's
+met3 plate as wiring straight through the capm, which screens it in silicon, and every top plate was
+covered with met4: `signoff extract signoff/cluster.toml cluster_core` gave 32.0 and 31.8 fF between Tk and
+Bk, in parallel with Csh, so the transfer's gain read Csh' / Cf with Csh' 4% above Cf (and 40.5 and
+45.0 fF between INT and VSS and between C2 and VSS). Fix: each top plate is contacted by one via3 row
+under a met4 strip 0.5 um wide across it. The same extraction now gives 3.6 and 3.4 fF (10.5 and 14.0 fF
+for the integration capacitors, with INT's and C2's other wiring to VSS), static_error_pct is +0.017% at
+tt and -0.014% at ss_hot, and the least cluster_c_high went from 1.526 to 1.465 pF (ss_cold).
 
 **Bottom-plate drives coupled into a held plate** (`signoff extract signoff/cluster.toml cluster_core`, the
 extracted netlist's coupling capacitors). With the gate lanes of column D running full height beside its
@@ -195,6 +198,30 @@ the array; no via2 within 0.1 um of capm.
 
 **Frame B of `readout` no longer saturated at ff_hot** (extracted core: C_high 1.91 pF at cap high). The
 bench's 28 us at 50 nA (8.7 Me-) was under the capacity. Fix: frame B at TINT 72 (36 us, 11 Me-).
+
+**Column lines of 2.1 kOhm** (a copy of `settling` with CBUS and the VREF line as RC ladders of 16
+sections and the read cluster at the far end, at ss_hot). Every column line was one met2 track 0.32 um
+wide, 2.1 kOhm over 128 clusters and 2.7 kOhm at ss_hot (res high, 85 C), too much for the reset, dump and
+supply currents of VRST, VDUMP, VDD and VSS; with 2.7 kOhm on both lines the copy gave 259 ns of settling
+and 291 uV of VREF error at 250 ns. Fix: met4 lines beside the met2 tracks of the supplies and references
+in the strip, and CBUS on 0.7 um of met4 alone (README, Layout). With 487 Ohm on CBUS and 369 Ohm on VREF
+the copy gives 183 ns and 24 uV; `settling` with its lumped lines gives 171 ns.
+
+**C2 beside CBUS** (`signoff extract signoff/cluster.toml cluster_core`, first extractions with CBUS on
+met4). C2 to CBUS read 0.147 fF, against 0.038 fF with CBUS on met2: Magic couples parallel edges of one
+metal up to 8 um apart, and C2's two rises to met4 faced CBUS from 1.6 and 3.8 um. With VSS met4 beside
+both rises 0.069 fF was left, from C2's met1 crossing beside CBUS's stub, and the same crossing beside
+B2's stubs gave 0.239 fF from B2 to C2. C2 swings with INT while the column reads, so every cluster of a
+column puts that charge into Cf. Fix: VSS met1 on both sides of the crossing too, which leaves 0.013 fF to
+CBUS and 0.092 fF to B2 (0.056 fF before).
+
+**VSS shorted to CBUS** (the match in `signoff extract`). C2's crossing was placed midway between the two
+strips of column D above the CBUS strip, and the list it searched held D's gate stubs too, so C2 crossed
+at 21.72 um and its lower VSS met1 line lay on CBUS's stub. Fix: only the drain-side strips count, and C2
+crosses at 22.86 um, midway between B2's two stubs.
+
+**Via3 in a met4 line 0.3 um wide** (KLayout m4.3, Magic met4.3 and met4.2): the VSS met4 beside C2's rise
+could not enclose its via3 by 0.065 um. Fix: 0.4 um.
 
 ## Crossing corners
 
