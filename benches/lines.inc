@@ -1,7 +1,9 @@
 * Column lines between the column stage at the foot and the cluster that is read, at the far end of a
 * 128-cluster column (128 x 42.10 um = 5389 um): eight sections of the kit's metal resistor (its sheet
 * resistance, corner and temperature coefficient) with the line's capacitance spread along it. w is the
-* line's drawn width on met4 (um); c is its whole capacitance, wire and the 127 idle clusters (F).
+* line's width as met4 (um): CBUS is drawn as 0.70 um of met4 (362 Ohm), and VREF as 0.80 um of met4
+* beside a 0.32 um met2 track (275 Ohm), 0.9 um of met4 alike. c is the line's whole capacitance, its
+* wire and the 127 idle clusters (F).
 .subckt column_line foot far w=1 c=1p
 .param len={5389/8}
 R1 foot s1 sky130_fd_pr__res_generic_m4 w={w} l={len}

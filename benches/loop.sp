@@ -27,8 +27,8 @@ VCR cr 0 0
 VCT ct 0 {vdd}
 .include benches/detectors.inc
 .include benches/lines.inc
-xlcbus cbus_foot cbus column_line w=1 c=1.6p
-xlvref vref_foot vref column_line w=1 c=14.5p
+xlcbus cbus_foot cbus column_line w=0.7 c=1.6p
+xlvref vref_foot vref column_line w=0.9 c=14.5p
 CLOAD out 0 10p
 
 * dc-only path: CBUS = OUT + vshift, so the loop holds OUT at VCM - vshift

@@ -45,8 +45,8 @@ xclu vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vcm vref cbus rst1 rst2 s1 s2 
 + cluster
 * bench loads
 .include benches/lines.inc
-xlcbus cbus_foot cbus column_line w=1 c=1.6p
-xlvref vref_foot vref column_line w=1 c=14.5p
+xlcbus cbus_foot cbus column_line w=0.7 c=1.6p
+xlvref vref_foot vref column_line w=0.9 c=14.5p
 CLOAD out 0 10p
 .include benches/detectors.inc
 * control levels (0/vdd), set per phase in .control, through each line's driver
