@@ -119,8 +119,10 @@ layers of a line in parallel.
 | VDD | 3.00 | 45.42 | 46.24 | 81 Ohm |
 | VSS | 3.00 | 7.04 | 7.04, 76.44, 81.78 | 75 Ohm |
 
-With 384 pixels dumping 500 nA, the 192 uA are drawn all along VDUMP, which then sags by
-192 uA x 119 Ohm / 2 = 11 mV at the column's far end, inside its 20 mV.
+The benches carry CBUS and the VREF line as these distributed lines, of the kit's metal resistor, with the
+read cluster at the far end (`benches/lines.inc`). With 384 pixels dumping 500 nA, the 192 uA are drawn
+all along VDUMP, which then sags by about 192 uA x 119 Ohm / 2 = 11 mV at the column's far end, inside
+its 20 mV; that is a hand estimate, since the array bench is not built yet.
 
 Each idle cluster loads the column lines with the capacitance that `cluster_ports` measures on the
 extracted core (every switch open, 1 MHz), and the line itself adds 0.1 fF/um. For 128 clusters:

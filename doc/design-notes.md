@@ -199,6 +199,14 @@ the array; no via2 within 0.1 um of capm.
 **Frame B of `readout` no longer saturated at ff_hot** (extracted core: C_high 1.91 pF at cap high). The
 bench's 28 us at 50 nA (8.7 Me-) was under the capacity. Fix: frame B at TINT 72 (36 us, 11 Me-).
 
+**Every cluster's follower-load diode on one ISF line** (a review of the drawn cell; `cluster_cap` with the
+ISF current changed, in a copy of the bench not kept). The core held its own ISF diode and the layout ran
+ISF through the cell, so in a column the 128 diodes would share the bias block's 4 uA: 31 nA a follower,
+which lifts SBUS - INT by 130 to 190 mV and the dark output with it, where the OTA's gain falls to 55 dB at
+ss_hot. Fix: the diode sits in the bias block at the column's foot and ISF runs up the column as a gate
+line to one mirror device a cluster. A column of 128 loads then draws 512 uA, which the array's power
+budget has to hold (pending).
+
 **Column lines of 2.1 kOhm** (a copy of `settling` with CBUS and the VREF line as RC ladders of 16
 sections and the read cluster at the far end, at ss_hot). Every column line was one met2 track 0.32 um
 wide, 2.1 kOhm over 128 clusters and 2.7 kOhm at ss_hot (res high, 85 C), too much for the reset, dump and
