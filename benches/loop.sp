@@ -1,9 +1,9 @@
 Clustershare loop: loop gain of the column stage in its charge-transfer and reset configurations
 * The column stage as the slice builds it: the bias block, refs, the OTA and column_feedback (Cf, the CR
-* gate and its inverter) of netlists/column.sp, with the cluster at the far end of the column's
-* lines (benches/lines.inc: CBUS 1.6 pF, the VREF line 14.5 pF) and 10 pF on OUT. The loop closes inside the column cell, so the bench builds
-* the stage from the same subcircuits and breaks it between the column line and the OTA's inverting input
-* with Middlebrook's voltage and current injections.
+* gate and its inverter) of netlists/column.sp, with the cluster at the far end of the column's lines
+* (benches/lines.inc: CBUS 1.6 pF, the VREF line 14.5 pF) and 10 pF on OUT. The loop closes inside the
+* column cell, so the bench builds the stage from the same subcircuits and breaks it between the column
+* line's foot and the OTA's inverting input with Middlebrook's voltage and current injections.
 * Transfer (CT high, SW low, CR open): Csh1 sits between VREF and the column line through the real XFER1
 * gates. A dc-only path (1e15 H) holds OUT at the dark level (vshift = 0) and at VCM - 0.5 V
 * (vshift = 0.5), the two ends of the output range (R4, R11).
