@@ -234,12 +234,14 @@ could not enclose its via3 by 0.065 um. Fix: 0.4 um.
 ## Crossing corners
 
 `make crossings` ran each block's shortest bench once at the four crossing corners of
-`sweeps/crossing_corners.toml`, on the extracted cluster core, with the netlists and benches of commit
-44f7452. Every row that these benches carry was met; nothing needed mending.
+`sweeps/crossing_corners.toml`, on the extracted cluster core with the column lines as distributed lines,
+with the netlists and benches of commit cb918b2. Every row that these benches carry was met; nothing needed
+mending. (An earlier pass, on the layout before the column lines were widened and the follower-load diode
+moved, had met them too.)
 
 | Corner | loop pm / pm_reset / gain | settling | injection | standby ratio / wake error | cluster_cap C_high |
 |---|---|---|---|---|---|
-| ss_cold_hv (ss, 1.98 V, -40 C, cap low) | 89.6 / 68.3 deg / 84.6 dB | 136.9 ns | 98.33% | 0.01094 / 0.047% | 1.529 pF |
-| ff_hot_lv (ff, 1.62 V, 85 C, cap high) | 88.4 / 74.2 deg / 76.5 dB | 169.4 ns | 96.61% | 0.01127 / 0.016% | 1.909 pF |
-| ss_cold_hicap (ss, 1.62 V, -40 C, cap high) | 90.5 / 66.1 deg / 80.7 dB | 140.8 ns | 97.41% | 0.01072 / 0.013% | 1.906 pF |
-| ff_hot_locap (ff, 1.98 V, 85 C, cap low) | 88.2 / 75.8 deg / 80.4 dB | 173.4 ns | 97.31% | 0.01154 / 0.027% | 1.534 pF |
+| ss_cold_hv (ss, 1.98 V, -40 C, cap low) | 90.1 / 68.7 deg / 84.6 dB | 139.1 ns | 98.37% | 0.01094 / 0.044% | 1.469 pF |
+| ff_hot_lv (ff, 1.62 V, 85 C, cap high) | 89.0 / 74.4 deg / 76.5 dB | 174.8 ns | 96.64% | 0.01127 / 0.013% | 1.849 pF |
+| ss_cold_hicap (ss, 1.62 V, -40 C, cap high) | 90.7 / 66.4 deg / 80.7 dB | 142.6 ns | 97.44% | 0.01072 / 0.013% | 1.845 pF |
+| ff_hot_locap (ff, 1.98 V, 85 C, cap low) | 89.0 / 76.2 deg / 80.4 dB | 181.8 ns | 97.34% | 0.01154 / 0.021% | 1.474 pF |
