@@ -8,9 +8,9 @@ column stage's repairs (the changes to the plan that they made: the split cluste
 bottom-side transfer switch, the flipped sample capacitors, the column lines and the VREF replica). Each row gives the failing case, its severity, the fix
 (or why there is none) and the bench, run or test that covers it, with its result.
 
-Results are from the sign-off run named in the README's results table (``make test``: ``signoff run
-signoff/cluster.toml`` and ``signoff run signoff/clustershare.toml``), on the extracted cluster core and
-at all five corners unless a row names fewer. Severity is high where a binding row or the function is
+Results are from the sign-off run named in the README's results table (``make test`` on commit e9e7d2d:
+``signoff run signoff/cluster.toml`` and ``signoff run signoff/clustershare.toml``), on the extracted
+cluster core and at all five corners unless a row names fewer. Severity is high where a binding row or the function is
 lost, medium where a project row, a budget or a later use is at risk, and low where only a stretch row or
 a document is.
 
@@ -26,72 +26,72 @@ a document is.
        charge costs 10 to 30% of efficiency.
      - high
      - Unselected pixels dump to VDUMP, a line driven at the reset level.
-     - ``injection`` (1 nA, time-shared, slot switching, dark subtracted): @R1@
+     - ``injection`` (1 nA, time-shared, slot switching, dark subtracted): met, efficiency 96.3 to 98.6% over the five corners (row >= 90%), the detector at 0.29 to 0.35 V.
    * - R2. The sample and the next reset share one clock edge; a 100 ps lead moves INT ~6 mV into the held
        sample.
      - high
      - Sample on one edge, reset and pixel change half a cycle later, next pixel half a cycle after that.
-     - ``sequencer`` testbench (order checks) and ``readout`` sample_error_pct (row sample_error): @R2@
+     - ``sequencer`` testbench (order checks) and ``readout`` sample_error_pct (row sample_error): met, testbench 0 failures in 776 checks; sample_error_pct 0.021 to 0.034% (row <= 0.1%).
    * - R3. CR/CT non-overlap made in the column while the cluster decodes raw CT; 0.5 to 1 ns of overlap loses
        1 to 3% of the charge.
      - high
      - CR, a half-cycle gap, then CT, all from the sequencer.
-     - ``sequencer`` testbench (the gap), ``ranges`` and ``linearity``; planted fault cr_overlaps_ct: @R3@
+     - ``sequencer`` testbench (the gap), ``ranges`` and ``linearity``; planted fault cr_overlaps_ct: met, testbench 0 failures; cg_ratio 1.935 to 1.974; nonlinearity at most 0.182%; the planted fault is caught.
    * - R4. Loop gain too low for a 0.1% sample (66 dB x beta 0.23), sagging at the ends of the range.
      - high
      - Settling judged against the final value, static error printed for the model; OTA gain >= 72 dB over
        the output range.
-     - ``settling`` settle_ns and static_error_pct, ``loop`` gain_db at both ends: @R4@
+     - ``settling`` settle_ns and static_error_pct, ``loop`` gain_db at both ends: met, settle_ns 129.8 to 183.9 ns; static_error_pct -0.11 to +0.15%; gain_db 77.5 to 82.1 dB at the worse end.
    * - R5. VRST both reset supply and read reference: the read error follows the previous pixel's signal.
      - medium
      - VRST and VREF have separate drivers; VREF's replica takes an unloaded, filtered copy of the level.
-     - ``overload`` (row crosstalk), dark after bright against dark after dark: @R5@
+     - ``overload`` (row crosstalk), dark after bright against dark after dark: met, crosstalk_pct 0.020 to 0.028% over the five corners (row <= 0.1%).
    * - R6. The capacity figure mixed INT's slope with the output swing.
      - medium
      - Capacity counted in charge through the whole chain, with C_high and both swings printed beside it.
-     - ``readout`` capacity_me, c_high_pf, int_swing_v, swing_v: @R6@
+     - ``readout`` capacity_me, c_high_pf, int_swing_v, swing_v: met, capacity 7.53 to 9.22 Me- with C_high 1.47 to 1.85 pF, INT swing 0.79 to 0.90 V and output swing 0.69 to 0.80 V beside it.
    * - R7. A saturated pixel drained its neighbour's detector through INT.
      - medium
      - The next pixel joins INT only after reset; a clamp holds INT above the detector bias.
-     - ``overload`` (500 nA then 1 nA): @R7@
+     - ``overload`` (500 nA then 1 nA): met, crosstalk_pct of a 1 nA pixel after a 500 nA one at most 0.028%.
    * - R8. RANGE acted on RST2 mid-integration.
      - medium
      - Two-flop synchroniser; RANGE and TINT latched at the frame start.
-     - ``sequencer`` testbench (RANGE changed mid-frame and at a clock edge): @SEQ@
+     - ``sequencer`` testbench (RANGE changed mid-frame and at a clock edge): met, 0 failures in 776 checks.
    * - R9. Leaving standby corrupted the frame in progress.
      - medium
      - SP synchronised, a wake hold, restart at pixel 1, FVAL on the output.
-     - ``sequencer`` testbench; ``standby`` (rows wake_error, standby_ratio): @R9@
+     - ``sequencer`` testbench; ``standby`` (rows wake_error, standby_ratio): met, wake_error_pct 0.012 to 0.049%, standby_ratio 0.0107 to 0.0115 over the five corners; 0 testbench failures.
    * - R10. The OTA's current split could not give both its slew rate and its power.
      - high
      - Tail and branch currents set for settling at ss_hot within the power row (tail 290 uA, branches
        40 uA).
-     - ``settling`` at ss_hot, ``readout`` power_mw at tt: @R10@
+     - ``settling`` at ss_hot, ``readout`` power_mw at tt: met, 183.9 ns at ss_hot; 0.881 mW at tt.
    * - R11. The top of the VCM window left no room for the OTA's PMOS side at 1.62 V.
      - medium
      - VCM 1.06 to 1.12 V from a resistor-free level core; gain checked at the dark level.
-     - ``loop`` gain_dark_db: @R11@ The window itself is missed at the cold corners (pending vcm-window,
+     - ``loop`` gain_dark_db: gain_db 77.5 to 82.1 dB at every corner, the worse end included. The window itself is missed at the cold corners (pending vcm-window,
        three recorded searches).
    * - R12. A fixed 1 pF column bus did not match the cluster's own size.
      - medium
      - The lines are derived from the drawn cluster: 128 x 42.10 um x 0.1 fF/um + 127 x the idle cluster's
        extracted port capacitance, 1.6 pF on CBUS and 14.5 pF on the VREF line in every bench.
-     - ``cluster_ports`` on the extracted core (rows cluster_cbus_load, cluster_vref_load): @R12@
+     - ``cluster_ports`` on the extracted core (rows cluster_cbus_load, cluster_vref_load): met, 7.57 to 7.85 fF on CBUS (row <= 8.35 fF) and 99.8 to 105.7 fF on VREF (row <= 109.9 fF) a cluster.
    * - R13. The read-noise budget left out the OTA noise frozen when CR opens.
      - low
      - The noise bench and its sum include the CR-release term.
-     - ``noise`` (stretch row read_noise): @R13@
+     - ``noise`` (stretch row read_noise): met (stretch), read noise 272.6 to 291.5 uV rms, the CR-release term 172 to 209 uV of it.
    * - R14. Single NMOS switches cannot conduct near 1.1 V at ss_cold.
      - high
      - Transmission gates, or a PMOS alone where the node always sits near 1.1 V (the bottom-side transfer
        switch).
-     - ``ranges`` and ``settling`` at ss_cold: @R14@
+     - ``ranges`` and ``settling`` at ss_cold: met, cg_ratio 1.935 and settling 148.7 ns at ss_cold.
    * - R15. The column stage's reset loop (CR closed, unity feedback through the CR gate) had 49.7 deg at
        ss_cold.
      - high
      - The mirror-side cascode's gate capacitance moved off the folded node (L 0.35, W 84) and a fingered
        128/160 um CR gate.
-     - ``loop`` pm_reset_deg (locked row column_reset_phase_margin); planted fault cr_pmos_width: @R15@
+     - ``loop`` pm_reset_deg (locked row column_reset_phase_margin); planted fault cr_pmos_width: met, pm_reset_deg 66.6 to 76.0 deg over the five corners; the planted fault is caught (46 to 58 deg under it at the slow corners).
    * - R16. The sequencer runs before the reference lines have started; the first frame under FVAL is off by
        ~6%.
      - high
@@ -110,7 +110,7 @@ a document is.
      - The first drawing gave 4.05 pF on CBUS and 14.1 pF on the VREF line (368 ns of settling at ss_hot).
        The bottom-side transfer switch became a 2 um PMOS alone and the sample capacitors' held plate moved
        to the top plate (CBUS 7.5 fF a cluster, 1.5 pF for 128), and the VREF replica went to 24 uA.
-     - ``settling``, ``loop`` and ``noise`` with 1.6 and 14.5 pF: @R19@
+     - ``settling``, ``loop`` and ``noise`` with 1.6 and 14.5 pF: met, settle_ns 129.8 to 183.9 ns (stretch 200 ns met), pm_deg 89.0 to 89.8 deg, pm_reset_deg >= 66.6 deg, read noise <= 291.5 uV.
    * - R20. The model's plan leaves out the dark level, and a model fault could not be caught.
      - medium
      - Not fixed yet: the model is not built.
@@ -120,20 +120,20 @@ a document is.
      - Every sequencer output and the clock reach the slice through a driver's resistance and its line's
        capacitance (benches/drivers.inc, 1 to 3 ns time constants); the OTA, column feedback, refs and
        cluster logic carry estimated wire loads; the cluster core is extracted.
-     - Every system bench runs through the fixture: @R21@
+     - Every system bench runs through the fixture: every row above met through it.
    * - C1. The settling bench left out VREF and the real transfer switches.
      - medium
      - ``settling`` charges Csh through the pixel and transfers through the cluster's switches onto refs'
        VREF with its line.
-     - ``settling`` vref_err_uv (row vref_settling): @C1@
+     - ``settling`` vref_err_uv (row vref_settling): met, vref_err_uv 0 to 25 uV (row <= 250 uV).
    * - C2. TINT was not latched with RANGE.
      - medium
      - TINT is latched at the frame start.
-     - ``sequencer`` testbench (TINT written mid-frame and at a clock edge): @SEQ@
+     - ``sequencer`` testbench (TINT written mid-frame and at a clock edge): met, 0 failures in 776 checks.
    * - C3. FVAL was not tied to the output.
      - medium
      - FVAL rises at the end of pixel 1's transfer of the first good frame.
-     - ``sequencer`` testbench: @SEQ@
+     - ``sequencer`` testbench: met, 0 failures in 776 checks.
    * - C4. The array rule TINT >= N was too short.
      - low
      - TINT >= 1.5 N, N at most 170 (README, timing).
@@ -141,31 +141,31 @@ a document is.
    * - V1. Every column line was one 0.32 um met2 strap, ~2.1 kOhm over 128 clusters; with CBUS and VREF as
        distributed lines and the read cluster at the far end, settling at ss_hot went from 174 to 252 ns.
      - high
-     - The column lines are widened in the drawn cell (@V1LINES@), and every bench carries CBUS and the VREF
+     - The column lines are widened in the drawn cell (CBUS 0.70 um of met4, 362 Ohm over 128 clusters; VREF 0.80 um of met4 beside its met2 track, 275 Ohm), and every bench carries CBUS and the VREF
        line as distributed lines of the kit's metal resistor with the read cluster at the far end
        (benches/lines.inc).
-     - ``settling``, ``loop``, ``noise`` and the system benches through benches/lines.inc: @V1@
+     - ``settling``, ``loop``, ``noise`` and the system benches through benches/lines.inc: met, settle_ns 129.8 to 183.9 ns, vref_err_uv at most 25 uV.
    * - V2. ISF ran up the column into a diode in every cluster, so 128 diodes shared the 4 uA and each
        follower load got 31 nA (the dark output 130 to 190 mV high, OTA gain 55 dB at ss_hot).
      - high
      - The diode moved to the bias block at the column's foot; each cluster keeps its mirror device, and ISF
        runs up the column as a gate line. A column of 128 loads then draws 512 uA, which the array's power
        budget must hold.
-     - ``readout`` and ``cluster_cap`` with the diode at the foot: @V2@ The column's power stands in the
+     - ``readout`` and ``cluster_cap`` with the diode at the foot: capacity 7.53 to 9.22 Me-, cluster_c_high 1.47 to 1.85 pF. The column's power stands in the
        pending list (array-read).
    * - V3. VRST, VDUMP, VDD and VSS carry the column's reset, dump and supply currents; on 2.1 kOhm the top
        INT is 43 mV short after the reset and VDUMP sags 0.2 V.
      - medium
-     - The lines are widened in the drawn cell (@V3LINES@); the array bench that checks the budgets is not
+     - The lines are widened in the drawn cell (VRST 226 Ohm, VDUMP 119 Ohm, VDD 81 Ohm, VSS 75 Ohm over 128 clusters, met4 beside the met2 tracks); the array bench that checks the budgets is not
        built yet.
      - Pending (array-read).
    * - V4. The slice draws 0.881 mW at tt against the 0.85 mW budget, and 1.002 mW at ff_hot.
      - medium
      - None yet: the row (1.0 mW at tt) is met; the VREF replica's current is kept and the budget is
        listed open.
-     - ``readout`` power_mw at tt (row slice_power): @V4@ Pending (power-budget).
+     - ``readout`` power_mw at tt (row slice_power): met, 0.881 mW (row <= 1.0 mW). Pending (power-budget).
    * - V5. Magic's extraction counts the met4-over-met3 overlap through each MIM's capm (32 fF between Tk and
        Bk), which makes the column's static gain read +3 to +4% and C_high ~4% high.
      - low
-     - Met4 covers each MIM only where its via3 needs it, which shrinks the counted overlap (@V5@).
-     - ``settling`` static_error_pct and ``cluster_cap`` on the extraction: @V5R@
+     - Met4 covers each MIM only where its via3 needs it, which shrinks the counted overlap (3.4 to 3.6 fF between each sample capacitor's plates, 32 fF before).
+     - ``settling`` static_error_pct and ``cluster_cap`` on the extraction: static_error_pct -0.11 to +0.15%; cluster_c_high 1.47 to 1.85 pF.

@@ -138,29 +138,44 @@ are on VREF: the same bench on the schematic gives 69 fF at tt, against 103.8 fF
 ## Results
 
 <!-- RESULTS-BEGIN -->
-Made by `python3 doc/results.py` from the run `make test` (`signoff run signoff/clustershare.toml`) of 2026-12-20 19:37 UTC on commit 2567e86, schematic netlists (the cluster is not drawn yet).
+Made by `python3 doc/results.py` from the run `make test` that ended 2026-12-21 01:04 UTC on commit e9e7d2d. In the slice's table signoff writes "on the schematic" because bias, refs, ota and cluster_logic are schematic; the cluster core in every one of its rows is the C-only extraction of the drawn cell.
+
+The drawn cluster core alone (`signoff run signoff/cluster.toml`), extracted:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Charge capacity, high range (extracted, worst corner) | at least 4 | 7.0709 | Me- | ff_cold | 7.0709 | 8.0914 | met on the schematic |
-| Low-range conversion gain over high-range (extracted) | at least 1.8, at most 2.2 | 2.0152 |  | ff_hot | 1.9884 | 2.0152 | met on the schematic |
-| Column settling of a 0.5 V output step to 0.1% into 10 pF | at most 250 | 151.04 | ns | ss_hot | 125.69 | 151.04 | met on the schematic |
-| Column stage phase margin in its charge-transfer loop, 10 pF load | at least 60 | 86.529 | deg | ss_cold | 86.529 | 87.956 | met on the schematic |
-| Injection efficiency at 1 nA, detector 1 GOhm \|\| 500 fF (worst corner) | at least 90 | 96.001 | % | ss_hot | 96.001 | 97.264 | met on the schematic |
-| Nonlinearity from 10% to 90% of swing, % of full scale, each range (extracted) | at most 0.5 | 0.15304 | % | ss_cold range=0 | 0.01769 | 0.15304 | met on the schematic |
-| Pixel-to-pixel output offset sigma within the cluster, uncorrected | at most 5 | 3.7204 | mV | tt, sigma of 30 samples | 3.7204 | 3.7204 | met on the schematic |
-| Slice power from VDD while reading the four pixels (typical) | at most 1 | 0.77613 | mW | tt | 0.77613 | 0.77613 | met on the schematic |
+| High-range integration capacitance at INT from a known injection current, extracted core alone (architecture budget) | at least 1.33 | 1.4652 | pF | ss_cold | 1.4652 | 1.8505 | met |
+| Capacitance of one idle cluster on CBUS at 1 MHz, extracted core alone: (1600 - 128 x 42.10 x 0.1) / 127 | at most 8.35 | 7.8509 | fF | ss_hot | 7.5705 | 7.8509 | met |
+| Capacitance of one idle cluster on the VREF line at 1 MHz, extracted core alone: (14500 - 128 x 42.10 x 0.1) / 127 | at most 109.9 | 105.71 | fF | ff_cold | 99.781 | 105.71 | met |
+
+The slice (`signoff run signoff/clustershare.toml`): the cluster core from its C-only extraction, every other block from its schematic:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Charge capacity, high range (extracted, worst corner) | at least 4 | 7.5317 | Me- | ff_cold | 7.5317 | 9.2202 | met on the schematic |
+| Low-range conversion gain over high-range (extracted) | at least 1.8, at most 2.2 | 1.9353 |  | ss_cold | 1.9353 | 1.9736 | met on the schematic |
+| Column settling of a 0.5 V output step to 0.1% into 10 pF | at most 250 | 183.9 | ns | ss_hot | 129.75 | 183.9 | met on the schematic |
+| Column stage phase margin in its charge-transfer loop, 10 pF load | at least 60 | 89.029 | deg | ff_cold | 89.029 | 89.848 | met on the schematic |
+| Column stage phase margin while CR shorts Cf (reset, unity feedback), 10 pF load | at least 60 | 66.637 | deg | ss_cold | 66.637 | 76.009 | met on the schematic |
+| Injection efficiency at 1 nA, detector 1 GOhm \|\| 500 fF (worst corner) | at least 90 | 96.31 | % | ss_hot | 96.31 | 98.624 | met on the schematic |
+| Nonlinearity from 10% to 90% of swing, % of full scale, each range (extracted) | at most 0.5 | 0.18243 | % | ss_cold range=1 | 0.010157 | 0.18243 | met on the schematic |
+| Pixel-to-pixel output offset sigma within the cluster, uncorrected | at most 5 | 4.2898 | mV | tt, sigma of 30 samples | 4.2898 | 4.2898 | met on the schematic |
+| Slice power from VDD while reading the four pixels (typical) | at most 1 | 0.8807 | mW | tt | 0.8807 | 0.8807 | met on the schematic |
 | Python model against transistors: column output after 6 us at 50 nA, high range, % of full swing | at most 1 |  | % |  |  |  | not measured |
-| Read noise, output-referred: .noise plus kT/C on the integration and sample capacitors | at most 300 | 270.8 | uV | ff_hot | 241.64 | 270.8 | met on the schematic (stretch) |
-| Column settling within 0.2 us | at most 200 | 151.04 | ns | ss_hot | 125.69 | 151.04 | met on the schematic (stretch) |
-| Charge capacity, high range, at tt | at least 4 | 7.8449 | Me- | tt | 7.8449 | 7.8449 | met on the schematic |
-| A dim or dark pixel after a saturated one against the same after a dark one, % of full swing | at most 0.1 | 0.0051221 | % | tt | 0.0051221 | 0.0051221 | met on the schematic |
-| First frame under FVAL after standby against steady state, % of full swing | at most 0.1 | 0.015891 | % | tt | 0.015891 | 0.015891 | met on the schematic |
-| Slice VDD current in standby over full current | at least 0.008, at most 0.012 | 0.011394 |  | tt | 0.011394 | 0.011394 | met on the schematic |
-| Sequencer testbench: failed timing checks (R2, R3, R8, R9, issue 4 cases 2 and 3) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Column settling of a 0.5 V output step to 0.1% into 10 pF, at tt | at most 250 | 135.56 | ns | tt | 135.56 | 135.56 | met on the schematic |
-| VREF line 250 ns after a transfer starts, from its final value: half of the 0.1% band of a 0.5 V step (issue 4, case 1) | at most 250 | 5 | uV | ss_hot | 0 | 5 | met on the schematic |
-| Held samples against the tracked sample at the sample instant, spread over 8 samples, % of full swing (R2) | at most 0.1 | 0.038818 | % | ss_cold | 0.0023278 | 0.038818 | met on the schematic |
+| Read noise, output-referred: .noise plus kT/C on the integration and sample capacitors | at most 300 | 291.52 | uV | ss_hot | 272.63 | 291.52 | met on the schematic (stretch) |
+| Column settling within 0.2 us | at most 200 | 183.9 | ns | ss_hot | 129.75 | 183.9 | met on the schematic (stretch) |
+| The whole slice reads 50 nA on each pixel in turn under its sequencer: high-range capacity at tt | at least 4 | 8.3074 | Me- | tt | 8.3074 | 8.3074 | met on the schematic |
+| First frame under FVAL after the supply rises from 0 V against steady state, % of full swing | at most 0.1 |  | % |  |  |  | not measured |
+| Sequencer testbench: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer reset test: clock edges after reset at which an output is x or z | at most 0 |  |  |  |  |  | not measured |
+| Sequencer after the stock OpenROAD flow on sky130hd: worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer after the stock OpenROAD flow on sky130hd: worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer after the stock OpenROAD flow on sky130hd: detailed-route DRC and antenna violations | at most 0 |  |  |  |  |  | not measured |
+| A dim or dark pixel after a saturated one against the same after a dark one, % of full swing | at most 0.1 | 0.027727 | % | ss_hot | 0.019627 | 0.027727 | met on the schematic |
+| First frame under FVAL after standby against steady state, % of full swing | at most 0.1 | 0.048948 | % | ss_cold | 0.012452 | 0.048948 | met on the schematic |
+| Slice VDD current in standby over full current | at least 0.008, at most 0.012 | 0.011538 |  | ff_hot | 0.010716 | 0.011538 | met on the schematic |
+| VREF line 250 ns after a transfer starts, from its final value: half of the 0.1% band of a 0.5 V step | at most 250 | 25 | uV | ss_hot | 0 | 25 | met on the schematic |
+| Held samples against the tracked sample at the sample instant, spread over 8 samples, % of full swing (R2) | at most 0.1 | 0.033598 | % | ff_cold | 0.021155 | 0.033598 | met on the schematic |
 <!-- RESULTS-END -->
 
 ## Use
