@@ -11,3 +11,19 @@
 Rdrv in out {r}
 Cline out 0 {c}
 .ends ctl_line
+
+* Every control line of the slice, driver side first (D...), slice side after, with the loads above.
+.subckt control_lines DRST1 DRST2 DS1 DS2 DS3 DS4 DVSH1 DVSH2 DSW DCR DCT
++ RST1 RST2 S1 S2 S3 S4 VSH1 VSH2 SW CR CT
+xlrst1 DRST1 RST1 ctl_line c=0.8p
+xlrst2 DRST2 RST2 ctl_line c=1.7p
+xls1 DS1 S1 ctl_line c=1p
+xls2 DS2 S2 ctl_line c=1p
+xls3 DS3 S3 ctl_line c=1p
+xls4 DS4 S4 ctl_line c=1p
+xlvsh1 DVSH1 VSH1 ctl_line c=1.27p
+xlvsh2 DVSH2 VSH2 ctl_line c=1.27p
+xlsw DSW SW ctl_line c=1.18p
+xlcr DCR CR ctl_line r=1k c=0.1p
+xlct DCT CT ctl_line c=1.27p
+.ends control_lines

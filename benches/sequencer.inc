@@ -26,14 +26,5 @@ aseq [d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_sp d_range d_rstn d_clk]
 aseq_out [d_rst1 d_rst2 d_s1 d_s2 d_s3 d_s4 d_vsh1 d_vsh2 d_sw d_cr d_ct d_fval]
 + [drst1 drst2 dswitch1 dswitch2 dswitch3 dswitch4 dvsh1 dvsh2 dsw dcr dct fval] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n
-xlrst1 drst1 rst1 ctl_line c=0.8p
-xlrst2 drst2 rst2 ctl_line c=1.7p
-xlsw1 dswitch1 switch1 ctl_line c=1p
-xlsw2 dswitch2 switch2 ctl_line c=1p
-xlsw3 dswitch3 switch3 ctl_line c=1p
-xlsw4 dswitch4 switch4 ctl_line c=1p
-xlvsh1 dvsh1 vsh1 ctl_line c=1.27p
-xlvsh2 dvsh2 vsh2 ctl_line c=1.27p
-xlsw dsw sw ctl_line c=1.18p
-xlct dct ct ctl_line c=1.27p
-xlcr dcr cr ctl_line r=1k c=0.1p
+xlines drst1 drst2 dswitch1 dswitch2 dswitch3 dswitch4 dvsh1 dvsh2 dsw dcr dct
++ rst1 rst2 switch1 switch2 switch3 switch4 vsh1 vsh2 sw cr ct control_lines

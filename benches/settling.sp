@@ -41,17 +41,8 @@ VVSH2 dvsh2 0 0
 VSW dsw 0 0
 VCR dcr 0 PWL(0 {vdd} 5.5u {vdd} 5.501u 0)
 VCT dct 0 PWL(0 0 5.75u 0 5.751u {vdd} 7.25u {vdd} 7.251u 0)
-xlrst1 drst1 rst1 ctl_line c=0.8p
-xlrst2 drst2 rst2 ctl_line c=1.7p
-xls1 ds1 s1 ctl_line c=1p
-xls2 ds2 s2 ctl_line c=1p
-xls3 ds3 s3 ctl_line c=1p
-xls4 ds4 s4 ctl_line c=1p
-xlvsh1 dvsh1 vsh1 ctl_line c=1.27p
-xlvsh2 dvsh2 vsh2 ctl_line c=1.27p
-xlsw dsw sw ctl_line c=1.18p
-xlct dct ct ctl_line c=1.27p
-xlcr dcr cr ctl_line r=1k c=0.1p
+xlines drst1 drst2 ds1 ds2 ds3 ds4 dvsh1 dvsh2 dsw dcr dct
++ rst1 rst2 s1 s2 s3 s4 vsh1 vsh2 sw cr ct control_lines
 .control
 set num_threads=1
 save v(out) v(vref) v(vcm) v(xclu.xcore.t1) v(xclu.xcore.b1) v(cbus)
