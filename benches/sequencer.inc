@@ -1,7 +1,7 @@
 * Sequencer fixture for the benches: rtl/sequencer.sv in ngspice's d_cosim (Icarus Verilog), built by
 * `make vvp` into build/rtl/sequencer_cosim.vvp. The including deck drives the nodes tintv (TINT as a
 * number of clock cycles, volts = cycles) and rangev (1 high, 0 low), which the sequencer latches at each
-* frame boundary, and the 0/vdd nodes sp (0 standby) and rst_n.
+* frame boundary, and the 0/vdd nodes sp (0 standby), rst_n and ready (refs' READY).
 * Outputs are 0/vdd analog nodes named as the sequencer's ports, each through its driver and line
 * (benches/drivers.inc).
 .include benches/drivers.inc
@@ -16,11 +16,11 @@ BT4 tb4 0 V={vdd}*(floor((v(tintv)+0.5)/16)-2*floor((v(tintv)+0.5)/32))
 BT5 tb5 0 V={vdd}*(floor((v(tintv)+0.5)/32)-2*floor((v(tintv)+0.5)/64))
 BT6 tb6 0 V={vdd}*(floor((v(tintv)+0.5)/64)-2*floor((v(tintv)+0.5)/128))
 BT7 tb7 0 V={vdd}*(floor((v(tintv)+0.5)/128)-2*floor((v(tintv)+0.5)/256))
-aseq_in [clk rst_n range_a sp tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7]
-+ [d_clk d_rstn d_range d_sp d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7] seq_adc
+aseq_in [clk rst_n range_a sp tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 ready]
++ [d_clk d_rstn d_range d_sp d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_ready] seq_adc
 .model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 * d_cosim takes the first node of a list as the vector's most significant bit.
-aseq [d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_sp d_range d_rstn d_clk]
+aseq [d_ready d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_sp d_range d_rstn d_clk]
 + [d_fval d_ct d_cr d_sw d_vsh2 d_vsh1 d_s4 d_s3 d_s2 d_s1 d_rst2 d_rst1] seq_cosim
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
 aseq_out [d_rst1 d_rst2 d_s1 d_s2 d_s3 d_s4 d_vsh1 d_vsh2 d_sw d_cr d_ct d_fval]

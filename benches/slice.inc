@@ -14,6 +14,8 @@ VDD vdd 0 {vdd}
 VDDREF vddref 0 {vdd}
 IREF vddref iref 10u
 VRSTN rst_n 0 PWL(0 0 1u 0 1.001u {vdd})
+* refs has no READY output yet: the sequencer sees the lines as ready from the start
+VREADY ready 0 {vdd}
 xdut vdd 0 iref sp det1 det2 det3 det4 out cbus_foot vref_foot cbus vref rst1 rst2 switch1 switch2 switch3 switch4
 + vsh1 vsh2 sw cr ct slice
 .include benches/lines.inc

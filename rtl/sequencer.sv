@@ -1,9 +1,10 @@
 // Clustershare sequencer: the integrate-while-read frame of one 2x2 cluster, from a 2 MHz clock.
 // A frame is four pixel slots of 3 + 2*TINT half cycles; in each, the previous pixel is sampled, then INT is
 // reset and the next pixel joined half a cycle apart each, while the column reads the sample with CR, a gap
-// and CT. RANGE and TINT are latched at each frame start, and standby or reset holds every pixel in reset and
-// dump until a wake count ends. Each output is the XOR of a rising-edge and a falling-edge flop, so outputs
-// change on both clock edges without glitches.
+// and CT. RANGE and TINT are latched at each frame start. Reset, standby, or the reference lines not yet
+// ready (READY low) hold every pixel in reset and dump; the hold ends a wake count after all three are gone.
+// Each output is the XOR of a rising-edge and a falling-edge flop, so outputs change on both clock edges
+// without glitches.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -14,6 +15,7 @@ module sequencer #(
     input  wire       RST_N,         // asynchronous reset, low active
     input  wire       RANGE,         // 1 = high range (RST2 closed through integration)
     input  wire       SP,            // 1 = full current, 0 = standby
+    input  wire       READY,         // 1 = the reference lines have started (refs)
     input  wire [7:0] TINT,          // integration time in clock cycles (x 500 ns)
     output wire       RST1,
     output wire       RST2,
@@ -34,18 +36,21 @@ module sequencer #(
     // Held in reset and dump: RST1, RST2 and CR on, every pixel to the dump line, no sample, no transfer.
     localparam logic [NOUT-1:0] HOLD = (1 << O_RST1) | (1 << O_RST2) | (1 << O_CR);
 
-    // ---- synchronisers (R8, R9) ----
-    logic [1:0] range_s, sp_s;
+    // ---- synchronisers (R8, R9, R16) ----
+    logic [1:0] range_s, sp_s, ready_s;
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) begin
             range_s <= 2'b00;
             sp_s    <= 2'b00;
+            ready_s <= 2'b00;
         end else begin
             range_s <= {range_s[0], RANGE};
             sp_s    <= {sp_s[0], SP};
+            ready_s <= {ready_s[0], READY};
         end
     wire range_sync = range_s[1];
     wire sp_sync    = sp_s[1];
+    wire ready_sync = ready_s[1];
 
     // ---- slot state, advanced two half cycles on each rising edge ----
     typedef struct packed {
@@ -132,7 +137,7 @@ module sequencer #(
             tint_q   <= 8'd2;
             good     <= 1'b0;
             fval_q   <= 1'b0;
-        end else if (!sp_sync) begin              // standby: hold, and start the wake count again
+        end else if (!sp_sync || !ready_sync) begin   // standby or lines not ready: hold, count again (R16)
             run    <= 1'b0;
             wake   <= 6'(WAKE_CYCLES - 1);
             good   <= 1'b0;

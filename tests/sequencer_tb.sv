@@ -8,13 +8,14 @@
 //   TINT  the four pixels of a frame integrate for the same time, TINT x 500 ns of its latch
 //   FVAL  rises at the end of the transfer of pixel 1 of the first frame after a wake
 //   R9  SP low holds every pixel in reset and dump at once; after SP rises the hold lasts the wake time
+//   R16 READY low holds as SP low does, from reset and mid-frame; the hold ends the wake time after it rises
 `timescale 1ns / 1ps
 module sequencer_tb;
     localparam real HALF = 250.0;
-    logic clk = 0, rst_n = 0, range_in = 1, sp = 1;
+    logic clk = 0, rst_n = 0, range_in = 1, sp = 1, ready = 0;
     logic [7:0] tint = 8'd6;
     wire rst1, rst2, s1, s2, s3, s4, vsh1, vsh2, sw, cr, ct, fval;
-    sequencer #(.WAKE_CYCLES(6)) dut (clk, rst_n, range_in, sp, tint, rst1, rst2, s1, s2, s3, s4,
+    sequencer #(.WAKE_CYCLES(6)) dut (clk, rst_n, range_in, sp, ready, tint, rst1, rst2, s1, s2, s3, s4,
                                       vsh1, vsh2, sw, cr, ct, fval);
     always #(HALF) clk = ~clk;
 
@@ -44,8 +45,8 @@ module sequencer_tb;
     bit running = 0;                     // SP and RST_N high for at least four clocks
     int run_clocks = 0;
     always @(posedge clk) begin
-        run_clocks <= (rst_n && sp) ? run_clocks + 1 : 0;
-        running <= (rst_n && sp) && run_clocks >= 3;
+        run_clocks <= (rst_n && sp && ready) ? run_clocks + 1 : 0;
+        running <= (rst_n && sp && ready) && run_clocks >= 3;
     end
     realtime tint_frame[4];
     bit rst2_frame[4];
@@ -90,28 +91,35 @@ module sequencer_tb;
     end
     always @(negedge ct) t_ct_fall = $realtime;
 
-    // R9: standby holds at once
-    always @(negedge sp) begin
+    // R9, R16: standby, or the lines not ready, holds at once and stays held
+    always @(negedge sp or negedge ready) begin
         samples_since_wake = 0;
         repeat (3) @(posedge clk);
         #1;
-        check(rst1 && sel == 0 && !vsh1 && !vsh2 && !fval, "standby does not hold reset and dump");
+        check(rst1 && sel == 0 && !vsh1 && !vsh2 && !fval, "standby or READY low does not hold reset and dump");
+    end
+    int held_clocks = 0;                 // clocks since SP or READY went low; the hold shows on the fourth
+    always @(posedge clk) begin
+        held_clocks <= (!sp || !ready) ? held_clocks + 1 : 0;
+        if (held_clocks >= 4) check(rst1 && sel == 0, "a pixel leaves the hold while SP or READY is low");
     end
 
-    realtime t_sp_rise = -1;
+    realtime t_release = -1;
     bit first_join = 0;
-    always @(posedge sp) begin
-        t_sp_rise = $realtime;
+    always @(posedge sp or posedge ready) if (sp && ready) begin
+        t_release = $realtime;
         first_join = 1;
     end
     always @(posedge s1 or posedge s2 or posedge s3 or posedge s4) if (first_join) begin
         first_join = 0;
         check(s1, "the frame after a wake does not start at pixel 1");
-        check($realtime - t_sp_rise >= 6 * 2 * HALF, "the wake hold is shorter than its 6 clocks");
+        check($realtime - t_release >= 6 * 2 * HALF, "the wake hold is shorter than its 6 clocks");
     end
 
     initial begin
         #(3 * HALF) rst_n = 1;
+        // READY rises well after reset, as from the lines' start-up
+        #(9_000) ready = 1;
         // TINT written mid-frame, just after a frame boundary and at a clock edge
         #(40_000) tint = 8'd3;
         #(23_000) @(posedge clk) tint = 8'd9;
@@ -122,6 +130,9 @@ module sequencer_tb;
         // standby mid-frame, then wake
         #(29_000) sp = 0;
         #(20_000) sp = 1;
+        // READY falls mid-frame (a re-armed start-up), then rises again
+        #(47_000) ready = 0;
+        #(15_000) ready = 1;
         #(60_000);
         check(fval, "FVAL not high after wake");
         $display("seq_checks = %0d", checks);
