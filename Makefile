@@ -18,15 +18,25 @@ $(VVP): rtl/sequencer.sv benches/sequencer_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
 
-# The sequencer's own testbench (Icarus): prints seq_checks and seq_failures. seqbench is the sign-off's
-# command bench (the failures are its figure); seqtest also exits non-zero on a failure.
+# The sequencer's testbench and reset test (Icarus): print seq_failures and unknown_outputs. seqbench is the
+# sign-off's command bench and fails only when a simulation can't run or leaves out its figure; seqtest
+# also exits non-zero on a failed check or an unknown output.
 seqbench:
 	@mkdir -p build/rtl
 	@iverilog -g2012 -o build/rtl/sequencer_tb.vvp tests/sequencer_tb.sv rtl/sequencer.sv
-	@vvp -n build/rtl/sequencer_tb.vvp | tee build/rtl/sequencer_tb.log
+	@iverilog -g2012 -o build/rtl/sequencer_reset_tb.vvp tests/sequencer_reset_tb.sv rtl/sequencer.sv
+	@fail=0; \
+	for test in sequencer_tb sequencer_reset_tb; do \
+	  vvp -n build/rtl/$$test.vvp > build/rtl/$$test.log 2>&1 || fail=1; \
+	  cat build/rtl/$$test.log; \
+	done; \
+	grep -q '^seq_failures = [0-9][0-9]*$$' build/rtl/sequencer_tb.log || { echo "error: no seq_failures" >&2; fail=1; }; \
+	grep -q '^unknown_outputs = [0-9][0-9]*$$' build/rtl/sequencer_reset_tb.log || { echo "error: no unknown_outputs" >&2; fail=1; }; \
+	exit $$fail
 
 seqtest: seqbench
 	@grep -q '^seq_failures = 0$$' build/rtl/sequencer_tb.log
+	@grep -q '^unknown_outputs = 0$$' build/rtl/sequencer_reset_tb.log
 
 check-args:
 	@case "$(RANGE)" in high|low) ;; *) echo "error: RANGE must be high or low, not '$(RANGE)'" >&2; exit 2;; esac

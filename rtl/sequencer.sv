@@ -55,7 +55,7 @@ module sequencer #(
     // ---- slot state, advanced two half cycles on each rising edge ----
     typedef struct packed {
         logic [1:0] p;   // pixel that integrates in this slot, 0..3
-        logic [8:0] h;   // half cycle in the slot, 0..L-1 (L <= 513)
+        logic [9:0] h;   // half cycle in the slot, 0..L-1 (L <= 513)
     } half_t;
 
     logic        run;           // 0: reset and dump hold (standby, reset, wake time)
@@ -67,15 +67,15 @@ module sequencer #(
     logic        good;          // the current frame started from a wake and is complete so far
     logic        fval_q;        // FVAL for the half cycle that starts at this rising edge
 
-    wire [8:0] slot_len = 9'd3 + {tint_q < 8'd2 ? 8'd2 : tint_q, 1'b0};
+    wire [9:0] slot_len = 10'd3 + {tint_q < 8'd2 ? 8'd2 : tint_q, 1'b0};
 
-    function automatic half_t next_half(input half_t x, input logic [8:0] len);
+    function automatic half_t next_half(input half_t x, input logic [9:0] len);
         next_half = x;
-        if (x.h + 9'd1 >= len) begin
-            next_half.h = 9'd0;
+        if (x.h + 10'd1 >= len) begin
+            next_half.h = 10'd0;
             next_half.p = x.p + 2'd1;
         end else
-            next_half.h = x.h + 9'd1;
+            next_half.h = x.h + 10'd1;
     endfunction
 
     // Slot schedule by half cycle h: 0 sample, 1 reset and dump, 2 next pixel joins INT, 3 RST1 opens and

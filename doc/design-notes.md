@@ -245,3 +245,12 @@ moved, had met them too.)
 | ff_hot_lv (ff, 1.62 V, 85 C, cap high) | 89.0 / 74.4 deg / 76.5 dB | 174.8 ns | 96.64% | 0.01127 / 0.013% | 1.849 pF |
 | ss_cold_hicap (ss, 1.62 V, -40 C, cap high) | 90.7 / 66.4 deg / 80.7 dB | 142.6 ns | 97.44% | 0.01072 / 0.013% | 1.845 pF |
 | ff_hot_locap (ff, 1.98 V, 85 C, cap low) | 89.0 / 76.2 deg / 80.4 dB | 181.8 ns | 97.34% | 0.01154 / 0.021% | 1.474 pF |
+
+## Sequencer reset test and flow
+
+**TINT = 255 never sampled** (`tests/sequencer_reset_tb.sv`, the run at TINT = 255, which left VSH1 low
+throughout). The slot length 3 + 2 TINT half cycles is 513 at TINT = 255, but the half-cycle count and
+the slot length were 9 bits wide, so the length wrapped to 1 and every slot ended at its first half
+cycle: no pixel joined INT and nothing was sampled. TINT = 254 (511 half cycles) was still right. Fix:
+the count and the length are 10 bits wide in `rtl/sequencer.sv`; TINT = 255 now integrates for
+127.5 us and the existing testbench is unchanged.
