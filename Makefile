@@ -38,6 +38,19 @@ seqtest: seqbench
 	@grep -q '^seq_failures = 0$$' build/rtl/sequencer_tb.log
 	@grep -q '^unknown_outputs = 0$$' build/rtl/sequencer_reset_tb.log
 
+# The sequencer through the stock OpenROAD flow on sky130hd (flow/flow.sh, outputs in build/flow): prints
+# setup_slack_ns, hold_slack_ns and route_violations for the `flow` command bench, after the tests of the
+# script that reads its reports. flow-picture draws doc/sequencer_layout.png from the routed GDS.
+.PHONY: flow flowtest flow-picture
+flow: flowtest
+	@flow/flow.sh
+
+flowtest:
+	@python3 tests/test_flow_figures.py -q
+
+flow-picture:
+	klayout -zz -r flow/layout.py
+
 check-args:
 	@case "$(RANGE)" in high|low) ;; *) echo "error: RANGE must be high or low, not '$(RANGE)'" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: CORNER must be one of: $(CORNERS); not '$(CORNER)'" >&2; exit 2;; esac

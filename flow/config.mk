@@ -1,0 +1,30 @@
+# Sequencer on sky130hd through the stock ORFS flow (flow/flow.sh sets PROJECT_ROOT)
+export DESIGN_NAME     = sequencer
+export DESIGN_NICKNAME = sequencer
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/sequencer.sv
+export SDC_FILE           = $(PROJECT_ROOT)/flow/sequencer.sdc
+export SEQUENCER_SDC      = $(SDC_FILE)
+export SYNTH_HDL_FRONTEND = slang
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+
+# Repair at both corners
+LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# Port budgets follow the tree: the SDC is read again after CTS and timing is repaired there
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
+
+# conb_1 beside some cells breaks npc.2: padded before every legalisation
+export PRE_DETAIL_PLACE_TCL             = $(PROJECT_ROOT)/flow/tie_padding.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(PROJECT_ROOT)/flow/tie_padding.tcl
+export PRE_CTS_TCL                      = $(PROJECT_ROOT)/flow/tie_padding.tcl
+export PRE_GLOBAL_ROUTE_TCL             = $(PROJECT_ROOT)/flow/tie_padding.tcl
