@@ -23,8 +23,11 @@ export SETUP_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
 
-# conb_1 beside some cells breaks npc.2: padded before every legalisation
-export PRE_DETAIL_PLACE_TCL             = $(PROJECT_ROOT)/flow/tie_padding.tcl
-export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(PROJECT_ROOT)/flow/tie_padding.tcl
-export PRE_CTS_TCL                      = $(PROJECT_ROOT)/flow/tie_padding.tcl
-export PRE_GLOBAL_ROUTE_TCL             = $(PROJECT_ROOT)/flow/tie_padding.tcl
+# Derates and tie-cell padding before every stage that places or repairs (flow/stage.tcl)
+export PRE_FLOORPLAN_TCL                = $(PROJECT_ROOT)/flow/stage.tcl
+export PRE_GLOBAL_PLACE_TCL             = $(PROJECT_ROOT)/flow/stage.tcl
+export PRE_RESIZE_TCL                   = $(PROJECT_ROOT)/flow/stage.tcl
+export PRE_DETAIL_PLACE_TCL             = $(PROJECT_ROOT)/flow/stage.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(PROJECT_ROOT)/flow/stage.tcl
+export PRE_CTS_TCL                      = $(PROJECT_ROOT)/flow/stage.tcl
+export PRE_GLOBAL_ROUTE_TCL             = $(PROJECT_ROOT)/flow/stage.tcl

@@ -1,8 +1,8 @@
 # Timing repair on the built tree, with the port budgets measured from it
-source $::env(PROJECT_ROOT)/flow/tie_padding.tcl
+source $::env(PROJECT_ROOT)/flow/stage.tcl
 set ::clock_tree_built 1
 
-# Port delays go before the SDC is read again: the new ones have a reference pin and would stand beside them
+# The port delays are removed first: those read again have a reference pin and would stand beside them
 unset_input_delay -clock clk [all_inputs -no_clocks]
 unset_output_delay -clock clk [all_outputs]
 unset_output_delay -clock clk -clock_fall [all_outputs]

@@ -1,2 +1,0 @@
-# One site each side of every tie cell (npc.2)
-set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

@@ -254,3 +254,20 @@ the slot length were 9 bits wide, so the length wrapped to 1 and every slot ende
 cycle: no pixel joined INT and nothing was sampled. TINT = 254 (511 half cycles) was still right. Fix:
 the count and the length are 10 bits wide in `rtl/sequencer.sv`; TINT = 255 now integrates for
 127.5 us and the existing testbench is unchanged.
+
+**Flow constraints.** `make flow` takes `rtl/sequencer.sv` through the stock ORFS flow on sky130hd
+(`flow/flow.sh`), repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
+and times the routed layout at both with derates of 0.95 early and 1.05 late. The port budgets of
+`flow/sequencer.sdc` count from the registers' mean clock arrival:
+
+| Ports | Budget |
+|---|---|
+| inputs (RANGE, SP, READY, TINT, RST_N) | arrive at most 100 ns after the rising edge, and not before it |
+| outputs | valid 25 ns after the edge that launches them (225 ns of output delay against both edges), hold 0 |
+| drive and load | a buf_4 on every input, 20 fF on every output |
+
+No path needs an exception: the falling-edge flops and the outputs make half-cycle paths of 250 ns. The
+first runs left 23 hold misses on the synchronisers' first stages and TINT's latch (the inputs' zero hold
+budget against a clock tree of about 0.7 ns); the post-CTS repair buffers them to the 0.1 ns margin. The
+stage SDCs that ORFS writes with `write_sdc` lose the derates, so `flow/stage.tcl` sets them again before
+each stage that places or repairs.
