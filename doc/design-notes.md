@@ -267,7 +267,8 @@ and times the routed layout at both with derates of 0.95 early and 1.05 late. Th
 | drive and load | a buf_4 on every input, 20 fF on every output |
 
 No path needs an exception: the falling-edge flops and the outputs make half-cycle paths of 250 ns. The
-first runs left 23 hold misses on the synchronisers' first stages and TINT's latch (the inputs' zero hold
-budget against a clock tree of about 0.7 ns); the post-CTS repair buffers them to the 0.1 ns margin. The
-stage SDCs that ORFS writes with `write_sdc` lose the derates, so `flow/stage.tcl` sets them again before
-each stage that places or repairs.
+built tree left 23 endpoints with hold or removal misses, worst -0.304 ns at RST_N's removal check on a
+wake counter flop, because the inputs' hold budget is zero against a clock tree of about 0.7 ns. The
+post-CTS repair brought them to its 0.1 ns margin with one hold buffer. The stage SDCs that ORFS writes
+with `write_sdc` lose the derates, so `flow/stage.tcl` sets them again before each stage that places or
+repairs.
