@@ -8,7 +8,7 @@ VVP     := build/rtl/sequencer_cosim.vvp
 
 range_param = $(if $(filter high,$(RANGE)),1,$(if $(filter low,$(RANGE)),0,bad))
 
-.PHONY: all vvp seqbench seqtest posttest sim sweep test check-args layout crossings model datasheet clean
+.PHONY: all vvp seqbench seqtest posttest modeltest sim sweep test check-args layout crossings model datasheet clean
 
 all: vvp
 
@@ -50,9 +50,13 @@ sweep: check-args vvp
 posttest:
 	python3 tests/test_post.py -q
 
+# Tests of the model's fits and predictions (model/) on the cases of tests/cases/model.toml.
+modeltest:
+	python3 tests/test_model.py -q
+
 # The whole sign-off (the drawn cluster core alone, then the slice on its extraction), then the list of
 # what is still open.
-test: vvp posttest layout
+test: vvp posttest modeltest layout
 	signoff run signoff/cluster.toml; cluster=$$?; \
 	signoff run $(CONFIG); slice=$$?; \
 	echo; echo "== signoff/pending =="; cat signoff/pending; \
@@ -79,7 +83,19 @@ crossings: vvp layout
 	done; \
 	grep -v '^Not a sign-off' build/crossings.log; exit $$fail
 
-model datasheet:
+# The Python model over CURRENT=LOW:HIGH (log-spaced, high range, 6 us): output, error budget and noise.
+# It runs the model bench at tt through signoff, which fits the parameters from its own block runs, into
+# MODEL_RUN; REUSE=1 takes the parameters of the run already there instead.
+CURRENT   ?= 10p:50n
+MODEL_RUN ?= build/model/tt
+model:
+	@python3 model/table.py --check '$(CURRENT)'
+	@if [ -z "$(REUSE)" ]; then \
+	  $(MAKE) -s vvp layout && signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN) || exit 1; \
+	fi
+	@python3 model/table.py $(MODEL_RUN) '$(CURRENT)'
+
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:
