@@ -245,3 +245,57 @@ moved, had met them too.)
 | ff_hot_lv (ff, 1.62 V, 85 C, cap high) | 89.0 / 74.4 deg / 76.5 dB | 174.8 ns | 96.64% | 0.01127 / 0.013% | 1.849 pF |
 | ss_cold_hicap (ss, 1.62 V, -40 C, cap high) | 90.7 / 66.4 deg / 80.7 dB | 142.6 ns | 97.44% | 0.01072 / 0.013% | 1.845 pF |
 | ff_hot_locap (ff, 1.98 V, 85 C, cap low) | 89.0 / 76.2 deg / 80.4 dB | 181.8 ns | 97.34% | 0.01154 / 0.021% | 1.474 pF |
+
+## The model
+
+The model (`model/slice_model.py`) is the slice as a chain of equations whose parameters the `model`
+bench fits from its own block runs at the corner that signoff passes in. `model/blocks.sp` builds bias,
+the column stage and the cluster as the settling bench does and reads pixel 1 from Csh1. An
+operating-point sweep of the DI device against the detector node (10 pA to 300 nA) gives the EKV fit and
+R_d, and four transients give the rest: a dark read, a 100 nA read with CT held 1.5 us, 120 nA for 14 us
+into the clamp, and the low range. The bench then runs the whole slice under its sequencer for one frame
+(TINT = 12, 50 nA on each pixel) and compares the four outputs with the prediction. The noise bench's own
+deck runs on the same blocks for the .noise terms. `make model` prints the model over a current range
+from that run's `model.json`. The whole bench takes about 1.5 min at tt.
+
+| Parameter (tt, `model` at commit 9bb2349 with this branch's model) | Value |
+|---|---|
+| C_high, C_low | 1.6542 pF, 0.8414 pF |
+| INT at RST1's opening against VRST (high range) | +2.05 mV |
+| DI: EKV slope against the detector node, R_d | 1.061, 1.00 GOhm (dark current 0.35 nA) |
+| Follower gain at the reset level | 0.8728 |
+| Column gain at the end of a 250 ns transfer | 1.0045 |
+| Dark level (OUT after a read with no charge) | 1.0864 V: VCM 1.0954 V, RST1 +1.80 mV, BP -0.54 mV, CR -7.39 mV at OUT |
+| Clamp | 1 nA at 0.370 V, 31.0 mV a factor of e |
+
+At 50 nA and 6 us the model predicts OUT = 0.92603 V, and the slice gives 0.92620 to 0.92661 V over its
+four pixels (error_pct_fs 0.075%). Its own capacity is 8.29 Me- (readout 8.31 Me- at tt) and its
+cg_ratio 1.971.
+
+**i(vpix) rang in the block runs** (`model`, the first block deck). The DI's own current, taken through a
+zero source beside the detector's 500 fF, read 0.69 nA at alternate time points and negative values at
+others, with the detector node steady at 0.351 V (0.35 nA through R_d). The trapezoidal rule rings in a
+capacitor's current. Fix: the block runs integrate with Gear.
+
+**Column gain 0.961** (`model` at tt, error_pct_fs 0.89%). The gain was taken as the readout bench's
+post-processing takes it within one pixel, with OUT after CR standing in for CBUS in the transfer's
+drive, but OUT sits 7.4 mV below CBUS once CR opens (CR's pedestal), 3.4% of a 0.21 V drive. Fix: the
+drive uses CBUS, and the gain is the slope over two transfers (dark and 100 nA), so that the transfer
+switches' own charge (2.4 mV at OUT) stays an offset of the dark level: gain 1.0045, error_pct_fs 0.065%.
+The noise bench's xfer_gain at tt is 1.0044.
+
+**Capacity 9.08 Me- against the transistors' 8.31** (`model` at tt, INT held at a hard floor, the lowest
+INT of the 120 nA run). INT leaves its straight line gradually from about 0.26 V, where the clamp starts
+to take the DI's current, and at 50 nA it settles near 0.25 V, not at the 0.22 V that it reaches at 120 nA.
+Fix: the clamp's current is fitted as an exponential in INT from the 120 nA run (the DI's current less
+C dV/dt), and INT under the DI and the clamp is solved in closed form. The model then gives 8.29 Me-.
+
+**A mistyped Cint2 could not be planted in the drawn core.** The first planted model fault typed Cint2's
+side as 15.94 um instead of 19.54 um, in the schematic and in `layout/cluster.py` alike. The layout script
+places the cell around the capacitors' sides (the cell's height, the far column and C2's strap follow
+them), and the patched core extracted with VDD shorted to VSS, VDI and VRST; sides of 17.54 and
+23.54 um left C2, B1 or T1 unconnected (`signoff extract`). A fault that crashes is no catch, so the
+planted fault is a swapped pair of ports instead (`tests/faults/rst2_ports_swapped.patch`: RST2 and
+RST2B at the core's instance), which trades the two ranges' capacitance. With it the `model` bench at tt
+gives cg_ratio 0.511 (row model_gain_ratio missed), capacity_me 4.22 Me- and error_pct_fs 0.486% (row
+model_agreement met).
