@@ -141,7 +141,11 @@ def fit_clamp(t, v_int, i_di, c, t_start, t_end, share=0.05):
         raise ValueError("fit_clamp: too few points")
     tw, vw, iw = t[window], v_int[window], i_di[window]
     i_clamp = iw + c * np.gradient(vw, tw)
-    taken = i_clamp > share * iw
+    # Only the run's tail where the clamp stays above share: higher up, C dV/dt's own error (uneven steps,
+    # INT's nonlinear capacitance) makes a few per cent of the DI's current that is no clamp current.
+    below = np.nonzero(i_clamp <= share * iw)[0]
+    taken = np.zeros(len(tw), dtype=bool)
+    taken[(below[-1] + 1 if len(below) else 0):] = True
     if np.count_nonzero(taken) < 5 or np.ptp(vw[taken]) < 0.01:
         raise ValueError("fit_clamp: INT did not reach the clamp")
     slope, intercept = np.polyfit(vw[taken], np.log(i_clamp[taken] / CLAMP_REFERENCE), 1)

@@ -137,9 +137,15 @@ class Fits(unittest.TestCase):
     def test_clamp_fit(self):
         c = CASES["clamp"]
         t, v = self.euler(c, 40e-6, 2e-9)
-        v_c, k = model.fit_clamp(t, v, np.full_like(t, c["current"]), c["c"], 0, t[-1])
+        current = np.full_like(t, c["current"])
+        v_c, k = model.fit_clamp(t, v, current, c["c"], 0, t[-1])
         near(self, v_c, (c["v_c"], 2e-3), "V_c")
         near(self, k, (c["k"], 1e-3), "k")
+        # a few points far above the clamp that read 10% more current are no clamp current
+        current[[500, 1500, 2500]] *= 1.1
+        v_c, k = model.fit_clamp(t, v, current, c["c"], 0, t[-1])
+        near(self, v_c, (c["v_c"], 2e-3), "V_c with stray points")
+        near(self, k, (c["k"], 1e-3), "k with stray points")
         with self.assertRaises(ValueError):
             model.fit_clamp(t[t < 10e-6], v[t < 10e-6], np.full(np.count_nonzero(t < 10e-6), c["current"]),
                             c["c"], 0, 10e-6)
