@@ -256,9 +256,11 @@ R_d, and four transients give the rest: a dark read, a 100 nA read with CT held 
 into the clamp, and the low range. The bench then runs the whole slice under its sequencer for one frame
 (TINT = 12, 50 nA on each pixel) and compares the four outputs with the prediction. The noise bench's own
 deck runs on the same blocks for the .noise terms. `make model` prints the model over a current range
-from that run's `model.json`. The whole bench takes about 1.5 min at tt.
+from that run's `model.json`. The whole bench takes about 1.5 min at tt (1m38s at commit 34438af). The
+slice's run stops three slots after FVAL first rises, so it follows the sequencer's hold wherever it
+ends.
 
-| Parameter (tt, `model` at commit 9bb2349 with this branch's model) | Value |
+| Parameter (`model` at tt, commit 34438af) | Value |
 |---|---|
 | C_high, C_low | 1.6542 pF, 0.8414 pF |
 | INT at RST1's opening against VRST (high range) | +2.05 mV |
@@ -297,5 +299,17 @@ them), and the patched core extracted with VDD shorted to VSS, VDI and VRST; sid
 23.54 um left C2, B1 or T1 unconnected (`signoff extract`). A fault that crashes is no catch, so the
 planted fault is a swapped pair of ports instead (`tests/faults/rst2_ports_swapped.patch`: RST2 and
 RST2B at the core's instance), which trades the two ranges' capacitance. With it the `model` bench at tt
-gives cg_ratio 0.511 (row model_gain_ratio missed), capacity_me 4.22 Me- and error_pct_fs 0.486% (row
+(commit 34438af, patched copy) gives cg_ratio 0.511 (row model_gain_ratio missed), capacity_me 4.22 Me- and error_pct_fs 0.486% (row
 model_agreement met).
+
+**The slice's VCM starts 24 mV high at ss_cold** (`model` at ss_cold, commit e321224: error_pct_fs 4.9%,
+not a row there; a copy of the model's slice deck that saved VCM). The slice fixture starts from an
+operating point with CR open, the OTA's output at its rail (1.585 V) and CBUS at 0.97 V. When the
+sequencer closes CR in its first half cycle, the output slews down and its kick through the OTA's input
+lifts VCM from 1.1222 V to 1.1465 V within 0.5 us, and VCM's filter, already past its start-up bypass at
+the operating point, holds it there for the whole run. The block runs start with CR closed and keep VCM at
+1.1222 V, so the model's dark level sits 40 mV below the slice's, while the signal agrees (0.1785 V
+against the model's 0.179 V). The agreement is 0.075% at tt (commit 34438af), 0.023% at ss_hot (e321224) and 0.14% at ff_hot
+(3179cc0). The
+power-up bench, with its real supply ramp and READY, is where this start belongs; until then a slice
+bench's absolute dark level at ss_cold carries this offset.
