@@ -96,10 +96,10 @@ def main(argv):
           f"CR {p['dark_terms']['cr'] * 1e3:+.2f} mV at OUT")
     print(f"  capacity {model.capacity_me(p):.3f} Me-, cg_ratio {model.cg_ratio(p):.4f}")
     print()
-    print(f"{rng} range, {T_INT * 1e6:g} us; errors in % of full swing, + where OUT falls further than "
-          f"an ideal chain's")
+    print(f"{rng} range, {T_INT * 1e6:g} us. Errors in % of full swing, + where OUT falls further than an "
+          f"ideal chain's: injection efficiency, the detector's shunt current, static gain, settling")
     head = f"{'I':>9} {'eta':>8} {'eta_sig':>8} {'V_INT':>7} {'OUT':>7} {'signal':>9} " \
-           f"{'inject':>7} {'dark':>7} {'gain':>7} {'settle':>7}"
+           f"{'inject':>7} {'shunt':>7} {'gain':>7} {'settle':>7}"
     print(head)
     dark_out = model.out(0.0, T_INT, rng, p)
     for i_ph in log_points(low, high):
