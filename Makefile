@@ -8,7 +8,7 @@ VVP     := build/rtl/sequencer_cosim.vvp
 
 range_param = $(if $(filter high,$(RANGE)),1,$(if $(filter low,$(RANGE)),0,bad))
 
-.PHONY: all vvp seqbench seqtest posttest modeltest sim sweep test check-args layout crossings model datasheet clean
+.PHONY: all vvp seqbench seqtest posttest modeltest sim sweep test check-args layout crossings model datasheet pydeps clean
 
 all: vvp
 
@@ -118,8 +118,18 @@ model:
 	fi
 	@python3 model/table.py $(MODEL_RUN) '$(CURRENT)'
 
-datasheet:
-	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+# doc/datasheet.md and its plots (doc/plots) from the last sign-off run. The run must be of the sources as
+# they are (the script compares the hashes that the run recorded); without one, `make test` runs first.
+datasheet: pydeps
+	@python3 doc/datasheet.py --check || $(MAKE) test
+	python3 doc/datasheet.py
+
+# Python packages that the benches, the model and the datasheet import.
+pydeps:
+	@python3 -c 'import numpy, sys; sys.exit(int(numpy.__version__.split(".")[0]) < 2)' 2>/dev/null \
+	  || python3 -m pip install --quiet 'numpy>=2'
+	@python3 -c 'import scipy' 2>/dev/null || python3 -m pip install --quiet scipy
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 
 clean:
 	rm -rf build
