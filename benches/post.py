@@ -279,24 +279,93 @@ def overload():
 def standby():
     r = Run("standby.dat")
     t, w = r.t, r.w
-    steady = frames(r.good(0), 3)[2]
-    woke = frames(r.good(1), 1)[0]
+
+    # SP's own edges: it may start low (a start of the lines before the frames); the standby is its one
+    # fall, and the wake its last rise
+    sp_fall = crossings(t, w["sp"], r.vdd / 2, False)
+    sp_rise = crossings(t, w["sp"], r.vdd / 2, True)
+    need(len(sp_fall) == 1 and len(sp_rise) in (1, 2), "SP must fall once and rise after it")
+    fall, wake = sp_fall[0], sp_rise[-1]
+    need(wake > fall, "SP must fall once and rise after it")
+    need(wake - fall >= 1e-3, "standby shorter than 1 ms")
+    before = [s for s in r.good(0) if s["ct1"] < fall]
+    need(len(before) >= 4, "no complete frame before standby")
+    steady = frames(before, len(before) // 4)[-1]
+    woke = frames(r.good(len(r.fval_rise) - 1), 1)[0]
+    need(woke[0]["t0"] > wake, "no frame after the wake")
     fs = r.out(steady[0]) - r.out(steady[3])
     err = max(abs(r.out(a) - r.out(b)) for a, b in zip(steady, woke)) / fs * 100
 
     def i_mean(t0, t1):
         return mean(t, -w["i_vdd"] - w["i_vdgnd"], t0, t1)
 
-    # current windows from SP's own edges: standby once settled, full current in the wake hold
-    sp_fall = crossings(t, w["sp"], r.vdd / 2, False)
-    sp_rise = crossings(t, w["sp"], r.vdd / 2, True)
-    need(len(sp_fall) == 1 and len(sp_rise) == 1, "SP must fall and rise once")
-    asleep = (sp_fall[0] + 40e-6, sp_rise[0] - 1e-6)
-    awake = (sp_rise[0] + 10e-6, sp_rise[0] + 19e-6)
-    need(asleep[1] - asleep[0] >= 5e-6, "standby too short to settle")
-    need(not np.any((r.rst1_fall > sp_rise[0]) & (r.rst1_fall < awake[1])), "the wake hold ends too early")
+    # current windows: standby once settled, full current in the wake hold
+    asleep = (fall + 40e-6, wake - 1e-6)
+    awake = (wake + 10e-6, wake + 19e-6)
+    need(not np.any((r.rst1_fall > wake) & (r.rst1_fall < awake[1])), "the wake hold ends too early")
+    ready = crossings(t, w["ready"], r.vdd / 2, True)
+    ready = ready[ready > wake]
+    need(len(ready) >= 1, "READY does not rise after the wake")
+    need(not np.any((r.rst1_fall > wake) & (r.rst1_fall < ready[0])), "a pixel integrates before READY")
     fig("standby_ratio", i_mean(*asleep) / i_mean(*awake))
     fig("wake_error_pct", err)
+    fig("ready_us", (ready[0] - wake) * 1e6)
+
+
+def array():
+    """Reset level and dump line of a column: the read cluster's INT at the end of each reset (RST1
+    falling) in the last frame at each photocurrent against the last dark frame, and VDUMP at the read
+    cluster (the line's far end) against its mean in that dark frame."""
+    r = Run("array.dat")
+    t, w = r.t, r.w
+    reads = frames(r.samples, len(r.samples) // 4)
+    level = [float(at(t, w["iph"], np.mean([s["t0"] for s in f]))) for f in reads]
+    currents = sorted(set(round(i, 12) for i in level))
+    need(len(currents) >= 2 and currents[0] == 0, f"frames at {currents} A: a dark frame and a lit one needed")
+
+    def last(current):
+        return reads[max(i for i, x in enumerate(level) if round(x, 12) == current)]
+
+    def reset_levels(frame):
+        return np.array([at(t, w["int"], s["t0"] - 2e-9) for s in frame])
+
+    dark = last(0.0)
+    dark_reset = reset_levels(dark)
+    span = (dark[0]["t0"], dark[-1]["ts"])
+    dump_dark = mean(t, w["vdump"], *span)
+    errors, sags = [], []
+    for current in currents[1:]:
+        frame = last(current)
+        errors.append(float(np.max(np.abs(reset_levels(frame) - dark_reset))) * 1e3)
+        m = (t >= frame[0]["t0"]) & (t <= frame[-1]["ts"])
+        sags.append((dump_dark - float(np.min(w["vdump"][m]))) * 1e3)
+        name = f"{current * 1e9:.0f}n"
+        fig(f"reset_error_{name}_mv", errors[-1])
+        fig(f"dump_sag_{name}_mv", sags[-1])
+    fig("reset_error_mv", max(errors))
+    fig("dump_sag_mv", max(sags))
+
+
+def powerup():
+    r = Run("powerup.dat")
+    t, w = r.t, r.w
+    need(float(w["vdd"][0]) < 0.05, "the supply does not start from 0 V")
+    ramp_end = t[np.nonzero(w["vdd"] >= 0.99 * r.vdd)[0][0]]
+    need(len(r.fval_rise) == 1, f"FVAL rose {len(r.fval_rise)} times, once expected")
+    need(len(r.rst1_fall), "no pixel integrates")
+    ready = crossings(t, w["ready"], r.vdd / 2, True)
+    ready = ready[ready < r.rst1_fall[0]]
+    need(len(ready) >= 1, "a pixel integrates before READY")
+    need(not np.any(crossings(t, w["ready"], r.vdd / 2, False) > ready[-1]), "READY falls after it rose")
+    reads = r.good(0)
+    n = len(reads) // 4
+    need(n >= 3, f"{n} frames under FVAL, 3 needed")
+    first, last = frames(reads, n)[0], frames(reads, n)[-1]
+    fs = r.out(last[0]) - r.out(last[3])
+    need(fs > 0.1, f"full swing {fs:.3f} V: pixel 4 does not saturate")
+    fig("first_frame_error_pct", max(abs(r.out(a) - r.out(b)) for a, b in zip(first, last)) / fs * 100)
+    fig("ready_us", (ready[-1] - ramp_end) * 1e6)
+    fig("swing_v", fs)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,8 @@
 * 128-cluster column (benches/lines.inc), with the cluster at their far end: CBUS 1.6 pF and the VREF line
 * 14.5 pF; the column stage's ends are cbus_foot and vref_foot. 10 pF on OUT. IREF: 10 uA
 * into the bias block from its own supply VDDREF, so that i(vdd) is the slice's own current.
-* The sequencer is released from reset at 1 us; it then holds every pixel in reset for its wake time
+* The supply is up from the start, so the operating point finds the reference lines started (refs' READY
+* high). The sequencer is released from reset at 1 us; it then holds every pixel in reset for its wake time
 * (40 clock cycles) and starts at pixel 1 at 22.25 us.
 .include netlists/slice.sp
 .include benches/sequencer.inc
@@ -14,10 +15,8 @@ VDD vdd 0 {vdd}
 VDDREF vddref 0 {vdd}
 IREF vddref iref 10u
 VRSTN rst_n 0 PWL(0 0 1u 0 1.001u {vdd})
-* refs has no READY output yet: the sequencer sees the lines as ready from the start
-VREADY ready 0 {vdd}
 xdut vdd 0 iref sp det1 det2 det3 det4 out cbus_foot vref_foot cbus vref rst1 rst2 switch1 switch2 switch3 switch4
-+ vsh1 vsh2 sw cr ct slice
++ vsh1 vsh2 sw cr ct ready slice
 .include benches/lines.inc
 xlcbus cbus_foot cbus column_line w=0.7 c=1.6p
 xlvref vref_foot vref column_line w=0.9 c=14.5p

@@ -1,25 +1,62 @@
-Clustershare standby: current in standby, and the first frame after waking (design review R9)
+Clustershare standby: current in standby, and the first frame after 1 ms of standby (design review R9, R17)
 * TINT = 8 (4 us), high range. Pixel 1 dark, pixel 2 at 50 nA, pixel 3 at 20 nA, pixel 4 at 500 nA
-* (saturated: full swing = OUT1 - OUT4). SP falls at 85 us, in the fourth frame, and rises at 140 us.
+* (saturated: full swing = OUT1 - OUT4).
+* The run starts in standby and SP rises at 1 us: the operating point leaves the control lines at VDD/2,
+* and their first edges pump VDI several mV off its level, so the frames before standby must also follow
+* a start of the reference lines. SP falls at 215 us, after at least three frames at every corner, and
+* rises at 1216 us. The clock is stopped from 10 us after SP falls, when the sequencer has seen it, and
+* each time from SP rising until refs' READY rises: the sequencer holds in both, and a running clock
+* would only cost simulation time. The stop points come from READY itself, so its corner spread moves
+* the frames, not the figures.
 * standby_ratio: the slice's VDD current, less the pixels' own current (i(vdgnd), which flows in from the
-* dump line), in standby (from 40 us after SP falls to 1 us before it rises: 125 to 139 us) over that at
-* full current during the wake hold (10 to 19 us after SP rises: 150 to 159 us, the same static state).
-* post.py takes both windows from v(sp). wake_error_pct: the largest difference between the
-* first frame under FVAL after waking and the third frame before standby, in % of the full swing.
+* dump line), in standby (from 40 us after SP falls to 1 us before it rises) over that at full current
+* early in the wake hold (10 to 19 us after SP rises, the same static state). post.py takes both windows
+* from v(sp). wake_error_pct: the largest difference between the first frame under FVAL after waking and
+* the last complete frame before standby, in % of the full swing.
+* The maximum step is 250 ns: the clock's and the sequencer's edges set the steps while it runs, and
+* the millisecond of standby takes few steps.
 .include benches/slice.inc
-VSP sp 0 PWL(0 {vdd} 85u {vdd} 85.01u 0 140u 0 140.01u {vdd})
+VSP sp 0 PWL(0 0 1u 0 1.01u {vdd} 215u {vdd} 215.01u 0 1216u 0 1216.01u {vdd})
 VTINT tintv 0 8
 VRANGE rangev 0 1
 IPH1 det1 dgnd 0
 IPH2 det2 dgnd 50n
 IPH3 det3 dgnd 20n
 IPH4 det4 dgnd 500n
+.csparam clock_high={vdd}
+.csparam half={vdd/2}
 .control
 set num_threads=1
-save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) i(vdd) i(vddref) i(vdgnd) v(sp)
-tran 10n 183u 0 20n
+save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) i(vdd) i(vddref) i(vdgnd) v(sp) v(ready)
+
+* start: clock stopped until READY
+alter @vclk[pulse] = [ 0 0 1 1n 1n 249n 500n ]
+stop when v(ready) > $&half
+tran 10n 1600u 0 250n
+alter @vclk[pulse] = [ 0 $&clock_high 250n 1n 1n 249n 500n ]
+delete all
+
+* frames, then standby: clock stopped 10 us after SP falls
+stop when time > 225u
+resume
+alter @vclk[pulse] = [ 0 0 1 1n 1n 249n 500n ]
+delete all
+stop when time > 1217u
+resume
+delete all
+
+* wake: clock stopped until READY, then the wake hold and the first frame
+stop when v(ready) > $&half
+resume
+let done = time[length(time) - 1] + 56u
+alter @vclk[pulse] = [ 0 $&clock_high 250n 1n 1n 249n 500n ]
+delete all
+stop when time > $&done
+resume
+
 set wr_singlescale
 set wr_vecnames
 wrdata standby.dat v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) i(vdd) i(vddref) i(vdgnd) v(sp)
++ v(ready)
 .endc
 .end

@@ -1,6 +1,6 @@
 * column: Clustershare's column stage (parent cell: .include'd by decks and by slice.sp, not listed in
 * signoff). Charge-transfer amplifier of gain -Csh/Cf = -1 (OTA, Cf, CR reset switch) and the reference
-* lines made from IREFS (refs).
+* lines made from IREFS (refs), with refs' SP input and READY output.
 * OUT = VCM - (Csh/Cf)(VREF - Vsample) once XFER (in the cluster) has moved the sample charge from Csh
 * into Cf. CR (0/VDD, active high, from the sequencer) shorts Cf for one half cycle before each transfer;
 * the sequencer keeps a half-cycle gap between CR and CT (R3).
@@ -29,9 +29,9 @@ CWOUT OUT  VSS 10f  $ est. 100 um: the OTA's output to Cf, the CR gate and the p
 CWCRB crb  VSS 4f   $ est. 40 um
 .ends column_feedback
 
-.subckt column VDD VSS CBUS OUT IOTA IREFS CR VRST VDUMP VDI VCM VREF
+.subckt column VDD VSS CBUS OUT IOTA IREFS CR VRST VDUMP VDI VCM VREF SP READY
 * reference lines VRST VDUMP VDI VCM VREF, made from the received IREFS
-XREFS VDD VSS IREFS VRST VDUMP VDI VCM VREF refs
+XREFS VDD VSS IREFS SP VRST VDUMP VDI VCM VREF READY refs
 * OTA: + at VCM, - at the column line CBUS (virtual ground during the transfer)
 XOTA  VDD VSS VCM CBUS OUT IOTA ota
 XFB   VDD VSS OUT CBUS CR column_feedback

@@ -21,12 +21,13 @@
 * Noise: a pseudo-diode (pfet_01v8 W=0.42 L=1, gate and n-well on the filtered side; no dc current, so
 * the filtered node sits at its source's level) of ~1e12 ohm into MIM puts the corner of the stacks',
 * followers' and mirrors' noise far below the 10 Hz lower edge of read noise. It conducts exponentially
-* when its source rises above the filtered node and only its off current the other way. Every source
-* node (TOPR, V0, VDIR) falls in standby (1/100 current), so the filtered nodes hold their level through
-* it and the lines are back as soon as the currents are (wake). A sub-hertz filter alone would take
-* seconds to come up at power-up: a start-up node STUP, low for ~0.1 ms after power-up (a small current
-* charging 2 pF, then two inverters), closes a PMOS switch across each pseudo-diode. At dc (and in
-* standby, where the 1/100 current still holds the ramp node at VDD) STUP sits at VDD, switches off.
+* when its source rises above the filtered node and only its off current the other way. A sub-hertz
+* filter alone would take seconds to come up at power-up, and every source node (TOPR, V0, VDIR) falls in
+* standby (1/100 current), which a filter left open through a long standby follows only by its off
+* current (R17). So a start-up node STUP, low for 35 to 90 us after the supply is up (a small current
+* charging 2 pF, then two inverters), closes a PMOS switch across each pseudo-diode. Standby (SP low)
+* discharges the ramp, so the switches close again through standby and for as long after the wake. At dc
+* at full current STUP sits at VDD, switches off. READY, STUP buffered, holds the sequencer meanwhile.
 * MIM in this block: 2 (TOPRF) + 6 (VCM) + 2 (V0F) + 2 (VDI) + 3 (VRST) + 0.5 (V0) = 15.5 pF,
 * ~7800 um2 at 2.0 fF/um2 (MIM sits over the devices), and 2 pF for start-up.
 * Junctions: ad = as = W*0.29, pd = ps = 2*(W+0.29) (W, L in um).
@@ -34,9 +35,10 @@
 * Nets inside: IREFS is also the input diode gate; PB PMOS mirror gate; TOPR, TOPC stack tops and
 * TOPRF the first's filtered copy; MR, MC stack middles; V0 unloaded reset-level copy, V0F its filtered
 * copy; V03 detector-level source of the DI replica; VDIR the replica's level before its filter;
-* SLOW, SLOWM1..3, SLOWB, STUP start-up ramp, its inverters and the start-up node (low ~0.1 ms after power-up).
+* SLOW, SLOWM1..3, SLOWB, STUP start-up ramp, its inverters and the start-up node (low after power-up,
+* through standby and after each wake); SPB inverted SP; READYB, READY the buffered start-up node.
 
-.subckt refs VDD VSS IREFS VRST VDUMP VDI VCM VREF
+.subckt refs VDD VSS IREFS SP VRST VDUMP VDI VCM VREF READY
 
 *---------------------------------------------------------------------------------------------------
 * Current input and mirrors. NMOS unit W=4 L=8 carries 2 uA (the input diode is 5 units: 10 uA).
@@ -87,6 +89,18 @@ XIS1P SLOWB SLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0
 XIS1N SLOWB SLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XIS2P STUP SLOWB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XIS2N STUP SLOWB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+* Re-arm: in standby (SP low) SLOW is discharged, so the bypass closes and the lines follow their
+* sources down; at wake SLOW ramps again and the bypass stays on for another 50 to 100 us while the
+* sources recover. A filter left to itself through a long standby droops by the pseudo-diode's off
+* current and takes ~12 ms to come back. L=0.5: off-leakage far below the ~6 nA ramp current when hot.
+XSPIP SPB SP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSPIN SPB SP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XRARM SLOW SPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+* READY for the sequencer: STUP through two inverters, so it rises after the bypass has opened
+XRDYP1 READYB STUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XRDYN1 READYB STUP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XRDYP2 READY READYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XRDYN2 READY READYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 * One PMOS switch across each pseudo-diode, on while STUP is low: W=0.42 L=0.15, tens of kilo-ohms
 * against 2 to 6 pF. Its n-well is on the filtered node, as the pseudo-diode's: a well on VDD would leak
 * the node towards VDD. Off, its gate at VDD and ~0 V across it, it adds no current.
@@ -163,6 +177,8 @@ CWVF V0F   VSS 5f   $ est. 50 um
 CWDR VDIR  VSS 5f   $ est. 50 um
 CWST STUP  VSS 10f  $ est. 100 um: the four start-up switches
 CWCM VCM   VSS 15f  $ est. 150 um: to the OTA's + input
+CWSP SPB   VSS 3f   $ est. 30 um
+CWRY READY VSS 10f  $ est. 100 um: to the sequencer at the column's foot
 CWRS VRST  VSS 5f   $ est. 50 um
 CWDU VDUMP VSS 5f   $ est. 50 um
 CWDI VDI   VSS 5f   $ est. 50 um

@@ -16,7 +16,7 @@ import post      # noqa: E402
 import wavegen   # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-BENCHES = ["readout", "ranges", "linearity", "injection", "offset", "overload", "standby"]
+BENCHES = ["readout", "ranges", "linearity", "injection", "offset", "overload", "standby", "powerup", "array"]
 
 # Cases that fail because post.py is wrong and whose fix is not settled yet: test name and reason.
 # They are run and printed, and do not fail the target.
@@ -41,12 +41,17 @@ def cases(bench):
 
 
 class KnownAnswers(unittest.TestCase):
-    """Every case of tests/cases: each figure that it expects, within its tolerance."""
+    """Every case of tests/cases: each figure that it expects, within its tolerance, or for a case with
+    `fails`, a non-zero exit that prints that reason."""
 
     def check_case(self, case):
         with tempfile.TemporaryDirectory() as folder:
             wavegen.generate(case, Path(folder) / f"{case['bench']}.dat")
             code, figures, printed = run_post(case["bench"], folder)
+        if "fails" in case:
+            self.assertNotEqual(code, 0, printed)
+            self.assertIn(case["fails"], printed)
+            return
         self.assertEqual(code, 0, printed)
         for name, (value, tolerance) in case["expect"].items():
             self.assertIn(name, figures, printed)
@@ -71,13 +76,14 @@ class BadInputs(unittest.TestCase):
     # Besides CT (every bench's events), the column that each bench's figures are made of.
     FIGURE_COLUMN = {"readout": "v(xdut.xclu.xcore.int)", "ranges": "v(out)", "linearity": "v(out)",
                      "injection": "v(xdut.xclu.xcore.int)", "offset": "v(out)", "overload": "v(out)",
-                     "standby": "i(vdgnd)"}
+                     "standby": "i(vdgnd)", "powerup": "v(vdd)", "array": "v(vdump)"}
 
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
         for bench in BENCHES:
-            wavegen.generate(cases(bench)[0], Path(cls.folder.name) / f"{bench}.dat")
+            good = [case for case in cases(bench) if "fails" not in case]
+            wavegen.generate(good[0], Path(cls.folder.name) / f"{bench}.dat")
 
     @classmethod
     def tearDownClass(cls):

@@ -42,7 +42,8 @@ class Sequence:
         if "standby" in case:
             fall, rise = case["standby"]
             stops.append(math.ceil(fall / HALF - 1e-9) + 4)
-            starts.append(math.ceil(rise / HALF - 1e-9) + WAKE_HALVES)
+            # the wake time counts from READY, which rises ready_after SP
+            starts.append(math.ceil((rise + case.get("ready_after", 0.0)) / HALF - 1e-9) + WAKE_HALVES)
         stops.append(n_end)
 
         hold = dict(rst1=1, cr=1, ct=0, vsh1=0, vsh2=0, fval=0, switch=0)
@@ -137,13 +138,20 @@ class Slice:
     def floor(self, s):
         return per_frame(self.case.get("floor", [[0.55] * 4]), s["frame"])[s["pixel"] - 1]
 
+    def reset_level(self, index):
+        """INT at the end of the reset that starts slot `index`: VRST plus the case's error of that frame."""
+        if index >= len(self.seq.slots):
+            return self.vrst
+        frame = self.seq.slots[index]["frame"]
+        return self.vrst + per_frame(self.case.get("reset_offset", [0.0]), frame)
+
     def int_breakpoints(self):
         bt, bv = [0.0], [self.vrst]
-        for s in self.seq.slots:
+        for i, s in enumerate(self.seq.slots):
             slope, floor = self.slope(s), self.floor(s)
             t_end = s["ts"] if s["cut"] else s["ts"] + HALF   # the next reset: half a cycle after the sample
             bt.append(s["t0"])
-            bv.append(self.vrst)
+            bv.append(self.reset_level(i))
             if slope > 0:
                 knee = s["t0"] + (self.vrst - floor) / slope
                 if knee < t_end - EDGE:
@@ -152,7 +160,7 @@ class Slice:
             bt.append(t_end - EDGE)
             bv.append(self.int_at(s, t_end - EDGE))
             bt.append(t_end + EDGE)
-            bv.append(self.vrst)
+            bv.append(self.reset_level(i + 1))
         return bt, bv
 
     def int_at(self, s, t):
@@ -294,11 +302,34 @@ def generate(case, path):
         return np.interp(t, bt, bv)
 
     def sp():
+        """SP: low from 0 to sp_start when the case gives it, and low through the case's standby."""
         if "standby" not in case:
             return np.full(len(t), vdd)
         fall, rise = case["standby"]
-        return np.interp(t, [0, fall, fall + 10e-9, rise, rise + 10e-9, t_end + 1],
-                         [vdd, vdd, 0, 0, vdd, vdd])
+        bt, bv = [0.0], [vdd]
+        if "sp_start" in case:
+            bt, bv = [0.0, case["sp_start"], case["sp_start"] + 10e-9], [0.0, 0.0, vdd]
+        return np.interp(t, bt + [fall, fall + 10e-9, rise, rise + 10e-9, t_end + 1],
+                         bv + [vdd, 0, 0, vdd, vdd])
+
+    def ready():
+        """refs' READY: low until ready_at (power-up), and from SP falling to ready_after its rise."""
+        bt, bv = [0.0], [vdd]
+        if case.get("ready_at", 0.0) > 0:
+            bt, bv = [0.0, case["ready_at"], case["ready_at"] + 10e-9], [0.0, 0.0, vdd]
+        if "standby" in case:
+            fall, rise = case["standby"]
+            back = rise + case.get("ready_after", 0.0)
+            bt += [fall, fall + 10e-9, back, back + 10e-9]
+            bv += [vdd, 0.0, 0.0, vdd]
+        return np.interp(t, bt + [t_end + 1], bv + [vdd])
+
+    def supply():
+        """VDD: a ramp from 0 V over the case's ramp = [start, end], else constant."""
+        if "ramp" not in case:
+            return np.full(len(t), vdd)
+        r0, r1 = case["ramp"]
+        return np.interp(t, [0, r0, r1, t_end + 1], [0, 0, vdd, vdd])
 
     b_level = case.get("bottom_plate", 1.1)
     ibt, ibv = model.int_breakpoints()
@@ -314,6 +345,7 @@ def generate(case, path):
         "v(out)": output,
         "v(vref)": lambda: np.full(len(t), model.vref),
         "v(xdut.xclu.xcore.int)": lambda: np.interp(t, ibt, ibv),
+        "v(xdut.xcore.int)": lambda: np.interp(t, ibt, ibv),
         "v(xdut.xclu.xcore.b1)": lambda: np.full(len(t), b_level),
         "v(xdut.xclu.xcore.b2)": lambda: np.full(len(t), b_level),
         "v(xdut.xclu.xcore.t1)": lambda: b_level + np.interp(t, *model.across_breakpoints(1)),
@@ -321,12 +353,16 @@ def generate(case, path):
         "i(vdd)": lambda: current("i_vdd", -400e-6),
         "i(vddref)": lambda: current("i_vddref", -10e-6),
         "i(vdgnd)": lambda: current("i_vdgnd", 0.0),
-        "v(iph)": lambda: np.full(len(t), case.get("iph", 0.0)),
+        "v(iph)": lambda: current("iph", 0.0),
         "v(rangev)": lambda: np.full(len(t), per_frame(case.get("range", [1]), 0)),
         "v(ical)": lambda: np.full(len(t), case.get("ical", 0.0)),
         "v(ilow)": lambda: np.full(len(t), case.get("ilow", 0.0)),
         "v(det2)": detector,
         "v(sp)": sp,
+        "v(ready)": ready,
+        "v(vdd)": supply,
+        "v(rst_n)": supply,
+        "v(vdump)": lambda: current("vdump", 0.9),
     }
     data = np.column_stack([columns_made[name]() for name in names])
     with open(path, "w") as f:

@@ -1,0 +1,84 @@
+Clustershare power-up: the first frame under FVAL after the supply rises from 0 V (design review R16)
+* VDD and IREF rise together from 0 over 40 us (5 to 45 us). The bench's own power-on reset, an RC of
+* 10 us on VDD and a comparator at 90% of the final supply, releases RST_N. The sequencer then holds
+* every pixel in reset until refs' READY has been high for its wake time. TINT = 8 (4 us), high range:
+* pixel 1 dark, pixel 2 at 50 nA, pixel 3 at 20 nA, pixel 4 at 500 nA (saturated, so that full swing is
+* OUT1 - OUT4). The photocurrents start with the supply: the ideal sources would otherwise pull the
+* unbiased detectors far below ground. first_frame_error_pct (post.py): the largest difference between
+* the first frame under FVAL and the last complete frame of the run, in % of full swing. The maximum
+* step is 250 ns: the clock's and the sequencer's edges set the steps.
+.include netlists/slice.sp
+.include benches/drivers.inc
+.param ramp0=5u ramp1=45u
+
+* supply, reference current and power-on reset
+VDD vdd 0 PWL(0 0 {ramp0} 0 {ramp1} {vdd})
+VDDREF vddref 0 PWL(0 0 {ramp0} 0 {ramp1} {vdd})
+IREF vddref iref PWL(0 0 {ramp0} 0 {ramp1} 10u)
+RPOR vdd porrc 1meg
+CPOR porrc 0 10p
+BPOR rst_n 0 V=v(vdd)/(1+exp(-(v(porrc)-{0.9*vdd})/5m))
+VSP sp vdd 0
+
+* slice and bench loads, as benches/slice.inc
+xdut vdd 0 iref sp det1 det2 det3 det4 out cbus_foot vref_foot cbus vref rst1 rst2 switch1 switch2 switch3 switch4
++ vsh1 vsh2 sw cr ct ready slice
+.include benches/lines.inc
+xlcbus cbus_foot cbus column_line w=0.7 c=1.6p
+xlvref vref_foot vref column_line w=0.9 c=14.5p
+CLOAD out 0 10p
+.include benches/detectors.inc
+IPH1 det1 dgnd 0
+IPH2 det2 dgnd PWL(0 0 {ramp0} 0 {ramp1} 50n)
+IPH3 det3 dgnd PWL(0 0 {ramp0} 0 {ramp1} 20n)
+IPH4 det4 dgnd PWL(0 0 {ramp0} 0 {ramp1} 500n)
+
+* Sequencer, as benches/sequencer.inc, except that every logic level follows the rising supply: a bridge
+* at the final {vdd} would drive the slice's gates above VDD while it rises.
+VCLK clkfull 0 PULSE(0 {vdd} 250n 1n 1n 249n 500n)
+BCLK clksrc 0 V=v(clkfull)*v(vdd)/{vdd}
+xlclk clksrc clk ctl_line r=1k c=0.2p
+VTINT tintv 0 8
+aseq_in [clk rst_n sp ready] [d_clk d_rstn d_sp d_ready] seq_adc
+.model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+* TINT = 8 (00001000), RANGE = 1
+VHI hi 0 {vdd}
+VLO lo 0 0
+aseq_k [hi lo] [d_hi d_lo] seq_adc
+aseq [d_ready d_lo d_lo d_lo d_lo d_hi d_lo d_lo d_lo d_sp d_hi d_rstn d_clk]
++ [d_fval d_ct d_cr d_sw d_vsh2 d_vsh1 d_s4 d_s3 d_s2 d_s1 d_rst2 d_rst1] seq_cosim
+.model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
+aseq_out [d_rst1 d_rst2 d_s1 d_s2 d_s3 d_s4 d_vsh1 d_vsh2 d_sw d_cr d_ct d_fval]
++ [frst1 frst2 fswitch1 fswitch2 fswitch3 fswitch4 fvsh1 fvsh2 fsw fcr fct ffval] seq_dac
+.model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n
+BL1 drst1 0 V=v(frst1)*v(vdd)/{vdd}
+BL2 drst2 0 V=v(frst2)*v(vdd)/{vdd}
+BL3 dswitch1 0 V=v(fswitch1)*v(vdd)/{vdd}
+BL4 dswitch2 0 V=v(fswitch2)*v(vdd)/{vdd}
+BL5 dswitch3 0 V=v(fswitch3)*v(vdd)/{vdd}
+BL6 dswitch4 0 V=v(fswitch4)*v(vdd)/{vdd}
+BL7 dvsh1 0 V=v(fvsh1)*v(vdd)/{vdd}
+BL8 dvsh2 0 V=v(fvsh2)*v(vdd)/{vdd}
+BL9 dsw 0 V=v(fsw)*v(vdd)/{vdd}
+BL10 dcr 0 V=v(fcr)*v(vdd)/{vdd}
+BL11 dct 0 V=v(fct)*v(vdd)/{vdd}
+BL12 fval 0 V=v(ffval)*v(vdd)/{vdd}
+xlines drst1 drst2 dswitch1 dswitch2 dswitch3 dswitch4 dvsh1 dvsh2 dsw dcr dct
++ rst1 rst2 switch1 switch2 switch3 switch4 vsh1 vsh2 sw cr ct control_lines
+
+* The run ends 84 us after READY rises (wake time, then three frames and pixel 4's read), at any corner.
+.csparam half={vdd/2}
+.control
+set num_threads=1
+save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(vdd) v(rst_n) v(ready)
+stop when v(ready) > $&half
+tran 10n 600u 0 250n
+let done = time[length(time) - 1] + 84u
+delete all
+stop when time > $&done
+resume
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.dat v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(vdd) v(rst_n) v(ready)
+.endc
+.end

@@ -245,3 +245,65 @@ moved, had met them too.)
 | ff_hot_lv (ff, 1.62 V, 85 C, cap high) | 89.0 / 74.4 deg / 76.5 dB | 174.8 ns | 96.64% | 0.01127 / 0.013% | 1.849 pF |
 | ss_cold_hicap (ss, 1.62 V, -40 C, cap high) | 90.7 / 66.4 deg / 80.7 dB | 142.6 ns | 97.44% | 0.01072 / 0.013% | 1.845 pF |
 | ff_hot_locap (ff, 1.98 V, 85 C, cap low) | 89.0 / 76.2 deg / 80.4 dB | 181.8 ns | 97.34% | 0.01154 / 0.021% | 1.474 pF |
+
+## Start-up, long standby and the column
+
+**The sequencer ran before the reference lines had started** (design review R16). refs now gives READY, its
+start-up node STUP through two inverters, so READY rises after the bypass switches have opened; it goes
+up through column and slice to the sequencer's READY input. The `powerup` bench raises VDD and IREF from
+0 V over 40 us, releases RST_N from its own power-on reset (an RC on VDD and a comparator at 90%), and
+drives the sequencer's outputs at a level that follows the rising supply, so no bridge lifts a gate above
+VDD. READY comes 35 to 87 us after the supply is up, and the first frame under FVAL is within 0.04% of
+full swing of the last frame of the run at every corner (table below).
+
+**A long standby left the filtered lines to droop** (R17). Standby (SP low) now discharges the start-up
+ramp through one NMOS, so the bypass switches close through standby and stay closed for the ~70 us that
+the ramp takes after the wake, and READY holds the sequencer meanwhile. The lines follow their sources
+down and back up, and no filter is left to its pseudo-diode's off current. The `standby` bench holds SP
+low for 1001 us with the clock stopped, and measures the first frame after the wake against the last
+frame before standby.
+
+**The frames before standby were a wrong reference** (`standby`, tt, first run with 1 ms: wake_error_pct
+0.356%). The bench started from the operating point, where the sequencer's bridges leave the control lines
+at VDD/2; their first edges pumped VDI 3.7 mV above its source, and the pseudo-diode kept it there. The
+re-armed bypass then put VDI back on its source, so the saturated pixel, whose clamp follows VDI, came back
+2.9 mV away from a level that only the bench had made. Fix: the bench starts in standby and raises SP at
+1 us, so both frames follow a start of the lines. wake_error_pct 0.062% at tt.
+
+**The bypass leaves each filtered node a few tenths of a millivolt off its source.** After the switches
+open, VCM, V0F and TOPRF sit 0.1 to 0.34 mV below their sources and VDI 0.25 mV above (refs alone, tt),
+and the pseudo-diodes take seconds to remove that. It moves every output by about 0.03% of full swing
+over the first hundreds of microseconds (visible as a drift of ~0.03 mV a frame in `powerup`), inside
+both rows' 0.1%.
+
+**A 1 ms standby with a running clock took over 10 minutes** (`standby`, tt: 10 min 39 s). ngspice kept a
+breakpoint at every clock edge even after the clock was stopped by making both its levels 0. Fix: the
+clock's delay is moved to 1 s while it is stopped, and the maximum step is 250 ns (the clock's and the
+sequencer's edges set the steps while it runs). Against the old 20 ns steps the frames before standby
+moved by at most 0.1 mV.
+
+**A multiplied cluster was one cluster.** ngspice applies an instance's m only to the devices directly
+inside the subcircuit it calls; the kit's devices are subcircuits too, so `xarr ... cluster m=127` gave
+the devices once (a test deck with a kit transistor inside a subcircuit drew the same current with m=4
+as without). The `array` bench is
+a command bench: `benches/array.py` copies the run's cluster_core (extracted) and cluster_logic with every
+device's m and every capacitor multiplied by 127, and runs `benches/array.sp` with those copies.
+
+**The column's lines are driven for one cluster** (R18, `array`). The column of 128 clusters misses both
+rows by far at tt: INT ends its reset 194.5 mV off its dark level at 500 nA and 31.4 mV at 50 nA, and
+VDUMP at the far cluster falls 398 mV at 500 nA. Even in the dark frames INT's reset level moves by tens
+of millivolts, because all 128 clusters also track their sample capacitors' bottom plates on VRST and the
+follower sinks only its 12 uA bias. Smaller columns on the same drivers, at tt:
+
+| N | reset_error_mv (500 nA / 50 nA) | dump_sag_mv (500 nA / 50 nA) |
+|---|---|---|
+| 128 | 194.5 / 31.4 | 398.0 / 154.3 |
+| 16 | 149.4 / 5.30 | 151.4 / 55.7 |
+| 4 | 4.80 / 0.75 | 75.4 / 23.5 |
+| 2 | 4.43 / 0.45 | 48.0 / 13.2 |
+
+No N of two or more holds either row. VRST needs a push-pull driver whose output conductance comes from
+a loop rather than from its bias (a few millisiemens in the reset's tail, milliamperes at its start), and
+VDUMP one that sources 192 uA at a fixed level. A flipped-voltage follower was considered and not built:
+with the column's ~200 pF its two poles need either hundreds of picofarads of compensation or a
+lower-impedance inner node, which is a design of its own. The rows stay in `signoff/pending`.
