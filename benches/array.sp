@@ -4,8 +4,10 @@ Clustershare array: reset level and dump line of a column of 128 clusters (desig
 * which gives the far end the drop of clusters spread evenly along the line. Every pixel of every cluster
 * carries the same photocurrent: dark for two frames, 500 nA for two, 50 nA for two (TINT = 8, high
 * range). post.py compares the read cluster's INT at the end of each reset (RST1 falling) in the last
-* frame at each current with the last dark frame (reset_error_mv), and VDUMP at the read cluster with its
-* mean in that dark frame (dump_sag_mv).
+* frame at each current with the last dark frame (reset_error_mv), and VDUMP at the read cluster at each
+* sample instant, where the slot's switching has settled, with the same instant in that frame
+* (dump_sag_mv). dump_dip_mv, VDUMP's lowest point against the dark frame's mean, shows the switching
+* transients of 128 clusters' dump switches.
 * There is no per-cluster read select yet, so the 127 clusters are not read: their transfer input CT is
 * held low by its own idle source, while every other control line is shared. Their followers run, as
 * every cluster's would with the column's shared select lines.

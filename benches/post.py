@@ -315,7 +315,9 @@ def standby():
 def array():
     """Reset level and dump line of a column: the read cluster's INT at the end of each reset (RST1
     falling) in the last frame at each photocurrent against the last dark frame, and VDUMP at the read
-    cluster (the line's far end) against its mean in that dark frame."""
+    cluster (the line's far end) at each sample instant, where the slot's switching has settled, against
+    the same instant of that dark frame. dump_dip is VDUMP's lowest point in the frame against the dark
+    frame's mean: the switching transients, which the sag leaves out."""
     r = Run("array.dat")
     t, w = r.t, r.w
     reads = frames(r.samples, len(r.samples) // 4)
@@ -329,21 +331,25 @@ def array():
     def reset_levels(frame):
         return np.array([at(t, w["int"], s["t0"] - 2e-9) for s in frame])
 
+    def dump_levels(frame):
+        return np.array([at(t, w["vdump"], s["ts"] - 2e-9) for s in frame])
+
     dark = last(0.0)
-    dark_reset = reset_levels(dark)
-    span = (dark[0]["t0"], dark[-1]["ts"])
-    dump_dark = mean(t, w["vdump"], *span)
-    errors, sags = [], []
+    dump_dark = mean(t, w["vdump"], dark[0]["t0"], dark[-1]["ts"])
+    errors, sags, dips = [], [], []
     for current in currents[1:]:
         frame = last(current)
-        errors.append(float(np.max(np.abs(reset_levels(frame) - dark_reset))) * 1e3)
+        errors.append(float(np.max(np.abs(reset_levels(frame) - reset_levels(dark)))) * 1e3)
+        sags.append(float(np.max(dump_levels(dark) - dump_levels(frame))) * 1e3)
         m = (t >= frame[0]["t0"]) & (t <= frame[-1]["ts"])
-        sags.append((dump_dark - float(np.min(w["vdump"][m]))) * 1e3)
+        dips.append((dump_dark - float(np.min(w["vdump"][m]))) * 1e3)
         name = f"{current * 1e9:.0f}n"
         fig(f"reset_error_{name}_mv", errors[-1])
         fig(f"dump_sag_{name}_mv", sags[-1])
+        fig(f"dump_dip_{name}_mv", dips[-1])
     fig("reset_error_mv", max(errors))
     fig("dump_sag_mv", max(sags))
+    fig("dump_dip_mv", max(dips))
 
 
 def powerup():

@@ -9,8 +9,8 @@
 * core's follower F:
 *   VRST  own follower on TOPRF (TOPR filtered), a stack apart from VCM and VREF's gate: restores the
 *         reset charge (R5); also the sample bottom plates' level while tracking (cluster).
-*   VDUMP own follower on TOPRF (so VRST - VDUMP carries no stack mismatch): sinks the unselected
-*         pixels' current (R1).
+*   VDUMP a follower on TOPRF as its level (so VRST - VDUMP carries no stack mismatch), put onto the
+*         line by an amplifier and a pass follower: sources the unselected pixels' current (R1, R18).
 *   V0    the core follower F on TOPC, loaded by gates and pseudo-diodes only: the unloaded copy of the
 *         reset level. Its noise reaches no line unfiltered.
 *   VCM   no driver (it feeds the OTA's + gate only): V0 through a pseudo-diode onto 6 pF (R11).
@@ -124,9 +124,27 @@ XKR VRST IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=6 ad={4*0.29} as={4*0.2
 * Local reservoir, 3 pF MIM (38.6 x 38.6 um): supplies the first part of the 0.8 pC reset charge, and
 * with the follower's gm bounds the line's noise band (1 pF gave 62 uV of read noise from VRST, 3 pF 52).
 XCVR VRST VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-* VDUMP: 1 instance, 6 uA: sinks up to 0.5 uA of pixel current with a few mV of shift.
-XFD VDD TOPRF VDUMP VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
-XKD VDUMP IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=3 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* VDUMP: regulated, since it sources every dumped pixel's current, 192 uA in a column of 128 clusters at
+* 500 nA, and a follower's Vgs moves ~0.4 V over that. The level VDR is a follower on TOPRF at the
+* others' density (6 uA), so VRST - VDUMP still carries no stack mismatch; a 5-transistor amplifier
+* drives the gate GD of a native pass follower so that VDUMP sits at VDR. The pass follower gives the
+* fast response to a load step, the amplifier removes its Vgs change.
+XFD VDD TOPRF VDR VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+XKD VDR IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=3 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* Amplifier at 2 uA (one sink unit): NMOS pair W=4 L=1 at the ~1.1 V lines, in weak inversion; PMOS
+* mirror W=8 L=1, in weak inversion, so GD reaches VDD - 0.2 V (the pass gate needs ~1.3 V at 200 uA).
+* The mirror's diode is on the VDR side, so VDUMP rising pulls GD down.
+XDT DTAIL IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XDA GD VDUMP DTAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XDB DB VDR DTAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XDPB DB DB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+XDPA GD DB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+* Dominant pole at GD: 1 pF MIM (22.2 x 22.2 um) against the amplifier's ~30 uS puts the crossover near
+* 4 MHz, below the pass follower's own pole on the column's ~1 pF line (~120 uS at its 4 uA minimum).
+XCGD GD VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* Pass follower: 4 x W=10 L=0.8 (~0.16 V of overdrive at 200 uA), 4 uA of its own sink at no load.
+XFDP VDD GD VDUMP VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 m=4 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+XKDP VDUMP IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 * VCM: feeds the OTA's + gate only (the sample bottom plates sit on VRST), so it needs no driver: V0
 * through a pseudo-diode (~1e12 ohm) onto 6 pF MIM. That filters V0's noise (stack, follower, sink, bias)
 * to below a hertz, and holds VCM through standby (V0 falls ~0.26 V). The input pair's kick at a transfer
@@ -181,6 +199,8 @@ CWSP SPB   VSS 3f   $ est. 30 um
 CWRY READY VSS 10f  $ est. 100 um: to the sequencer at the column's foot
 CWRS VRST  VSS 5f   $ est. 50 um
 CWDU VDUMP VSS 5f   $ est. 50 um
+CWDR2 VDR  VSS 3f   $ est. 30 um
+CWGD GD    VSS 5f   $ est. 50 um
 CWDI VDI   VSS 5f   $ est. 50 um
 CWRF VREF  VSS 5f   $ est. 50 um
 

@@ -1,7 +1,8 @@
 # Array: TINT 8, every pixel dark for two frames, at 500 nA for two and at 50 nA for two. INT at the end
-# of each reset sits at VRST plus the frame's reset_offset, and VDUMP at the frame's vdump (V). The last
-# frame at each current is compared with the last dark frame (frame 2 of the run, offset 0, VDUMP 0.9 V);
-# the first dark frame's values must not count.
+# of each reset sits at VRST plus the frame's reset_offset, and VDUMP at the frame's vdump (V), steady
+# through the frame, so that its sag at the sample instants and its dip are the same. The last frame at
+# each current is compared with the last dark frame (frame 2 of the run, offset 0, VDUMP 0.9 V); the
+# first dark frame's values must not count.
 
 [[case]]
 name = "worst_at_500n"
@@ -21,6 +22,8 @@ reset_error_mv = [0.3, 0.001]
 dump_sag_500n_mv = [15.0, 0.01]
 dump_sag_50n_mv = [2.0, 0.01]
 dump_sag_mv = [15.0, 0.01]
+dump_dip_500n_mv = [15.0, 0.01]
+dump_dip_mv = [15.0, 0.01]
 
 [[case]]
 name = "worst_at_50n"

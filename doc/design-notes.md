@@ -289,21 +289,28 @@ as without). The `array` bench is
 a command bench: `benches/array.py` copies the run's cluster_core (extracted) and cluster_logic with every
 device's m and every capacitor multiplied by 127, and runs `benches/array.sp` with those copies.
 
-**The column's lines are driven for one cluster** (R18, `array`). The column of 128 clusters misses both
-rows by far at tt: INT ends its reset 194.5 mV off its dark level at 500 nA and 31.4 mV at 50 nA, and
-VDUMP at the far cluster falls 398 mV at 500 nA. Even in the dark frames INT's reset level moves by tens
-of millivolts, because all 128 clusters also track their sample capacitors' bottom plates on VRST and the
-follower sinks only its 12 uA bias. Smaller columns on the same drivers, at tt:
+**The column's lines are driven for one cluster** (R18, `array`). On the one-cluster followers the column
+of 128 clusters missed both rows by far at tt: INT ended its reset 194.5 mV off its dark level at 500 nA
+and VDUMP at the far cluster sagged 295 mV (its lowest point 398 mV below the dark mean). Even in the dark
+frames INT's reset level moved by tens of millivolts, because all 128 clusters also track their sample
+capacitors' bottom plates on VRST and the follower sinks only its 12 uA bias. Smaller columns on the same
+drivers, at tt:
 
-| N | reset_error_mv (500 nA / 50 nA) | dump_sag_mv (500 nA / 50 nA) |
-|---|---|---|
-| 128 | 194.5 / 31.4 | 398.0 / 154.3 |
-| 16 | 149.4 / 5.30 | 151.4 / 55.7 |
-| 4 | 4.80 / 0.75 | 75.4 / 23.5 |
-| 2 | 4.43 / 0.45 | 48.0 / 13.2 |
+| N | reset_error_mv | dump_sag_mv (settled) | dump_dip_mv (lowest point) |
+|---|---|---|---|
+| 128 | 194.5 | 295.4 | 398.0 |
+| 16 | 149.4 | 88.2 | 151.4 |
+| 4 | 4.80 | 33.3 | 75.4 |
+| 2 | 4.43 | 18.8 | 48.0 |
 
-No N of two or more holds either row. VRST needs a push-pull driver whose output conductance comes from
-a loop rather than from its bias (a few millisiemens in the reset's tail, milliamperes at its start), and
-VDUMP one that sources 192 uA at a fixed level. A flipped-voltage follower was considered and not built:
-with the column's ~200 pF its two poles need either hundreds of picofarads of compensation or a
-lower-impedance inner node, which is a design of its own. The rows stay in `signoff/pending`.
+Fix for VDUMP: the follower on TOPRF now only makes the level (VDR), and a 5-transistor amplifier at
+2 uA drives a native pass follower (4 x W=10 L=0.8, 4 uA of its own sink) so that VDUMP sits at VDR; the
+dominant pole is 1 pF on the pass gate. The slice draws 0.892 mW at tt (was 0.881). At N = 128:
+dump_sag_mv 13.5 at 500 nA and 1.8 at 50 nA (tt), of which the line's 119 Ohm takes about 11 mV. The
+dips when the clusters' dump switches move stay near 100 mV and settle within the slot.
+
+VRST is still the one-cluster follower: reset_error_mv 110.6 at N = 128 with the new VDUMP, and no N of
+two or more holds its row. VRST needs a push-pull driver whose output conductance comes from a loop
+rather than from its bias (a few millisiemens in the reset's tail, milliamperes at its start, and a sink
+for the bottom plates' charge); its amplifier's noise would also reach the read noise, which has 8 to 13
+uV left. That is a design of its own, and the row stays in `signoff/pending`.
