@@ -2,7 +2,7 @@ Clustershare array: reset level and dump line of a column of 128 clusters (desig
 * The slice's blocks with 127 more clusters, multiplied as one, on the same column lines and control
 * lines (the parameter copies, 127 unless the run gives another). The read cluster (xdut) sits at the far end of the lines and the 127 at their middle,
 * which gives the far end the drop of clusters spread evenly along the line. Every pixel of every cluster
-* carries the same photocurrent: dark for two frames, 500 nA for two, 50 nA for two (TINT = 8, high
+* carries the same photocurrent: dark for two frames, 500 nA for two, 50 nA for two (TINT = 6, high
 * range). post.py compares the read cluster's INT at the end of each reset (RST1 falling) in the last
 * frame at each current with the last dark frame (reset_error_mv), and VDUMP at the read cluster at each
 * sample instant, where the slot's switching has settled, with the same instant in that frame
@@ -50,7 +50,7 @@ VDDREF vddref 0 {vdd}
 IREF vddref iref 10u
 VRSTN rst_n 0 PWL(0 0 1u 0 1.001u {vdd})
 VSP sp 0 {vdd}
-VTINT tintv 0 8
+VTINT tintv 0 6
 VRANGE rangev 0 1
 
 * column foot: bias and column stage
@@ -80,7 +80,7 @@ VCTIDLE ctidle 0 0
 
 * detectors: the read cluster's, and one for each of the copies in parallel on each multiplied pixel
 .include benches/detectors.inc
-.param lit0=60.2u lit1=60.3u dim0=98.2u dim1=98.3u
+.param lit0=52.2u lit1=52.3u dim0=82.2u dim1=82.3u
 VIPH iph 0 PWL(0 0 {lit0} 0 {lit1} {iph_lit} {dim0} {iph_lit} {dim1} {iph_dim})
 BIPH1 det1 dgnd I=v(iph)
 BIPH2 det2 dgnd I=v(iph)
@@ -103,7 +103,7 @@ BAIPH4 adet4 dgnd I={copies}*v(iph)
 set num_threads=1
 save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(xdut.xcore.int) v(vdump) v(iph)
 + v(vrst) v(vrst_foot) v(vdump_foot) i(vdd)
-tran 10n 139u 0 250n
+tran 10n 115u 0 250n
 set wr_singlescale
 set wr_vecnames
 wrdata array.dat v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(xdut.xcore.int) v(vdump) v(iph)

@@ -1,4 +1,4 @@
-# Array: TINT 8, every pixel dark for two frames, at 500 nA for two and at 50 nA for two. INT at the end
+# Array: TINT 6, every pixel dark for two frames, at 500 nA for two and at 50 nA for two. INT at the end
 # of each reset sits at VRST plus the frame's reset_offset, and VDUMP at the frame's vdump (V), steady
 # through the frame, so that its sag at the sample instants and its dip are the same. The last frame at
 # each current is compared with the last dark frame (frame 2 of the run, offset 0, VDUMP 0.9 V); the
@@ -8,8 +8,8 @@
 name = "worst_at_500n"
 bench = "array"
 t_run = 22.0e-6
-t_end = 139e-6
-tint = [8]
+t_end = 115e-6
+tint = [6]
 iph_frames = [0, 0, 500e-9, 500e-9, 50e-9, 50e-9]
 pixel_current = [[0, 0, 0, 0], [0, 0, 0, 0], [500e-9, 500e-9, 500e-9, 500e-9], [500e-9, 500e-9, 500e-9, 500e-9],
                  [50e-9, 50e-9, 50e-9, 50e-9]]
@@ -29,8 +29,8 @@ dump_dip_mv = [15.0, 0.01]
 name = "worst_at_50n"
 bench = "array"
 t_run = 22.0e-6
-t_end = 139e-6
-tint = [8]
+t_end = 115e-6
+tint = [6]
 iph_frames = [0, 0, 500e-9, 500e-9, 50e-9, 50e-9]
 pixel_current = [[0, 0, 0, 0], [0, 0, 0, 0], [500e-9, 500e-9, 500e-9, 500e-9], [500e-9, 500e-9, 500e-9, 500e-9],
                  [50e-9, 50e-9, 50e-9, 50e-9]]
@@ -47,8 +47,8 @@ dump_sag_mv = [15.0, 0.01]
 name = "no_dark_frame"
 bench = "array"
 t_run = 22.0e-6
-t_end = 139e-6
-tint = [8]
+t_end = 115e-6
+tint = [6]
 iph_frames = [500e-9, 500e-9, 500e-9, 500e-9, 50e-9, 50e-9]
 pixel_current = [[500e-9, 500e-9, 500e-9, 500e-9], [500e-9, 500e-9, 500e-9, 500e-9], [500e-9, 500e-9, 500e-9, 500e-9],
                  [500e-9, 500e-9, 500e-9, 500e-9], [50e-9, 50e-9, 50e-9, 50e-9]]
