@@ -3,9 +3,9 @@ Clustershare power-up: the first frame under FVAL after the supply rises from 0 
 * 10 us on VDD and a comparator at 90% of the final supply, releases RST_N. The sequencer then holds
 * every pixel in reset until refs' READY has been high for its wake time. TINT = 8 (4 us), high range:
 * pixel 1 dark, pixel 2 at 50 nA, pixel 3 at 20 nA, pixel 4 at 500 nA (saturated, so that full swing is
-* OUT1 - OUT4). The photocurrents start with the supply: the ideal sources would otherwise pull the
+* OUT1 - OUT4). The photocurrents rise with the supply: the ideal sources would otherwise pull the
 * unbiased detectors far below ground. first_frame_error_pct (post.py): the largest difference between
-* the first frame under FVAL and the last complete frame of the run, in % of full swing. The maximum
+* the first frame under FVAL and the last complete frame of the run (the third), in % of full swing. The maximum
 * step is 250 ns: the clock's and the sequencer's edges set the steps.
 .include netlists/slice.sp
 .include benches/drivers.inc

@@ -254,21 +254,39 @@ up through column and slice to the sequencer's READY input. The `powerup` bench 
 0 V over 40 us, releases RST_N from its own power-on reset (an RC on VDD and a comparator at 90%), and
 drives the sequencer's outputs at a level that follows the rising supply, so no bridge lifts a gate above
 VDD. READY comes 35 to 87 us after the supply is up, and the first frame under FVAL is within 0.04% of
-full swing of the last frame of the run at every corner (table below).
+full swing of the run's third frame at every corner.
+
+Commit f4b8254, three runs at a time on shared cores:
+
+| Corner | powerup first_frame_error_pct | ready_us (from 99% supply) | standby wake_error_pct | standby_ratio | ready_us (after SP) |
+|---|---|---|---|---|---|
+| tt | 0.0083 | 57.7 | 0.026 | 0.01096 | 69.8 |
+| ss_cold | 0.036 | 35.5 | 0.150 | 0.01067 | 42.9 |
+| ss_hot | 0.0096 | 86.5 | 0.036 | 0.01092 | 97.5 |
+| ff_cold | 0.024 | 40.3 | 0.071 | 0.01104 | 52.8 |
+| ff_hot | 0.028 | 77.1 | 0.036 | 0.01155 | 92.3 |
 
 **A long standby left the filtered lines to droop** (R17). Standby (SP low) now discharges the start-up
-ramp through one NMOS, so the bypass switches close through standby and stay closed for the ~70 us that
-the ramp takes after the wake, and READY holds the sequencer meanwhile. The lines follow their sources
+ramp through one NMOS, so the bypass switches close through standby and stay closed for the 43 to 98 us
+that the ramp takes after the wake, and READY holds the sequencer meanwhile. The lines follow their sources
 down and back up, and no filter is left to its pseudo-diode's off current. The `standby` bench holds SP
-low for 1001 us with the clock stopped, and measures the first frame after the wake against the last
-frame before standby.
+low for 1001 us, with the clock stopped through standby and until READY rises, and measures the first
+frame after the wake against the last frame before standby.
 
 **The frames before standby were a wrong reference** (`standby`, tt, first run with 1 ms: wake_error_pct
 0.356%). The bench started from the operating point, where the sequencer's bridges leave the control lines
 at VDD/2; their first edges pumped VDI 3.7 mV above its source, and the pseudo-diode kept it there. The
 re-armed bypass then put VDI back on its source, so the saturated pixel, whose clamp follows VDI, came back
-2.9 mV away from a level that only the bench had made. Fix: the bench starts in standby and raises SP at
+2.9 mV away from a level that the operating point's bridge edges had made. Fix: the bench starts in standby and raises SP at
 1 us, so both frames follow a start of the lines. wake_error_pct 0.062% at tt.
+
+**The outputs drift for hundreds of microseconds after each start of the lines** (`standby`, ss_cold,
+commit f4b8254: wake_error_pct 0.150%). Over the seven frames before standby pixel 2 (50 nA) rose 0.8 mV
+and pixel 1 0.4 mV; the first frame after the wake came back to the first frame after the start, so it
+sits 1.3 mV from the last. At the other corners the drift is smaller (wake_error_pct 0.026 to 0.071%).
+Which node drifts is not found yet; the pseudo-diode filters, which remove an offset in one direction
+only, are the first suspects. The row stays in `signoff/pending`, and the powerup bench, whose reference
+is its third frame, reads the same drift only in part.
 
 **The bypass leaves each filtered node a few tenths of a millivolt off its source.** After the switches
 open, VCM, V0F and TOPRF sit 0.1 to 0.34 mV below their sources and VDI 0.25 mV above (refs alone, tt),
@@ -280,7 +298,8 @@ both rows' 0.1%.
 breakpoint at every clock edge even after the clock was stopped by making both its levels 0. Fix: the
 clock's delay is moved to 1 s while it is stopped, and the maximum step is 250 ns (the clock's and the
 sequencer's edges set the steps while it runs). Against the old 20 ns steps the frames before standby
-moved by at most 0.1 mV.
+moved by at most 0.1 mV. A corner still takes 4.2 to 8.2 minutes with three runs at a time, the cold
+corners the longest (powerup 2.3 to 4.9, array 4.7 to 7.4).
 
 **A multiplied cluster was one cluster.** ngspice applies an instance's m only to the devices directly
 inside the subcircuit it calls; the kit's devices are subcircuits too, so `xarr ... cluster m=127` gave
@@ -294,7 +313,7 @@ of 128 clusters missed both rows by far at tt: INT ended its reset 194.5 mV off 
 and VDUMP at the far cluster sagged 295 mV (its lowest point 398 mV below the dark mean). Even in the dark
 frames INT's reset level moved by tens of millivolts, because all 128 clusters also track their sample
 capacitors' bottom plates on VRST and the follower sinks only its 12 uA bias. Smaller columns on the same
-drivers, at tt:
+drivers, at tt (the bench's first version, TINT 8):
 
 | N | reset_error_mv | dump_sag_mv (settled) | dump_dip_mv (lowest point) |
 |---|---|---|---|
@@ -305,12 +324,21 @@ drivers, at tt:
 
 Fix for VDUMP: the follower on TOPRF now only makes the level (VDR), and a 5-transistor amplifier at
 2 uA drives a native pass follower (4 x W=10 L=0.8, 4 uA of its own sink) so that VDUMP sits at VDR; the
-dominant pole is 1 pF on the pass gate. The slice draws 0.892 mW at tt (was 0.881). At N = 128:
+dominant pole is 1 pF on the pass gate. The slice draws 0.892 mW at tt (was 0.881). At N = 128 (TINT 8):
 dump_sag_mv 13.5 at 500 nA and 1.8 at 50 nA (tt), of which the line's 119 Ohm takes about 11 mV. The
 dips when the clusters' dump switches move stay near 100 mV and settle within the slot.
 
-VRST is still the one-cluster follower: reset_error_mv 110.6 at N = 128 with the new VDUMP, and no N of
-two or more holds its row. VRST needs a push-pull driver whose output conductance comes from a loop
+With TINT 6 (commit f4b8254), N = 128:
+
+| Corner | reset_error_mv | dump_sag_mv | dump_dip_mv |
+|---|---|---|---|
+| tt | 120.1 | 13.3 | 112.7 |
+| ss_cold | 219.1 | 13.5 | 55.0 |
+| ss_hot | 365.8 | 18.6 | 120.2 |
+| ff_cold | 78.1 | 9.3 | 104.8 |
+| ff_hot | 376.9 | 13.6 | 154.4 |
+
+VRST is still the one-cluster follower, and no N of two or more holds its row. VRST needs a push-pull driver whose output conductance comes from a loop
 rather than from its bias (a few millisiemens in the reset's tail, milliamperes at its start, and a sink
 for the bottom plates' charge); its amplifier's noise would also reach the read noise, which has 8 to 13
 uV left. That is a design of its own, and the row stays in `signoff/pending`.
