@@ -284,9 +284,15 @@ re-armed bypass then put VDI back on its source, so the saturated pixel, whose c
 commit f4b8254: wake_error_pct 0.150%). Over the seven frames before standby pixel 2 (50 nA) rose 0.8 mV
 and pixel 1 0.4 mV; the first frame after the wake came back to the first frame after the start, so it
 sits 1.3 mV from the last. At the other corners the drift is smaller (wake_error_pct 0.026 to 0.071%).
-Which node drifts is not found yet; the pseudo-diode filters, which remove an offset in one direction
-only, are the first suspects. The row stays in `signoff/pending`, and the powerup bench, whose reference
-is its third frame, reads the same drift only in part.
+A run of the same bench that also saved the lines (ss_cold) shows VCM and VDI climbing above their sources
+by about 0.025 mV a frame (VCM 0.26 mV above V0 after seven frames, VDI 0.1 mV above VDIR), and the dark
+pixel's detector settling by 1.3 mV with its 0.5 ms time constant; the first frame after the wake has all
+three back where they started. The OTA's input kicks on VCM and the clusters' switching on VDI push charge
+into the filtered nodes, and a pseudo-diode returns a node that sits above its source only by its off
+current (about 1 pA against the ~8 pA that VCM's climb implies), so the climb is not bounded by anything
+in these runs. Refreshing the filters (closing the bypass for a short quiet time every frame) or a
+filter that conducts both ways would bound it; neither is built. The row stays in `signoff/pending`, and
+the powerup bench, whose reference is its third frame, reads the same drift only in part.
 
 **The bypass leaves each filtered node a few tenths of a millivolt off its source.** After the switches
 open, VCM, V0F and TOPRF sit 0.1 to 0.34 mV below their sources and VDI 0.25 mV above (refs alone, tt),
