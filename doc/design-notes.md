@@ -289,7 +289,7 @@ by about 0.025 mV a frame (VCM 0.26 mV above V0 after seven frames, VDI 0.1 mV a
 pixel's detector settling by 1.3 mV with its 0.5 ms time constant; the first frame after the wake has all
 three back where they started. The OTA's input kicks on VCM and the clusters' switching on VDI push charge
 into the filtered nodes, and a pseudo-diode returns a node that sits above its source only by its off
-current (about 1 pA against the ~8 pA that VCM's climb implies), so the climb is not bounded by anything
+current (a few picoamperes at 85 C, far less when cold, against the ~8 pA that VCM's climb implies), so the climb is not bounded by anything
 in these runs. Refreshing the filters (closing the bypass for a short quiet time every frame) or a
 filter that conducts both ways would bound it; neither is built. The row stays in `signoff/pending`, and
 the powerup bench, whose reference is its third frame, reads the same drift only in part.
