@@ -9,8 +9,8 @@
 * core's follower F:
 *   VRST  own follower on TOPRF (TOPR filtered), a stack apart from VCM and VREF's gate: restores the
 *         reset charge (R5); also the sample bottom plates' level while tracking (cluster).
-*   VDUMP own follower on TOPRF (so VRST - VDUMP carries no stack mismatch): sinks the unselected
-*         pixels' current (R1).
+*   VDUMP a follower on TOPRF as its level (so VRST - VDUMP carries no stack mismatch), put onto the
+*         line by an amplifier and a pass follower: sources the unselected pixels' current (R1, R18).
 *   V0    the core follower F on TOPC, loaded by gates and pseudo-diodes only: the unloaded copy of the
 *         reset level. Its noise reaches no line unfiltered.
 *   VCM   no driver (it feeds the OTA's + gate only): V0 through a pseudo-diode onto 6 pF (R11).
@@ -21,12 +21,13 @@
 * Noise: a pseudo-diode (pfet_01v8 W=0.42 L=1, gate and n-well on the filtered side; no dc current, so
 * the filtered node sits at its source's level) of ~1e12 ohm into MIM puts the corner of the stacks',
 * followers' and mirrors' noise far below the 10 Hz lower edge of read noise. It conducts exponentially
-* when its source rises above the filtered node and only its off current the other way. Every source
-* node (TOPR, V0, VDIR) falls in standby (1/100 current), so the filtered nodes hold their level through
-* it and the lines are back as soon as the currents are (wake). A sub-hertz filter alone would take
-* seconds to come up at power-up: a start-up node STUP, low for ~0.1 ms after power-up (a small current
-* charging 2 pF, then two inverters), closes a PMOS switch across each pseudo-diode. At dc (and in
-* standby, where the 1/100 current still holds the ramp node at VDD) STUP sits at VDD, switches off.
+* when its source rises above the filtered node and only its off current the other way. A sub-hertz
+* filter alone would take seconds to come up at power-up, and every source node (TOPR, V0, VDIR) falls in
+* standby (1/100 current), which a filter left open through a long standby follows only by its off
+* current (R17). So a start-up node STUP, low for 35 to 90 us after the supply is up (a small current
+* charging 2 pF, then two inverters), closes a PMOS switch across each pseudo-diode. Standby (SP low)
+* discharges the ramp, so the switches close again through standby and for as long after the wake. At dc
+* at full current STUP sits at VDD, switches off. READY, STUP buffered, holds the sequencer meanwhile.
 * MIM in this block: 2 (TOPRF) + 6 (VCM) + 2 (V0F) + 2 (VDI) + 3 (VRST) + 0.5 (V0) = 15.5 pF,
 * ~7800 um2 at 2.0 fF/um2 (MIM sits over the devices), and 2 pF for start-up.
 * Junctions: ad = as = W*0.29, pd = ps = 2*(W+0.29) (W, L in um).
@@ -34,9 +35,10 @@
 * Nets inside: IREFS is also the input diode gate; PB PMOS mirror gate; TOPR, TOPC stack tops and
 * TOPRF the first's filtered copy; MR, MC stack middles; V0 unloaded reset-level copy, V0F its filtered
 * copy; V03 detector-level source of the DI replica; VDIR the replica's level before its filter;
-* SLOW, SLOWM1..3, SLOWB, STUP start-up ramp, its inverters and the start-up node (low ~0.1 ms after power-up).
+* SLOW, SLOWM1..3, SLOWB, STUP start-up ramp, its inverters and the start-up node (low after power-up,
+* through standby and after each wake); SPB inverted SP; READYB, READY the buffered start-up node.
 
-.subckt refs VDD VSS IREFS VRST VDUMP VDI VCM VREF
+.subckt refs VDD VSS IREFS SP VRST VDUMP VDI VCM VREF READY
 
 *---------------------------------------------------------------------------------------------------
 * Current input and mirrors. NMOS unit W=4 L=8 carries 2 uA (the input diode is 5 units: 10 uA).
@@ -87,6 +89,18 @@ XIS1P SLOWB SLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0
 XIS1N SLOWB SLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XIS2P STUP SLOWB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XIS2N STUP SLOWB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+* Re-arm: in standby (SP low) SLOW is discharged, so the bypass closes and the lines follow their
+* sources down; at wake SLOW ramps again and the bypass stays on for another 50 to 100 us while the
+* sources recover. A filter left to itself through a long standby droops by the pseudo-diode's off
+* current and takes ~12 ms to come back. L=0.5: off-leakage far below the ~6 nA ramp current when hot.
+XSPIP SPB SP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XSPIN SPB SP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XRARM SLOW SPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+* READY for the sequencer: STUP through two inverters, so it rises after the bypass has opened
+XRDYP1 READYB STUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XRDYN1 READYB STUP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XRDYP2 READY READYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XRDYN2 READY READYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 * One PMOS switch across each pseudo-diode, on while STUP is low: W=0.42 L=0.15, tens of kilo-ohms
 * against 2 to 6 pF. Its n-well is on the filtered node, as the pseudo-diode's: a well on VDD would leak
 * the node towards VDD. Off, its gate at VDD and ~0 V across it, it adds no current.
@@ -110,9 +124,27 @@ XKR VRST IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=6 ad={4*0.29} as={4*0.2
 * Local reservoir, 3 pF MIM (38.6 x 38.6 um): supplies the first part of the 0.8 pC reset charge, and
 * with the follower's gm bounds the line's noise band (1 pF gave 62 uV of read noise from VRST, 3 pF 52).
 XCVR VRST VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-* VDUMP: 1 instance, 6 uA: sinks up to 0.5 uA of pixel current with a few mV of shift.
-XFD VDD TOPRF VDUMP VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
-XKD VDUMP IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=3 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* VDUMP: regulated, since it sources every dumped pixel's current, 192 uA in a column of 128 clusters at
+* 500 nA, and a follower's Vgs moves ~0.4 V over that. The level VDR is a follower on TOPRF at the
+* others' density (6 uA), so VRST - VDUMP still carries no stack mismatch; a 5-transistor amplifier
+* drives the gate GD of a native pass follower so that VDUMP sits at VDR. The pass follower gives the
+* fast response to a load step, the amplifier removes its Vgs change.
+XFD VDD TOPRF VDR VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+XKD VDR IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=3 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* Amplifier at 2 uA (one sink unit): NMOS pair W=4 L=1 at the ~1.1 V lines, in weak inversion; PMOS
+* mirror W=8 L=1, in weak inversion, so GD reaches VDD - 0.2 V (the pass gate needs ~1.3 V at 200 uA).
+* The mirror's diode is on the VDR side, so VDUMP rising pulls GD down.
+XDT DTAIL IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XDA GD VDUMP DTAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XDB DB VDR DTAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+XDPB DB DB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+XDPA GD DB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+* Dominant pole at GD: 1 pF MIM (22.2 x 22.2 um) against the amplifier's ~30 uS puts the crossover near
+* 4 MHz, below the pass follower's own pole on the column's ~1 pF line (~120 uS at its 4 uA minimum).
+XCGD GD VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* Pass follower: 4 x W=10 L=0.8 (~0.16 V of overdrive at 200 uA), 4 uA of its own sink at no load.
+XFDP VDD GD VDUMP VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 m=4 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+XKDP VDUMP IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 * VCM: feeds the OTA's + gate only (the sample bottom plates sit on VRST), so it needs no driver: V0
 * through a pseudo-diode (~1e12 ohm) onto 6 pF MIM. That filters V0's noise (stack, follower, sink, bias)
 * to below a hertz, and holds VCM through standby (V0 falls ~0.26 V). The input pair's kick at a transfer
@@ -163,8 +195,12 @@ CWVF V0F   VSS 5f   $ est. 50 um
 CWDR VDIR  VSS 5f   $ est. 50 um
 CWST STUP  VSS 10f  $ est. 100 um: the four start-up switches
 CWCM VCM   VSS 15f  $ est. 150 um: to the OTA's + input
+CWSP SPB   VSS 3f   $ est. 30 um
+CWRY READY VSS 10f  $ est. 100 um: to the sequencer at the column's foot
 CWRS VRST  VSS 5f   $ est. 50 um
 CWDU VDUMP VSS 5f   $ est. 50 um
+CWDR2 VDR  VSS 3f   $ est. 30 um
+CWGD GD    VSS 5f   $ est. 50 um
 CWDI VDI   VSS 5f   $ est. 50 um
 CWRF VREF  VSS 5f   $ est. 50 um
 
