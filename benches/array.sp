@@ -53,7 +53,7 @@ VRANGE rangev 0 1
 
 * column foot: bias and column stage
 xbias vdd 0 iref sp iota irefs isf bias
-xcol vdd 0 cbus_foot out iota irefs cr vrst_foot vdump_foot vdi vcm vref_foot sp ready column
+xcol vdd 0 cbus_foot out iota irefs cr rst1 vrst_foot vdump_foot vdi vcm vref_foot sp ready column
 CLOAD out 0 10p
 
 * column lines (met4 widths for 226, 119, 275 and 362 Ohm)

@@ -17,7 +17,8 @@ VDD vdd 0 {vdd}
 VDDREF vddref 0 {vdd}
 IREF vddref iref 10u
 xbias vdd 0 iref vdd iota irefs isf bias
-xrefs vdd 0 irefs vdd vrst vdump vdi vcm vref_foot ready refs
+xrefs vdd 0 irefs vdd toprf vdi vcm vref_foot ready refs
+xdrv vdd 0 irefs toprf lo vdd ready vrst vdump column_drivers
 xota vdd 0 vcm inm out iota ota
 xfb vdd 0 out cbus_foot cr column_feedback
 xclu vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vcm vref cbus lo lo lo lo lo lo lo lo lo ct

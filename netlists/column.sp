@@ -1,6 +1,7 @@
 * column: Clustershare's column stage (parent cell: .include'd by decks and by slice.sp, not listed in
 * signoff). Charge-transfer amplifier of gain -Csh/Cf = -1 (OTA, Cf, CR reset switch) and the reference
-* lines made from IREFS (refs), with refs' SP input and READY output.
+* lines made from IREFS (refs, and column_drivers for VRST and VDUMP, whose boost follows RST1), with
+* refs' SP input and READY output.
 * OUT = VCM - (Csh/Cf)(VREF - Vsample) once XFER (in the cluster) has moved the sample charge from Csh
 * into Cf. CR (0/VDD, active high, from the sequencer) shorts Cf for one half cycle before each transfer;
 * the sequencer keeps a half-cycle gap between CR and CT (R3).
@@ -29,9 +30,11 @@ CWOUT OUT  VSS 10f  $ est. 100 um: the OTA's output to Cf, the CR gate and the p
 CWCRB crb  VSS 4f   $ est. 40 um
 .ends column_feedback
 
-.subckt column VDD VSS CBUS OUT IOTA IREFS CR VRST VDUMP VDI VCM VREF SP READY
-* reference lines VRST VDUMP VDI VCM VREF, made from the received IREFS
-XREFS VDD VSS IREFS SP VRST VDUMP VDI VCM VREF READY refs
+.subckt column VDD VSS CBUS OUT IOTA IREFS CR RST1 VRST VDUMP VDI VCM VREF SP READY
+* reference lines VDI VCM VREF and the reset level TOPRF, made from the received IREFS
+XREFS VDD VSS IREFS SP TOPRF VDI VCM VREF READY refs
+* the column's reset and dump line drivers, on TOPRF
+XDRV  VDD VSS IREFS TOPRF RST1 SP READY VRST VDUMP column_drivers
 * OTA: + at VCM, - at the column line CBUS (virtual ground during the transfer)
 XOTA  VDD VSS VCM CBUS OUT IOTA ota
 XFB   VDD VSS OUT CBUS CR column_feedback

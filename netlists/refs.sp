@@ -1,5 +1,6 @@
-* Clustershare reference lines: VRST, VDUMP, VDI, VCM, VREF, made from the received current IREFS
-* (10 uA at full current, fed INTO this block by the bias block) and run up the column to gates and switches.
+* Clustershare reference lines: VDI, VCM, VREF and the reset level TOPRF, made from the received current
+* IREFS (10 uA at full current, fed INTO this block by the bias block) and run up the column to gates and
+* switches.
 *
 * Level core (no resistors, nothing trimmed): V0 = Vgs(A) + Vgs(S) - Vgs(F), two nfet_01v8 diodes stacked
 * in weak inversion (CTAT, slow/fast process moves them up/down) minus a native nfet_03v3_nvt follower,
@@ -7,10 +8,8 @@
 * V0 ~1.10 V at tt, 1.06 to 1.14 V over the five corners (mostly temperature, -0.5 mV/K).
 * Every driven line is a copy of V0 made by its own native follower at the same current density as the
 * core's follower F:
-*   VRST  own follower on TOPRF (TOPR filtered), a stack apart from VCM and VREF's gate: restores the
-*         reset charge (R5); also the sample bottom plates' level while tracking (cluster).
-*   VDUMP own follower on TOPRF (so VRST - VDUMP carries no stack mismatch): sinks the unselected
-*         pixels' current (R1).
+*   TOPRF TOPR filtered, a stack apart from VCM and VREF's gate: the port from which column_drivers
+*         makes VRST and VDUMP for the whole column (so VRST - VDUMP carries no stack mismatch).
 *   V0    the core follower F on TOPC, loaded by gates and pseudo-diodes only: the unloaded copy of the
 *         reset level. Its noise reaches no line unfiltered.
 *   VCM   no driver (it feeds the OTA's + gate only): V0 through a pseudo-diode onto 6 pF (R11).
@@ -28,8 +27,8 @@
 * charging 2 pF, then two inverters), closes a PMOS switch across each pseudo-diode. Standby (SP low)
 * discharges the ramp, so the switches close again through standby and for as long after the wake. At dc
 * at full current STUP sits at VDD, switches off. READY, STUP buffered, holds the sequencer meanwhile.
-* MIM in this block: 2 (TOPRF) + 6 (VCM) + 2 (V0F) + 2 (VDI) + 3 (VRST) + 0.5 (V0) = 15.5 pF,
-* ~7800 um2 at 2.0 fF/um2 (MIM sits over the devices), and 2 pF for start-up.
+* MIM in this block: 2 (TOPRF) + 6 (VCM) + 2 (V0F) + 2 (VDI) + 0.5 (V0) = 12.5 pF,
+* ~6300 um2 at 2.0 fF/um2 (MIM sits over the devices), and 2 pF for start-up.
 * Junctions: ad = as = W*0.29, pd = ps = 2*(W+0.29) (W, L in um).
 *
 * Nets inside: IREFS is also the input diode gate; PB PMOS mirror gate; TOPR, TOPC stack tops and
@@ -38,7 +37,7 @@
 * SLOW, SLOWM1..3, SLOWB, STUP start-up ramp, its inverters and the start-up node (low after power-up,
 * through standby and after each wake); SPB inverted SP; READYB, READY the buffered start-up node.
 
-.subckt refs VDD VSS IREFS SP VRST VDUMP VDI VCM VREF READY
+.subckt refs VDD VSS IREFS SP TOPRF VDI VCM VREF READY
 
 *---------------------------------------------------------------------------------------------------
 * Current input and mirrors. NMOS unit W=4 L=8 carries 2 uA (the input diode is 5 units: 10 uA).
@@ -116,17 +115,6 @@ XSSD VDIR STUP VDI VDI sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={
 XF0 VDD TOPC V0 VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
 XK0 V0 IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=3 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 XCV0 V0 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* VRST: 2 instances, 12 uA: gm ~0.3 mS holds 2.8 pF (INT + line) to far below 0.2 mV inside 250 ns; the
-* large-signal pull-up after the reset step is the native's Vgs rising (hundreds of uA), not a slewing bias.
-* A stiff line also keeps the reset PMOS's Vsg (= VRST) up while it conducts, which matters at ss_cold.
-XFR VDD TOPRF VRST VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 m=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
-XKR VRST IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=6 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-* Local reservoir, 3 pF MIM (38.6 x 38.6 um): supplies the first part of the 0.8 pC reset charge, and
-* with the follower's gm bounds the line's noise band (1 pF gave 62 uV of read noise from VRST, 3 pF 52).
-XCVR VRST VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-* VDUMP: 1 instance, 6 uA: sinks up to 0.5 uA of pixel current with a few mV of shift.
-XFD VDD TOPRF VDUMP VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
-XKD VDUMP IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=3 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 * VCM: feeds the OTA's + gate only (the sample bottom plates sit on VRST), so it needs no driver: V0
 * through a pseudo-diode (~1e12 ohm) onto 6 pF MIM. That filters V0's noise (stack, follower, sink, bias)
 * to below a hertz, and holds VCM through standby (V0 falls ~0.26 V). The input pair's kick at a transfer
@@ -179,8 +167,6 @@ CWST STUP  VSS 10f  $ est. 100 um: the four start-up switches
 CWCM VCM   VSS 15f  $ est. 150 um: to the OTA's + input
 CWSP SPB   VSS 3f   $ est. 30 um
 CWRY READY VSS 10f  $ est. 100 um: to the sequencer at the column's foot
-CWRS VRST  VSS 5f   $ est. 50 um
-CWDU VDUMP VSS 5f   $ est. 50 um
 CWDI VDI   VSS 5f   $ est. 50 um
 CWRF VREF  VSS 5f   $ est. 50 um
 

@@ -307,3 +307,73 @@ a loop rather than from its bias (a few millisiemens in the reset's tail, millia
 VDUMP one that sources 192 uA at a fixed level. A flipped-voltage follower was considered and not built:
 with the column's ~200 pF its two poles need either hundreds of picofarads of compensation or a
 lower-impedance inner node, which is a design of its own. The rows stay in `signoff/pending`.
+
+## The column's reset and dump drivers
+
+VRST and VDUMP are driven by `netlists/column_drivers.sp`, a block at the column's foot beside refs.
+Both lines copy REFR, a native follower on refs' filtered reset-level node TOPRF at the density of refs'
+core follower, so the dark levels are those of the one-cluster followers they replace. VRST is a
+push-pull source follower (native up, PMOS down) whose gates G and GP come from a replica branch held at
+REFR by a slow amplifier. Twenty output fingers a side are always on (20 uA), and 180 more are switched
+in by their drains while RST1, SP and READY are high (200 uA, about 10 mS). VDUMP is a native follower
+regulated against REFR by an amplifier, with a 12.8 pF reservoir. The block draws about 41 uA more than
+the two followers it replaces, averaged over a frame at TINT = 12 (`readout`, tt: 0.934 mW).
+
+| `array`, N = 128 | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| reset_error_mv at 500 nA / 50 nA | 8.00 / 1.04 | 10.8 / 1.21 | 2.62 / 0.641 | 10.2 / 1.20 | 4.57 / 0.808 |
+| dump_sag_mv at 500 nA / 50 nA | 89.0 / 37.0 | 50.7 / 32.7 | 93.9 / 38.1 | 81.6 / 34.9 | 110.4 / 38.5 |
+
+Neither row is met at N = 128, and no N meets the reset row at 500 nA (below). Smaller columns at tt
+(N = 4 and 8 were run before READY gated the boost, which this bench does not exercise, and N = 16 also
+with a 3.2 pF VDUMP reservoir):
+
+| N | reset_error_mv (500 nA / 50 nA) | dump_sag_mv (500 nA / 50 nA) |
+|---|---|---|
+| 2 | 0.862 / 0.0863 | 4.46 / 1.43 |
+| 4 | 1.130 / 0.156 | 8.78 / 2.76 |
+| 8 | 1.528 / 0.146 | 16.5 / 5.16 |
+| 16 | 2.42 / 0.242 | 48.4 / 18.7 |
+
+**A follower cannot take charge back from VRST** (`array`, tt, first cut: a native follower of 40
+fingers regulated by a replica loop, its sink boosted to 300 uA while RST1 is high). The reset error came
+out at 93.3 mV, with INT ending each lit reset about 90 mV above its dark level, and the dump sag at
+85.1 mV. In the array bench the 127 extra clusters are never read, so each sample capacitor still holds
+its last sample when its pixel joins INT half a cycle into the reset. Its top plate then rises from the
+saturated sample to the reset level and pushes 127 x 0.74 pF x 0.75 V (70 pC) into VRST through the
+bottom plates, which a follower with a current sink cannot absorb in 250 ns. Fix: a PMOS follower pulls
+VRST down, biased from the same replica.
+
+**A fast replica loop put its noise on VRST** (`noise`, tt: read noise 398 uV). With the push-pull stage,
+boosted by an 11 times larger replica current, `array` at tt gave 9.50 mV (500 nA) and 1.19 mV (50 nA),
+but the amplifier's noise across its 10 MHz loop band reached VRST: a `.noise` of VRST on 3 pF (a
+development deck, not kept) gave 239 uV, against 49 uV for the one-cluster follower. That noise is about
+kT/C of the capacitance on G, so G must carry tens of picofarads and the loop must be slow, and a slow
+loop cannot move G at each boost edge. Fix: the boost switches output width, not current density, so G
+and GP stay where they are. G and GP carry 29 and 10 pF, and 0.23 pF from the opposite enable onto each
+cancels the boost fingers' drain kick (18 mV on G at first). VRST's noise on 3 pF is then 48 uV, and
+`noise` gives 289.2 uV at tt and 293.5 uV at ss_hot. The amplifier's PMOS loads are W=32 L=1: with W=16
+L=8 the load needed 1.3 V of Vsg at ss_cold, the pair fell into triode and VRST sat 94 mV below REFR.
+
+**A boost through the wake hold** (`standby`, tt: standby_ratio 0.00787, wake_error_pct 0.111%). The
+sequencer holds every pixel in reset until READY, and the bench takes its full current in that hold, so
+the boost ran through the whole window at 200 uA. Fix: READY gates the boost too. `standby` then gives
+0.01087 and 0.074% at tt, 0.01081 and 0.046% at ss_hot.
+
+**The reset error has a floor in the cluster** (a copy of `array` at N = 16 with the drivers' nodes
+saved, tt, not kept). INT ends a lit reset below the far end of VRST: the pixel that joins INT half a
+cycle into the reset integrates its photocurrent through RST1 (W=8, about 1.2 kOhm) until RST1 opens. At
+500 nA that is 0.6 mV in every cluster (INT 1.08710 V against 1.08770 V at the far end of VRST), and the
+column's N x 500 nA adds its drop across the line (113 Ohm to the middle at 27 C) and the driver's output
+resistance (about 100 Ohm in the reset). `array` at N = 2 gives 0.862 mV at 500 nA, so no N meets the
+0.2 mV row at 500 nA with any driver at the foot. Joining the next pixel after RST1 opens, or an RST1
+several times wider, would remove the floor.
+
+**The dump line dips at the start of every reset** (`array`, tt, VDUMP at the far cluster). Between edges
+VDUMP sits 14 mV under its dark level at 500 nA (11.4 mV of it the line). When RST1 rises it falls for
+about 200 ns: by 39 mV in the dark frame, from the clusters' control edges, and by 92 mV at 500 nA,
+where the pixel that goes to dump also pulls its drain node up from the saturated INT. The 127 clusters
+draw that charge at once and the follower answers in tens of nanoseconds. A 12.8 pF reservoir in place
+of 3.2 pF did not lower the figure at N = 128 (84.6 mV with 3.2 pF and the earlier VRST stage, 89.6 mV
+with 12.8 pF). The dump
+charge has to be held in each cluster, or the dump switch opened onto a node already at VDUMP.
