@@ -375,5 +375,8 @@ about 200 ns: by 39 mV in the dark frame, from the clusters' control edges, and 
 where the pixel that goes to dump also pulls its drain node up from the saturated INT. The 127 clusters
 draw that charge at once and the follower answers in tens of nanoseconds. A 12.8 pF reservoir in place
 of 3.2 pF did not lower the figure at N = 128 (84.6 mV with 3.2 pF and the earlier VRST stage, 89.6 mV
-with 12.8 pF). The dump
-charge has to be held in each cluster, or the dump switch opened onto a node already at VDUMP.
+with 12.8 pF), and neither did 160 more follower fingers switched in while RST1 is high, as on VRST
+(93.5 mV at 500 nA and 51.3 mV at 50 nA, a copy of `array` at tt, not kept). With an ideal source at the
+dark level in place of the driver (another copy, tt) the far cluster still falls 41.7 mV at 500 nA and
+8.2 mV at 50 nA, so the line and the clusters alone miss the 20 mV row at N = 128. The dump charge has to
+be held in each cluster, or the dump switch opened onto a node already at VDUMP.
