@@ -17,7 +17,7 @@ VDD vdd 0 {vdd}
 VDDREF vddref 0 {vdd}
 IREF vddref iref 10u
 xbias vdd 0 iref vdd iota irefs isf bias
-xcol vdd 0 cbus_foot out iota irefs cr vrst vdump vdi vcm vref_foot vdd ready column
+xcol vdd 0 cbus_foot out iota irefs cr rst1 vrst vdump vdi vcm vref_foot vdd ready column
 xclu vdd 0 det1p det2 det3 det4 vdi vrst vdump isf vcm vref cbus rst1 rst2 s1 s2 s3 s4 vsh1 vsh2 sw ct
 + cluster
 VPIX det1p det1 0
