@@ -11,9 +11,11 @@ blocks and drops them to 1/100 on its standby pin SP; a SystemVerilog sequencer 
 
 Every block is transistors, hand-written SPICE on the kit's nfet_01v8, pfet_01v8, nfet_03v3_nvt and
 cap_mim_m3_1. The cluster core is drawn (`layout/cluster.py`), passes DRC and LVS, and the slice is signed
-off on its C-only extraction, with the column lines that 128 drawn clusters make. The Python model, the
-sequencer's flow and reset test, the power-up and array benches and the datasheet are not built yet; what
-is open stands in `signoff/pending`.
+off on its C-only extraction, with the column lines that 128 drawn clusters make. A Python model
+(`model/`) predicts the output, its error budget and its noise from parameters fitted to block runs, and
+the sequencer is taken through the stock OpenROAD flow on sky130hd (`flow/`). The datasheet
+(`doc/datasheet.md`, written by `make datasheet` from the sign-off run) gives pins, conditions, timing,
+every result and the main curves. What is still open stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -27,7 +29,7 @@ is open stands in `signoff/pending`.
  read k:  Tk --[XFERk]-- VREF line   Bk --[XFERk]-- CBUS line --> OTA(-);  VCM --> OTA(+)
           OTA out = OUT (10 pF);  Cf between CBUS and OUT;  CR shorts Cf
  IREF (10 uA) --> bias (SP: full or 1/100) --> IOTA, IREFS (column stage), ISF (cluster)
- column stage: the OTA and the reference lines VRST, VDUMP, VDI, VCM, VREF (refs), made from IREFS
+ column stage: the OTA, the levels VDI, VCM, VREF (refs) and the drivers of VRST, VDUMP, from IREFS
  CLK 2 MHz --> rtl/sequencer.sv --> RST1 RST2 SWITCH1..4 VSH1 VSH2 SW CR CT FVAL
 ```
 
@@ -37,11 +39,12 @@ is open stands in `signoff/pending`.
 | cluster_core | `netlists/cluster_core.sp` | drawn: 4 DI devices, pixel and dump switches, reset, range switch, Cint1, Cint2, clamp, 4 selected native followers, ISF load, Csh1, Csh2 with track, bottom-plate and transfer switches |
 | cluster_logic | `netlists/cluster_logic.sp` | schematic: inverters for the PMOS gates, the transfer decode, the delay that opens BPk before VSHk |
 | ota | `netlists/ota.sp` | folded cascode, NMOS input pair, biased from IOTA |
-| refs | `netlists/refs.sp` | the reference lines VRST, VDUMP, VDI, VCM, VREF, from IREFS |
-| column | `netlists/column.sp` | ota, refs, Cf and the CR switch (column_feedback) (parent) |
+| refs | `netlists/refs.sp` | the reference levels from IREFS: VDI, VCM, VREF and TOPRF (the reset level); the start-up bypass of their filters and READY |
+| column_drivers | `netlists/column_drivers.sp` | VRST (push-pull, boosted while RST1 is high) and VDUMP (regulated) for a column of clusters, from TOPRF |
+| column | `netlists/column.sp` | ota, refs, column_drivers, Cf and the CR switch (column_feedback) (parent) |
 | bias | `netlists/bias.sp` | master mirror 100:99:1 switched by SP, branch mirrors IOTA, IREFS, ISF |
 | slice | `netlists/slice.sp` | cluster + column + bias (parent) |
-| sequencer | `rtl/sequencer.sv` | the frame of four pixel slots; RANGE and SP synchronised; RANGE and TINT latched a frame; wake hold; FVAL |
+| sequencer | `rtl/sequencer.sv` | the frame of four pixel slots; RANGE, SP and READY synchronised; RANGE and TINT latched a frame; wake hold; FVAL |
 
 The sample capacitors' bottom plates track on the VRST line, not on VCM as first planned: the tracking
 current of a bright pixel pulled VCM, the OTA's + input, during the read of the pixel before it
@@ -62,8 +65,13 @@ cycle, CT one half cycle; the output then holds until the next CR. Pixels 1 and 
   stays high while OUT carries good frames in the order pixel 1, 2, 3, 4. Each value is valid from the end
   of its CT to the next CR. A frame's range applies to its outputs, which lag its integration by one slot:
   the previous frame's pixel 4 is read in the first slot of the next frame.
-- SP = 0 (standby) holds every pixel in reset and dump at 1/100 of the bias current. When SP rises, the
-  sequencer holds for 40 clocks (20 us), restarts at pixel 1 and raises FVAL with the first good output.
+- SP = 0 (standby) holds every pixel in reset and dump at 1/100 of the bias current. Standby also re-arms
+  the reference lines' start-up: their filters are bypassed through standby and for 43 to 98 us after SP
+  rises, and READY stays low meanwhile. The sequencer holds while SP or READY is low (or RST_N), then for
+  40 more clocks (20 us), restarts at pixel 1 and raises FVAL with the first good output.
+- After power-up READY rises 35 to 87 us after the supply is up (the `powerup` bench); the sequencer
+  holds until then in the same way. The clock may be stopped during standby and until READY rises (the
+  `standby` bench stops it).
 - In an array that reads N clusters of a column in one slot, each read takes three half cycles (CR, gap,
   CT), so the slot must hold N of them: TINT >= 1.5 N. With TINT[7:0] (at most 255), N is at most 170.
 
@@ -183,17 +191,26 @@ The slice (`signoff run signoff/clustershare.toml`): the cluster core from its C
     make sim RANGE=high CORNER=tt    # 50 nA on each pixel in turn: swing, capacity, settling, power
     make sweep RANGE=low             # integration-time sweep: nonlinearity (CORNER=tt unless given)
     make layout                      # the drawn cluster core: build/layout/cluster_core.gds
+    make model CURRENT=10p:50n       # the Python model over a current range, fitted at tt
+    make flow                        # the sequencer through OpenROAD on sky130hd: slack and violations
     make test                        # the whole sign-off, then the list of what is still open
+    make datasheet                   # doc/datasheet.md from the last sign-off run (runs make test if stale)
     make crossings                   # each block's shortest bench at the crossing corners (not a sign-off)
 
 `make test` is the project's test command. It runs the tests of the benches' measurement code
-(`make posttest`), draws the cluster (`make layout`), runs `signoff run signoff/cluster.toml` (the drawn
-core alone: DRC and LVS of the core and of two cores stacked, a C-only extraction, the `cluster_cap` and
-`cluster_ports` benches) and `signoff run signoff/clustershare.toml` (the slice on that extraction), and
-prints `signoff/pending`. `signoff` is a tool this project needs: it is on the chip machine's PATH with
-ngspice 45, Icarus Verilog, KLayout, Magic and Netgen. Its last line is the verdict, and only SIGNOFF PASS
-is signed off; SIGNOFF OPEN means that all that failed stands in `signoff/pending`. `make model` and
-`make datasheet` are not built yet and say so. `make seqtest` runs the sequencer's own testbench.
+(`make posttest`) and of the model's fits (`make modeltest`), draws the cluster (`make layout`), runs
+`signoff run signoff/cluster.toml` (the drawn core alone: DRC and LVS of the core and of two cores
+stacked, a C-only extraction, the `cluster_cap` and `cluster_ports` benches) and `signoff run
+signoff/clustershare.toml` (the slice on that extraction, the model, the sequencer's tests and its flow),
+and prints `signoff/pending`. `signoff` is a tool this project needs: it is on the chip machine's PATH
+with ngspice 45, Icarus Verilog, KLayout, Magic, Netgen and the OpenROAD flow. Its last line is the
+verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands in
+`signoff/pending`.
+
+`make seqtest` runs the sequencer's testbench and its reset test. `make model` runs the model's command
+bench at tt (about 2 minutes) and prints its table; `REUSE=1` prints it again from the parameters of that
+run. `make flow` takes about 4 minutes and needs FLOW_HOME (the OpenROAD flow scripts) and PDK_ROOT. The
+Python packages (numpy 2 or newer, scipy, matplotlib) are installed by `make pydeps` when missing.
 
 The benches are plain ngspice decks in `benches/`. The system benches run the slice with the sequencer in
 ngspice's d_cosim (Icarus Verilog, `make vvp` builds it), each control line through a driver's resistance
