@@ -352,11 +352,19 @@ def array():
     fig("dump_dip_mv", max(dips))
 
 
+def clock_pauses(t, clk, vdd, longest=2e-6):
+    """(start, end) of every stretch longer than `longest` without a rising clock edge."""
+    rise = crossings(t, clk, vdd / 2, True)
+    gaps = np.nonzero(np.diff(rise) > longest)[0]
+    return [(float(rise[i]), float(rise[i + 1])) for i in gaps]
+
+
 def powerup():
     r = Run("powerup.dat")
     t, w = r.t, r.w
     need(float(w["vdd"][0]) < 0.05, "the supply does not start from 0 V")
-    ramp_end = t[np.nonzero(w["vdd"] >= 0.99 * r.vdd)[0][0]]
+    # The supply's own final value: the clock can ring above it at the edges after its restart.
+    ramp_end = t[np.nonzero(w["vdd"] >= 0.99 * float(np.max(w["vdd"])))[0][0]]
     need(len(r.fval_rise) == 1, f"FVAL rose {len(r.fval_rise)} times, once expected")
     need(len(r.rst1_fall), "no pixel integrates")
     ready = crossings(t, w["ready"], r.vdd / 2, True)
@@ -365,12 +373,25 @@ def powerup():
     need(not np.any(crossings(t, w["ready"], r.vdd / 2, False) > ready[-1]), "READY falls after it rose")
     reads = r.good(0)
     n = len(reads) // 4
-    need(n >= 3, f"{n} frames under FVAL, 3 needed")
+    need(n >= 2, f"{n} frames under FVAL, 2 needed")
     first, last = frames(reads, n)[0], frames(reads, n)[-1]
+
+    # The reference is the last complete frame: it starts 0.5 ms or more after READY, and a whole frame
+    # runs after any pause of the clock before it starts.
+    need(last[0]["t0"] - ready[-1] >= 0.5e-3, "the reference frame starts less than 0.5 ms after READY")
+    for start, end in clock_pauses(t, w["clk"], r.vdd):
+        if end < r.fval_rise[0]:
+            continue
+        need(first[-1]["ct1"] < start, "the clock pauses before the first frame is read")
+        need(at(t, w["rst1"], (start + end) / 2) > r.vdd / 2, "the clock pauses outside a reset")
+        after = [s for s in reads if s["t0"] > end and s["ts"] < last[0]["t0"]]
+        need(len(after) >= 4, "no complete frame between the pause and the reference frame")
+
     fs = r.out(last[0]) - r.out(last[3])
     need(fs > 0.1, f"full swing {fs:.3f} V: pixel 4 does not saturate")
     fig("first_frame_error_pct", max(abs(r.out(a) - r.out(b)) for a, b in zip(first, last)) / fs * 100)
     fig("ready_us", (ready[-1] - ramp_end) * 1e6)
+    fig("reference_us", (last[0]["t0"] - ready[-1]) * 1e6)
     fig("swing_v", fs)
 
 

@@ -5,10 +5,17 @@ Clustershare power-up: the first frame under FVAL after the supply rises from 0 
 * pixel 1 dark, pixel 2 at 50 nA, pixel 3 at 20 nA, pixel 4 at 500 nA (saturated, so that full swing is
 * OUT1 - OUT4). The photocurrents rise with the supply: the ideal sources would otherwise pull the
 * unbiased detectors far below ground. first_frame_error_pct (post.py): the largest difference between
-* the first frame under FVAL and the last complete frame of the run (the third), in % of full swing. The maximum
-* step is 250 ns: the clock's and the sequencer's edges set the steps.
+* the first frame under FVAL and the last complete frame of the run, in % of full swing. That reference
+* must start at least 0.5 ms after READY, after the lines' and detectors' slow settling: the clock is
+* stopped in the reset after the first frame and restarted 0.54 ms after READY, and the run ends with two
+* complete frames after the restart. The maximum step is 250 ns: the clock's and the sequencer's edges
+* set the steps.
 .include netlists/slice.sp
 .include benches/drivers.inc
+* Tight tolerances: the filtered reference nodes sit behind ~1e12 Ohm and keep the transient's charge
+* error of every large kick. At the defaults VCM and VDI climb ~0.025 mV a frame and the outputs jitter
+* by 0.3 to 0.6 mV from frame to frame, near this row's 0.1% of full swing (doc/design-notes.md).
+.option reltol=1e-4 abstol=1e-14 chgtol=1e-16 vntol=1e-8
 .param ramp0=5u ramp1=45u
 
 * supply, reference current and power-on reset
@@ -66,14 +73,36 @@ BL12 fval 0 V=v(ffval)*v(vdd)/{vdd}
 xlines drst1 drst2 dswitch1 dswitch2 dswitch3 dswitch4 dvsh1 dvsh2 dsw dcr dct
 + rst1 rst2 switch1 switch2 switch3 switch4 vsh1 vsh2 sw cr ct control_lines
 
-* The run ends 84 us after READY rises (wake time, then three frames and pixel 4's read), at any corner.
+* The first frame's reads end about 44 us after READY. The clock stops at the next reset (RST1 high:
+* every pixel held in reset or dump, as in the wake hold), so no pixel integrates through the pause.
+.csparam clock_high={vdd}
 .csparam half={vdd/2}
 .control
 set num_threads=1
 save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(vdd) v(rst_n) v(ready)
 stop when v(ready) > $&half
-tran 10n 600u 0 250n
-let done = time[length(time) - 1] + 84u
+tran 10n 1500u 0 250n
+let ready_at = time[length(time) - 1]
+let first_done = ready_at + 48u
+let restart = ready_at + 540u
+delete all
+
+* pause in a reset
+stop when time > $&first_done
+resume
+delete all
+stop when v(rst1) > $&half
+resume
+alter @vclk[pulse] = [ 0 0 1 1n 1n 249n 500n ]
+delete all
+stop when time > $&restart
+resume
+
+* restart on the clock's own grid. The altered pulse's edges get no breakpoints, so the clock line rings
+* up to ~0.12 V above the supply at some of them; post.py takes the supply from v(vdd).
+let edge = 500n * floor(time[length(time) - 1] / 500n) + 750n
+let done = restart + 66u
+alter @vclk[pulse] = [ 0 $&clock_high $&edge 1n 1n 249n 500n ]
 delete all
 stop when time > $&done
 resume

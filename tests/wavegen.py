@@ -36,7 +36,14 @@ class Sequence:
     """The sequencer's half cycles (rtl/sequencer.sv) and the slots and reads they make."""
 
     def __init__(self, case):
-        n_end = int(round(case["t_end"] / HALF))
+        # A pause of the clock: from t_stop (a falling edge) to t_restart nothing advances.
+        self.pause = None
+        if "pause" in case:
+            stop, restart = case["pause"]
+            self.pause = (int(round(stop / HALF)), restart - stop)
+            if self.pause[0] % 2:
+                raise SystemExit("wavegen: a pause must start at a falling clock edge")
+        n_end = self.half_at(case["t_end"])
         starts = [int(round(case["t_run"] / HALF))]
         stops = []
         if "standby" in case:
@@ -56,7 +63,7 @@ class Sequence:
             length = 3 + 2 * max(per_frame(case["tint"], frame), 2)
             current, previous = None, None
             for n in range(start, stop):
-                t = n * HALF
+                t = self.time(n)
                 if h == 0 or current is None:
                     if current is not None:
                         slots[current]["ts"] = t
@@ -67,7 +74,7 @@ class Sequence:
                 if h == 3:
                     slots[current]["t0"] = t
                 if h == 5:
-                    reads.append(dict(ct0=t, ct1=t + HALF, slot=previous))
+                    reads.append(dict(ct0=t, ct1=self.time(n + 1), slot=previous))
                 if p == 1 and h == 6:
                     fval = 1
                 if h == 0:
@@ -88,7 +95,7 @@ class Sequence:
                         length = 3 + 2 * max(per_frame(case["tint"], frame), 2)
             # Standby drops VSHk at once: the integrating pixel is cut off there.
             if stop < n_end and current is not None and slots[current]["t0"] is not None:
-                slots[current]["ts"] = stop * HALF
+                slots[current]["ts"] = self.time(stop)
                 slots[current]["cut"] = True
             frame += 1                 # the sequencer restarts a wake at pixel 1 of a new frame
         self.out[n_end] = dict(self.out[n_end - 1])
@@ -98,12 +105,24 @@ class Sequence:
         self.slots = [slots[i] for i in kept]
         self.reads = [dict(r, slot=index.get(r["slot"])) for r in reads]
 
+    def time(self, n):
+        """Start of half cycle n."""
+        if self.pause is not None and n > self.pause[0]:
+            return n * HALF + self.pause[1]
+        return n * HALF
+
+    def half_at(self, t):
+        """The half cycle that starts at time t."""
+        if self.pause is not None and t > self.pause[0] * HALF:
+            t = max(t - self.pause[1], self.pause[0] * HALF)
+        return int(round(t / HALF))
+
     def edges(self, name):
         """(time, new value) at each change of one output."""
         result = []
         for n in range(1, len(self.out)):
             if self.out[n][name] != self.out[n - 1][name]:
-                result.append((n * HALF, self.out[n][name]))
+                result.append((self.time(n), self.out[n][name]))
         return result
 
 
@@ -227,7 +246,7 @@ def generate(case, path):
         inside |= (grid > r["ct0"]) & (grid < r["ct1"] + EDGE)
     points = [grid[~inside]] + [r["ct0"] + CT_POINTS for r in seq.reads]
     n_half = len(seq.out)
-    edges = np.arange(1, n_half) * HALF
+    edges = np.array([seq.time(n) for n in range(1, n_half)])
     points += [edges - EDGE, edges, edges + EDGE]
     extra = []
     for s in seq.slots:
@@ -245,7 +264,7 @@ def generate(case, path):
         bt, bv = [0.0], [0.0]
         for n in range(1, n_half):
             v = vdd if n % 2 == 1 else 0.0
-            bt += [n * HALF - EDGE, n * HALF + EDGE]
+            bt += [seq.time(n) - EDGE, seq.time(n) + EDGE]
             bv += [vdd - v, v]
         return np.interp(t, bt, bv)
 
@@ -297,7 +316,7 @@ def generate(case, path):
         for n in range(1, n_half):
             a, b = seq.out[n - 1]["switch"] == 2, seq.out[n]["switch"] == 2
             if a != b:
-                changes.append((n * HALF, on if b else off))
+                changes.append((seq.time(n), on if b else off))
         bt, bv = steps(off, changes)
         return np.interp(t, bt, bv)
 
