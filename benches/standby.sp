@@ -15,6 +15,10 @@ Clustershare standby: current in standby, and the first frame after 1 ms of stan
 * the last complete frame before standby, in % of the full swing.
 * The maximum step is 250 ns: the clock's and the sequencer's edges set the steps while it runs, and
 * the millisecond of standby takes few steps.
+* Tight tolerances: the filtered reference nodes sit behind ~1e12 Ohm and keep the transient's charge
+* error of every large kick. At the defaults VCM and VDI climb ~0.025 mV a frame and the outputs jitter
+* by 0.3 to 0.6 mV from frame to frame, which read 0.150% at ss_cold (doc/design-notes.md).
+.option reltol=1e-4 abstol=1e-14 chgtol=1e-16 vntol=1e-8
 .include benches/slice.inc
 VSP sp 0 PWL(0 0 1u 0 1.01u {vdd} 215u {vdd} 215.01u 0 1216u 0 1216.01u {vdd})
 VTINT tintv 0 8

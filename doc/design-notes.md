@@ -443,3 +443,45 @@ VRST is still the one-cluster follower, and no N of two or more holds its row. V
 rather than from its bias (a few millisiemens in the reset's tail, milliamperes at its start, and a sink
 for the bottom plates' charge); its amplifier's noise would also reach the read noise, which has 8 to 13
 uV left. That is a design of its own, and the row stays in `signoff/pending`.
+
+## The drift after each start of the lines is the simulator's
+
+**VCM and VDI climb because the transient loses charge balance on them, not because anything pushes
+them.** We ran a development copy of the `standby` bench (it starts in standby, raises SP at 1 us and
+runs 300 us of frames after READY, saving the refs' inner nodes and the currents of the pseudo-diodes
+and bypass switches) at ss_cold on commit 77c6455. Over 14 frames VCM - V0 went from 0.070 to 0.419 mV
+and VDI - VDIR from -0.024 to 0.285 mV, as in the standby bench. Yet the drain, source and junction
+currents of XRM, XSSM, XRDI and XSSD averaged less than 1e-15 A after READY (-6e-17 A into VCM), where
+VCM's climb needs 7.6 pA on its 6 pF. The kit's nfet_01v8 and pfet_01v8 have no gate current
+(igcmod = igbmod = 0), and the pseudo-diode's forward conduction at -40 C needs a few hundred
+millivolts. The largest kick on VCM is 43 mV below V0 for about 80 ns, when CR closes after the
+saturated pixel's read and the OTA's input pair switches fully; it carries femtoamperes through the
+pseudo-diode. V0F and TOPRF, whose kicks are a few millivolts, do not climb. At ss_hot the climb is the
+same (VCM - V0 from 0.045 to 0.362 mV over 14 frames).
+
+The same deck with tighter tolerances holds both lines. At the default tolerances a node held by
+~1e12 Ohm keeps whatever charge error each large kick leaves, and the outputs also jitter by several
+tenths of a millivolt from frame to frame, which is 0.05 to 0.1% of full swing. Runs of the development
+deck at ss_cold, 14 frames, three runs at a time on shared cores:
+
+| Variant | VCM - V0 (mV) | VDI - VDIR (mV) | largest output move (mV) | frame to frame (mV) | run time |
+|---|---|---|---|---|---|
+| default tolerances | 0.070 to 0.419 | -0.024 to 0.285 | 1.27 | 0.64 | 6.5 min |
+| 12 pF on VCM, 4 pF on VDI | 0.036 to 0.161 | -0.024 to 0.146 | 0.86 | 0.99 | 6.1 min |
+| reltol 3e-4 | 0.071 to 0.285 | -0.024 to 0.221 | 0.66 | 0.38 | 9.5 min |
+| reltol 1e-4 | 0.071 to 0.140 | -0.024 to 0.133 | 0.27 | 0.14 | 12.5 min |
+| abstol 1e-14, chgtol 1e-16, vntol 1e-8 | 0.071 to 0.126 | -0.024 to 0.124 | 0.29 | 0.44 | 9.1 min |
+| all four tightened | 0.071 to 0.080 | -0.024 to -0.029 | 0.073 | 0.061 | 19.8 min |
+
+Larger capacitors only slow the climb and leave the jitter, so the circuit is not changed: the start-up
+bypass, READY and every filter stay as they are. The `powerup` bench now runs with all four tolerances
+tightened (reltol 1e-4, abstol 1e-14, chgtol 1e-16, vntol 1e-8), which costs about three times the run
+time.
+
+**The power-up reference is now a frame long after start-up.** The bench stops the clock in the reset
+after the first frame, restarts it 0.54 ms after READY and ends two complete frames later, and
+first_frame_error_pct compares the first frame with the last. post.py requires the reference to start at
+least 0.5 ms after READY, the pause to fall in a reset after the first frame is read, and a whole frame
+to run between the pause and the reference. At the default tolerances this reference read 0.0987% at
+ss_cold (the dark pixel 0.85 mV above the first frame, and 0.48 mV from the frame before it), so the
+default tolerances cannot judge this row.
