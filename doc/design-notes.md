@@ -474,9 +474,10 @@ deck at ss_cold, 14 frames, three runs at a time on shared cores:
 | all four tightened | 0.071 to 0.080 | -0.024 to -0.029 | 0.073 | 0.061 | 19.8 min |
 
 Larger capacitors only slow the climb and leave the jitter, so the circuit is not changed: the start-up
-bypass, READY and every filter stay as they are. The `powerup` bench now runs with all four tolerances
-tightened (reltol 1e-4, abstol 1e-14, chgtol 1e-16, vntol 1e-8), which costs about three times the run
-time.
+bypass, READY and every filter stay as they are. The `standby` and `powerup` benches now run with all
+four tolerances tightened (reltol 1e-4, abstol 1e-14, chgtol 1e-16, vntol 1e-8), which costs about three
+times the run time (standby at ss_cold: 13.8 min against 4.2 min). With them the standby bench reads
+wake_error_pct 0.0086% at ss_cold, where it read 0.150% at the default tolerances.
 
 **The power-up reference is now a frame long after start-up.** The bench stops the clock in the reset
 after the first frame, restarts it 0.54 ms after READY and ends two complete frames later, and
@@ -484,4 +485,28 @@ first_frame_error_pct compares the first frame with the last. post.py requires t
 least 0.5 ms after READY, the pause to fall in a reset after the first frame is read, and a whole frame
 to run between the pause and the reference. At the default tolerances this reference read 0.0987% at
 ss_cold (the dark pixel 0.85 mV above the first frame, and 0.48 mV from the frame before it), so the
-default tolerances cannot judge this row.
+default tolerances cannot judge this row. The circuit is unchanged, so the other benches stand (the
+circuit and their decks as at 77c6455): read_noise_uv 287.1 at tt and 291.4 at ss_hot, readout power_mw
+0.892 at tt, settle_ns 156.3 at tt and 183.9 at ss_hot.
+
+With the tight tolerances and the new reference (`powerup`, commit 7af5570, three runs at a time):
+
+| Corner | first_frame_error_pct | ready_us | reference_us (from READY) | run time |
+|---|---|---|---|---|
+| tt | 0.0074 | 57.8 | 568.9 | 8.5 min |
+| ss_cold | 0.031 | 35.5 | 569.1 | 7.8 min |
+| ss_hot | 0.0049 | 86.5 | 569.1 | 8.5 min |
+| ff_cold | 0.0070 | 40.4 | 569.3 | 8.2 min |
+| ff_hot | 0.0065 | 77.2 | 569.0 | 7.9 min |
+
+With the tight tolerances (`standby`, commit 7af5570; ss_cold from a copy of the same deck on commit
+77c6455's circuit, with the option line after the slice's include):
+
+| Corner | wake_error_pct | standby_ratio | ready_us (after SP) | run time |
+|---|---|---|---|---|
+| tt | 0.0084 | 0.01096 | 69.8 | 10.5 min |
+| ss_cold | 0.0086 | 0.01067 | 42.9 | 13.8 min |
+| ss_hot | 0.0052 | 0.01092 | 97.5 | 8.1 min |
+| ff_hot | 0.0036 | 0.01155 | 92.3 | 8.9 min |
+
+ff_cold has not been run with the tight tolerances yet, so wake_error stays in `signoff/pending`.
