@@ -522,3 +522,70 @@ with 12.8 pF), and neither did 160 more follower fingers switched in while RST1 
 dark level in place of the driver (another copy, tt) the far cluster still falls 41.7 mV at 500 nA and
 8.2 mV at 50 nA, so the line and the clusters alone miss the 20 mV row at N = 128. The dump charge has to
 be held in each cluster, or the dump switch opened onto a node already at VDUMP.
+
+## The drift after each start of the lines is the simulator's
+
+**VCM and VDI climb because the transient loses charge balance on them, not because anything pushes
+them.** We ran a development copy of the `standby` bench (it starts in standby, raises SP at 1 us and
+runs 300 us of frames after READY, saving the refs' inner nodes and the currents of the pseudo-diodes
+and bypass switches) at ss_cold on commit 77c6455. Over 14 frames VCM - V0 went from 0.070 to 0.419 mV
+and VDI - VDIR from -0.024 to 0.285 mV, as in the standby bench. Yet the drain, source and junction
+currents of XRM, XSSM, XRDI and XSSD averaged less than 1e-15 A after READY (-6e-17 A into VCM), where
+VCM's climb needs 7.6 pA on its 6 pF. The kit's nfet_01v8 and pfet_01v8 have no gate current
+(igcmod = igbmod = 0), and the pseudo-diode's forward conduction at -40 C needs a few hundred
+millivolts. The largest kick on VCM is 43 mV below V0 for about 80 ns, when CR closes after the
+saturated pixel's read and the OTA's input pair switches fully; it carries femtoamperes through the
+pseudo-diode. V0F and TOPRF, whose kicks are a few millivolts, do not climb. At ss_hot the climb is the
+same (VCM - V0 from 0.045 to 0.362 mV over 14 frames).
+
+The same deck with tighter tolerances holds both lines. At the default tolerances a node held by
+~1e12 Ohm keeps whatever charge error each large kick leaves, and the outputs also jitter by several
+tenths of a millivolt from frame to frame, which is 0.05 to 0.1% of full swing. Runs of the development
+deck at ss_cold, 14 frames, three runs at a time on shared cores:
+
+| Variant | VCM - V0 (mV) | VDI - VDIR (mV) | largest output move (mV) | frame to frame (mV) | run time |
+|---|---|---|---|---|---|
+| default tolerances | 0.070 to 0.419 | -0.024 to 0.285 | 1.27 | 0.64 | 6.5 min |
+| 12 pF on VCM, 4 pF on VDI | 0.036 to 0.161 | -0.024 to 0.146 | 0.86 | 0.99 | 6.1 min |
+| reltol 3e-4 | 0.071 to 0.285 | -0.024 to 0.221 | 0.66 | 0.38 | 9.5 min |
+| reltol 1e-4 | 0.071 to 0.140 | -0.024 to 0.133 | 0.27 | 0.14 | 12.5 min |
+| abstol 1e-14, chgtol 1e-16, vntol 1e-8 | 0.071 to 0.126 | -0.024 to 0.124 | 0.29 | 0.44 | 9.1 min |
+| all four tightened | 0.071 to 0.080 | -0.024 to -0.029 | 0.073 | 0.061 | 19.8 min |
+
+Larger capacitors only slow the climb and leave the jitter, so the circuit is not changed: the start-up
+bypass, READY and every filter stay as they are. The `standby` and `powerup` benches now run with all
+four tolerances tightened (reltol 1e-4, abstol 1e-14, chgtol 1e-16, vntol 1e-8), which costs about three
+times the run time (standby at ss_cold: 13.8 min against 4.2 min). With them the standby bench reads
+wake_error_pct 0.0086% at ss_cold, where it read 0.150% at the default tolerances.
+
+**The power-up reference is now a frame long after start-up.** The bench stops the clock in the reset
+after the first frame, restarts it 0.54 ms after READY and ends two complete frames later, and
+first_frame_error_pct compares the first frame with the last. post.py requires the reference to start at
+least 0.5 ms after READY, the pause to fall in a reset after the first frame is read, and a whole frame
+to run between the pause and the reference. At the default tolerances this reference read 0.0987% at
+ss_cold (the dark pixel 0.85 mV above the first frame, and 0.48 mV from the frame before it), so the
+default tolerances cannot judge this row. The circuit is unchanged, so the other benches stand (the
+circuit and their decks as at 77c6455): read_noise_uv 287.1 at tt and 291.4 at ss_hot, readout power_mw
+0.892 at tt, settle_ns 156.3 at tt and 183.9 at ss_hot.
+
+With the tight tolerances and the new reference (`powerup`, commit 7af5570, three runs at a time):
+
+| Corner | first_frame_error_pct | ready_us | reference_us (from READY) | run time |
+|---|---|---|---|---|
+| tt | 0.0074 | 57.8 | 568.9 | 8.5 min |
+| ss_cold | 0.031 | 35.5 | 569.1 | 7.8 min |
+| ss_hot | 0.0049 | 86.5 | 569.1 | 8.5 min |
+| ff_cold | 0.0070 | 40.4 | 569.3 | 8.2 min |
+| ff_hot | 0.0065 | 77.2 | 569.0 | 7.9 min |
+
+With the tight tolerances (`standby`, commit 7af5570; ss_cold from a copy of the same deck on commit
+77c6455's circuit, with the option line after the slice's include):
+
+| Corner | wake_error_pct | standby_ratio | ready_us (after SP) | run time |
+|---|---|---|---|---|
+| tt | 0.0084 | 0.01096 | 69.8 | 10.5 min |
+| ss_cold | 0.0086 | 0.01067 | 42.9 | 13.8 min |
+| ss_hot | 0.0052 | 0.01092 | 97.5 | 8.1 min |
+| ff_hot | 0.0036 | 0.01155 | 92.3 | 8.9 min |
+
+ff_cold has not been run with the tight tolerances yet, so wake_error stays in `signoff/pending`.
