@@ -11,7 +11,6 @@ import json
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import tomllib
 
@@ -96,7 +95,8 @@ def netlist_kind(bench):
     """What a bench's figure was simulated on."""
     if "command" in bench:
         return {"sequencer": "RTL (Icarus Verilog)", "flow": "routed layout (OpenROAD)",
-                "model": "model fitted to block runs"}.get(bench["name"], "command")
+                "model": "model fitted to block runs of the extracted cluster core and schematic others",
+                "array": "extracted cluster core and 127 copies of it, schematic others"}.get(bench["name"], "command")
     text = deck_text(bench["deck"]).replace("\n+", " ")
     if not re.search(r"^\s*x\S*\s.*\s(cluster|cluster_core)\s*$", text, flags=re.M | re.I):
         return "schematic"
@@ -117,11 +117,12 @@ def waves(bench, corner, fname):
 
 
 def commit():
-    head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                          capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True, check=True).stdout.strip()
-    return head + (" with changes not committed" if dirty else "")
+    """The commit that the run simulated, as the model bench recorded it in that run."""
+    path = RUNS / "clustershare" / "spec" / "model" / "tt" / "model.json"
+    need(path.is_file(), f"{path} is missing")
+    found = json.loads(path.read_text()).get("commit", "")
+    need(re.fullmatch(r"[0-9a-f]{7,40}( with changes not committed)?", found), f"{path}: no commit recorded")
+    return found
 
 
 # ---- plots ---------------------------------------------------------------------------------------------
@@ -417,6 +418,9 @@ def main():
     worst_noise = max(noise_data.values(), key=lambda d: d["read_noise_uv"])["read_noise_uv"]
 
     fault_table = faults(cluster_rep) + faults(slice_rep)
+    need("array_reset_error" in slice_rows and "array_dump_sag" in slice_rows, "no array figures in the run")
+    reset = [v for _, v, _ in slice_rows["array_reset_error"]]
+    sag = [v for _, v, _ in slice_rows["array_dump_sag"]]
     doc = f"""<!-- {STAMP} -->
 # Clustershare datasheet
 
@@ -494,6 +498,18 @@ Planted faults, each a patch applied to a copy of the project, and the row that 
 | Fault | Caught | Result |
 |---|---|---|
 """ + "\n".join(fault_table) + f"""
+
+## In a column
+
+The column lines are benched for 128 clusters (a 256-row column), with the read cluster at their far end.
+The `array` bench runs the slice with 127 more clusters on the same lines and controls, every pixel dark,
+then at 500 nA, then at 50 nA. The dump line holds: VDUMP at the far cluster stays within
+{min(sag):.1f} to {max(sag):.1f} mV of its dark level over the corners (budget 20 mV). The reset level does not: INT ends a
+lit reset {min(reset):.2f} to {max(reset):.2f} mV away from its dark level (budget 0.2 mV). About 0.6 mV of that at
+500 nA is set in the cluster itself, where the pixel that joins INT in the second reset half cycle draws
+its photocurrent through RST1, so no column of two or more clusters meets the 0.2 mV budget at 500 nA
+whatever drives VRST (doc/design-notes.md has the figures for smaller columns). The slice is therefore
+specified for one cluster on its lines; a column needs the open item on the reset level closed first.
 
 ## Curves
 

@@ -3,13 +3,18 @@ Design review
 
 This table keeps every finding raised against the Clustershare plan and its first cut. R1 to R14 come from
 the review of the plan, R15 to R21 from the review of the revised plan and the first cut's netlists, C1 to
-C4 from the review of the first cut's benches, and V1 to V5 from the review of the drawn cluster and the
+C4 from the review of the first cut's benches, V1 to V5 from the review of the drawn cluster and the
 column stage's repairs (the changes to the plan that they made: the split cluster, the PMOS-only
-bottom-side transfer switch, the flipped sample capacitors, the column lines and the VREF replica). Each row gives the failing case, its severity, the fix
-(or why there is none) and the bench, run or test that covers it, with its result.
+bottom-side transfer switch, the flipped sample capacitors, the column lines and the VREF replica), and
+S1 to S5 from the reset test, the model and the start-up, standby and array benches. Each row gives the
+failing case, its severity, the fix (or why there is none) and the bench, run or test that covers it,
+with its result.
 
-Results are from the sign-off run named in the README's results table (``make test`` on commit e9e7d2d:
-``signoff run signoff/cluster.toml`` and ``signoff run signoff/clustershare.toml``), on the extracted
+Results are from the sign-off run of commit e9e7d2d (``make test``: ``signoff run signoff/cluster.toml``
+and ``signoff run signoff/clustershare.toml``) unless the row names another. Rows R16 to R18, R20 and S1 to
+S5 are from the run of commit 32d79b0, whose whole table is in the README; its figures for the older rows
+differ from those below by under 10% (capacity 7.49 to 9.15 Me-, read noise 275.6 to
+293.5 uV, offset sigma 4.62 mV), except the power (V4). Figures are on the extracted
 cluster core and at all five corners unless a row names fewer. Severity is high where a binding row or the function is
 lost, medium where a project row, a budget or a later use is at risk, and low where only a stretch row or
 a document is.
@@ -95,16 +100,26 @@ a document is.
    * - R16. The sequencer runs before the reference lines have started; the first frame under FVAL is off by
        ~6%.
      - high
-     - Not fixed yet: READY from refs, and the sequencer's hold until it.
-     - Pending (startup, power-up): the powerup bench is not built.
+     - refs gives READY (its start-up node, buffered), and the sequencer holds every pixel in reset and dump
+       while READY is low, then for its wake count. READY rises 35 to 87 us after the supply is up.
+     - ``powerup`` (supply from 0 V over 40 us, the bench's own power-on reset, the first frame under FVAL
+       against a frame 0.57 ms after READY; row startup): missed at ff_cold (0.1105%) and ff_hot (0.1135%), 0.0014 to 0.069% elsewhere (row 0.1%), since the column drivers came in; 0.0049 to 0.031% at every corner before them (powerup, commit 0bf97a1). Pending (startup), cause not found. ``make seqbench``: the testbench holds
+       READY low from reset and mid-frame (seq_failures 0).
    * - R17. A long standby at 85 C lets the filtered lines droop, and the wake hold cannot restore them.
      - medium
-     - Not fixed yet: re-arm the start-up bypass at wake.
-     - Pending (standby-long): the standby bench holds SP low for 55 us only.
+     - Standby discharges the start-up ramp, so the filters are bypassed through standby and for 43 to 98 us
+       after the wake, and READY holds the sequencer meanwhile.
+     - ``standby`` (SP low for 1001 us, the clock stopped through standby; row wake_error at every corner):
+       missed at ff_cold (0.1099%) and ff_hot (0.1105%), 0.0045 to 0.091% elsewhere (row 0.1%), since the column drivers came in. Pending (wake_error), cause not found; standby_ratio 0.0105 to 0.0115 (row 0.008 to 0.012, met).
    * - R18. The reset and dump drivers serve one cluster, but a column holds 128.
      - high
-     - Not fixed yet: drive VRST and VDUMP for the column, or state the largest N.
-     - Pending (array-read): no array bench yet.
+     - VRST and VDUMP are driven by a new block at the column's foot (column_drivers): VRST push-pull with
+       nine times its output width switched in while RST1 is high, VDUMP a regulated native follower. The
+       reset level keeps a floor in the cluster itself (the pixel joining INT in the second reset half
+       cycle draws its photocurrent through RST1), so no column of two or more clusters meets 0.2 mV at
+       500 nA; the fix needs the cluster, its layout and the sequencer.
+     - ``array`` (N = 128, every pixel dark, 500 nA, 50 nA): dump_sag_mv 7.4 to 16.6 mV (row 20 mV, met);
+       reset_error_mv 3.44 to 10.5 mV at 500 nA over the corners (row 0.2 mV, missed, pending with its reason).
    * - R19. The column lines are about twice the benched 1.3 pF.
      - medium
      - The first drawing gave 4.05 pF on CBUS and 14.1 pF on the VREF line (368 ns of settling at ss_hot).
@@ -113,8 +128,12 @@ a document is.
      - ``settling``, ``loop`` and ``noise`` with 1.6 and 14.5 pF: met, settle_ns 129.8 to 183.9 ns (stretch 200 ns met), pm_deg 89.0 to 89.8 deg, pm_reset_deg >= 66.6 deg, read noise <= 291.5 uV.
    * - R20. The model's plan leaves out the dark level, and a model fault could not be caught.
      - medium
-     - Not fixed yet: the model is not built.
-     - Pending (model, model_agreement, fault-model).
+     - The model (model/) fits the dark level (RST1's charge, the BP and CR pedestals) from a
+       cluster-and-column block run, carries V_det / R_d in the integrated charge and the DI's gm, and prints
+       its own capacity and gain ratio, which project rows hold. The planted fault swaps RST2 and RST2B at the
+       core's instance (a mistyped Cint2 in the drawn cell did not extract: doc/design-notes.md).
+     - ``model`` at tt: error_pct_fs 0.054% (row 1%), capacity_me 8.25 Me- (row >= 4.0), cg_ratio 1.971 (row 1.8 to 2.2).
+       Fault rst2_ports_swapped: caught by model_gain_ratio (0.508 at tt), model_agreement met under it.
    * - R21. The benches idealised what drives and loads the blocks.
      - medium
      - Every sequencer output and the clock reach the slice through a driver's resistance and its line's
@@ -163,9 +182,48 @@ a document is.
      - medium
      - None yet: the row (1.0 mW at tt) is met; the VREF replica's current is kept and the budget is
        listed open.
-     - ``readout`` power_mw at tt (row slice_power): met, 0.881 mW (row <= 1.0 mW). Pending (power-budget).
+     - ``readout`` power_mw at tt (row slice_power): met, 0.881 mW (row <= 1.0 mW); 0.934 mW with the column
+       drivers (run of commit 32d79b0). Pending (power-budget).
    * - V5. Magic's extraction counts the met4-over-met3 overlap through each MIM's capm (32 fF between Tk and
        Bk), which makes the column's static gain read +3 to +4% and C_high ~4% high.
      - low
      - Met4 covers each MIM only where its via3 needs it, which shrinks the counted overlap (3.4 to 3.6 fF between each sample capacitor's plates, 32 fF before).
      - ``settling`` static_error_pct and ``cluster_cap`` on the extraction: static_error_pct -0.11 to +0.15%; cluster_c_high 1.47 to 1.85 pF.
+   * - S1. TINT = 255 never sampled: the slot of 3 + 2 TINT half cycles is 513 long, and the 9-bit count
+       and length wrapped to 1, so no pixel joined INT.
+     - medium
+     - The half-cycle count and the slot length are 10 bits wide in rtl/sequencer.sv.
+     - ``sequencer`` reset test (TINT 0, 1, 3, 254 and 255 among its cases; row sequencer_reset):
+       met, unknown_outputs 0 over 10029 clock edges; the testbench (row sequencer_bench): met, seq_failures 0.
+   * - S2. At ngspice's default tolerances the transient keeps a charge error at every large kick on the
+       filtered reference nodes (~1e12 Ohm): VCM and VDI climbed ~0.025 mV a frame and the outputs jumped
+       0.3 to 0.6 mV from frame to frame (standby at ss_cold read 0.150%).
+     - medium
+     - The standby and powerup benches, which judge frames hundreds of microseconds apart, run with reltol
+       1e-4, abstol 1e-14, chgtol 1e-16 and vntol 1e-8 (about three times the run time). The circuit is
+       unchanged: no current into the nodes was found (under 1 fA through every device on them).
+     - ``standby`` and ``powerup`` at tight tolerances: wake_error missed at ff_cold (0.1099%) and ff_hot (0.1105%), 0.0045 to 0.091% elsewhere (row 0.1%), since the column drivers came in. Pending (wake_error), cause not found, startup missed at ff_cold (0.1105%) and ff_hot (0.1135%), 0.0014 to 0.069% elsewhere (row 0.1%), since the column drivers came in; 0.0049 to 0.031% at every corner before them (powerup, commit 0bf97a1). Pending (startup), cause not found. The other
+       system benches judge frames within 200 us of each other at the default tolerances.
+   * - S3. The powerup bench judged the first frame against its third, 80 us after READY, which the
+       lines had not yet settled to.
+     - medium
+     - The clock stops in a reset after the first frame and restarts 0.54 ms after READY; the reference is
+       the last frame, about 0.57 ms after READY, and post.py requires at least 0.5 ms.
+     - ``powerup`` (row startup): missed at ff_cold (0.1105%) and ff_hot (0.1135%), 0.0014 to 0.069% elsewhere (row 0.1%), since the column drivers came in; 0.0049 to 0.031% at every corner before them (powerup, commit 0bf97a1). Pending (startup), cause not found.
+   * - S4. ngspice applies m on a subcircuit instance only to the devices directly in that subcircuit, so
+       a cluster instance with m = 127 simulated one cluster.
+     - medium
+     - The array bench is a command bench that writes copies of the run's extracted core and logic with
+       every device's m and every capacitor multiplied by 127.
+     - ``array`` (N = 128): the dump sag with the one-cluster follower was 295 mV at tt, which only the
+       multiplied copies show; with the column drivers 7.4 to 16.6 mV.
+   * - S5. The system benches start from an operating point in which the start-up bypass is already open,
+       CR is open and the OTA's output sits at its rail, and the sequencer's bridges hold every control line
+       at VDD/2. At ss_cold the first CR lifts VCM by 24 mV, which its filter then holds, and the first
+       edges pumped VDI by 3.7 mV at tt.
+     - medium
+     - The standby and powerup benches start with a start-up of the lines (standby from SP low, powerup
+       from 0 V); the others still start from the operating point, and their figures at ss_cold carry a
+       dark level some tens of millivolts off. The model, which judges absolute levels, is held at tt.
+     - ``model`` at ss_cold (error_pct_fs 4.9%, not a row there; doc/design-notes.md). Pending
+       (bench-start).

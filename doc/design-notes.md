@@ -348,10 +348,12 @@ start-up node STUP through two inverters, so READY rises after the bypass switch
 up through column and slice to the sequencer's READY input. The `powerup` bench raises VDD and IREF from
 0 V over 40 us, releases RST_N from its own power-on reset (an RC on VDD and a comparator at 90%), and
 drives the sequencer's outputs at a level that follows the rising supply, so no bridge lifts a gate above
-VDD. READY comes 35 to 87 us after the supply is up, and the first frame under FVAL is within 0.04% of
-full swing of the run's third frame at every corner.
+VDD. READY comes 35 to 87 us after the supply is up. In this first version the first frame under FVAL
+was judged against the run's third frame (within 0.04% of full swing at every corner); the reference is
+now a frame at least 0.5 ms after READY, and both benches run at tight tolerances (see "The drift after
+each start of the lines is the simulator's" below, which has the present figures).
 
-Commit f4b8254, three runs at a time on shared cores:
+Commit f4b8254, default tolerances, three runs at a time on shared cores:
 
 | Corner | powerup first_frame_error_pct | ready_us (from 99% supply) | standby wake_error_pct | standby_ratio | ready_us (after SP) |
 |---|---|---|---|---|---|
