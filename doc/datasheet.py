@@ -150,7 +150,6 @@ def plot_timing():
     t0, t1 = s["ts"] - 1.25e-6, s["ct1"] + 1.5e-6
     m = (run.t >= t0) & (run.t <= t1)
     t = (run.t[m] - t0) * 1e6
-    plt, fig, axes = None, None, None
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -200,7 +199,6 @@ def plot_settling():
     final = post.at(run.t, run.w["out"], s["ct1"] - 1e-9)
     start = post.at(run.t, run.w["out"], s["ct0"])
     band = 1e-3 * abs(final - start)
-    plt, fig, (ax, zoom) = None, None, (None, None)
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
