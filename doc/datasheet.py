@@ -419,6 +419,27 @@ def main():
     need("array_reset_error" in slice_rows and "array_dump_sag" in slice_rows, "no array figures in the run")
     reset = [v for _, v, _ in slice_rows["array_reset_error"]]
     sag = [v for _, v, _ in slice_rows["array_dump_sag"]]
+    # The column paragraph follows the two rows' verdicts in the report.
+    row_status = {i["name"]: i["status"] for i in slice_rep["checks"]["spec"]["items"]}
+    need("array_reset_error" in row_status and "array_dump_sag" in row_status, "no array verdicts in the run")
+    sag_met = row_status["array_dump_sag"] == "pass"
+    reset_met = row_status["array_reset_error"] == "pass"
+    column_paragraph = (
+        f"The dump line {'holds' if sag_met else 'does not hold'}: VDUMP at the far cluster stays within "
+        f"{min(sag):.1f} to {max(sag):.1f} mV of its dark level over the corners (budget 20 mV). The reset level "
+        f"{'holds too' if reset_met else 'does not'}: INT ends a lit reset {min(reset):.2f} to "
+        f"{max(reset):.2f} mV away from its dark level (budget 0.2 mV).")
+    if not reset_met:
+        column_paragraph += (
+            " About 0.6 mV of that at 500 nA is set in the cluster itself, where the pixel that joins INT in the"
+            " second reset half cycle draws its photocurrent through RST1, so no column of two or more clusters"
+            " meets the 0.2 mV budget at 500 nA whatever drives VRST (doc/design-notes.md has the figures for"
+            " smaller columns).")
+    if reset_met and sag_met:
+        column_paragraph += " The slice is specified for a column of 128 clusters on its lines."
+    else:
+        column_paragraph += (" The slice is therefore specified for one cluster on its lines; a column needs"
+                             " the open items on these rows closed first.")
     doc = f"""<!-- {STAMP} -->
 # Clustershare datasheet
 
@@ -501,13 +522,7 @@ Planted faults, each a patch applied to a copy of the project, and the row that 
 
 The column lines are benched for 128 clusters (a 256-row column), with the read cluster at their far end.
 The `array` bench runs the slice with 127 more clusters on the same lines and controls, every pixel dark,
-then at 500 nA, then at 50 nA. The dump line holds: VDUMP at the far cluster stays within
-{min(sag):.1f} to {max(sag):.1f} mV of its dark level over the corners (budget 20 mV). The reset level does not: INT ends a
-lit reset {min(reset):.2f} to {max(reset):.2f} mV away from its dark level (budget 0.2 mV). About 0.6 mV of that at
-500 nA is set in the cluster itself, where the pixel that joins INT in the second reset half cycle draws
-its photocurrent through RST1, so no column of two or more clusters meets the 0.2 mV budget at 500 nA
-whatever drives VRST (doc/design-notes.md has the figures for smaller columns). The slice is therefore
-specified for one cluster on its lines; a column needs the open item on the reset level closed first.
+then at 500 nA, then at 50 nA. {column_paragraph}
 
 ## Curves
 

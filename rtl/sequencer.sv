@@ -3,6 +3,9 @@
 // reset and the next pixel joined half a cycle apart each, while the column reads the sample with CR, a gap
 // and CT. RANGE and TINT are latched at each frame start. Reset, standby, or the reference lines not yet
 // ready (READY low) hold every pixel in reset and dump; the hold ends a wake count after all three are gone.
+// Through that wake count no pixel is on INT and RST1 keeps the frame's rhythm, phased so that the first
+// frame's reset is the next in it: the column drivers' boost, on while RST1 is, then has the same history
+// before that reset as before any other (the reset level at a reset's end depends on it).
 // Each output is the XOR of a rising-edge and a falling-edge flop, so outputs change on both clock edges
 // without glitches.
 `timescale 1ns / 1ps
@@ -68,6 +71,11 @@ module sequencer #(
     logic        fval_q;        // FVAL for the half cycle that starts at this rising edge
 
     wire [9:0] slot_len = 10'd3 + {tint_q < 8'd2 ? 8'd2 : tint_q, 1'b0};
+    // The wake count's rhythm: the count lasts 2*WAKE_CYCLES half cycles and the first frame starts at h = 1,
+    // so the count starts at h = (1 - 2*WAKE_CYCLES) mod L, with L from TINT as it is at the count's start.
+    wire [9:0] len_in  = 10'd3 + {TINT < 8'd2 ? 8'd2 : TINT, 1'b0};
+    wire [9:0] lead    = 10'(2 * WAKE_CYCLES - 1) % len_in;
+    wire [9:0] h_count = (lead == 10'd0) ? 10'd0 : len_in - lead;
 
     function automatic half_t next_half(input half_t x, input logic [9:0] len);
         next_half = x;
@@ -105,6 +113,14 @@ module sequencer #(
         return o;
     endfunction
 
+    // The wake count's outputs: the hold, with RST1 as a slot's (half cycles 1 and 2)
+    function automatic logic [NOUT-1:0] waking(input half_t x);
+        logic [NOUT-1:0] o;
+        o = HOLD;
+        o[O_RST1] = (x.h == 10'd1) || (x.h == 10'd2);
+        return o;
+    endfunction
+
     half_t s1, s2;
     logic  wraps, latch_now, fval_s1, fval_s2;
     logic [NOUT-1:0] v0, v1;
@@ -120,6 +136,9 @@ module sequencer #(
         if (run) begin
             v0 = outputs(s,  rng_q, latch_now ? rng_q : rng_last, fval_q);
             v1 = outputs(s1, rng_q, latch_now ? rng_q : rng_last, fval_s1);
+        end else if (sp_sync && ready_sync) begin   // the wake count runs at this edge
+            v0 = waking(s);
+            v1 = waking(s1);
         end else begin
             v0 = HOLD;
             v1 = HOLD;
@@ -142,7 +161,11 @@ module sequencer #(
             wake   <= 6'(WAKE_CYCLES - 1);
             good   <= 1'b0;
             fval_q <= 1'b0;
+            s.p    <= 2'd0;                       // the wake count's rhythm, phased to the first frame
+            s.h    <= h_count;
+            tint_q <= TINT;
         end else if (!run) begin                  // wake hold, then restart at pixel 1 (R9)
+            s <= s2;                              // RST1's rhythm through the count
             if (wake == 6'd0) begin
                 run      <= 1'b1;
                 s.p      <= 2'd0;                 // h = 1: reset on; pixel 1 joins INT at h = 2

@@ -9,6 +9,10 @@
 //   FVAL  rises at the end of the transfer of pixel 1 of the first frame after a wake
 //   R9  SP low holds every pixel in reset and dump at once; after SP rises the hold lasts the wake time
 //   R16 READY low holds as SP low does, from reset and mid-frame; the hold ends the wake time after it rises
+//   R16 through the wake count no pixel joins INT and RST1 keeps the slot's rhythm: the first frame's reset
+//       follows RST1 open for 1 + 2*TINT half cycles (all of the count when that is longer), after a reset
+//       of two half cycles where the count leaves room for one. A second instance with the product's 40-clock
+//       count and TINT = 3 checks the rhythm; the first (6 clocks, TINT 6 and 9) the whole-count case.
 `timescale 1ns / 1ps
 module sequencer_tb;
     localparam real HALF = 250.0;
@@ -18,6 +22,9 @@ module sequencer_tb;
     sequencer #(.WAKE_CYCLES(6)) dut (clk, rst_n, range_in, sp, ready, tint, rst1, rst2, s1, s2, s3, s4,
                                       vsh1, vsh2, sw, cr, ct, fval);
     always #(HALF) clk = ~clk;
+    wire w_rst1, w_rst2, w_s1, w_s2, w_s3, w_s4, w_vsh1, w_vsh2, w_sw, w_cr, w_ct, w_fval;
+    sequencer #(.WAKE_CYCLES(40)) dut_w (clk, rst_n, range_in, sp, ready, 8'd3, w_rst1, w_rst2, w_s1, w_s2,
+                                         w_s3, w_s4, w_vsh1, w_vsh2, w_sw, w_cr, w_ct, w_fval);
 
     int checks = 0, failures = 0;
     task automatic check(input bit ok, input string what);
@@ -115,6 +122,41 @@ module sequencer_tb;
         check(s1, "the frame after a wake does not start at pixel 1");
         check($realtime - t_release >= 6 * 2 * HALF, "the wake hold is shorter than its 6 clocks");
     end
+
+    // R16 wake rhythm, in both instances: the RST1 low time and the reset before the first join after a wake
+    task automatic wake_rhythm(input realtime rise, input realtime low, input realtime high_before,
+                               input realtime expect_low, input bit expect_pulse, input string who);
+        check($realtime - rise > HALF - 1 && $realtime - rise < HALF + 1,
+              {who, ": the first frame's reset does not rise half a cycle before its pixel joins"});
+        check(low > expect_low - 1 && low < expect_low + 1,
+              {who, ": RST1 is not open for the slot's low time before the first frame's reset"});
+        if (expect_pulse)
+            check(high_before > 2 * HALF - 1 && high_before < 2 * HALF + 1,
+                  {who, ": the reset before that low time is not two half cycles"});
+    endtask
+    realtime a_fall = -1, a_rise = -1, a_low = -1, a_high = -1, w_fall = -1, w_rise = -1, w_low = -1, w_high = -1;
+    bit a_wait = 0, w_wait = 0;
+    int a_tint = 0;
+    always @(negedge rst1) begin a_fall = $realtime; a_high = $realtime - a_rise; end
+    always @(posedge rst1) begin a_rise = $realtime; a_low = $realtime - a_fall; end
+    always @(negedge w_rst1) begin w_fall = $realtime; w_high = $realtime - w_rise; end
+    always @(posedge w_rst1) begin w_rise = $realtime; w_low = $realtime - w_fall; end
+    always @(posedge sp or posedge ready) if (sp && ready) begin a_wait = 1; w_wait = 1; end
+    always @(negedge sp or negedge ready) begin a_wait = 0; w_wait = 0; end
+    always @(posedge s1 or posedge s2 or posedge s3 or posedge s4) if (a_wait) begin
+        a_wait = 0;
+        a_tint = dut.tint_q < 2 ? 2 : dut.tint_q;
+        wake_rhythm(a_rise, a_low, a_high, (2 * a_tint + 1 < 12 ? 2 * a_tint + 1 : 12) * HALF, 0, "6-clock count");
+    end
+    always @(posedge w_s1 or posedge w_s2 or posedge w_s3 or posedge w_s4) if (w_wait) begin
+        w_wait = 0;
+        wake_rhythm(w_rise, w_low, w_high, 7 * HALF, 1, "40-clock count");
+    end
+    // outputs lag the state by up to a clock: a join within a clock of run falling is the frame's last
+    realtime w_run_fell = -1;
+    always @(negedge dut_w.run) w_run_fell = $realtime;
+    always @(posedge w_s1 or posedge w_s2 or posedge w_s3 or posedge w_s4)
+        check(dut_w.run || $realtime - w_run_fell <= 2 * HALF + 1, "a pixel joins INT in the hold or the wake count");
 
     initial begin
         #(3 * HALF) rst_n = 1;

@@ -68,7 +68,10 @@ cycle, CT one half cycle; the output then holds until the next CR. Pixels 1 and 
 - SP = 0 (standby) holds every pixel in reset and dump at 1/100 of the bias current. Standby also re-arms
   the reference lines' start-up: their filters are bypassed through standby and for 43 to 98 us after SP
   rises, and READY stays low meanwhile. The sequencer holds while SP or READY is low (or RST_N), then for
-  40 more clocks (20 us), restarts at pixel 1 and raises FVAL with the first good output.
+  40 more clocks (20 us), restarts at pixel 1 and raises FVAL with the first good output. Through those 40
+  clocks no pixel is on INT, and RST1 already keeps the slot's rhythm (two half cycles closed a slot),
+  phased so that the first frame's reset is the next in it: the column drivers' boost, which is on while
+  RST1 is, then meets the first frame's reset with the history it has before every other.
 - After power-up READY rises 35 to 87 us after the supply is up (the `powerup` bench); the sequencer
   holds until then in the same way. The clock may be stopped during standby and until READY rises (the
   `standby` bench stops it).

@@ -591,3 +591,37 @@ With the tight tolerances (`standby`, commit 7af5570; ss_cold from a copy of the
 | ff_hot | 0.0036 | 0.01155 | 92.3 | 8.9 min |
 
 ff_cold has not been run with the tight tolerances yet, so wake_error stays in `signoff/pending`.
+
+## The first frame after a hold: the drivers' boost history
+
+**startup and wake_error missed at ff_cold and ff_hot once the column drivers came in** (0.1105 and 0.1135%;
+0.1099 and 0.1105%; `make test`, commit 32d79b0). In both benches only the first read under FVAL was off:
+pixel 1 of the first frame, 0.86 to 0.93 mV below its steady value at the two fast corners, and the rest
+of the frame within 0.1 mV. The `powerup` bench at ff_hot on commit 8fd90e1, with the drivers' nodes
+saved as well, showed why. VRST at the end of the first frame's reset was 1.06964 V, against 1.0704 V at
+every later reset; G was 1.9 mV higher and GP 5.4 mV lower than at a later reset's end.
+
+*Cause.* The boost (EN = RST1 and SP and READY) switches 180 output fingers in by their drains. Each
+switch-on kicks GP by about +23 mV and moves G through the replica loop, which takes several
+microseconds to settle. A normal reset lasts two half cycles (0.5 us), so it ends with part of that kick
+still on G and GP. The first frame's reset, though, ended a 20 us wake hold in which RST1, and so the
+boost, had been on throughout, with G and GP settled. The reset level at a reset's end therefore
+depended on how long the boost had been on, and the first frame's pixel 1 was reset to a level 0.8 mV
+away from every later one. A deck of bias, refs and column_drivers alone (not kept in the project)
+showed that this difference changes sign over the corners. At TINT 8 and the present 0.23 pF
+compensation it was -0.92 mV at ff_hot, -0.99 at ff_cold, +0.87 at ss_hot, +1.0 at ss_cold and +0.1 at
+tt (ss lies within the row only because its swing is larger). So no compensation capacitance nulls it at
+every corner: 7 x 7 um nulls ff_hot and leaves -1.46 mV at ff_cold. Faster gate nodes (G and GP 4 to 9
+times smaller, twice the amplifier's tail) removed the memory between resets but made the first reset
+worse (0.06 to 2.0 mV), because the larger kick then has as little time to settle in 0.5 us.
+
+*Fix.* In the sequencer: through the wake count (the 40 clocks after SP, READY and RST_N are all
+high), no pixel is on INT and RST1 keeps the slot's rhythm, two half cycles closed a slot. The rhythm's
+phase is set when the count starts, h = (1 - 2 x 40) mod L, so the first frame's reset is the next in it.
+The drivers then meet the first frame's reset with the history that they have before any other reset.
+The same block-alone deck, with 20 us of that rhythm after a long hold, gave the first reset's level
+within 0.001 mV of the steady one at all five corners, at TINT 8 and at TINT 2. A fixed low time before the
+first reset without the rhythm is not enough: after a long hold, RST1 open for the slot's low time alone
+left 0.58 to 0.84 mV at TINT 2 (ff_hot, ss_hot), because G remembers several slots. The testbench
+checks the rhythm on a second instance with the 40-clock count and TINT 3, and fails on the previous
+RTL. The flow on the new RTL: setup slack 22.855 ns, hold slack 0.107 ns, no route violation (`make flow`).
