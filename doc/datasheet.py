@@ -11,6 +11,7 @@ import json
 import os
 import pathlib
 import re
+import textwrap
 import sys
 import tomllib
 
@@ -522,7 +523,7 @@ Planted faults, each a patch applied to a copy of the project, and the row that 
 
 The column lines are benched for 128 clusters (a 256-row column), with the read cluster at their far end.
 The `array` bench runs the slice with 127 more clusters on the same lines and controls, every pixel dark,
-then at 500 nA, then at 50 nA. {column_paragraph}
+{textwrap.fill("then at 500 nA, then at 50 nA. " + column_paragraph, 107, initial_indent=" " * 10)[10:]}
 
 ## Curves
 

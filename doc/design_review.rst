@@ -6,13 +6,13 @@ the review of the plan, R15 to R21 from the review of the revised plan and the f
 C4 from the review of the first cut's benches, V1 to V5 from the review of the drawn cluster and the
 column stage's repairs (the changes to the plan that they made: the split cluster, the PMOS-only
 bottom-side transfer switch, the flipped sample capacitors, the column lines and the VREF replica), and
-S1 to S5 from the reset test, the model and the start-up, standby and array benches. Each row gives the
+S1 to S6 from the reset test, the model and the start-up, standby and array benches. Each row gives the
 failing case, its severity, the fix (or why there is none) and the bench, run or test that covers it,
 with its result.
 
 Results are from the sign-off run of commit e9e7d2d (``make test``: ``signoff run signoff/cluster.toml``
 and ``signoff run signoff/clustershare.toml``) unless the row names another. Rows R16 to R18, R20 and S1 to
-S5 are from the run of commit 32d79b0, whose whole table is in the README; its figures for the older rows
+S6 are from the run of commit b489f52, whose whole table is in the README; its figures for the older rows
 differ from those below by under 10% (capacity 7.49 to 9.15 Me-, read noise 275.6 to
 293.5 uV, offset sigma 4.62 mV), except the power (V4). Figures are on the extracted
 cluster core and at all five corners unless a row names fewer. Severity is high where a binding row or the function is
@@ -101,16 +101,17 @@ a document is.
        ~6%.
      - high
      - refs gives READY (its start-up node, buffered), and the sequencer holds every pixel in reset and dump
-       while READY is low, then for its wake count. READY rises 35 to 87 us after the supply is up.
+       while READY is low, then for its wake count, through which RST1 keeps the slot's rhythm (S6). READY
+       rises 35 to 87 us after the supply is up.
      - ``powerup`` (supply from 0 V over 40 us, the bench's own power-on reset, the first frame under FVAL
-       against a frame 0.57 ms after READY; row startup): missed at ff_cold (0.1105%) and ff_hot (0.1135%), 0.0014 to 0.069% elsewhere (row 0.1%), since the column drivers came in; 0.0049 to 0.031% at every corner before them (powerup, commit 0bf97a1). Pending (startup), cause not found. ``make seqbench``: the testbench holds
-       READY low from reset and mid-frame (seq_failures 0).
+       against a frame 0.57 ms after READY; row startup): met, 0.0077 to 0.034% (row 0.1%). ``make seqbench``:
+       the testbench holds READY low from reset and mid-frame (seq_failures 0).
    * - R17. A long standby at 85 C lets the filtered lines droop, and the wake hold cannot restore them.
      - medium
      - Standby discharges the start-up ramp, so the filters are bypassed through standby and for 43 to 98 us
        after the wake, and READY holds the sequencer meanwhile.
      - ``standby`` (SP low for 1001 us, the clock stopped through standby; row wake_error at every corner):
-       missed at ff_cold (0.1099%) and ff_hot (0.1105%), 0.0045 to 0.091% elsewhere (row 0.1%), since the column drivers came in. Pending (wake_error), cause not found; standby_ratio 0.0105 to 0.0115 (row 0.008 to 0.012, met).
+       met, 0.0056 to 0.012% (row 0.1%); standby_ratio 0.0105 to 0.0115 (row 0.008 to 0.012, met).
    * - R18. The reset and dump drivers serve one cluster, but a column holds 128.
      - high
      - VRST and VDUMP are driven by a new block at the column's foot (column_drivers): VRST push-pull with
@@ -202,14 +203,15 @@ a document is.
      - The standby and powerup benches, which judge frames hundreds of microseconds apart, run with reltol
        1e-4, abstol 1e-14, chgtol 1e-16 and vntol 1e-8 (about three times the run time). The circuit is
        unchanged: no current into the nodes was found (under 1 fA through every device on them).
-     - ``standby`` and ``powerup`` at tight tolerances: wake_error missed at ff_cold (0.1099%) and ff_hot (0.1105%), 0.0045 to 0.091% elsewhere (row 0.1%), since the column drivers came in. Pending (wake_error), cause not found, startup missed at ff_cold (0.1105%) and ff_hot (0.1135%), 0.0014 to 0.069% elsewhere (row 0.1%), since the column drivers came in; 0.0049 to 0.031% at every corner before them (powerup, commit 0bf97a1). Pending (startup), cause not found. The other
-       system benches judge frames within 200 us of each other at the default tolerances.
+     - ``standby`` and ``powerup`` at tight tolerances: wake_error 0.0056 to 0.012%, startup 0.0077 to 0.034%
+       (row 0.1%, both met). The other system benches judge frames within 200 us of each other at the
+       default tolerances.
    * - S3. The powerup bench judged the first frame against its third, 80 us after READY, which the
        lines had not yet settled to.
      - medium
      - The clock stops in a reset after the first frame and restarts 0.54 ms after READY; the reference is
        the last frame, about 0.57 ms after READY, and post.py requires at least 0.5 ms.
-     - ``powerup`` (row startup): missed at ff_cold (0.1105%) and ff_hot (0.1135%), 0.0014 to 0.069% elsewhere (row 0.1%), since the column drivers came in; 0.0049 to 0.031% at every corner before them (powerup, commit 0bf97a1). Pending (startup), cause not found.
+     - ``powerup`` (row startup): met, 0.0077 to 0.034%; reference_us 568.9 to 569.3.
    * - S4. ngspice applies m on a subcircuit instance only to the devices directly in that subcircuit, so
        a cluster instance with m = 127 simulated one cluster.
      - medium
@@ -227,3 +229,15 @@ a document is.
        dark level some tens of millivolts off. The model, which judges absolute levels, is held at tt.
      - ``model`` at ss_cold (error_pct_fs 4.9%, not a row there; doc/design-notes.md). Pending
        (bench-start).
+   * - S6. The first frame after any hold was reset to a level 0.8 to 0.9 mV off at ff_cold and ff_hot,
+       on pixel 1 only (startup 0.1135%, wake_error 0.1105%; run of commit 32d79b0). The drivers' boost
+       kicks G and GP at each switch-on, and a 0.5 us reset ends before they settle; the first frame's reset
+       ended a 20 us hold with the boost on throughout.
+     - high
+     - Through the wake count RST1 keeps the slot's rhythm with no pixel on INT, phased so that the first
+       frame's reset is the next in it (rtl/sequencer.sv). No compensation capacitance nulls the kick at
+       every corner (its sign changes from ff to ss), and faster gate nodes left a larger kick at the reset's
+       end (doc/design-notes.md).
+     - ``powerup`` and ``standby`` at every corner: startup 0.0077 to 0.034%, wake_error 0.0056 to 0.012%
+       (both met). ``make seqbench``: the wake rhythm's checks (second instance, 40-clock count, TINT 3)
+       pass, and fail on the previous RTL; seq_failures 0.

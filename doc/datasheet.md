@@ -7,7 +7,7 @@ writes the node onto two sample capacitors (integrate-while-read), and a column 
 gain -1 reads each sample into 10 pF. A bias block with a standby pin and a SystemVerilog sequencer
 complete the slice. Two ranges are selected by RANGE: the high range holds at least 4.0 Me- a pixel.
 
-Every figure below comes from the sign-off run (`make test`) that ended 2026-12-21 05:42 UTC on commit 32d79b0, read from its `spec/values.csv`, its report and the benches'
+Every figure below comes from the sign-off run (`make test`) that ended 2026-12-21 09:42 UTC on commit b489f52, read from its `spec/values.csv`, its report and the benches'
 waveforms. The cluster core is simulated from the C-only extraction of its drawn cell; bias, refs, the
 OTA and the cluster's local logic from their schematics. Figures are the worst over the five corners of
 the specification (tt; ss and ff, each cold at -40 C and hot at 85 C, at 1.62 V for ss and 1.98 V for ff)
@@ -95,37 +95,37 @@ PASS.
 | Capacitance of one idle cluster on CBUS at 1 MHz, extracted core alone: (1600 - 128 x 42.10 x 0.1) / 127 | <= 8.35 | 7.851 | fF | ss_hot | 7.571 to 7.851 | extracted cluster core | cluster_ports | met |
 | Capacitance of one idle cluster on the VREF line at 1 MHz, extracted core alone: (14500 - 128 x 42.10 x 0.1) / 127 | <= 109.9 | 105.7 | fF | ff_cold | 99.78 to 105.7 | extracted cluster core | cluster_ports | met |
 
-The slice (`signoff run signoff/clustershare.toml`), verdict FAIL:
+The slice (`signoff run signoff/clustershare.toml`), verdict OPEN:
 
 | Row | Limit | Worst | Unit | Where | Range over the corners | Simulated on | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
 | Charge capacity, high range (extracted, worst corner) | >= 4 | 7.489 | Me- | ff_cold | 7.489 to 9.148 | extracted cluster core, schematic others | readout | met |
-| Low-range conversion gain over high-range (extracted) | >= 1.8 and <= 2.2 | 1.919 |  | ss_cold | 1.919 to 1.987 | extracted cluster core, schematic others | ranges | met |
+| Low-range conversion gain over high-range (extracted) | >= 1.8 and <= 2.2 | 1.933 |  | ss_cold | 1.933 to 1.973 | extracted cluster core, schematic others | ranges | met |
 | Column settling of a 0.5 V output step to 0.1% into 10 pF | <= 250 | 183.9 | ns | ss_hot | 129.8 to 183.9 | extracted cluster core, schematic others | settling | met |
 | Column stage phase margin in its charge-transfer loop, 10 pF load | >= 60 | 89.02 | deg | ff_cold | 89.02 to 89.83 | extracted cluster core, schematic others | loop | met |
 | Column stage phase margin while CR shorts Cf (reset, unity feedback), 10 pF load | >= 60 | 66.63 | deg | ss_cold | 66.63 to 76.01 | extracted cluster core, schematic others | loop | met |
 | Injection efficiency at 1 nA, detector 1 GOhm \|\| 500 fF (worst corner) | >= 90 | 96.26 | % | ss_hot | 96.26 to 98.66 | extracted cluster core, schematic others | injection | met |
-| Nonlinearity from 10% to 90% of swing, % of full scale, each range (extracted) | <= 0.5 | 0.192 | % | ss_cold range=1 | 0.01313 to 0.192 | extracted cluster core, schematic others | linearity | met |
-| Pixel-to-pixel output offset sigma within the cluster, uncorrected | <= 5 | 4.624 | mV | tt, sigma of 30 samples | 4.624 | extracted cluster core, schematic others | offset | met |
+| Nonlinearity from 10% to 90% of swing, % of full scale, each range (extracted) | <= 0.5 | 0.1927 | % | ss_cold range=1 | 0.01378 to 0.1927 | extracted cluster core, schematic others | linearity | met |
+| Pixel-to-pixel output offset sigma within the cluster, uncorrected | <= 5 | 4.625 | mV | tt, sigma of 30 samples | 4.625 | extracted cluster core, schematic others | offset | met |
 | Slice power from VDD while reading the four pixels (typical) | <= 1 | 0.9343 | mW | tt | 0.9343 | extracted cluster core, schematic others | readout | met |
-| Python model against transistors: column output after 6 us at 50 nA, high range, % of full swing | <= 1 | 0.0539 | % | tt | 0.0539 | model fitted to block runs of the extracted cluster core and schematic others | model | met |
+| Python model against transistors: column output after 6 us at 50 nA, high range, % of full swing | <= 1 | 0.05392 | % | tt | 0.05392 | model fitted to block runs of the extracted cluster core and schematic others | model | met |
 | Read noise, output-referred: .noise plus kT/C on the integration and sample capacitors | <= 300 | 293.5 | uV | ss_hot | 275.6 to 293.5 | extracted cluster core, schematic others | noise | met (stretch) |
 | Column settling within 0.2 us | <= 200 | 183.9 | ns | ss_hot | 129.8 to 183.9 | extracted cluster core, schematic others | settling | met (stretch) |
 | The whole slice reads 50 nA on each pixel in turn under its sequencer: high-range capacity at tt | >= 4 | 8.252 | Me- | tt | 8.252 | extracted cluster core, schematic others | readout | met |
-| First frame under FVAL after the supply rises from 0 V against steady state, % of full swing | <= 0.1 | 0.1135 | % | ff_hot | 0.001446 to 0.1135 | extracted cluster core, schematic others | powerup | open: missed at ff_cold (0.1105%) and ff_hot (0.1135%) since the column drivers came in; 0.0014 to 0.069% at the other corners (powerup, tight tolerances, the reference frame 0.57 ms after READY; make test on commit 32d79b0). The same bench on the circuit before the column drivers (one-cluster VRST follower, VDUMP regulated in refs) gave 0.0049 to 0.031% at all five corners (powerup, commit 0bf97a1). The cause is not found yet; the drivers' VRST replica loop, whose gates carry 29 and 10 pF and settle slowly after each start, is the first suspect and has not been checked |
+| First frame under FVAL after the supply rises from 0 V against steady state, % of full swing | <= 0.1 | 0.03433 | % | ss_cold | 0.007748 to 0.03433 | extracted cluster core, schematic others | powerup | met |
 | Sequencer testbench: failed checks | <= 0 | 0 |  | tt | 0 | RTL (Icarus Verilog) | sequencer | met |
 | Sequencer reset test: clock edges after reset at which an output is x or z | <= 0 | 0 |  | tt | 0 | RTL (Icarus Verilog) | sequencer | met |
-| Sequencer after the stock OpenROAD flow on sky130hd: worst setup slack, slow and fast corners, 5% derate | >= 0 | 22.87 | ns | tt | 22.87 | routed layout (OpenROAD) | flow | met |
-| Sequencer after the stock OpenROAD flow on sky130hd: worst hold slack, slow and fast corners, 5% derate | >= 0 | 0.101 | ns | tt | 0.101 | routed layout (OpenROAD) | flow | met |
+| Sequencer after the stock OpenROAD flow on sky130hd: worst setup slack, slow and fast corners, 5% derate | >= 0 | 22.86 | ns | tt | 22.86 | routed layout (OpenROAD) | flow | met |
+| Sequencer after the stock OpenROAD flow on sky130hd: worst hold slack, slow and fast corners, 5% derate | >= 0 | 0.107 | ns | tt | 0.107 | routed layout (OpenROAD) | flow | met |
 | Sequencer after the stock OpenROAD flow on sky130hd: detailed-route DRC and antenna violations | <= 0 | 0 |  | tt | 0 | routed layout (OpenROAD) | flow | met |
-| A dim or dark pixel after a saturated one against the same after a dark one, % of full swing | <= 0.1 | 0.02761 | % | ff_cold | 0.02207 to 0.02761 | extracted cluster core, schematic others | overload | met |
-| First frame under FVAL after standby against steady state, % of full swing | <= 0.1 | 0.1105 | % | ff_hot | 0.004458 to 0.1105 | extracted cluster core, schematic others | standby | open: missed at ff_cold (0.1099%) and ff_hot (0.1105%) since the column drivers came in; 0.0045 to 0.091% at the other corners (standby, 1 ms of standby, tight tolerances; make test on commit 32d79b0). Before the column drivers the bench gave 0.0036 to 0.0086% at tt, ss_cold, ss_hot and ff_hot (standby, commit 7af5570; ff_cold not run). Same suspect as startup, not checked |
+| A dim or dark pixel after a saturated one against the same after a dark one, % of full swing | <= 0.1 | 0.02847 | % | ss_cold | 0.02208 to 0.02847 | extracted cluster core, schematic others | overload | met |
+| First frame under FVAL after standby against steady state, % of full swing | <= 0.1 | 0.01206 | % | tt | 0.005587 to 0.01206 | extracted cluster core, schematic others | standby | met |
 | Slice VDD current in standby over full current | >= 0.008 and <= 0.012 | 0.01152 |  | ff_hot | 0.01053 to 0.01152 | extracted cluster core, schematic others | standby | met |
 | VREF line 250 ns after a transfer starts, from its final value: half of the 0.1% band of a 0.5 V step | <= 250 | 25 | uV | ss_hot | 0 to 25 | extracted cluster core, schematic others | settling | met |
-| Held samples against the tracked sample at the sample instant, spread over 8 samples, % of full swing (R2) | <= 0.1 | 0.03403 | % | ff_cold | 0.02088 to 0.03403 | extracted cluster core, schematic others | readout | met |
+| Held samples against the tracked sample at the sample instant, spread over 8 samples, % of full swing (R2) | <= 0.1 | 0.03403 | % | ff_cold | 0.02086 to 0.03403 | extracted cluster core, schematic others | readout | met |
 | Python model's own high-range charge capacity, from its fitted parameters | >= 4 | 8.25 | Me- | tt | 8.25 | model fitted to block runs of the extracted cluster core and schematic others | model | met |
 | Python model's own low-range over high-range conversion gain, from its fitted parameters | >= 1.8 and <= 2.2 | 1.971 |  | tt | 1.971 | model fitted to block runs of the extracted cluster core and schematic others | model | met |
-| Column of 128 clusters, every pixel at 500 nA and at 50 nA: INT at the end of reset against the dark frame | <= 0.2 | 10.51 | mV | ss_cold | 3.438 to 10.51 | extracted cluster core and 127 copies of it, schematic others | array | open: with column_drivers (push-pull VRST, 200 uA while RST1 is high) INT ends a lit reset 3.44 to 10.5 mV off its dark level over the corners at 500 nA and 0.68 to 1.28 mV at 50 nA (array, N = 128, commit f00b5b1, every corner), against 194.5 mV on the one-cluster follower. The floor is in the cluster: the pixel that joins INT half a cycle into the reset integrates its photocurrent through RST1 (about 1.2 kOhm) until RST1 opens, 0.6 mV at 500 nA in every cluster, and the column's N x 500 nA adds the line's and the driver's drop; N = 2 gives 0.862 mV at tt, so no N meets the row at 500 nA (three recorded attempts in doc/design-notes.md). It needs the next pixel joined after RST1 opens or a much wider RST1 (cluster, its layout and the sequencer) |
+| Column of 128 clusters, every pixel at 500 nA and at 50 nA: INT at the end of reset against the dark frame | <= 0.2 | 10.51 | mV | ss_cold | 3.436 to 10.51 | extracted cluster core and 127 copies of it, schematic others | array | open: with column_drivers (push-pull VRST, 200 uA while RST1 is high) INT ends a lit reset 3.44 to 10.5 mV off its dark level over the corners at 500 nA and 0.68 to 1.28 mV at 50 nA (array, N = 128, commit f00b5b1, every corner), against 194.5 mV on the one-cluster follower. The floor is in the cluster: the pixel that joins INT half a cycle into the reset integrates its photocurrent through RST1 (about 1.2 kOhm) until RST1 opens, 0.6 mV at 500 nA in every cluster, and the column's N x 500 nA adds the line's and the driver's drop; N = 2 gives 0.862 mV at tt, so no N meets the row at 500 nA (three recorded attempts in doc/design-notes.md). It needs the next pixel joined after RST1 opens or a much wider RST1 (cluster, its layout and the sequencer) |
 | Column of 128 clusters, every pixel at 500 nA and at 50 nA: VDUMP at the far cluster against the dark frame | <= 20 | 16.55 | mV | ss_hot | 7.415 to 16.55 | extracted cluster core and 127 copies of it, schematic others | array | met |
 
 Planted faults, each a patch applied to a copy of the project, and the row that must catch it:
@@ -141,13 +141,13 @@ Planted faults, each a patch applied to a copy of the project, and the row that 
 
 The column lines are benched for 128 clusters (a 256-row column), with the read cluster at their far end.
 The `array` bench runs the slice with 127 more clusters on the same lines and controls, every pixel dark,
-then at 500 nA, then at 50 nA. The dump line holds: VDUMP at the far cluster stays within
-7.4 to 16.6 mV of its dark level over the corners (budget 20 mV). The reset level does not: INT ends a
-lit reset 3.44 to 10.51 mV away from its dark level (budget 0.2 mV). About 0.6 mV of that at
-500 nA is set in the cluster itself, where the pixel that joins INT in the second reset half cycle draws
-its photocurrent through RST1, so no column of two or more clusters meets the 0.2 mV budget at 500 nA
-whatever drives VRST (doc/design-notes.md has the figures for smaller columns). The slice is therefore
-specified for one cluster on its lines; a column needs the open item on the reset level closed first.
+then at 500 nA, then at 50 nA. The dump line holds: VDUMP at the far cluster stays within 7.4 to
+16.6 mV of its dark level over the corners (budget 20 mV). The reset level does not: INT ends a lit reset
+3.44 to 10.51 mV away from its dark level (budget 0.2 mV). About 0.6 mV of that at 500 nA is set in the
+cluster itself, where the pixel that joins INT in the second reset half cycle draws its photocurrent
+through RST1, so no column of two or more clusters meets the 0.2 mV budget at 500 nA whatever drives VRST
+(doc/design-notes.md has the figures for smaller columns). The slice is therefore specified for one cluster
+on its lines; a column needs the open items on these rows closed first.
 
 ## Curves
 
@@ -187,8 +187,6 @@ Rows, parts and faults of the specification not met or not built yet (`signoff/p
 
 | Item | Reason |
 |---|---|
-| clustershare:spec:startup | missed at ff_cold (0.1105%) and ff_hot (0.1135%) since the column drivers came in; 0.0014 to 0.069% at the other corners (powerup, tight tolerances, the reference frame 0.57 ms after READY; make test on commit 32d79b0). The same bench on the circuit before the column drivers (one-cluster VRST follower, VDUMP regulated in refs) gave 0.0049 to 0.031% at all five corners (powerup, commit 0bf97a1). The cause is not found yet; the drivers' VRST replica loop, whose gates carry 29 and 10 pF and settle slowly after each start, is the first suspect and has not been checked |
-| clustershare:spec:wake_error | missed at ff_cold (0.1099%) and ff_hot (0.1105%) since the column drivers came in; 0.0045 to 0.091% at the other corners (standby, 1 ms of standby, tight tolerances; make test on commit 32d79b0). Before the column drivers the bench gave 0.0036 to 0.0086% at tt, ss_cold, ss_hot and ff_hot (standby, commit 7af5570; ff_cold not run). Same suspect as startup, not checked |
 | clustershare:spec:array_reset_error | with column_drivers (push-pull VRST, 200 uA while RST1 is high) INT ends a lit reset 3.44 to 10.5 mV off its dark level over the corners at 500 nA and 0.68 to 1.28 mV at 50 nA (array, N = 128, commit f00b5b1, every corner), against 194.5 mV on the one-cluster follower. The floor is in the cluster: the pixel that joins INT half a cycle into the reset integrates its photocurrent through RST1 (about 1.2 kOhm) until RST1 opens, 0.6 mV at 500 nA in every cluster, and the column's N x 500 nA adds the line's and the driver's drop; N = 2 gives 0.862 mV at tt, so no N meets the row at 500 nA (three recorded attempts in doc/design-notes.md). It needs the next pixel joined after RST1 opens or a much wider RST1 (cluster, its layout and the sequencer) |
 | array-read | the drawn cluster runs its local gate drives (SWn_b, RST1_b, VSk, BPk ...) as column lines, so in a column the clusters' logic outputs are joined: that logic belongs at the column's foot, with only the transfer decode per cluster, and a per-cluster read select is not designed yet (the array bench holds the 127 clusters' CT low and runs their followers all the time). In standby a column of 128 clusters leaks about 7 uA at ff_hot (logic 13 nA, core 44 nA a cluster), more than one slice's standby current |
 | vcm-window | architecture budget, not a row: VCM 1.06 to 1.12 V is missed at ss_cold (1.1217 V) and ff_cold (1.1361 V); three recorded searches of resistor-free level cores reached +-36 mV at best (doc/design-notes.md); loop gain at the dark level stays >= 77.5 dB at every corner |

@@ -625,3 +625,25 @@ first reset without the rhythm is not enough: after a long hold, RST1 open for t
 left 0.58 to 0.84 mV at TINT 2 (ff_hot, ss_hot), because G remembers several slots. The testbench
 checks the rhythm on a second instance with the 40-clock count and TINT 3, and fails on the previous
 RTL. The flow on the new RTL: setup slack 22.855 ns, hold slack 0.107 ns, no route violation (`make flow`).
+
+With the fix (`make test` on a clean clone, commit b489f52), both rows are met at every corner:
+
+| Corner | startup (first_frame_error_pct) | wake_error_pct | standby_ratio |
+|---|---|---|---|
+| tt | 0.0133 | 0.0121 | 0.01087 |
+| ss_cold | 0.0343 | 0.0119 | 0.01053 |
+| ss_hot | 0.0108 | 0.0091 | 0.01081 |
+| ff_cold | 0.0077 | 0.0087 | 0.01097 |
+| ff_hot | 0.0087 | 0.0056 | 0.01152 |
+
+The rows whose benches run the sequencer moved little against the run of commit 32d79b0: crosstalk by
+0.0016% of full swing at most, gain_ratio by 0.018 at most (1.933 to 1.973, 1.919 to 1.987 before) and
+array_reset_error by 0.008 mV at most.
+
+*Left.* The fix makes the history before the first frame's reset that of a running frame, not the
+drivers independent of it. A TINT change between frames changes the low time before the next frame's
+first reset, so that frame's first read is expected to move by a fraction of a millivolt (after a long
+hold, the block-alone deck gave 0.29 mV at ff_hot and 0.46 mV at ss_hot for RST1 open 2.5 us before a
+reset instead of 4.25 us; a TINT change itself has not been run). A clock stopped inside a frame, as the
+`powerup` bench does after its first frame, gives the read after the restart the same offset as before
+this fix; the bench's reference frame starts a whole frame after its restart.
