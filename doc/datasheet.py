@@ -11,8 +11,8 @@ import json
 import os
 import pathlib
 import re
-import textwrap
 import sys
+import textwrap
 import tomllib
 
 import numpy as np
@@ -428,7 +428,7 @@ def main():
     column_paragraph = (
         f"The dump line {'holds' if sag_met else 'does not hold'}: VDUMP at the far cluster stays within "
         f"{min(sag):.1f} to {max(sag):.1f} mV of its dark level over the corners (budget 20 mV). The reset level "
-        f"{'holds too' if reset_met else 'does not'}: INT ends a lit reset {min(reset):.2f} to "
+        f"{'holds' if reset_met else 'does not'}: INT ends a lit reset {min(reset):.2f} to "
         f"{max(reset):.2f} mV away from its dark level (budget 0.2 mV).")
     if not reset_met:
         column_paragraph += (
@@ -523,7 +523,7 @@ Planted faults, each a patch applied to a copy of the project, and the row that 
 
 The column lines are benched for 128 clusters (a 256-row column), with the read cluster at their far end.
 The `array` bench runs the slice with 127 more clusters on the same lines and controls, every pixel dark,
-{textwrap.fill("then at 500 nA, then at 50 nA. " + column_paragraph, 107, initial_indent=" " * 10)[10:]}
+{textwrap.fill("then at 500 nA, then at 50 nA. " + column_paragraph, 107, break_on_hyphens=False)}
 
 ## Curves
 

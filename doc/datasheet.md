@@ -141,11 +141,11 @@ Planted faults, each a patch applied to a copy of the project, and the row that 
 
 The column lines are benched for 128 clusters (a 256-row column), with the read cluster at their far end.
 The `array` bench runs the slice with 127 more clusters on the same lines and controls, every pixel dark,
-then at 500 nA, then at 50 nA. The dump line holds: VDUMP at the far cluster stays within 7.4 to
-16.6 mV of its dark level over the corners (budget 20 mV). The reset level does not: INT ends a lit reset
-3.44 to 10.51 mV away from its dark level (budget 0.2 mV). About 0.6 mV of that at 500 nA is set in the
-cluster itself, where the pixel that joins INT in the second reset half cycle draws its photocurrent
-through RST1, so no column of two or more clusters meets the 0.2 mV budget at 500 nA whatever drives VRST
+then at 500 nA, then at 50 nA. The dump line holds: VDUMP at the far cluster stays within 7.4 to 16.6 mV of
+its dark level over the corners (budget 20 mV). The reset level does not: INT ends a lit reset 3.44 to
+10.51 mV away from its dark level (budget 0.2 mV). About 0.6 mV of that at 500 nA is set in the cluster
+itself, where the pixel that joins INT in the second reset half cycle draws its photocurrent through RST1,
+so no column of two or more clusters meets the 0.2 mV budget at 500 nA whatever drives VRST
 (doc/design-notes.md has the figures for smaller columns). The slice is therefore specified for one cluster
 on its lines; a column needs the open items on these rows closed first.
 
