@@ -70,10 +70,14 @@ module sequencer #(
     logic        good;          // the current frame started from a wake and is complete so far
     logic        fval_q;        // FVAL for the half cycle that starts at this rising edge
 
-    wire [9:0] slot_len = 10'd3 + {tint_q < 8'd2 ? 8'd2 : tint_q, 1'b0};
+    // Slot length in half cycles for an integration time t (t below 2 acts as 2)
+    function automatic logic [9:0] slot_length(input logic [7:0] t);
+        return 10'd3 + {t < 8'd2 ? 8'd2 : t, 1'b0};
+    endfunction
+    wire [9:0] slot_len = slot_length(tint_q);
     // The wake count's rhythm: the count lasts 2*WAKE_CYCLES half cycles and the first frame starts at h = 1,
     // so the count starts at h = (1 - 2*WAKE_CYCLES) mod L, with L from TINT as it is at the count's start.
-    wire [9:0] len_in  = 10'd3 + {TINT < 8'd2 ? 8'd2 : TINT, 1'b0};
+    wire [9:0] len_in  = slot_length(TINT);
     wire [9:0] lead    = 10'(2 * WAKE_CYCLES - 1) % len_in;
     wire [9:0] h_count = (lead == 10'd0) ? 10'd0 : len_in - lead;
 

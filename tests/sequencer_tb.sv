@@ -111,18 +111,6 @@ module sequencer_tb;
         if (held_clocks >= 4) check(rst1 && sel == 0, "a pixel leaves the hold while SP or READY is low");
     end
 
-    realtime t_release = -1;
-    bit first_join = 0;
-    always @(posedge sp or posedge ready) if (sp && ready) begin
-        t_release = $realtime;
-        first_join = 1;
-    end
-    always @(posedge s1 or posedge s2 or posedge s3 or posedge s4) if (first_join) begin
-        first_join = 0;
-        check(s1, "the frame after a wake does not start at pixel 1");
-        check($realtime - t_release >= 6 * 2 * HALF, "the wake hold is shorter than its 6 clocks");
-    end
-
     // R16 wake rhythm, in both instances: the RST1 low time and the reset before the first join after a wake
     task automatic wake_rhythm(input realtime rise, input realtime low, input realtime high_before,
                                input realtime expect_low, input bit expect_pulse, input string who);
@@ -135,23 +123,33 @@ module sequencer_tb;
                   {who, ": the reset before that low time is not two half cycles"});
     endtask
     realtime a_fall = -1, a_rise = -1, a_low = -1, a_high = -1, w_fall = -1, w_rise = -1, w_low = -1, w_high = -1;
-    bit a_wait = 0, w_wait = 0;
-    int a_tint = 0;
+    bit w_wait = 0;
     always @(negedge rst1) begin a_fall = $realtime; a_high = $realtime - a_rise; end
     always @(posedge rst1) begin a_rise = $realtime; a_low = $realtime - a_fall; end
     always @(negedge w_rst1) begin w_fall = $realtime; w_high = $realtime - w_rise; end
     always @(posedge w_rst1) begin w_rise = $realtime; w_low = $realtime - w_fall; end
-    always @(posedge sp or posedge ready) if (sp && ready) begin a_wait = 1; w_wait = 1; end
-    always @(negedge sp or negedge ready) begin a_wait = 0; w_wait = 0; end
-    always @(posedge s1 or posedge s2 or posedge s3 or posedge s4) if (a_wait) begin
-        a_wait = 0;
-        a_tint = dut.tint_q < 2 ? 2 : dut.tint_q;
-        wake_rhythm(a_rise, a_low, a_high, (2 * a_tint + 1 < 12 ? 2 * a_tint + 1 : 12) * HALF, 0, "6-clock count");
-    end
+    always @(posedge sp or posedge ready) if (sp && ready) w_wait = 1;
+    always @(negedge sp or negedge ready) w_wait = 0;
     always @(posedge w_s1 or posedge w_s2 or posedge w_s3 or posedge w_s4) if (w_wait) begin
         w_wait = 0;
         wake_rhythm(w_rise, w_low, w_high, 7 * HALF, 1, "40-clock count");
     end
+
+    realtime t_release = -1;
+    bit first_join = 0;
+    always @(posedge sp or posedge ready) if (sp && ready) begin
+        t_release = $realtime;
+        first_join = 1;
+    end
+    always @(posedge s1 or posedge s2 or posedge s3 or posedge s4) if (first_join) begin
+        int low_half;
+        first_join = 0;
+        check(s1, "the frame after a wake does not start at pixel 1");
+        check($realtime - t_release >= 6 * 2 * HALF, "the wake hold is shorter than its 6 clocks");
+        low_half = 2 * (dut.tint_q < 2 ? 2 : dut.tint_q) + 1;    // the slot's low time, bounded by the count
+        wake_rhythm(a_rise, a_low, a_high, (low_half < 12 ? low_half : 12) * HALF, 0, "6-clock count");
+    end
+
     // outputs lag the state by up to a clock: a join within a clock of run falling is the frame's last
     realtime w_run_fell = -1;
     always @(negedge dut_w.run) w_run_fell = $realtime;
