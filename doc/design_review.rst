@@ -12,7 +12,7 @@ with its result.
 
 Results are from the sign-off run of commit e9e7d2d (``make test``: ``signoff run signoff/cluster.toml``
 and ``signoff run signoff/clustershare.toml``) unless the row names another. Rows R16 to R18, R20 and S1 to
-S6 are from the run of commit b489f52, whose whole table is in the README; its figures for the older rows
+S6 are from the run of commit e2d69f1, whose whole table is in the README; its figures for the older rows
 differ from those below by under 10% (capacity 7.49 to 9.15 Me-, read noise 275.6 to
 293.5 uV, offset sigma 4.62 mV), except the power (V4). Figures are on the extracted
 cluster core and at all five corners unless a row names fewer. Severity is high where a binding row or the function is

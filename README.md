@@ -151,7 +151,7 @@ are on VREF: the same bench on the schematic gives 69 fF at tt, against 103.8 fF
 ## Results
 
 <!-- RESULTS-BEGIN -->
-Made by `python3 doc/results.py` from the run `make test` that ended 2026-12-21 09:39 UTC on commit b489f52. In the slice's table signoff writes "on the schematic" because bias, refs, ota and cluster_logic are schematic; the cluster core in every one of its rows is the C-only extraction of the drawn cell.
+Made by `python3 doc/results.py` from the run `make test` that ended 2026-12-21 10:57 UTC on commit e2d69f1. In the slice's table signoff writes "on the schematic" because bias, refs, ota and cluster_logic are schematic; the cluster core in every one of its rows is the C-only extraction of the drawn cell.
 
 The drawn cluster core alone (`signoff run signoff/cluster.toml`), extracted:
 
@@ -181,8 +181,8 @@ The slice (`signoff run signoff/clustershare.toml`): the cluster core from its C
 | First frame under FVAL after the supply rises from 0 V against steady state, % of full swing | at most 0.1 | 0.034332 | % | ss_cold | 0.0077483 | 0.034332 | met on the schematic |
 | Sequencer testbench: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer reset test: clock edges after reset at which an output is x or z | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sequencer after the stock OpenROAD flow on sky130hd: worst setup slack, slow and fast corners, 5% derate | at least 0 | 22.855 | ns | tt | 22.855 | 22.855 | met |
-| Sequencer after the stock OpenROAD flow on sky130hd: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.107 | ns | tt | 0.107 | 0.107 | met |
+| Sequencer after the stock OpenROAD flow on sky130hd: worst setup slack, slow and fast corners, 5% derate | at least 0 | 22.891 | ns | tt | 22.891 | 22.891 | met |
+| Sequencer after the stock OpenROAD flow on sky130hd: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.104 | ns | tt | 0.104 | 0.104 | met |
 | Sequencer after the stock OpenROAD flow on sky130hd: detailed-route DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | A dim or dark pixel after a saturated one against the same after a dark one, % of full swing | at most 0.1 | 0.028468 | % | ss_cold | 0.022077 | 0.028468 | met on the schematic |
 | First frame under FVAL after standby against steady state, % of full swing | at most 0.1 | 0.012063 | % | tt | 0.0055865 | 0.012063 | met on the schematic |

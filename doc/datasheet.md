@@ -7,7 +7,7 @@ writes the node onto two sample capacitors (integrate-while-read), and a column 
 gain -1 reads each sample into 10 pF. A bias block with a standby pin and a SystemVerilog sequencer
 complete the slice. Two ranges are selected by RANGE: the high range holds at least 4.0 Me- a pixel.
 
-Every figure below comes from the sign-off run (`make test`) that ended 2026-12-21 09:42 UTC on commit b489f52, read from its `spec/values.csv`, its report and the benches'
+Every figure below comes from the sign-off run (`make test`) that ended 2026-12-21 10:58 UTC on commit e2d69f1, read from its `spec/values.csv`, its report and the benches'
 waveforms. The cluster core is simulated from the C-only extraction of its drawn cell; bias, refs, the
 OTA and the cluster's local logic from their schematics. Figures are the worst over the five corners of
 the specification (tt; ss and ff, each cold at -40 C and hot at 85 C, at 1.62 V for ss and 1.98 V for ff)
@@ -115,8 +115,8 @@ The slice (`signoff run signoff/clustershare.toml`), verdict OPEN:
 | First frame under FVAL after the supply rises from 0 V against steady state, % of full swing | <= 0.1 | 0.03433 | % | ss_cold | 0.007748 to 0.03433 | extracted cluster core, schematic others | powerup | met |
 | Sequencer testbench: failed checks | <= 0 | 0 |  | tt | 0 | RTL (Icarus Verilog) | sequencer | met |
 | Sequencer reset test: clock edges after reset at which an output is x or z | <= 0 | 0 |  | tt | 0 | RTL (Icarus Verilog) | sequencer | met |
-| Sequencer after the stock OpenROAD flow on sky130hd: worst setup slack, slow and fast corners, 5% derate | >= 0 | 22.86 | ns | tt | 22.86 | routed layout (OpenROAD) | flow | met |
-| Sequencer after the stock OpenROAD flow on sky130hd: worst hold slack, slow and fast corners, 5% derate | >= 0 | 0.107 | ns | tt | 0.107 | routed layout (OpenROAD) | flow | met |
+| Sequencer after the stock OpenROAD flow on sky130hd: worst setup slack, slow and fast corners, 5% derate | >= 0 | 22.89 | ns | tt | 22.89 | routed layout (OpenROAD) | flow | met |
+| Sequencer after the stock OpenROAD flow on sky130hd: worst hold slack, slow and fast corners, 5% derate | >= 0 | 0.104 | ns | tt | 0.104 | routed layout (OpenROAD) | flow | met |
 | Sequencer after the stock OpenROAD flow on sky130hd: detailed-route DRC and antenna violations | <= 0 | 0 |  | tt | 0 | routed layout (OpenROAD) | flow | met |
 | A dim or dark pixel after a saturated one against the same after a dark one, % of full swing | <= 0.1 | 0.02847 | % | ss_cold | 0.02208 to 0.02847 | extracted cluster core, schematic others | overload | met |
 | First frame under FVAL after standby against steady state, % of full swing | <= 0.1 | 0.01206 | % | tt | 0.005587 to 0.01206 | extracted cluster core, schematic others | standby | met |

@@ -624,7 +624,8 @@ within 0.001 mV of the steady one at all five corners, at TINT 8 and at TINT 2. 
 first reset without the rhythm is not enough: after a long hold, RST1 open for the slot's low time alone
 left 0.58 to 0.84 mV at TINT 2 (ff_hot, ss_hot), because G remembers several slots. The testbench
 checks the rhythm on a second instance with the 40-clock count and TINT 3, and fails on the previous
-RTL. The flow on the new RTL: setup slack 22.855 ns, hold slack 0.107 ns, no route violation (`make flow`).
+RTL. The flow on the new RTL: setup slack 22.855 ns, hold slack 0.107 ns, no route violation (`make flow`,
+commit a1e12cc); 22.891 and 0.104 ns once the slot length became one function (`make test`, commit e2d69f1).
 
 With the fix (`make test` on a clean clone, commit b489f52), both rows are met at every corner:
 
