@@ -22,7 +22,7 @@ IPH2 det2 dgnd {iph}
 IPH3 det3 dgnd {iph}
 IPH4 det4 dgnd {iph}
 VIPH iph 0 {iph}
-.tran 10n {tstop} 0 20n
+.tran 10n {tstop} 0 100n
 .control
 set num_threads=1
 save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(iph)

@@ -8,8 +8,7 @@ Clustershare power-up: the first frame under FVAL after the supply rises from 0 
 * the first frame under FVAL and the last complete frame of the run, in % of full swing. That reference
 * must start at least 0.5 ms after READY, after the lines' and detectors' slow settling: the clock is
 * stopped in the reset after the first frame and restarted 0.54 ms after READY, and the run ends with two
-* complete frames after the restart. The maximum step is 250 ns: the clock's and the sequencer's edges
-* set the steps.
+* complete frames after the restart. The maximum step is 250 ns: the sequencer's edges set the steps.
 .include netlists/slice.sp
 .include benches/drivers.inc
 * Tight tolerances: the filtered reference nodes sit behind ~1e12 Ohm and keep the transient's charge
@@ -42,9 +41,21 @@ IPH4 det4 dgnd PWL(0 0 {ramp0} 0 {ramp1} 500n)
 
 * Sequencer, as benches/sequencer.inc, except that every logic level follows the rising supply: a bridge
 * at the final {vdd} would drive the slice's gates above VDD while it rises.
-VCLK clkfull 0 PULSE(0 {vdd} 250n 1n 1n 249n 500n)
-BCLK clksrc 0 V=v(clkfull)*v(vdd)/{vdd}
-xlclk clksrc clk ctl_line r=1k c=0.2p
+* The clock is digital and gated by VCLKEN, as benches/sequencer.inc makes it.
+VCLKEN clken 0 {vdd}
+VCLKCTL clkctl 0 0
+aclkosc clkctl d_osc clock_osc
+.model clock_osc d_osc(cntl_array=[-1 1] freq_array=[2e6 2e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1n fall_delay=1n)
+aclkinv d_osc d_oscb clock_inv
+.model clock_inv d_inverter(rise_delay=1p fall_delay=1p)
+aclken [clken] [d_clken] seq_adc
+aclkff d_clken d_oscb null null d_clkon null clock_enable
+.model clock_enable d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+aclkand [d_osc d_clkon] d_clkgate clock_and
+.model clock_and d_and(rise_delay=1p fall_delay=1p)
+aclkout [d_clkgate] [clk] clock_dac
+.model clock_dac dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 VTINT tintv 0 8
 aseq_in [clk rst_n sp ready] [d_clk d_rstn d_sp d_ready] seq_adc
 .model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
@@ -73,8 +84,10 @@ BL12 fval 0 V=v(ffval)*v(vdd)/{vdd}
 xlines drst1 drst2 dswitch1 dswitch2 dswitch3 dswitch4 dvsh1 dvsh2 dsw dcr dct
 + rst1 rst2 switch1 switch2 switch3 switch4 vsh1 vsh2 sw cr ct control_lines
 
-* The first frame's reads end about 44 us after READY. The clock stops at the next reset (RST1 high:
-* every pixel held in reset or dump, as in the wake hold), so no pixel integrates through the pause.
+* The first frame's reads end about 44 us after READY. The clock stops in the next reset (RST1 high:
+* every pixel held in reset or dump, as in the wake hold), so no pixel integrates through the pause: RST1
+* rises on a rising edge (a slot has an even number of half cycles) and the gate closes on the falling edge
+* after it.
 .csparam clock_high={vdd}
 .csparam half={vdd/2}
 .control
@@ -93,16 +106,14 @@ resume
 delete all
 stop when v(rst1) > $&half
 resume
-alter @vclk[pulse] = [ 0 0 1 1n 1n 249n 500n ]
+alter vclken dc = 0
 delete all
 stop when time > $&restart
 resume
 
-* restart on the clock's own grid. The altered pulse's edges get no breakpoints, so the clock line rings
-* up to ~0.12 V above the supply at some of them; post.py takes the supply from v(vdd).
-let edge = 500n * floor(time[length(time) - 1] / 500n) + 750n
+* restart: the gate lets the clock through from its next falling edge, on the clock's own grid
 let done = restart + 66u
-alter @vclk[pulse] = [ 0 $&clock_high $&edge 1n 1n 249n 500n ]
+alter vclken dc = $&clock_high
 delete all
 stop when time > $&done
 resume

@@ -5,8 +5,26 @@
 * Outputs are 0/vdd analog nodes named as the sequencer's ports, each through its driver and line
 * (benches/drivers.inc).
 .include benches/drivers.inc
-VCLK clksrc 0 PULSE(0 {vdd} 250n 1n 1n 249n 500n)
-xlclk clksrc clk ctl_line r=1k c=0.2p
+* Clock: a 2 MHz digital oscillator whose first rising edge is at 250 ns, gated without glitches by VCLKEN
+* (0 stops it at its next falling edge, vdd runs it; a deck may alter its dc value between a stop and a
+* resume), then a bridge with 1 ns edges onto the node clk, which only the sequencer's input bridge reads.
+* A pulse source through the clock's buffer and wire took half of a bench's time steps at edges that reach
+* no analog block. The clock must still cross into the sequencer at an analog time point: an event that
+* the oscillator sends straight into d_cosim can be followed by a rejected step, which Icarus cannot undo.
+VCLKEN clken 0 {vdd}
+VCLKCTL clkctl 0 0
+aclkosc clkctl d_osc clock_osc
+.model clock_osc d_osc(cntl_array=[-1 1] freq_array=[2e6 2e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1n fall_delay=1n)
+aclkinv d_osc d_oscb clock_inv
+.model clock_inv d_inverter(rise_delay=1p fall_delay=1p)
+aclken [clken] [d_clken] seq_adc
+aclkff d_clken d_oscb null null d_clkon null clock_enable
+.model clock_enable d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+aclkand [d_osc d_clkon] d_clkgate clock_and
+.model clock_and d_and(rise_delay=1p fall_delay=1p)
+aclkout [d_clkgate] [clk] clock_dac
+.model clock_dac dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 BRANGE range_a 0 V={vdd}*v(rangev)
 BT0 tb0 0 V={vdd}*(floor(v(tintv)+0.5)-2*floor((v(tintv)+0.5)/2))
 BT1 tb1 0 V={vdd}*(floor((v(tintv)+0.5)/2)-2*floor((v(tintv)+0.5)/4))

@@ -3,24 +3,26 @@ Clustershare standby: current in standby, and the first frame after 1 ms of stan
 * (saturated: full swing = OUT1 - OUT4).
 * The run starts in standby and SP rises at 1 us: the operating point leaves the control lines at VDD/2,
 * and their first edges pump VDI several mV off its level, so the frames before standby must also follow
-* a start of the reference lines. SP falls at 215 us, after at least three frames at every corner, and
-* rises at 1216 us. The clock is stopped from 10 us after SP falls, when the sequencer has seen it, and
-* each time from SP rising until refs' READY rises: the sequencer holds in both, and a running clock
-* would only cost simulation time. The stop points come from READY itself, so its corner spread moves
-* the frames, not the figures.
+* a start of the reference lines. SP falls 90 us after refs' READY rises, after three frames under FVAL
+* (the wake hold takes 21 us and a frame 20 us), and rises 1001 us later. The clock is stopped from 10 us
+* after SP falls, when the sequencer has seen it, and each time from SP rising until READY rises: the
+* sequencer holds in both. The stop points come from READY itself, so its corner spread moves the frames,
+* not the figures. SP comes from a source of 1 kOhm with 10 pF on the pin (10 ns edges).
 * standby_ratio: the slice's VDD current, less the pixels' own current (i(vdgnd), which flows in from the
 * dump line), in standby (from 40 us after SP falls to 1 us before it rises) over that at full current
 * early in the wake hold (10 to 19 us after SP rises, the same static state). post.py takes both windows
 * from v(sp). wake_error_pct: the largest difference between the first frame under FVAL after waking and
 * the last complete frame before standby, in % of the full swing.
-* The maximum step is 250 ns: the clock's and the sequencer's edges set the steps while it runs, and
-* the millisecond of standby takes few steps.
+* The maximum step is 250 ns: the sequencer's edges set the steps while it runs, and the millisecond of
+* standby takes few steps.
 * Tight tolerances: the filtered reference nodes sit behind ~1e12 Ohm and keep the transient's charge
 * error of every large kick. At the defaults VCM and VDI climb ~0.025 mV a frame and the outputs jitter
 * by 0.3 to 0.6 mV from frame to frame, which read 0.150% at ss_cold (doc/design-notes.md).
 .option reltol=1e-4 abstol=1e-14 chgtol=1e-16 vntol=1e-8
 .include benches/slice.inc
-VSP sp 0 PWL(0 0 1u 0 1.01u {vdd} 215u {vdd} 215.01u 0 1216u 0 1216.01u {vdd})
+VSPSET spset 0 0
+RSP spset sp 1k
+CSP sp 0 10p
 VTINT tintv 0 8
 VRANGE rangev 0 1
 IPH1 det1 dgnd 0
@@ -33,27 +35,39 @@ IPH4 det4 dgnd 500n
 set num_threads=1
 save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) i(vdd) i(vddref) i(vdgnd) v(sp) v(ready)
 
-* start: clock stopped until READY
-alter @vclk[pulse] = [ 0 0 1 1n 1n 249n 500n ]
-stop when v(ready) > $&half
+* start: in standby until 1 us, then the clock stopped until READY
+alter vclken dc = 0
+stop when time > 1u
 tran 10n 1600u 0 250n
-alter @vclk[pulse] = [ 0 $&clock_high 250n 1n 1n 249n 500n ]
+alter vspset dc = $&clock_high
+delete all
+stop when v(ready) > $&half
+resume
+let fall = time[length(time) - 1] + 90u
+let clock_off = fall + 10u
+let wake = fall + 1001u
+alter vclken dc = $&clock_high
 delete all
 
 * frames, then standby: clock stopped 10 us after SP falls
-stop when time > 225u
+stop when time > $&fall
 resume
-alter @vclk[pulse] = [ 0 0 1 1n 1n 249n 500n ]
+alter vspset dc = 0
 delete all
-stop when time > 1217u
+stop when time > $&clock_off
 resume
+alter vclken dc = 0
+delete all
+stop when time > $&wake
+resume
+alter vspset dc = $&clock_high
 delete all
 
 * wake: clock stopped until READY, then the wake hold and the first frame
 stop when v(ready) > $&half
 resume
 let done = time[length(time) - 1] + 56u
-alter @vclk[pulse] = [ 0 $&clock_high 250n 1n 1n 249n 500n ]
+alter vclken dc = $&clock_high
 delete all
 stop when time > $&done
 resume
