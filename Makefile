@@ -5,6 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 RANGE   ?= high
 CORNER  ?= tt
 VVP     := build/rtl/sequencer_cosim.vvp
+VVP_N4  := build/rtl/sequencer_cosim_n4.vvp
 
 range_param = $(if $(filter high,$(RANGE)),1,$(if $(filter low,$(RANGE)),0,bad))
 
@@ -12,19 +13,34 @@ range_param = $(if $(filter high,$(RANGE)),1,$(if $(filter low,$(RANGE)),0,bad))
 
 all: vvp
 
-# The sequencer, compiled for ngspice's d_cosim (benches/sequencer.inc loads it).
-vvp: $(VVP)
+# The sequencer, compiled for ngspice's d_cosim (benches/sequencer.inc loads it): the slice's N = 1, and
+# N = 4 for benches that read four clusters.
+vvp: $(VVP) $(VVP_N4)
 $(VVP): rtl/sequencer.sv benches/sequencer_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
+$(VVP_N4): rtl/sequencer.sv benches/sequencer_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -P sequencer_cosim.N=4 -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
 
 # The sequencer's testbench and reset test (Icarus): print seq_failures and unknown_outputs. seqbench is the
-# sign-off's command bench and fails only when a simulation can't run or leaves out its figure; seqtest
-# also exits non-zero on a failed check or an unknown output.
+# sign-off's command bench and fails only when a simulation can't run or leaves out its figure, or when N = 0
+# or N = 512 (too many reads for the slot counter) elaborates; seqtest also exits non-zero on a failed check
+# or an unknown output.
+SEQ_BAD_N  := 0 512
+SEQ_N_STOP := sequencer: N must be 1 to 511
 seqbench:
 	@mkdir -p build/rtl
 	@iverilog -g2012 -o build/rtl/sequencer_tb.vvp tests/sequencer_tb.sv rtl/sequencer.sv
 	@iverilog -g2012 -o build/rtl/sequencer_reset_tb.vvp tests/sequencer_reset_tb.sv rtl/sequencer.sv
+	@for n in $(SEQ_BAD_N); do \
+	  if iverilog -g2012 -P sequencer.N=$$n -o build/rtl/sequencer_n$$n.vvp rtl/sequencer.sv \
+	       > build/rtl/sequencer_n$$n.log 2>&1; then \
+	    echo "error: the sequencer elaborates at N = $$n" >&2; exit 1; \
+	  fi; \
+	  grep -q '$(SEQ_N_STOP)' build/rtl/sequencer_n$$n.log \
+	    || { cat build/rtl/sequencer_n$$n.log >&2; echo "error: N = $$n fails without its message" >&2; exit 1; }; \
+	done
 	@fail=0; \
 	for test in sequencer_tb sequencer_reset_tb; do \
 	  vvp -n build/rtl/$$test.vvp > build/rtl/$$test.log 2>&1 || fail=1; \

@@ -7,6 +7,8 @@ export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/sequencer.sv
 export SDC_FILE           = $(PROJECT_ROOT)/flow/sequencer.sdc
 export SEQUENCER_SDC      = $(SDC_FILE)
 export SYNTH_HDL_FRONTEND = slang
+# The product's column of 128 clusters, one SEL output each
+export VERILOG_TOP_PARAMS = N 128
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60

@@ -21,8 +21,9 @@ set inputs [all_inputs -no_clocks]
 set_input_delay {*}$outside -max 100 $inputs
 set_input_delay {*}$outside -min 0 $inputs
 
-# Outputs change on both edges: each must be valid 25 ns after the edge that launches it, that is 225 ns
-# ahead of the other edge. The falling-edge flops make real half-cycle paths, so there is no exception.
+# Outputs, SEL[127:0] among them, change on both edges: each must be valid 25 ns after the edge that
+# launches it, that is 225 ns ahead of the other edge. The falling-edge flops make real half-cycle paths,
+# so there is no exception.
 set_output_delay {*}$outside -max 225 [all_outputs]
 set_output_delay {*}$outside -max 225 -clock_fall -add_delay [all_outputs]
 set_output_delay {*}$outside -min 0 -add_delay [all_outputs]

@@ -1,43 +1,48 @@
-// Clustershare sequencer: the integrate-while-read frame of one 2x2 cluster, from a 2 MHz clock.
-// A frame is four pixel slots of 3 + 2*TINT half cycles; in each, the previous pixel is sampled, then INT is
-// reset and the next pixel joined half a cycle apart each, while the column reads the sample with CR, a gap
-// and CT. RANGE and TINT are latched at each frame start. Reset, standby, or the reference lines not yet
-// ready (READY low) hold every pixel in reset and dump; the hold ends a wake count after all three are gone.
-// Through that wake count no pixel is on INT and RST1 keeps the frame's rhythm, phased so that the first
-// frame's reset is the next in it: the column drivers' boost, on while RST1 is, then has the same history
-// before that reset as before any other (the reset level at a reset's end depends on it).
-// Each output is the XOR of a rising-edge and a falling-edge flop, so outputs change on both clock edges
-// without glitches.
+// Clustershare sequencer: the integrate-while-read frame of a column of N clusters, from a 2 MHz clock.
+// In each of a frame's four pixel slots the previous pixel is sampled, INT is reset with every pixel on the
+// dump line, and the next pixel joins INT half a cycle after RST1 opens, for 2*TINT half cycles; meanwhile
+// the column reads the N samples just taken, one cluster after another (SEL), each with CR, a gap, CT and
+// a hold. RANGE and TINT are latched at each frame start. Reset, standby or READY low hold every pixel in
+// reset and dump until a wake count after all three are gone, and every output is the XOR of a rising-edge
+// and a falling-edge flop, so it changes on either clock edge without glitches.
 `timescale 1ns / 1ps
 `default_nettype none
 
 module sequencer #(
-    parameter int WAKE_CYCLES = 40   // 20 us: the reference lines recover from 1/100 current (standby bench)
+    parameter int N           = 1,    // clusters read in each slot, one SEL line each
+    parameter int WAKE_CYCLES = 40    // 20 us: the reference lines recover from 1/100 current (standby bench)
 ) (
-    input  wire       CLK,
-    input  wire       RST_N,         // asynchronous reset, low active
-    input  wire       RANGE,         // 1 = high range (RST2 closed through integration)
-    input  wire       SP,            // 1 = full current, 0 = standby
-    input  wire       READY,         // 1 = the reference lines have started (refs)
-    input  wire [7:0] TINT,          // integration time in clock cycles (x 500 ns)
-    output wire       RST1,
-    output wire       RST2,
-    output wire       SWITCH1,
-    output wire       SWITCH2,
-    output wire       SWITCH3,
-    output wire       SWITCH4,
-    output wire       VSH1,
-    output wire       VSH2,
-    output wire       SW,
-    output wire       CR,
-    output wire       CT,
-    output wire       FVAL
+    input  wire         CLK,
+    input  wire         RST_N,       // asynchronous reset, low active
+    input  wire         RANGE,       // 1 = high range (RST2 closed through integration)
+    input  wire         SP,          // 1 = full current, 0 = standby
+    input  wire         READY,       // 1 = the reference lines have started (refs)
+    input  wire [7:0]   TINT,        // integration time in clock cycles (x 500 ns)
+    output wire         RST1,
+    output wire         RST2,
+    output wire         SWITCH1,
+    output wire         SWITCH2,
+    output wire         SWITCH3,
+    output wire         SWITCH4,
+    output wire         VSH1,
+    output wire         VSH2,
+    output wire         SW,
+    output wire         CR,
+    output wire         CT,
+    output wire         FVAL,
+    output wire [N-1:0] SEL          // SEL[r]: cluster r is read (CR, gap, CT, hold)
 );
-    // Output bit order of the packed vectors below.
+    // The reads take h = 3 .. 2 + 4N of a slot, which must fit the 11-bit half-cycle count
+    if (N < 1 || 3 + 4 * N > 2048) begin : n_out_of_range
+        $error("sequencer: N must be 1 to 511, so that the N reads of a slot fit its 11-bit half-cycle count");
+    end
+
+    // Output bit order of the packed vectors below
     localparam int O_RST1 = 0, O_RST2 = 1, O_SW1 = 2, O_SW4 = 5, O_VSH1 = 6, O_VSH2 = 7,
-                   O_SW = 8, O_CR = 9, O_CT = 10, O_FVAL = 11, NOUT = 12;
-    // Held in reset and dump: RST1, RST2 and CR on, every pixel to the dump line, no sample, no transfer.
+                   O_SW = 8, O_CR = 9, O_CT = 10, O_FVAL = 11, O_SEL = 12, NOUT = 12 + N;
+    // Held in reset and dump: RST1, RST2 and CR on, every pixel to the dump line, nothing sampled or read
     localparam logic [NOUT-1:0] HOLD = (1 << O_RST1) | (1 << O_RST2) | (1 << O_CR);
+    localparam logic [10:0] READ_END = 11'(3 + 4 * N);   // first half cycle after the last read's hold
 
     // ---- synchronisers (R8, R9, R16) ----
     logic [1:0] range_s, sp_s, ready_s;
@@ -57,8 +62,8 @@ module sequencer #(
 
     // ---- slot state, advanced two half cycles on each rising edge ----
     typedef struct packed {
-        logic [1:0] p;   // pixel that integrates in this slot, 0..3
-        logic [9:0] h;   // half cycle in the slot, 0..L-1 (L <= 513)
+        logic [1:0]  p;   // pixel that integrates in this slot, 0..3
+        logic [10:0] h;   // half cycle in the slot, 0..L-1 (L <= 2047)
     } half_t;
 
     logic        run;           // 0: reset and dump hold (standby, reset, wake time)
@@ -70,58 +75,77 @@ module sequencer #(
     logic        good;          // the current frame started from a wake and is complete so far
     logic        fval_q;        // FVAL for the half cycle that starts at this rising edge
 
-    // Slot length in half cycles for an integration time t (t below 2 acts as 2)
-    function automatic logic [9:0] slot_length(input logic [7:0] t);
-        return 10'd3 + {t < 8'd2 ? 8'd2 : t, 1'b0};
+    // Integration in half cycles (TINT below 2 acts as 2), and the slot: the longer of the integration with
+    // its reset and the N reads
+    function automatic logic [10:0] integration(input logic [7:0] t);
+        return {2'b00, t < 8'd2 ? 8'd2 : t, 1'b0};
     endfunction
-    wire [9:0] slot_len = slot_length(tint_q);
+    function automatic logic [10:0] slot_length(input logic [7:0] t);
+        return (11'd4 + integration(t) > READ_END) ? 11'd4 + integration(t) : READ_END;
+    endfunction
+    wire [10:0] slot_len = slot_length(tint_q);
+    wire [10:0] join_h   = slot_len - integration(tint_q);   // the half cycle in which the pixel joins INT
+
     // The wake count's rhythm: the count lasts 2*WAKE_CYCLES half cycles and the first frame starts at h = 1,
     // so the count starts at h = (1 - 2*WAKE_CYCLES) mod L, with L from TINT as it is at the count's start.
-    wire [9:0] len_in  = slot_length(TINT);
-    wire [9:0] lead    = 10'(2 * WAKE_CYCLES - 1) % len_in;
-    wire [9:0] h_count = (lead == 10'd0) ? 10'd0 : len_in - lead;
+    wire [10:0] len_in  = slot_length(TINT);
+    wire [10:0] lead    = 11'(2 * WAKE_CYCLES - 1) % len_in;
+    wire [10:0] h_count = (lead == 11'd0) ? 11'd0 : len_in - lead;
 
-    function automatic half_t next_half(input half_t x, input logic [9:0] len);
+    function automatic half_t next_half(input half_t x, input logic [10:0] len);
         next_half = x;
-        if (x.h + 10'd1 >= len) begin
-            next_half.h = 10'd0;
+        if (x.h + 11'd1 >= len) begin
+            next_half.h = 11'd0;
             next_half.p = x.p + 2'd1;
         end else
-            next_half.h = x.h + 10'd1;
+            next_half.h = x.h + 11'd1;
     endfunction
 
-    // Slot schedule by half cycle h: 0 sample, 1 reset and dump, 2 next pixel joins INT, 3 RST1 opens and
-    // integration starts; CR at 3, CT at 5. Value of every output in half cycle x. rng: this frame's range; rng_prev: the range under which the
+    // INT reset: h = 1 .. hj-2. RST1 then opens half a cycle before the pixel joins at hj, so that the
+    // pixel's photocurrent never flows through RST1 into the VRST line.
+    function automatic logic resetting(input logic [10:0] h, input logic [10:0] hj);
+        return (h != 11'd0) && (h < hj - 11'd1);
+    endfunction
+
+    // Slot schedule by half cycle h: 0 sample, 1 .. hj-2 reset and dump, hj-1 INT released with no pixel,
+    // hj .. L-1 the next pixel integrates; read r has CR at 3+4r, a gap, CT at 5+4r and the hold at 6+4r.
+    // Value of every output in half cycle x. rng: this frame's range; rng_prev: the range under which the
     // pixel sampled at h = 0 integrated (the previous frame's, in slot 0); fv: FVAL for this half cycle.
-    function automatic logic [NOUT-1:0] outputs(input half_t x, input logic rng, input logic rng_prev,
-                                                input logic fv);
+    function automatic logic [NOUT-1:0] outputs(input half_t x, input logic [10:0] hj, input logic rng,
+                                                input logic rng_prev, input logic fv);
         logic [NOUT-1:0] o;
-        logic [1:0] prev;
+        logic [1:0]  prev;
+        logic [10:0] read_h;
         prev = x.p - 2'd1;
         o = '0;
-        o[O_RST1] = (x.h == 9'd1) || (x.h == 9'd2);
-        if (x.h == 9'd0)
-            o[O_RST2] = (x.p == 2'd0) ? rng_prev : rng;        // as the sampled pixel integrated
+        o[O_RST1] = resetting(x.h, hj);
+        if (x.h == 11'd0)
+            o[O_RST2] = (x.p == 2'd0) ? rng_prev : rng;             // as the sampled pixel integrated
         else
-            o[O_RST2] = rng || (x.h == 9'd1) || (x.h == 9'd2);  // low range: Cint2 reset, then open
-        if (x.h == 9'd0)
+            o[O_RST2] = rng || resetting(x.h, hj);                   // low range: Cint2 reset, then open
+        if (x.h == 11'd0)
             o[O_SW1 + int'(prev)] = 1'b1;                            // previous pixel stays on INT at its sample
-        else if (x.h >= 9'd2)
+        else if (x.h >= hj)
             o[O_SW1 + int'(x.p)] = 1'b1;
-        if (x.h >= 9'd2)
-            o[x.p[0] ? O_VSH2 : O_VSH1] = 1'b1;                // pixels 1, 3 on Csh1; 2, 4 on Csh2
-        o[O_SW]   = prev[0];                                   // read the previous pixel's capacitor
-        o[O_CR]   = (x.h == 9'd3);
-        o[O_CT]   = (x.h == 9'd5);
+        if (x.h >= hj)
+            o[x.p[0] ? O_VSH2 : O_VSH1] = 1'b1;                      // pixels 1, 3 on Csh1; 2, 4 on Csh2
+        o[O_SW] = prev[0];                                           // read the previous pixel's capacitor
+        read_h = x.h - 11'd3;
+        if (x.h >= 11'd3 && x.h < READ_END) begin
+            o[O_CR] = (read_h[1:0] == 2'd0);
+            o[O_CT] = (read_h[1:0] == 2'd2);
+            o[O_SEL + int'(read_h[10:2])] = 1'b1;
+        end
         o[O_FVAL] = fv;
         return o;
     endfunction
 
-    // The wake count's outputs: the hold, with RST1 as a slot's (half cycles 1 and 2)
-    function automatic logic [NOUT-1:0] waking(input half_t x);
+    // The wake count's outputs: the hold, with RST1 as a slot's. The column drivers' boost, on while RST1
+    // is, then meets the first frame's reset with the history it has before every other reset.
+    function automatic logic [NOUT-1:0] waking(input half_t x, input logic [10:0] hj);
         logic [NOUT-1:0] o;
         o = HOLD;
-        o[O_RST1] = (x.h == 10'd1) || (x.h == 10'd2);
+        o[O_RST1] = resetting(x.h, hj);
         return o;
     endfunction
 
@@ -134,15 +158,15 @@ module sequencer #(
         // A new frame starts when the state leaves pixel 4's slot; its range and TINT are latched then.
         wraps     = (s.p == 2'd3) && (s2.p == 2'd0);
         latch_now = run && wraps;
-        // FVAL rises at the end of pixel 1's transfer (slot of pixel 2, h = 6) of a good frame.
-        fval_s1 = fval_q || (good && s1.p == 2'd1 && s1.h == 9'd6);
-        fval_s2 = fval_s1 || (good && s2.p == 2'd1 && s2.h == 9'd6);
+        // FVAL rises at the end of the transfer of pixel 1's read 0 (slot of pixel 2, h = 6) of a good frame.
+        fval_s1 = fval_q || (good && s1.p == 2'd1 && s1.h == 11'd6);
+        fval_s2 = fval_s1 || (good && s2.p == 2'd1 && s2.h == 11'd6);
         if (run) begin
-            v0 = outputs(s,  rng_q, latch_now ? rng_q : rng_last, fval_q);
-            v1 = outputs(s1, rng_q, latch_now ? rng_q : rng_last, fval_s1);
+            v0 = outputs(s,  join_h, rng_q, latch_now ? rng_q : rng_last, fval_q);
+            v1 = outputs(s1, join_h, rng_q, latch_now ? rng_q : rng_last, fval_s1);
         end else if (sp_sync && ready_sync) begin   // the wake count runs at this edge
-            v0 = waking(s);
-            v1 = waking(s1);
+            v0 = waking(s, join_h);
+            v1 = waking(s1, join_h);
         end else begin
             v0 = HOLD;
             v1 = HOLD;
@@ -154,7 +178,7 @@ module sequencer #(
             run      <= 1'b0;
             wake     <= 6'(WAKE_CYCLES - 1);
             s.p      <= 2'd0;
-            s.h      <= 9'd1;
+            s.h      <= 11'd1;
             rng_q    <= 1'b0;
             rng_last <= 1'b0;
             tint_q   <= 8'd2;
@@ -172,8 +196,8 @@ module sequencer #(
             s <= s2;                              // RST1's rhythm through the count
             if (wake == 6'd0) begin
                 run      <= 1'b1;
-                s.p      <= 2'd0;                 // h = 1: reset on; pixel 1 joins INT at h = 2
-                s.h      <= 9'd1;
+                s.p      <= 2'd0;                 // h = 1: reset on
+                s.h      <= 11'd1;
                 rng_q    <= range_sync;
                 rng_last <= range_sync;
                 tint_q   <= TINT;
@@ -218,6 +242,7 @@ module sequencer #(
     assign CR      = o[O_CR];
     assign CT      = o[O_CT];
     assign FVAL    = o[O_FVAL];
+    assign SEL     = o[O_SEL +: N];
 endmodule
 
 `default_nettype wire

@@ -1,16 +1,24 @@
-// Reset test of rtl/sequencer.sv (Icarus Verilog): no output is x or z at any clock edge after RST_N is
-// first asserted. Prints `unknown_outputs = N` for the `sequencer` command bench.
+// Reset test of rtl/sequencer.sv at N = 1 and 128 (Icarus Verilog): no output is x or z at any clock edge
+// after RST_N is first asserted. Prints `unknown_outputs` for the `sequencer` command bench.
 `timescale 1ns / 1ps
 module sequencer_reset_tb;
     localparam real HALF = 250.0;
     logic clk = 0, rst_n = 1, range_in = 0, sp = 0, ready = 0;
     logic [7:0] tint = 8'd0;
-    wire [11:0] outputs;
+    wire [12:0]  outputs;         // N = 1, the slice: SEL on top
+    wire [139:0] outputs_column;  // N = 128
     sequencer dut (
         .CLK(clk), .RST_N(rst_n), .RANGE(range_in), .SP(sp), .READY(ready), .TINT(tint),
         .RST1(outputs[0]), .RST2(outputs[1]), .SWITCH1(outputs[2]), .SWITCH2(outputs[3]),
         .SWITCH3(outputs[4]), .SWITCH4(outputs[5]), .VSH1(outputs[6]), .VSH2(outputs[7]),
-        .SW(outputs[8]), .CR(outputs[9]), .CT(outputs[10]), .FVAL(outputs[11])
+        .SW(outputs[8]), .CR(outputs[9]), .CT(outputs[10]), .FVAL(outputs[11]), .SEL(outputs[12])
+    );
+    sequencer #(.N(128)) dut_column (
+        .CLK(clk), .RST_N(rst_n), .RANGE(range_in), .SP(sp), .READY(ready), .TINT(tint),
+        .RST1(outputs_column[0]), .RST2(outputs_column[1]), .SWITCH1(outputs_column[2]),
+        .SWITCH2(outputs_column[3]), .SWITCH3(outputs_column[4]), .SWITCH4(outputs_column[5]),
+        .VSH1(outputs_column[6]), .VSH2(outputs_column[7]), .SW(outputs_column[8]), .CR(outputs_column[9]),
+        .CT(outputs_column[10]), .FVAL(outputs_column[11]), .SEL(outputs_column[139:12])
     );
     always #(HALF) clk = ~clk;
 
@@ -30,16 +38,27 @@ module sequencer_reset_tb;
             if (unknown <= 20)
                 $display("unknown output after the %s edge at %0.1f ns: %b", edge_name, $realtime - 1, outputs);
         end
+        if ($isunknown(outputs_column)) begin
+            unknown++;
+            if (unknown <= 20)
+                $display("unknown output of N = 128 after the %s edge at %0.1f ns: %b", edge_name, $realtime - 1,
+                         outputs_column);
+        end
     end
 
     task automatic clocks(input int n);
         repeat (n) @(posedge clk);
     endtask
 
-    // A run that never raised every output has not exercised them: the test then exits non-zero
-    logic [11:0] seen_high = '0;
+    // A run that never raised every output has not exercised them: the test then exits non-zero. At N = 128
+    // a slot outlasts most runs, so its outputs count over the whole test.
+    logic [12:0]  seen_high = '0;
+    logic [139:0] seen_high_column = '0;
     int idle_runs = 0;
-    always @(clk) if (armed) seen_high |= outputs;
+    always @(clk) if (armed) begin
+        seen_high |= outputs;
+        seen_high_column |= outputs_column;
+    end
     task automatic running_clocks(input int n, input string what);
         seen_high = '0;
         clocks(n);
@@ -110,6 +129,11 @@ module sequencer_reset_tb;
         sp = 1;
         ready = 1;
         running_clocks(80, "wake after reset and standby");
+
+        if (seen_high_column !== '1) begin
+            idle_runs++;
+            $display("reset test: N = 128: outputs %b never went high", ~seen_high_column);
+        end
 
         $display("reset_edges = %0d", edges);
         $display("unknown_outputs = %0d", unknown);

@@ -1,166 +1,308 @@
-// Testbench of rtl/sequencer.sv (Icarus Verilog). It drives a 2 MHz clock, changes RANGE, TINT and SP
-// at awkward moments, and checks the timing rules of the design review on the outputs. It prints
-// `seq_checks = N` and `seq_failures = K` (and one line a failure) for the `sequencer` command bench.
-//   R2  each sample (VSHk falling) precedes the reset and the pixel change by half a cycle; the next pixel
-//       joins INT half a cycle later, while RST1 is on; RST1 opens half a cycle after that
-//   R3  CR and CT never overlap: a gap of half a cycle between CR falling and CT rising
-//   R8  RST2's state during integration changes only between frames (RANGE latched at the frame start)
-//   TINT  the four pixels of a frame integrate for the same time, TINT x 500 ns of its latch
-//   FVAL  rises at the end of the transfer of pixel 1 of the first frame after a wake
-//   R9  SP low holds every pixel in reset and dump at once; after SP rises the hold lasts the wake time
-//   R16 READY low holds as SP low does, from reset and mid-frame; the hold ends the wake time after it rises
-//   R16 through the wake count no pixel joins INT and RST1 keeps the slot's rhythm: the first frame's reset
-//       follows RST1 open for 1 + 2*TINT half cycles (all of the count when that is longer), after a reset
-//       of two half cycles where the count leaves room for one. A second instance with the product's 40-clock
-//       count and TINT = 3 checks the rhythm; the first (6 clocks, TINT 6 and 9) the whole-count case.
+// Testbench of rtl/sequencer.sv at N = 1, 4 and 128 (Icarus Verilog); prints seq_checks and seq_failures.
 `timescale 1ns / 1ps
-module sequencer_tb;
+
+// One sequencer and the checks on its outputs, taken 1 ns after every clock edge (half cycle hc)
+module sequencer_check #(
+    parameter int    N           = 1,
+    parameter int    WAKE_CYCLES = 6,
+    parameter string NAME        = ""
+) (
+    input wire       clk, rst_n, range_in, sp, ready,
+    input wire [7:0] tint
+);
     localparam real HALF = 250.0;
-    logic clk = 0, rst_n = 0, range_in = 1, sp = 1, ready = 0;
-    logic [7:0] tint = 8'd6;
-    wire rst1, rst2, s1, s2, s3, s4, vsh1, vsh2, sw, cr, ct, fval;
-    sequencer #(.WAKE_CYCLES(6)) dut (clk, rst_n, range_in, sp, ready, tint, rst1, rst2, s1, s2, s3, s4,
-                                      vsh1, vsh2, sw, cr, ct, fval);
-    always #(HALF) clk = ~clk;
-    wire w_rst1, w_rst2, w_s1, w_s2, w_s3, w_s4, w_vsh1, w_vsh2, w_sw, w_cr, w_ct, w_fval;
-    sequencer #(.WAKE_CYCLES(40)) dut_w (clk, rst_n, range_in, sp, ready, 8'd3, w_rst1, w_rst2, w_s1, w_s2,
-                                         w_s3, w_s4, w_vsh1, w_vsh2, w_sw, w_cr, w_ct, w_fval);
+    wire rst1, rst2, vsh1, vsh2, sw, cr, ct, fval;
+    wire [3:0]   pix;          // SWITCH4 .. SWITCH1
+    wire [N-1:0] sel;
+    sequencer #(.N(N), .WAKE_CYCLES(WAKE_CYCLES)) dut (
+        .CLK(clk), .RST_N(rst_n), .RANGE(range_in), .SP(sp), .READY(ready), .TINT(tint),
+        .RST1(rst1), .RST2(rst2), .SWITCH1(pix[0]), .SWITCH2(pix[1]), .SWITCH3(pix[2]), .SWITCH4(pix[3]),
+        .VSH1(vsh1), .VSH2(vsh2), .SW(sw), .CR(cr), .CT(ct), .FVAL(fval), .SEL(sel)
+    );
 
     int checks = 0, failures = 0;
     task automatic check(input bit ok, input string what);
         checks++;
         if (!ok) begin
             failures++;
-            $display("seq_fail at %0.1f ns: %s", $realtime, what);
+            if (failures <= 20)
+                $display("seq_fail at %0.1f ns, N = %0d (%s): %s", $realtime, N, NAME, what);
         end
     endtask
 
-    wire [3:0] sel = {s4, s3, s2, s1};
-    realtime t_vsh_fall = -1, t_rst1_rise = -1, t_rst1_fall = -1, t_cr_fall = -1, t_ct_fall = -1;
+    // The schedule in half cycles for a TINT t
+    function automatic int integration(input int t);
+        return 2 * (t < 2 ? 2 : t);
+    endfunction
+    function automatic int slot_length(input int t);
+        return (4 + integration(t) > 3 + 4 * N) ? 4 + integration(t) : 3 + 4 * N;
+    endfunction
+    function automatic int join_half(input int t);
+        return slot_length(t) - integration(t);
+    endfunction
 
-    // at most one pixel on INT, never two
-    always @(sel) check($countones(sel) <= 1, "two pixels on INT at once");
-    // R3
-    always @(posedge ct) begin
-        check(!cr, "CT rises while CR is high");
-        check(t_cr_fall >= 0 && $realtime - t_cr_fall >= HALF - 1, "no half-cycle gap between CR and CT");
-    end
-    always @(posedge cr) check(!ct, "CR rises while CT is high");
-    always @(negedge cr) t_cr_fall = $realtime;
-    // A sample (VSHk falling) while running: R2, and the frame's integration times and RST2 (R8, case 2).
-    // One block handles each sample, so that its checks see one order of events.
-    bit running = 0;                     // SP and RST_N high for at least four clocks
-    int run_clocks = 0;
-    always @(posedge clk) begin
-        run_clocks <= (rst_n && sp && ready) ? run_clocks + 1 : 0;
-        running <= (rst_n && sp && ready) && run_clocks >= 3;
-    end
-    realtime tint_frame[4];
-    bit rst2_frame[4];
-    int samples_since_wake = 0;
-    always @(negedge rst1) t_rst1_fall = $realtime;
-    always @(negedge vsh1 or negedge vsh2) if (running) begin
-        int pix;
-        pix = s1 ? 1 : s2 ? 2 : s3 ? 3 : 4;
-        t_vsh_fall = $realtime;
-        samples_since_wake++;
-        check(!rst1, "a sample while RST1 is on");
-        check($countones(sel) == 1, "a sample with no pixel on INT");
-        check(t_rst1_fall >= 0, "a sample with no integration");
-        tint_frame[pix - 1] = $realtime - t_rst1_fall;
-        rst2_frame[pix - 1] = rst2;      // RST2 as it was through the integration
-        if (pix == 4 && samples_since_wake >= 4)
-            for (int i = 1; i < 4; i++) begin
-                check(tint_frame[i] == tint_frame[0], "pixels of one frame integrate for different times");
-                check(rst2_frame[i] == rst2_frame[0], "RST2 changes within a frame");
-            end
-        if (pix == 4 && samples_since_wake >= 4)
-            check(tint_frame[0] == 3000 || tint_frame[0] == 1500 || tint_frame[0] == 4500,
-                  "an integration time that is not TINT x 500 ns of a TINT written");
-    end
-    always @(posedge rst1) if (running && t_vsh_fall >= 0) begin
-        t_rst1_rise = $realtime;
-        check($realtime - t_vsh_fall >= HALF - 1, "reset within half a cycle of the sample");
-    end
-    always @(posedge s1 or posedge s2 or posedge s3 or posedge s4) if (running && t_rst1_rise >= 0) begin
-        check(rst1, "a pixel joins INT while RST1 is off");
-        check($realtime - t_rst1_rise >= HALF - 1, "a pixel joins INT within half a cycle of the reset");
-    end
-    always @(negedge rst1) if (running && t_rst1_rise >= 0)
-        check($realtime - t_rst1_rise >= 2 * HALF - 1, "RST1 opens within a cycle of closing");
+    // Full hold: reset and dump, CR on, nothing sampled, read or valid
+    function automatic bit held();
+        return rst1 && rst2 && cr && !ct && pix == 0 && !vsh1 && !vsh2 && sel == 0 && !fval;
+    endfunction
 
-    // FVAL rises at the end of the transfer of pixel 1's sample, the first after wake
-    always @(posedge fval) begin
+    // TINT and RANGE 1 ns before and after every edge, for the latch checks
+    logic [7:0] tint_pre;
+    logic       range_pre;
+    initial begin
+        #(HALF - 1);
+        forever begin
+            tint_pre  = tint;
+            range_pre = range_in;
+            #(HALF);
+        end
+    end
+    logic [7:0] tint_before[16], tint_after[16];
+    logic       range_before[16], range_after[16];
+    bit         rising[16];
+
+    // State of the checks
+    int hc = 0, last_bad = 0;
+    bit quiet;                                   // RST_N, SP and READY high for the last four clocks
+    logic rst1_q = 0, rst2_q = 0, vsh1_q = 0, vsh2_q = 0, ct_q = 0, cr_q = 0, fval_q = 0;
+    logic [3:0]   pix_q = 0;
+    logic [N-1:0] sel_q = 0;
+    int last_rise = -1, last_fall = -1, rst2_changed = -1, low_before = 0, high_before = 0;
+    int rise_tint[2], rise_range[2];             // latch candidates if the last RST1 rise starts a frame
+    int frame_tint[2], frame_range[2];           // those of the frame whose pixel 1 joined last
+    int join_at[4];
+    int last_sample = -1, last_pixel = 0, samples = 0, joins = 0;
+    int first_integration = 0, first_rst2 = 0;
+    int read_phase = -1, read_index = 0, next_read = 0;
+
+    // A measured length against the frame's TINT (either latch candidate)
+    function automatic bit integration_fits(input int got);
+        return got == integration(frame_tint[0]) || got == integration(frame_tint[1]);
+    endfunction
+    function automatic bit slot_fits(input int got);
+        return got == slot_length(frame_tint[0]) || got == slot_length(frame_tint[1]);
+    endfunction
+    function automatic bit join_fits(input int got);
+        return got == join_half(frame_tint[0]) || got == join_half(frame_tint[1]);
+    endfunction
+
+    always @(clk) begin
+        int e, pixel, sel_index;
+        bit sample, rise, fall;
+        logic [3:0] joined, left;
+        logic [N-1:0] own;
         #1;
-        check(!ct && $realtime - t_ct_fall < 2.0, "FVAL does not rise at the end of a transfer");
-        check(!sw, "FVAL's first value is not read from Csh1");
-        check(samples_since_wake == 1, "FVAL's first value is not pixel 1 of the first frame after wake");
-    end
-    always @(negedge ct) t_ct_fall = $realtime;
+        hc++;
+        rising[hc & 15]       = clk;
+        tint_before[hc & 15]  = tint_pre;
+        tint_after[hc & 15]   = tint;
+        range_before[hc & 15] = range_pre;
+        range_after[hc & 15]  = range_in;
+        if (!(rst_n && sp && ready))
+            last_bad = hc;
+        quiet  = hc - last_bad > 8;
+        sample = (vsh1_q && !vsh1) || (vsh2_q && !vsh2);
+        rise   = rst1 && !rst1_q;
+        fall   = !rst1 && rst1_q;
+        joined = pix & ~pix_q;
+        left   = pix_q & ~pix;
+        pixel  = pix[0] ? 1 : pix[1] ? 2 : pix[2] ? 3 : pix[3] ? 4 : 0;
+        sel_index = -1;
+        if (sel != sel_q)
+            for (int r = 0; r < N; r++)
+                if (sel[r]) sel_index = r;
 
-    // R9, R16: standby, or the lines not ready, holds at once and stays held
+        // Every half cycle
+        check($countones(pix) <= 1, "two pixels on INT at once");
+        check($countones(sel) <= 1, "two SEL lines high at once");
+        check(!rst1 || rst2, "RST1 closed while RST2 is open");
+        check(!vsh1 || pix[0] || pix[2], "VSH1 tracks with neither pixel 1 nor 3 on INT");
+        check(!vsh2 || pix[1] || pix[3], "VSH2 tracks with neither pixel 2 nor 4 on INT");
+        if (left != 0)
+            check(rst1, "a pixel leaves INT while RST1 is open");
+        if (fval_q && !fval)
+            check(hc - last_bad <= 8, "FVAL falls outside a hold");
+        if (rst2 != rst2_q)
+            rst2_changed = hc;
+
+        // RST1 edges; a rise may start a frame, whose TINT and RANGE were latched at the rising edge one
+        // clock before the rise (1.5 clocks when it rises on a falling edge), RANGE two clocks earlier
+        // through its synchroniser
+        if (rise) begin
+            e = rising[hc & 15] ? hc - 2 : hc - 3;
+            rise_tint[0]  = tint_before[e & 15];
+            rise_tint[1]  = tint_after[e & 15];
+            rise_range[0] = range_before[(e - 4) & 15];
+            rise_range[1] = range_after[(e - 4) & 15];
+            low_before    = hc - last_fall;
+            high_before   = last_fall - last_rise;
+            if (quiet && last_sample > last_rise)
+                check(hc - last_sample == 1, "RST1 does not close half a cycle after the sample (R2)");
+            if (quiet && last_sample > last_rise)
+                check(pix == 0, "the sampled pixel does not leave INT as RST1 closes");
+            last_rise = hc;
+        end
+        if (fall)
+            last_fall = hc;
+
+        if (!(rst_n && sp && ready)) begin
+            samples    = 0;
+            joins      = 0;
+            read_phase = -1;
+            next_read  = 0;
+        end
+
+        // A sample: R2, the integration time, the slot, the pixel order and the range (R8)
+        if (quiet && sample) begin
+            check(!rst1, "a sample while RST1 is closed");
+            check(pixel != 0, "a sample with no pixel on INT");
+            check((pixel % 2 == 1) ? vsh1_q && !vsh1 : vsh2_q && !vsh2,
+                  "a sample on the other pixel pair's capacitor");
+            check(pixel == (samples == 0 ? 1 : last_pixel % 4 + 1), "pixels sampled out of order");
+            check(next_read == N, "a slot without all of its reads");
+            if (pixel != 0) begin
+                check(joins > 0 && integration_fits(hc - join_at[pixel - 1]),
+                      "integration is not 2 x TINT half cycles of the frame's latch");
+                check(rst2_changed < join_at[pixel - 1], "RST2 changes during an integration (R8)");
+                check(rst2 == frame_range[0] || rst2 == frame_range[1],
+                      "RST2 through integration is not the frame's latched RANGE (R8)");
+                if (pixel == 1) begin
+                    first_integration = hc - join_at[0];
+                    first_rst2        = rst2;
+                end else if (joins >= 4) begin
+                    check(hc - join_at[pixel - 1] == first_integration,
+                          "pixels of one frame integrate for different times");
+                    check(rst2 == first_rst2, "RST2 changes within a frame (R8)");
+                end
+            end
+            if (samples > 0)
+                check(slot_fits(hc - last_sample), "a slot of the wrong length");
+            last_sample = hc;
+            last_pixel  = pixel;
+            samples++;
+            next_read = 0;
+        end
+
+        // A join: RST1 opened exactly half a cycle before, the pixel follows the sampled one, it tracks
+        if (quiet && joined != 0) begin
+            if (pixel == 1) begin
+                frame_tint[0]  = rise_tint[0];
+                frame_tint[1]  = rise_tint[1];
+                frame_range[0] = rise_range[0];
+                frame_range[1] = rise_range[1];
+            end
+            check(dut.run, "a pixel joins INT in the wake count");
+            check(!rst1 && last_fall == hc - 1, "a pixel does not join INT half a cycle after RST1 opens (R2)");
+            check(pix_q == 0, "a pixel joins INT straight from another");
+            check(pixel == (samples == 0 ? 1 : last_pixel % 4 + 1), "pixels join INT out of order");
+            check((pixel % 2 == 1) ? vsh1 && !vsh1_q && !vsh2 : vsh2 && !vsh2_q && !vsh1,
+                  "the joining pixel's capacitor does not start tracking");
+            check(join_fits(hc - last_rise + 1), "the pixel does not join at hj after the slot's reset");
+            if (joins == 0) begin   // first join after a wake (R9, R16)
+                int t, slot, expect_low;
+                t          = frame_tint[0];
+                slot       = slot_length(t);
+                expect_low = integration(t) + 2 < 2 * WAKE_CYCLES ? integration(t) + 2 : 2 * WAKE_CYCLES;
+                check(pixel == 1, "the frame after a wake does not start at pixel 1");
+                // Held until the last half cycle seen held, then two synchroniser clocks, the count and
+                // h = 1 .. hj-1: 2 * WAKE_CYCLES + hj + 4 half cycles, one or two more by the release's phase
+                check(hc - last_bad >= 2 * WAKE_CYCLES + join_half(t) + 4
+                      && hc - last_bad <= 2 * WAKE_CYCLES + join_half(t) + 6,
+                      "the wake hold does not last its count");
+                check(low_before == expect_low, "RST1 is not open for the slot's low time before the first frame's reset");
+                if (2 * WAKE_CYCLES > slot)
+                    check(high_before == join_half(t) - 2, "the wake count's last reset is not a slot's");
+            end
+            if (pixel != 0)
+                join_at[pixel - 1] = hc;
+            joins++;
+        end
+
+        // Reads: SEL[r] through CR, the gap, CT and the hold of its own read, r = 0 .. N-1 after each sample
+        if (quiet) begin
+            if ((sel & ~sel_q) != 0) begin
+                check(sel_index == next_read, "reads out of order");
+                check(hc - last_rise == 2 + 4 * sel_index, "a read that does not start at h = 3 + 4r");
+                check(read_phase == -1 || read_phase == 3, "a read starts before the last one's hold ends");
+                read_phase = 0;
+                read_index = sel_index;
+                next_read  = sel_index + 1;
+            end else if (read_phase >= 0)
+                read_phase = read_phase == 3 ? -1 : read_phase + 1;
+            own = '0;
+            own[read_index] = 1'b1;
+            case (read_phase)
+                -1: check(sel == 0 && !ct && (!cr || (pix == 0 && !vsh1 && !vsh2 && rst2 && !fval)),
+                          "CR, CT or SEL outside a read");
+                0:  check(cr && !cr_q && !ct && sel == own, "a read does not start with CR");
+                1:  check(!cr && !ct && sel == own, "no gap after CR (R3)");
+                2:  begin
+                        check(ct && sel == own, "no CT after the gap");
+                        check(!cr, "CR overlaps CT (R3)");
+                    end
+                3:  check(!cr && !ct && sel == own, "no hold after CT (A1)");
+            endcase
+            if (read_phase == 2 && samples > 0)
+                check(sw == (last_pixel % 2 == 0), "CT reads the other capacitor");
+        end
+
+        // FVAL rises at the end of the transfer of read 0 of pixel 1, the first sample after a wake
+        if (quiet && fval && !fval_q) begin
+            check(ct_q && !ct && read_phase == 3 && read_index == 0, "FVAL does not rise at the end of read 0's CT");
+            check(samples == 1 && last_pixel == 1 && !sw, "FVAL's first value is not pixel 1 of the first frame");
+        end
+
+        rst1_q = rst1;
+        rst2_q = rst2;
+        vsh1_q = vsh1;
+        vsh2_q = vsh2;
+        ct_q   = ct;
+        cr_q   = cr;
+        fval_q = fval;
+        pix_q  = pix;
+        sel_q  = sel;
+    end
+
+    // R9, R16: SP or READY low holds within three clocks and for as long as it lasts
     always @(negedge sp or negedge ready) begin
-        samples_since_wake = 0;
         repeat (3) @(posedge clk);
         #1;
-        check(rst1 && sel == 0 && !vsh1 && !vsh2 && !fval, "standby or READY low does not hold reset and dump");
+        check(held(), "standby or READY low does not hold reset and dump");
     end
-    int held_clocks = 0;                 // clocks since SP or READY went low; the hold shows on the fourth
+    int held_clocks = 0;
     always @(posedge clk) begin
         held_clocks <= (!sp || !ready) ? held_clocks + 1 : 0;
-        if (held_clocks >= 4) check(rst1 && sel == 0, "a pixel leaves the hold while SP or READY is low");
+        if (held_clocks >= 4) check(held(), "an output leaves the hold while SP or READY is low");
     end
 
-    // R16 wake rhythm, in both instances: the RST1 low time and the reset before the first join after a wake
-    task automatic wake_rhythm(input realtime rise, input realtime low, input realtime high_before,
-                               input realtime expect_low, input bit expect_pulse, input string who);
-        check($realtime - rise > HALF - 1 && $realtime - rise < HALF + 1,
-              {who, ": the first frame's reset does not rise half a cycle before its pixel joins"});
-        check(low > expect_low - 1 && low < expect_low + 1,
-              {who, ": RST1 is not open for the slot's low time before the first frame's reset"});
-        if (expect_pulse)
-            check(high_before > 2 * HALF - 1 && high_before < 2 * HALF + 1,
-                  {who, ": the reset before that low time is not two half cycles"});
+    task automatic finish_checks();
+        check(fval, "FVAL not high at the end");
+        check(samples >= 8, "fewer than two frames after the last wake");
     endtask
-    realtime a_fall = -1, a_rise = -1, a_low = -1, a_high = -1, w_fall = -1, w_rise = -1, w_low = -1, w_high = -1;
-    bit w_wait = 0;
-    always @(negedge rst1) begin a_fall = $realtime; a_high = $realtime - a_rise; end
-    always @(posedge rst1) begin a_rise = $realtime; a_low = $realtime - a_fall; end
-    always @(negedge w_rst1) begin w_fall = $realtime; w_high = $realtime - w_rise; end
-    always @(posedge w_rst1) begin w_rise = $realtime; w_low = $realtime - w_fall; end
-    always @(posedge sp or posedge ready) if (sp && ready) w_wait = 1;
-    always @(negedge sp or negedge ready) w_wait = 0;
-    always @(posedge w_s1 or posedge w_s2 or posedge w_s3 or posedge w_s4) if (w_wait) begin
-        w_wait = 0;
-        wake_rhythm(w_rise, w_low, w_high, 7 * HALF, 1, "40-clock count");
-    end
+endmodule
 
-    realtime t_release = -1;
-    bit first_join = 0;
-    always @(posedge sp or posedge ready) if (sp && ready) begin
-        t_release = $realtime;
-        first_join = 1;
-    end
-    always @(posedge s1 or posedge s2 or posedge s3 or posedge s4) if (first_join) begin
-        int low_half;
-        first_join = 0;
-        check(s1, "the frame after a wake does not start at pixel 1");
-        check($realtime - t_release >= 6 * 2 * HALF, "the wake hold is shorter than its 6 clocks");
-        low_half = 2 * (dut.tint_q < 2 ? 2 : dut.tint_q) + 1;    // the slot's low time, bounded by the count
-        wake_rhythm(a_rise, a_low, a_high, (low_half < 12 ? low_half : 12) * HALF, 0, "6-clock count");
-    end
+module sequencer_tb;
+    localparam real HALF = 250.0;
+    logic clk = 0, rst_n = 1, range_in = 1, sp = 1, ready = 0;
+    logic [7:0] tint = 8'd6, tint_long = 8'd255;
+    always #(HALF) clk = ~clk;
 
-    // outputs lag the state by up to a clock: a join within a clock of run falling is the frame's last
-    realtime w_run_fell = -1;
-    always @(negedge dut_w.run) w_run_fell = $realtime;
-    always @(posedge w_s1 or posedge w_s2 or posedge w_s3 or posedge w_s4)
-        check(dut_w.run || $realtime - w_run_fell <= 2 * HALF + 1, "a pixel joins INT in the hold or the wake count");
+    // Reads set the slot at N = 128 and N = 4 with TINT 3 and 6; the integration at N = 1 and at N = 4
+    // with TINT 8 and 9
+    sequencer_check #(.N(1),   .WAKE_CYCLES(6),  .NAME("TINT 6, 3, 9"))     n1       (clk, rst_n, range_in, sp, ready, tint);
+    sequencer_check #(.N(1),   .WAKE_CYCLES(40), .NAME("TINT 3"))           n1_wake  (clk, rst_n, range_in, sp, ready, 8'd3);
+    sequencer_check #(.N(4),   .WAKE_CYCLES(6),  .NAME("TINT 6, 3, 9"))     n4       (clk, rst_n, range_in, sp, ready, tint);
+    sequencer_check #(.N(4),   .WAKE_CYCLES(40), .NAME("TINT 8"))           n4_wake  (clk, rst_n, range_in, sp, ready, 8'd8);
+    sequencer_check #(.N(128), .WAKE_CYCLES(40), .NAME("TINT 255, 100"))    n128     (clk, rst_n, range_in, sp, ready, tint_long);
+    sequencer_check #(.N(128), .WAKE_CYCLES(40), .NAME("TINT 2"))           n128_min (clk, rst_n, range_in, sp, ready, 8'd2);
 
     initial begin
-        #(3 * HALF) rst_n = 1;
+        #1 rst_n = 0;
+        #(3 * HALF - 1) rst_n = 1;
         // READY rises well after reset, as from the lines' start-up
         #(9_000) ready = 1;
-        // TINT written mid-frame, just after a frame boundary and at a clock edge
+
+        // Frames of N = 1 and 4: TINT written mid-frame, just after a frame boundary and at a clock edge
         #(40_000) tint = 8'd3;
         #(23_000) @(posedge clk) tint = 8'd9;
         // RANGE changed mid-frame and exactly at a clock edge
@@ -173,10 +315,27 @@ module sequencer_tb;
         // READY falls mid-frame (a re-armed start-up), then rises again
         #(47_000) ready = 0;
         #(15_000) ready = 1;
-        #(60_000);
-        check(fval, "FVAL not high after wake");
-        $display("seq_checks = %0d", checks);
-        $display("seq_failures = %0d", failures);
+
+        // Frames of N = 128 (515 us): the same events a frame or more apart
+        #(1_260_000) tint_long = 8'd100;
+        #(700_000) range_in = 1;
+        #(900_000) @(posedge clk) range_in = 0;
+        #(700_000) sp = 0;
+        #(100_000) sp = 1;
+        #(1_300_000) ready = 0;
+        #(50_000) ready = 1;
+        #(1_500_000);
+
+        n1.finish_checks();
+        n1_wake.finish_checks();
+        n4.finish_checks();
+        n4_wake.finish_checks();
+        n128.finish_checks();
+        n128_min.finish_checks();
+        $display("seq_checks = %0d", n1.checks + n1_wake.checks + n4.checks + n4_wake.checks + n128.checks
+                                     + n128_min.checks);
+        $display("seq_failures = %0d", n1.failures + n1_wake.failures + n4.failures + n4_wake.failures
+                                       + n128.failures + n128_min.failures);
         $finish;
     end
 endmodule

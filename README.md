@@ -30,7 +30,7 @@ every result and the main curves. What is still open stands in `signoff/pending`
           OTA out = OUT (10 pF);  Cf between CBUS and OUT;  CR shorts Cf
  IREF (10 uA) --> bias (SP: full or 1/100) --> IOTA, IREFS (column stage), ISF (cluster)
  column stage: the OTA, the levels VDI, VCM, VREF (refs) and the drivers of VRST, VDUMP, from IREFS
- CLK 2 MHz --> rtl/sequencer.sv --> RST1 RST2 SWITCH1..4 VSH1 VSH2 SW CR CT FVAL
+ CLK 2 MHz --> rtl/sequencer.sv --> RST1 RST2 SWITCH1..4 VSH1 VSH2 SW CR CT FVAL SEL[N-1:0]
 ```
 
 | Block | File | What it is |
@@ -44,7 +44,7 @@ every result and the main curves. What is still open stands in `signoff/pending`
 | column | `netlists/column.sp` | ota, refs, column_drivers, Cf and the CR switch (column_feedback) (parent) |
 | bias | `netlists/bias.sp` | master mirror 100:99:1 switched by SP, branch mirrors IOTA, IREFS, ISF |
 | slice | `netlists/slice.sp` | cluster + column + bias (parent) |
-| sequencer | `rtl/sequencer.sv` | the frame of four pixel slots; RANGE, SP and READY synchronised; RANGE and TINT latched a frame; wake hold; FVAL |
+| sequencer | `rtl/sequencer.sv` | the frame of four pixel slots, N reads a slot with one SEL line a cluster; RANGE, SP and READY synchronised; RANGE and TINT latched a frame; wake hold; FVAL |
 
 The sample capacitors' bottom plates track on the VRST line, not on VCM as first planned: the tracking
 current of a bright pixel pulled VCM, the OTA's + input, during the read of the pixel before it
@@ -52,31 +52,44 @@ current of a bright pixel pulled VCM, the OTA's + input, during the read of the 
 
 ## Timing
 
-2 MHz clock, half cycles of 250 ns. In the slot in which pixel q integrates: the previous pixel is sampled
-(its bottom-plate switch opens, then its track switch); half a cycle later it goes to the dump line and
-RST1, RST2 close; half a cycle later pixel q joins INT and its sample capacitor tracks; half a cycle later
-RST1 opens and pixel q integrates for TINT x 500 ns (RST2 stays closed in the high range and opens with
-RST1 in the low range). Meanwhile the column reads the previous sample: CR one half cycle, a gap half
-cycle, CT one half cycle; the output then holds until the next CR. Pixels 1 and 3 use Csh1, 2 and 4 Csh2.
+2 MHz clock, half cycles of 250 ns. The sequencer's parameter N is the number of clusters that share the
+column stage (1 in the slice, 128 in a column), and every cluster runs the same pixel phase. A slot, in
+which pixel q integrates, lasts L = max(4 + 2 TINT, 3 + 4N) half cycles h = 0 .. L-1, and pixel q joins
+INT at hj = L - 2 TINT:
+
+| h | What happens |
+|---|---|
+| 0 | the previous pixel is sampled: its bottom-plate switch, then VSHk, opened at the start of h = 0; it stays on INT |
+| 1 .. hj-2 | RST1 closed (INT reset), every pixel on the dump line; RST2 closed too in the low range |
+| hj-1 | RST1 and RST2 (low range) open, no pixel on INT: INT holds its reset level |
+| hj .. L-1 | pixel q on INT and its sample capacitor tracking, for exactly 2 TINT half cycles |
+| 3 + 4r .. 6 + 4r | read r = 0 .. N-1 of the samples taken at h = 0: CR, a gap, CT and a hold in which OUT is taken; SEL[r] high through all four |
+
+RST2 stays closed throughout in the high range. SW names the capacitor read for the whole slot, and
+pixels 1 and 3 use Csh1, 2 and 4 Csh2. The pixel joins only after RST1 has opened, so that its
+photocurrent never flows through RST1 into the VRST line (in a column that would be N times the current
+on one line). For N = 1 the slot is 4 + 2 TINT half cycles, CR at h = 3 and CT at h = 5. With N = 4 and
+TINT = 8 the slot is 20 half cycles, the reads end at h = 18 and pixel q joins at h = 4; with N = 128
+the reads set the slot at every TINT (515 half cycles, 257.5 us).
 
 - RANGE and TINT are latched together at the start of each frame (when RST1 closes after pixel 4's sample)
   and hold for its four pixels; TINT must be stable for one clock around that moment. TINT below 2 acts as 2.
-- FVAL is defined on the output: it rises at the end of the transfer of pixel 1 of the first good frame and
-  stays high while OUT carries good frames in the order pixel 1, 2, 3, 4. Each value is valid from the end
-  of its CT to the next CR. A frame's range applies to its outputs, which lag its integration by one slot:
+- FVAL is defined on the output: it rises at the end of the transfer of read 0 of pixel 1 of the first good
+  frame and stays high while OUT carries good frames in the order cluster 0 .. N-1 of pixel 1, then of
+  pixel 2, 3 and 4. Each value is valid from the end of its CT to the next CR. A frame's range applies to its outputs, which lag its integration by one slot:
   the previous frame's pixel 4 is read in the first slot of the next frame.
 - SP = 0 (standby) holds every pixel in reset and dump at 1/100 of the bias current. Standby also re-arms
   the reference lines' start-up: their filters are bypassed through standby and for 43 to 98 us after SP
   rises, and READY stays low meanwhile. The sequencer holds while SP or READY is low (or RST_N), then for
   40 more clocks (20 us), restarts at pixel 1 and raises FVAL with the first good output. Through those 40
-  clocks no pixel is on INT, and RST1 already keeps the slot's rhythm (two half cycles closed a slot),
-  phased so that the first frame's reset is the next in it: the column drivers' boost, which is on while
-  RST1 is, then meets the first frame's reset with the history it has before every other.
+  clocks no pixel is on INT and every SEL is low, and RST1 already keeps the slot's rhythm (closed for
+  h = 1 .. hj-2), phased so that the first frame's reset is the next in it: the column drivers' boost,
+  which is on while RST1 is, then meets the first frame's reset with the history it has before every other.
 - After power-up READY rises 35 to 87 us after the supply is up (the `powerup` bench); the sequencer
   holds until then in the same way. The clock may be stopped during standby and until READY rises (the
   `standby` bench stops it).
-- In an array that reads N clusters of a column in one slot, each read takes three half cycles (CR, gap,
-  CT), so the slot must hold N of them: TINT >= 1.5 N. With TINT[7:0] (at most 255), N is at most 170.
+- The slot's half-cycle count is 11 bits wide, so N is 1 to 511; any other N stops elaboration with a
+  message.
 
 ## Layout
 
@@ -218,7 +231,7 @@ verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that f
 
 `make seqtest` runs the sequencer's testbench and its reset test. `make model` runs the model's command
 bench at tt (about 2 minutes) and prints its table; `REUSE=1` prints it again from the parameters of that
-run. `make flow` takes about 4 minutes and needs FLOW_HOME (the OpenROAD flow scripts) and PDK_ROOT. The
+run. `make flow` takes about 6 minutes and needs FLOW_HOME (the OpenROAD flow scripts) and PDK_ROOT. The
 Python packages (numpy 2 or newer, scipy, matplotlib) are installed by `make pydeps` when missing.
 
 The benches are plain ngspice decks in `benches/`. The system benches run the slice with the sequencer in
