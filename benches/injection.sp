@@ -19,7 +19,7 @@ VILOW ilow 0 {ilow}
 .control
 set num_threads=1
 save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(det2) v(xdut.xclu.xcore.int) v(ical) v(ilow)
-tran 10n 255u 0 100n
+tran 10n 257u 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata injection.dat v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(det2) v(xdut.xclu.xcore.int)

@@ -7,9 +7,9 @@ Clustershare linearity: integration-time sweep, 50 nA in the high range, 20 nA i
 .param a1={range > 0.5 ? 4 : 5}   a2={range > 0.5 ? 10 : 12} a3={range > 0.5 ? 16 : 19}
 .param a4={range > 0.5 ? 22 : 26} a5={range > 0.5 ? 28 : 33} a6={range > 0.5 ? 34 : 40}
 .param a7={range > 0.5 ? 40 : 47} a8={range > 0.5 ? 64 : 80}
-* frame k lasts 4 slots of (3 + 2 TINT) half cycles = (3 + 2 TINT) us; the run starts at 22.25 us
-.param f0=22.25u f1={f0+(3+2*a1)*1u} f2={f1+(3+2*a2)*1u} f3={f2+(3+2*a3)*1u} f4={f3+(3+2*a4)*1u}
-.param f5={f4+(3+2*a5)*1u} f6={f5+(3+2*a6)*1u} f7={f6+(3+2*a7)*1u} f8={f7+(3+2*a8)*1u}
+* frame k lasts 4 slots of (4 + 2 TINT) half cycles = (4 + 2 TINT) us; the run starts at 22.25 us
+.param f0=22.25u f1={f0+(4+2*a1)*1u} f2={f1+(4+2*a2)*1u} f3={f2+(4+2*a3)*1u} f4={f3+(4+2*a4)*1u}
+.param f5={f4+(4+2*a5)*1u} f6={f5+(4+2*a6)*1u} f7={f6+(4+2*a7)*1u} f8={f7+(4+2*a8)*1u}
 .param tstop={f8+2u}
 .include benches/slice.inc
 VSP sp 0 {vdd}

@@ -12,7 +12,7 @@ IPH4 det4 dgnd 0
 .control
 set num_threads=1
 save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out)
-tran 10n 36u 0 100n
+tran 10n 37u 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out)

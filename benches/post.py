@@ -6,9 +6,10 @@ SIGNOFF_DIR set to the run's folder; each figure is printed as `name = value`. E
 the waveforms of that run. A missing file, column or event, or a line that is not numbers in time order,
 raises, so the run fails (never a zero).
 
-Events come from the sequencer's own outputs in the waveforms: a pixel's integration runs from RST1
-falling to its VSHk falling (its sample); each CT pulse transfers the sample taken before it; the
-column output of a read is OUT at the end of its CT. See rtl/sequencer.sv for the order.
+Events come from the sequencer's own outputs in the waveforms: a pixel's integration runs from its VSHk
+rising, when it joins INT half a cycle after RST1 has opened and its sample capacitor starts to track, to
+VSHk falling (its sample); each CT pulse transfers the sample taken before it; the column output of a
+read is OUT at the end of its CT. See rtl/sequencer.sv for the order.
 """
 import os
 import sys
@@ -87,13 +88,15 @@ class Run:
         self.ct_fall = crossings(t, w["ct"], half, False)
         self.fval_rise = crossings(t, w["fval"], half, True)
         samples = []            # (time of VSHk falling, k)
+        joins = {}
         for k in (1, 2):
+            joins[k] = crossings(t, w[f"vsh{k}"], half, True)
             for ts in crossings(t, w[f"vsh{k}"], half, False):
                 samples.append((ts, k))
         samples.sort()
         self.samples = []
         for ts, k in samples:
-            starts = self.rst1_fall[self.rst1_fall < ts]
+            starts = joins[k][joins[k] < ts]
             need(len(starts), "a sample with no integration before it")
             # the read of this sample: the first CT pulse that starts after it
             reads = np.nonzero(self.ct_rise > ts)[0]
@@ -199,7 +202,7 @@ def readout():
     fig("swing_v", fs)
     fig("settle_ns", max(settle))
     fig("sample_error_pct", (max(errs) - min(errs)) / fs * 100)
-    fig("power_mw", r.power_mw(fb[0]["t0"] - 750e-9, fb[3]["ts"]))
+    fig("power_mw", r.power_mw(fa[3]["ts"], fb[3]["ts"]))     # frame B's four slots, sample to sample
 
 
 def frames(reads, n):
@@ -329,7 +332,7 @@ def array():
         return reads[max(i for i, x in enumerate(level) if round(x, 12) == current)]
 
     def reset_levels(frame):
-        return np.array([at(t, w["int"], s["t0"] - 2e-9) for s in frame])
+        return np.array([at(t, w["int"], r.rst1_fall[r.rst1_fall < s["t0"]][-1] - 2e-9) for s in frame])
 
     def dump_levels(frame):
         return np.array([at(t, w["vdump"], s["ts"] - 2e-9) for s in frame])

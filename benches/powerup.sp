@@ -64,7 +64,7 @@ VHI hi 0 {vdd}
 VLO lo 0 0
 aseq_k [hi lo] [d_hi d_lo] seq_adc
 aseq [d_ready d_lo d_lo d_lo d_lo d_hi d_lo d_lo d_lo d_sp d_hi d_rstn d_clk]
-+ [d_fval d_ct d_cr d_sw d_vsh2 d_vsh1 d_s4 d_s3 d_s2 d_s1 d_rst2 d_rst1] seq_cosim
++ [d_sel d_fval d_ct d_cr d_sw d_vsh2 d_vsh1 d_s4 d_s3 d_s2 d_s1 d_rst2 d_rst1] seq_cosim
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
 aseq_out [d_rst1 d_rst2 d_s1 d_s2 d_s3 d_s4 d_vsh1 d_vsh2 d_sw d_cr d_ct d_fval]
 + [frst1 frst2 fswitch1 fswitch2 fswitch3 fswitch4 fvsh1 fvsh2 fsw fcr fct ffval] seq_dac

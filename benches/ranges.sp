@@ -15,7 +15,7 @@ VIPH iph 0 {iph}
 .control
 set num_threads=1
 save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(iph) v(rangev)
-tran 10n 111u 0 100n
+tran 10n 113u 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata ranges.dat v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(iph) v(rangev)

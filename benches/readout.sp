@@ -23,7 +23,7 @@ VIPH iph 0 {iph}
 set num_threads=1
 save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(vref) v(xdut.xclu.xcore.t1) v(xdut.xclu.xcore.t2)
 + v(xdut.xclu.xcore.b1) v(xdut.xclu.xcore.b2) v(xdut.xclu.xcore.int) i(vdd) i(vddref) v(iph) v(rangev)
-tran 10n 200u 0 20n
+tran 10n 201u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata readout.dat v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(vref) v(xdut.xclu.xcore.t1)

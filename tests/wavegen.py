@@ -27,6 +27,12 @@ def columns(bench):
     raise SystemExit(f"wavegen: benches/{bench}.sp writes no wrdata")
 
 
+def slot_length(tint, reads=1):
+    """Half cycles of a slot: the reads (four half cycles each, from h = 3) or the reset, a free half cycle
+    and the integration, whichever is longer."""
+    return max(4 + 2 * tint, 3 + 4 * reads)
+
+
 def per_frame(table, frame):
     """Row `frame` of a per-frame table; the last row holds for later frames."""
     return table[min(frame, len(table) - 1)]
@@ -55,12 +61,13 @@ class Sequence:
 
         hold = dict(rst1=1, cr=1, ct=0, vsh1=0, vsh2=0, fval=0, switch=0)
         self.out = [dict(hold) for _ in range(n_end + 1)]
-        slots = []                     # dict(frame, pixel, join, t0, ts, cut)
+        slots = []                     # dict(frame, pixel, start, join, t0, ts, cut)
         reads = []                     # dict(ct0, ct1, slot): the slot whose sample the transfer reads
         frame = 0
         for start, stop in zip(starts, stops):
             p, h, fval = 0, 1, 0
-            length = 3 + 2 * max(per_frame(case["tint"], frame), 2)
+            tint = max(per_frame(case["tint"], frame), 2)
+            length, join = slot_length(tint), slot_length(tint) - 2 * tint
             current, previous = None, None
             for n in range(start, stop):
                 t = self.time(n)
@@ -68,23 +75,22 @@ class Sequence:
                     if current is not None:
                         slots[current]["ts"] = t
                     previous, current = current, len(slots)
-                    slots.append(dict(frame=frame, pixel=p + 1, join=None, t0=None, ts=None, cut=False))
-                if h == 2:
-                    slots[current]["join"] = t
-                if h == 3:
-                    slots[current]["t0"] = t
+                    slots.append(dict(frame=frame, pixel=p + 1, start=t - h * HALF, join=None, t0=None, ts=None,
+                                      cut=False))
+                if h == join:
+                    slots[current]["join"] = slots[current]["t0"] = t
                 if h == 5:
                     reads.append(dict(ct0=t, ct1=self.time(n + 1), slot=previous))
                 if p == 1 and h == 6:
                     fval = 1
                 if h == 0:
                     switch = (p - 1) % 4 + 1    # the sampled pixel stays on INT through its sample
-                elif h == 1:
+                elif h < join:
                     switch = 0
                 else:
                     switch = p + 1
-                self.out[n] = dict(rst1=int(h in (1, 2)), cr=int(h == 3), ct=int(h == 5), fval=fval,
-                                   vsh1=int(h >= 2 and p % 2 == 0), vsh2=int(h >= 2 and p % 2 == 1),
+                self.out[n] = dict(rst1=int(1 <= h <= join - 2), cr=int(h == 3), ct=int(h == 5), fval=fval,
+                                   vsh1=int(h >= join and p % 2 == 0), vsh2=int(h >= join and p % 2 == 1),
                                    switch=switch)
                 h += 1
                 if h >= length:
@@ -92,7 +98,8 @@ class Sequence:
                     p = (p + 1) % 4
                     if p == 0:
                         frame += 1
-                        length = 3 + 2 * max(per_frame(case["tint"], frame), 2)
+                        tint = max(per_frame(case["tint"], frame), 2)
+                        length, join = slot_length(tint), slot_length(tint) - 2 * tint
             # Standby drops VSHk at once: the integrating pixel is cut off there.
             if stop < n_end and current is not None and slots[current]["t0"] is not None:
                 slots[current]["ts"] = self.time(stop)
@@ -198,8 +205,8 @@ class Slice:
         for s in self.seq.slots:
             if (s["pixel"] - 1) % 2 != k - 1:
                 continue
-            bt += [s["join"] - EDGE, s["join"] + EDGE, s["t0"]]
-            bv += [last, dark, dark]
+            bt += [s["join"] - EDGE, s["join"] + EDGE]
+            bv += [last, dark]
             knee_t, knee_v = [], []
             slope = self.slope(s)
             if slope > 0:
@@ -304,7 +311,7 @@ def generate(case, path):
             starts = {}
             for s in seq.slots:
                 if s["pixel"] == 1 and s["frame"] not in starts:
-                    starts[s["frame"]] = s["join"] - 2 * HALF
+                    starts[s["frame"]] = s["start"]
             changes = [(starts[f], per_frame(values, f)) for f in sorted(starts) if f > 0]
             bt, bv = steps(values[0], changes)
             return np.interp(t, bt, bv)

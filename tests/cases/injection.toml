@@ -7,7 +7,7 @@ name = "worse_on_pixel_2"
 bench = "injection"
 base_step = 20e-9
 t_run = 22.0e-6
-t_end = 255e-6
+t_end = 257e-6
 tint = [56]
 ical = 20e-9
 ilow = 1e-9
@@ -23,7 +23,7 @@ name = "worse_on_pixel_4"
 bench = "injection"
 base_step = 20e-9
 t_run = 22.0e-6
-t_end = 255e-6
+t_end = 257e-6
 tint = [56]
 ical = 20e-9
 ilow = 1e-9

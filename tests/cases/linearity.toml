@@ -9,7 +9,7 @@ name = "bend_at_low_end"
 bench = "linearity"
 base_step = 20e-9
 t_run = 22.0e-6
-t_end = 484e-6
+t_end = 492e-6
 tint = [4, 10, 16, 22, 28, 34, 40, 64]
 out = [[0.9615, 0.9615, 0.9615, 0.9615], [0.9005, 0.9005, 0.9005, 0.9005], [0.8390, 0.8390, 0.8390, 0.8390],
        [0.7805, 0.7805, 0.7805, 0.7805], [0.72, 0.72, 0.72, 0.72], [0.66, 0.66, 0.66, 0.66],
@@ -24,7 +24,7 @@ name = "bend_at_high_end"
 bench = "linearity"
 base_step = 20e-9
 t_run = 22.0e-6
-t_end = 484e-6
+t_end = 492e-6
 tint = [4, 10, 16, 22, 28, 34, 40, 64]
 out = [[0.9615, 0.9615, 0.9615, 0.9615], [0.90, 0.90, 0.90, 0.90], [0.84, 0.84, 0.84, 0.84],
        [0.78, 0.78, 0.78, 0.78], [0.7205, 0.7205, 0.7205, 0.7205], [0.6590, 0.6590, 0.6590, 0.6590],

@@ -1,16 +1,16 @@
 # Power-up: VDD rises from 0 V between 5 and 45 us, READY rises at 150 us and the sequencer starts at
 # 172.25 us. TINT 8, pixel 1 dark (1.10 V) and pixel 4 saturated (0.50 V) in the last frame: full swing
-# 0.6 V. The clock stops at 196 us, in the reset of the second frame's second slot, and restarts at
-# 700 us. Frame 1 holds the pause, frame 2 runs whole after it, and frame 3 (from 733.75 us, 583.75 us
-# after READY) is the last complete frame and the reference. ready_us counts from the supply reaching
-# 99% (44.6 us).
+# 0.6 V. The clock stops at 197.5 us, in the reset of the second frame's second slot, and restarts at
+# 700 us. Frame 1 holds the pause, frame 2 runs whole after it, and frame 3 (pixel 1 joins at 735.5 us,
+# 585.5 us after READY) is the last complete frame and the reference. ready_us counts from the supply
+# reaching 99% (44.6 us).
 
 [[case]]
 name = "first_frame_on_pixel_1"
 bench = "powerup"
 t_run = 172.25e-6
 t_end = 760e-6
-pause = [196e-6, 700e-6]
+pause = [197.5e-6, 700e-6]
 tint = [8]
 ramp = [5e-6, 45e-6]
 ready_at = 150e-6
@@ -19,7 +19,7 @@ out = [[1.1003, 0.8001, 0.9498, 0.5002], [1.0, 1.0, 1.0, 1.0], [1.0, 1.0, 1.0, 1
 [case.expect]
 first_frame_error_pct = [0.05, 0.0005]
 ready_us = [105.4, 0.05]
-reference_us = [583.745, 0.01]
+reference_us = [585.495, 0.01]
 swing_v = [0.6, 0.0001]
 
 [[case]]
@@ -27,7 +27,7 @@ name = "first_frame_on_pixel_4"
 bench = "powerup"
 t_run = 172.25e-6
 t_end = 760e-6
-pause = [196e-6, 700e-6]
+pause = [197.5e-6, 700e-6]
 tint = [8]
 ramp = [5e-6, 45e-6]
 ready_at = 150e-6
@@ -42,7 +42,7 @@ name = "last_frame_is_the_reference"
 bench = "powerup"
 t_run = 172.25e-6
 t_end = 780e-6
-pause = [196e-6, 700e-6]
+pause = [197.5e-6, 700e-6]
 tint = [8]
 ramp = [5e-6, 45e-6]
 ready_at = 150e-6
@@ -50,7 +50,7 @@ out = [[1.1003, 0.8001, 0.9498, 0.5002], [1.0, 1.0, 1.0, 1.0], [1.0, 1.0, 1.0, 1
        [1.09, 0.79, 0.94, 0.49], [1.1000, 0.8000, 0.9500, 0.5000]]
 [case.expect]
 first_frame_error_pct = [0.05, 0.0005]
-reference_us = [602.745, 0.01]
+reference_us = [605.495, 0.01]
 
 # READY rises after the sequencer has started: the run must fail.
 [[case]]
@@ -58,7 +58,7 @@ name = "integrates_before_ready"
 bench = "powerup"
 t_run = 172.25e-6
 t_end = 760e-6
-pause = [196e-6, 700e-6]
+pause = [197.5e-6, 700e-6]
 tint = [8]
 ramp = [5e-6, 45e-6]
 ready_at = 180e-6
@@ -72,7 +72,7 @@ name = "no_ramp"
 bench = "powerup"
 t_run = 172.25e-6
 t_end = 760e-6
-pause = [196e-6, 700e-6]
+pause = [197.5e-6, 700e-6]
 tint = [8]
 ready_at = 150e-6
 out = [[1.1003, 0.8001, 0.9498, 0.5002], [1.0, 1.0, 1.0, 1.0], [1.0, 1.0, 1.0, 1.0],
@@ -126,7 +126,7 @@ name = "reference_right_after_the_pause"
 bench = "powerup"
 t_run = 172.25e-6
 t_end = 740e-6
-pause = [196e-6, 700e-6]
+pause = [197.5e-6, 700e-6]
 tint = [8]
 ramp = [5e-6, 45e-6]
 ready_at = 150e-6

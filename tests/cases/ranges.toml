@@ -6,7 +6,7 @@
 name = "high_then_low"
 bench = "ranges"
 t_run = 22.0e-6
-t_end = 111e-6
+t_end = 113e-6
 tint = [20]
 range = [1, 0]
 iph = 20e-9

@@ -51,7 +51,7 @@ i_vdgnd = 0.57e-6
 standby_ratio = [0.0103160, 0.000001]
 wake_error_pct = [0.066667, 0.0005]
 
-# SP falls at 230 us instead, after frame 7 is complete (frame 6 differs), and READY comes 50 us after
+# SP falls at 236 us instead, after frame 7 is complete (frame 6 differs), and READY comes 50 us after
 # the wake: the windows and the frames follow SP's edges.
 [[case]]
 name = "standby_moved"
@@ -62,13 +62,13 @@ base_step = 50e-9
 tint = [8]
 sp_start = 1e-6
 ready_at = 71e-6
-standby = [230e-6, 1300e-6]
+standby = [236e-6, 1300e-6]
 ready_after = 50e-6
 out = [[1.09, 0.79, 0.94, 0.49], [1.09, 0.79, 0.94, 0.49], [1.09, 0.79, 0.94, 0.49], [1.09, 0.79, 0.94, 0.49],
        [1.095, 0.795, 0.945, 0.495], [1.095, 0.795, 0.945, 0.495], [1.1000, 0.8000, 0.9500, 0.5000],
        [1.0, 1.0, 1.0, 1.0], [1.1003, 0.8001, 0.9498, 0.5002]]
-i_vdd_steps = [[0, -5e-6], [1e-6, -300e-6], [5e-6, -430e-6], [90e-6, -440e-6], [230e-6, -20e-6],
-               [255e-6, -5e-6], [1300e-6, -300e-6], [1305e-6, -430e-6], [1370e-6, -445e-6]]
+i_vdd_steps = [[0, -5e-6], [1e-6, -300e-6], [5e-6, -430e-6], [90e-6, -440e-6], [236e-6, -20e-6],
+               [261e-6, -5e-6], [1300e-6, -300e-6], [1305e-6, -430e-6], [1370e-6, -445e-6]]
 i_vdgnd = 0.57e-6
 [case.expect]
 standby_ratio = [0.0103160, 0.000001]
