@@ -85,9 +85,10 @@ test: vvp posttest modeltest layout
 	echo; echo "== signoff/pending =="; cat signoff/pending; \
 	[ $$cluster -eq 0 ] && [ $$slice -eq 0 ]
 
-# The drawn cluster core (klayout.db), two cores stacked for the abutment check, and the picture.
-layout: build/layout/cluster_core.gds build/layout/cluster_pair.gds
-build/layout/cluster_core.gds build/layout/cluster_pair.gds &: layout/cluster.py netlists/cluster_core.sp
+# The drawn cluster core (klayout.db), a tile of two columns of two cores for the abutment checks, and the
+# picture.
+layout: build/layout/cluster_core.gds build/layout/cluster_tile.gds
+build/layout/cluster_core.gds build/layout/cluster_tile.gds &: layout/cluster.py netlists/cluster_core.sp
 	klayout -zz -r layout/cluster.py
 
 # Each block's shortest bench once at each crossing corner (sweeps/crossing_corners.toml): supply against

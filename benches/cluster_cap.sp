@@ -21,9 +21,10 @@ RDET3 det3 0 1G
 RDET4 det4 0 1G
 xdut vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vref cbus
 + switch1 switch2 switch3 switch4 sw1b sw2b sw3b sw4b rst1b rst2 rst2b
-+ vs1 vs1b vs2 vs2b bp1 bp1b bp2 bp2b x1 x1b x2 x2b cluster_core
++ vs1 vs1b vs2 vs2b bp1 bp1b bp2 bp2b ct sw swb sel cluster_core
 
-* gate drives: pixel 1 selected, reset released at 2 us, range high, sample and transfer switches off
+* gate drives: pixel 1 selected, reset released at 2 us, range high, sample switches off, cluster not
+* selected for a read
 VHI hi 0 {vdd}
 VLO lo 0 0
 VRST1B rst1bv 0 PWL(0 0 2u 0 2.002u {vdd})
@@ -46,10 +47,10 @@ xl16 lo bp1 ctl_line r=2k c=20f
 xl17 hi bp1b ctl_line r=2k c=20f
 xl18 lo bp2 ctl_line r=2k c=20f
 xl19 hi bp2b ctl_line r=2k c=20f
-xl20 lo x1 ctl_line r=2k c=20f
-xl21 hi x1b ctl_line r=2k c=20f
-xl22 lo x2 ctl_line r=2k c=20f
-xl23 hi x2b ctl_line r=2k c=20f
+xl20 lo ct ctl_line r=2k c=20f
+xl21 lo sw ctl_line r=2k c=20f
+xl22 hi swb ctl_line r=2k c=20f
+xl23 lo sel ctl_line r=2k c=20f
 
 .control
 set num_threads=1

@@ -9,15 +9,15 @@ import klayout.lay as lay
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 GDS = os.path.join(ROOT, "build", "layout", "cluster_core.gds")
-PAIR_GDS = os.path.join(ROOT, "build", "layout", "cluster_pair.gds")
+TILE_GDS = os.path.join(ROOT, "build", "layout", "cluster_tile.gds")
 PNG = os.path.join(ROOT, "doc", "cluster_layout.png")
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "hvi": (75, 20), "lvtn": (125, 44), "lvid": (81, 60), "met2.label": (69, 5), "met3.label": (70, 5),
-    "met4.label": (71, 5),
+    "hvi": (75, 20), "lvtn": (125, 44), "lvid": (81, 60), "met1.label": (68, 5), "met2.label": (69, 5),
+    "met3.label": (70, 5), "met4.label": (71, 5),
 }
 
 # Dimensions in nm
@@ -95,12 +95,14 @@ class Column:
 
     def mos(self, kind, w, l, nets, gate, quiet=False):
         """One device of len(nets) - 1 fingers stacked upwards; nets of its strips from the bottom. A list of
-        gates gives each finger its own, for two devices that share a strip."""
+        gates gives each finger its own, for two devices that share a strip. A strip whose net is None is
+        left without contacts, inside a series stack."""
         gates = gate if isinstance(gate, list) else [gate] * (len(nets) - 1)
         y = y0 = self.y
         for i, net in enumerate(nets):
             height = END if i in (0, len(nets) - 1) else MID
-            self.strip(net, y, y + height, 60, w - 60, quiet)
+            if net:
+                self.strip(net, y, y + height, 60, w - 60, quiet)
             y += height
             if i < len(nets) - 1:
                 yc, half = y + l // 2, max(135, l // 2)
@@ -239,15 +241,37 @@ plates.mos("n", 1000, 150, ["VRST", "B2"], "BP2", quiet=True)
 plates.tap("ptap", "VSS")
 plates.finish()
 
+# Transfer decode, one column for each sample capacitor: the NAND3 and its inverter, with the PMOS and its
+# well towards the cell's edge. X1's column sits below column C and X2's, mirrored, above it; their inputs
+# come from lanes over column C and their outputs go out on trunks.
+DECODE_WIDTH = 840
+DECODE_EDGE = 900                     # cell edge to outer tap: the wells of stacked cells 1.44 um apart
+
+
+def decode(k, select):
+    out, bar = f"X{k}", f"X{k}B"
+    column = Column(f"decode{k}", DECODE_WIDTH)
+    column.tap("ntap", "VDD")
+    column.mos("p", DECODE_WIDTH, 180, [bar, "VDD", bar, "VDD", out, "VDD"], ["CT", "SEL", select, bar, bar])
+    column.mark(["nwell"], 0, 180, 180)
+    column.gap(GROUP_GAP)
+    column.mos("n", DECODE_WIDTH, 180, [bar, None, None, "VSS", out], ["CT", "SEL", select, bar])
+    column.tap("ptap", "VSS")
+    return column.finish()
+
+
+decoders = [decode(1, "SWB"), decode(2, "SW")]
+
 # Trunks: met3 tracks across the strip, 700 nm apart, two of them in the channel. The held top plates
 # (T1, T2) have quiet neighbours, because SBUS, INT and C2 swing by the full signal while a sample waits
 # for its read. The trunks continued into the gap (TO_PLATES) leave the strip under Cint1: T1's just below
-# the channel, with no other line beside it, and those of column D's X1B, X2B, VRST and VDD below D.
+# the channel, with no other line beside it, and those of column D's X1B, X2B, VRST and VDD below D. The
+# outermost trunks join each decode to its transfer switches.
 BELOW = ["VDD", "T1", "VSS", "VDI", "INT", "SBUS", "FD1", "FD2", "FD3", "FD4", "DR1", "X1B", "X2B", "VRST", "VDD",
-         "DR2", "DR3", "DR4", "SWITCH1", "SWITCH2", "SWITCH3", "SWITCH4"]
+         "DR2", "DR3", "DR4", "SWITCH1", "SWITCH2", "SWITCH3", "SWITCH4", "X1"]
 CHANNEL = ["C2", "VSS"]
 SHIELDS = {"VDD", "VSS", "VDI"}       # quiet trunks, drawn across the whole strip
-ABOVE = ["VDD", "T2", "VSS"]
+ABOVE = ["VDD", "T2", "VSS", "X2B", "X2"]
 TRACKS = [(net, MIDDLE - 350 - TRUNK_PITCH * (i + 1)) for i, net in enumerate(BELOW)]
 TRACKS += [(net, MIDDLE - 350 + TRUNK_PITCH * i) for i, net in enumerate(CHANNEL)]
 TRACKS += [(net, MIDDLE + 350 + TRUNK_PITCH * (i + 1)) for i, net in enumerate(ABOVE)]
@@ -258,13 +282,15 @@ TO_PLATES = ["T1", "X1B", "X2B", "VRST", "VDD"]
 ORDER = {"transfers.drains": ["SBUS", None, "VREF", None, "T1", "VSS", "T2", "VDD"]}
 
 # Column lines: each runs the full height on its strap, so that stacked cells join them by abutment.
-# The transfer drives (X1, X1B, X2, X2B) and the detector inputs belong to one cluster and do not.
+# The transfer drives and the detector inputs belong to one cluster and do not, nor does SEL, the row's
+# line, which crosses the cell at its foot.
 COLUMN_LINES = {"VDI": "inputs.gates", "VSS": "inputs.drains", "VREF": "transfers.drains", "RST2": "transfers.gates",
                 "VS1": "transfers.gates", "VS1B": "transfers.gates", "VS2": "transfers.gates",
                 "VS2B": "transfers.gates", "RST1B": "selects.gates", "RST2B": "selects.gates",
                 "ISF": "selects.gates", "VRST": "selects.drains", "VDUMP": "selects.drains", "VDD": "selects.drains"}
 COLUMN_LINES.update({f"SWITCH{pixel}": "selects.gates" for pixel in range(1, 5)})
 COLUMN_LINES.update({f"SW{pixel}B": "selects.gates" for pixel in range(1, 5)})
+COLUMN_LINES.update({net: "decode.gates" for net in ("CT", "SW", "SWB")})
 
 # Place the strip's columns with a bundle of met2 straps on each side
 straps = {}                           # (bundle, net) -> x
@@ -293,6 +319,27 @@ for column in (inputs, transfers, selects):
     x = bundle(column.cell.name + ".drains", [net for net, *_ in column.right], x + column.width + 500)
 STRIP = x + 300                       # right end of the strip; met3 stops here, KEEPOUT from the capacitors
 
+# The decode's input lanes continue column C's gate bundle over column C, where no met2 runs. SW and SWB
+# come first, where they cross only column C's gate stubs and not INT's strips: they change level while a
+# pixel integrates, and what little each puts on INT the other takes back. CT's and SEL's pulses leave no
+# charge behind. SEL is kept a lane away from CT, which pulses in every cluster of the column. The output
+# lanes follow the decode.
+last = max(xs for (name, _), xs in straps.items() if name == "selects.gates")
+for i, net in enumerate(["SW", "SWB", "CT", "X1B", "SEL"]):
+    straps["decode.gates", net] = last + (i + 1) * STRAP_PITCH
+straps["decode.gates", "X2B"] = straps["decode.gates", "X1B"]
+decode_x = straps["decode.gates", "SEL"] + 900
+for i, nets in enumerate((["X1", "X2"], ["X1B", "X2B"])):
+    for net in nets:
+        straps["decode.drains", net] = decode_x + DECODE_WIDTH + 660 + i * STRAP_PITCH
+places = (db.Trans(decode_x, DECODE_EDGE), db.Trans(0, True, decode_x, HEIGHT - DECODE_EDGE))
+for column, trans in zip(decoders, places):
+    top.insert(db.CellInstArray(column.cell.cell_index(), trans))
+    ends = [("decode.gates", *stub) for stub in column.left] + [("decode.drains", *stub) for stub in column.right]
+    for name, net, y, end in ends:
+        point = trans * db.Point(end, y)
+        stubs.append(("selects.drains" if net in ("VDD", "VSS") else name, net, point.y, point.x))
+
 # Cap array: Cint1 and Cint2 on one diagonal, Csh1 and Csh2 on the other; the strip is on the left
 near = STRIP + KEEPOUT + 160 + CAPS["XCINT2"] // 2
 far = near + CAPS["XCINT1"] // 2 + GAP_WIDTH + CAPS["XCINT2"] // 2
@@ -300,6 +347,19 @@ CENTRES = {"XCINT1": (near, MIDDLE - ROW // 2), "XCSH2": (near, MIDDLE + ROW // 
            "XCSH1": (far, MIDDLE - ROW // 2), "XCINT2": (far, MIDDLE + ROW // 2)}
 EDGES = {name: (cx - CAPS[name] // 2, cy - CAPS[name] // 2, cx + CAPS[name] // 2, cy + CAPS[name] // 2)
          for name, (cx, cy) in CENTRES.items()}
+
+# The next cluster of the row starts as far from the far column's capm as the strip's met3 stays from the
+# near column's. SEL crosses the whole cell at its foot on met1, which nothing else uses there, and a VSS
+# rail at its head, so that the clusters of a row share their ground in metal and not only through the
+# substrate.
+LEFT = min(straps.values()) - 200     # the first strap's trunks
+RIGHT = max(edge[2] for edge in EDGES.values()) + KEEPOUT + 160
+WIDTH = RIGHT - LEFT                  # the row's pitch
+SEL_Y, RAIL_Y = 400, HEIGHT - 400
+rect(top, "met1", LEFT, SEL_Y - 200, RIGHT, SEL_Y + 200)
+rect(top, "met1", LEFT, RAIL_Y - 200, RIGHT, RAIL_Y + 200)
+stubs.append(("decode.gates", "SEL", SEL_Y, straps["decode.gates", "SEL"]))
+
 gap_left = EDGES["XCINT1"][2]          # right edge of the near column's capm
 gap_right = EDGES["XCINT2"][0]         # left edge of the far column's capm
 patch_left, patch_right = gap_left + 2540, gap_right - KEEPOUT
@@ -348,15 +408,27 @@ tracks = {}
 for net, y in TRACKS:
     tracks.setdefault(net, []).append(y)
 lines_below = {net: min(tracks[net]) for net in TO_PLATES}    # the lowest trunk of each net continues under Cint1
+
+
+def joins(name, net, ends):
+    """The trunks that a strap meets: all of its net's, but a decode's lane only the nearest one, so that the
+    two decodes' lanes can share their x."""
+    ys = tracks.get(net, [])
+    if name.startswith("decode.") and ys:
+        return [min(ys, key=lambda y: abs(y - ends[0]))]
+    return ys
+
+
 for (name, net), xs in straps.items():
     if name == "plates":
         continue
-    ys = tracks.get(net, []) + [y for b, n, y, _ in stubs if (b, n) == (name, net)]
+    ends = [y for b, n, y, _ in stubs if (b, n) == (name, net)]
+    ys = joins(name, net, ends) + ends
     y1, y2 = min(ys) - 200, max(ys) + 200
     if COLUMN_LINES.get(net) == name:
         y1, y2 = 0, HEIGHT
     rect(top, "met2", xs - 160, y1, xs + 160, y2)
-    for y in tracks.get(net, []):
+    for y in joins(name, net, ends):
         via("via2", xs, y)
 for net, y in TRACKS:
     xs = [x for (b, n), x in straps.items() if n == net and b != "plates"]
@@ -410,6 +482,9 @@ for net in PLATE_GATES + PLATE_DRAINS + ["B2"]:
         continue
     ys = ends.get(net, []) + [y for b, n, y, _ in stubs if (b, n) == ("plates", net)]
     rect(top, "met2", xs - 160, min(ys) - 200, xs + 160, max(ys) + 200)
+
+for xs in (straps["inputs.drains", "VSS"], lanes["VSS"], lanes["VSS.gates"]):
+    rect(top, "via1", xs - 75, RAIL_Y - 75, xs + 75, RAIL_Y + 75)
 
 # Capacitors: bottom plate on met3, top plate on the capm, contacted by one row of via3 under a met4
 # strip across the plate at the height where its wire comes in. Magic counts met4 over the bottom plate
@@ -528,6 +603,8 @@ labels = []
 for port in ports:
     if port == "CBUS":
         place, layer = (CBUS_X, HEIGHT // 2), "met4.label"
+    elif port == "SEL":
+        place, layer = (straps["decode.gates", "SEL"], SEL_Y), "met1.label"
     elif port in COLUMN_LINES:
         place, layer = (straps[COLUMN_LINES[port], port], HEIGHT // 2), "met2.label"
     elif port in PLATE_LINES:
@@ -542,26 +619,35 @@ for port in ports:
     top.shapes(layout.layer(*LAYERS[layer])).insert(db.Text(port, db.Trans(*place)))
     labels.append((port, place, layer))
 
-# Two cores stacked at the column pitch, for the abutment check (netlists/cluster_pair.sp). The column
-# lines join and are labelled once; each cluster's own ports take the suffix of its place.
-pair = layout.create_cell("cluster_pair")
-for level, suffix in enumerate(("_LOW", "_UP")):
-    pair.insert(db.CellInstArray(top.cell_index(), db.Trans(0, level * HEIGHT)))
-    for port, (x, y), layer in labels:
-        shared = port in COLUMN_LINES or port in PLATE_LINES or port == "CBUS"
-        if not (shared and level):
-            name = port if shared else port + suffix
-            pair.shapes(layout.layer(*LAYERS[layer])).insert(db.Text(name, db.Trans(x, y + level * HEIGHT)))
+# Two columns of two cores, for the abutment checks (netlists/cluster_tile.sp). Each column's lines join
+# up the column and are labelled once with its side, SEL joins along each row and is labelled once with its
+# level, and each cluster's own ports take both. VSS is one net: every cluster taps the substrate.
+tile = layout.create_cell("cluster_tile")
+for column, side in enumerate(("_LEFT", "_RIGHT")):
+    for row, level in enumerate(("_LOW", "_UP")):
+        tile.insert(db.CellInstArray(top.cell_index(), db.Trans(column * WIDTH, row * HEIGHT)))
+        for port, (x, y), layer in labels:
+            if port == "VSS":
+                name = port if column == row == 0 else None
+            elif port == "SEL":
+                name = port + level if column == 0 else None
+            elif port in COLUMN_LINES or port in PLATE_LINES or port == "CBUS":
+                name = port + side if row == 0 else None
+            else:
+                name = port + level + side
+            if name:
+                tile.shapes(layout.layer(*LAYERS[layer])).insert(
+                    db.Text(name, db.Trans(x + column * WIDTH, y + row * HEIGHT)))
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
-for cell, path in ((top, GDS), (pair, PAIR_GDS)):
+for cell, path in ((top, GDS), (tile, TILE_GDS)):
     options = db.SaveLayoutOptions()
     options.write_timestamp = False
     options.select_cell(cell.cell_index())
     layout.write(path, options)
-box = top.dbbox()
-print(f"cluster_core: {box.width():.2f} x {box.height():.2f} um (column pitch {HEIGHT / 1000:.2f} um), "
-      f"written to {os.path.relpath(GDS, ROOT)} and {os.path.relpath(PAIR_GDS, ROOT)}")
+assert (top.bbox().width(), top.bbox().height()) == (WIDTH, HEIGHT), "a shape lies outside the cell's pitch"
+print(f"cluster_core: {WIDTH / 1000:.2f} x {HEIGHT / 1000:.2f} um (row and column pitch), "
+      f"written to {os.path.relpath(GDS, ROOT)} and {os.path.relpath(TILE_GDS, ROOT)}")
 
 # Picture for the documents; the text chunk marks it as generated
 

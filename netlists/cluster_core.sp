@@ -1,17 +1,19 @@
 * Clustershare cluster core: the drawn part of the 2x2 cluster (layout/cluster.py).
 * Four direct-injection inputs, the shared integration node INT (Cint1, Cint2 by RST2), the reset, the
 * clamp, four selected native followers onto SBUS with their load, and the two bottom-plate sample
-* capacitors with their track, bottom-plate and transfer switches. The gate drives (SWn_b, RST1_b,
-* RST2_b, VSk/VSk_b, BPk/BPk_b, Xk/Xk_b) come from cluster_logic, which stays schematic.
+* capacitors with their track, bottom-plate and transfer switches, and the transfer decode that selects
+* the cluster for a read. The other gate drives (SWn_b, RST1_b, RST2_b, VSk/VSk_b, BPk/BPk_b) are column
+* lines from the column's foot.
 * Devices: nfet_01v8, pfet_01v8, nfet_03v3_nvt (binned: W = 4 um a finger, L = 0.5 um), cap_mim_m3_1.
 * Junctions: ad = as = W*0.29, pd = ps = 2*(W+0.29) (W, L in um); the extraction replaces them.
 *
 * Nets inside: INT integration node; C2 lower plate side of Cint2 behind RST2; DRn DI drains;
-* FDn follower drains; SBUS follower bus; Tk, Bk plates of Csh k.
+* FDn follower drains; SBUS follower bus; Tk, Bk plates of Csh k; Xk, Xk_b transfer drives; DAk, DBk
+* inside the decode's NMOS stacks.
 
 .subckt cluster_core VDD VSS DET1 DET2 DET3 DET4 VDI VRST VDUMP ISF VREF CBUS
 + SWITCH1 SWITCH2 SWITCH3 SWITCH4 SW1B SW2B SW3B SW4B RST1B RST2 RST2B
-+ VS1 VS1B VS2 VS2B BP1 BP1B BP2 BP2B X1 X1B X2 X2B
++ VS1 VS1B VS2 VS2B BP1 BP1B BP2 BP2B CT SW SWB SEL
 
 *---------------------------------------------------------------------------------------------------
 * Direct injection: one device a pixel, separate instances so that they mismatch independently.
@@ -134,5 +136,28 @@ XXBP1 B1 X1B CBUS VRST sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29
 XXTN2 T2 X2 VREF VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 XXTP2 T2 X2B VREF VREF sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 XXBP2 B2 X2B CBUS VRST sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+
+*---------------------------------------------------------------------------------------------------
+* Transfer decode: X1 = CT & SEL & SWB reads Csh1, X2 = CT & SEL & SW reads Csh2. SEL is the row's select,
+* so an unselected cluster keeps its transfer switches open whatever CT does. A NAND3 gives Xk_b for the
+* PMOS gates (18 um of gate), an inverter Xk for the NMOS (8 um). L=0.18, not 0.15, for leakage at ff_hot,
+* as in the column logic, and the column logic's widths: 0.84 um, 1.68 um for the inverter's PMOS. The
+* stacks are in the drawn order, CT nearest the output, because CT is the input that moves last.
+XDN1A X1B CT DB1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XDN1B DB1 SEL DA1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XDN1C DA1 SWB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XDP1A X1B CT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XDP1B X1B SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XDP1C X1B SWB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XDI1N X1 X1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XDI1P X1 X1B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
+XDN2A X2B CT DB2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XDN2B DB2 SEL DA2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XDN2C DA2 SW VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XDP2A X2B CT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XDP2B X2B SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XDP2C X2B SW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XDI2N X2 X2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+XDI2P X2 X2B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad={1.68*0.29} as={1.68*0.29} pd={2*(1.68+0.29)} ps={2*(1.68+0.29)}
 
 .ends cluster_core
