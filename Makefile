@@ -28,7 +28,7 @@ $(VVP_N4): rtl/sequencer.sv benches/sequencer_cosim.sv
 # or N = 512 (too many reads for the slot counter) elaborates; seqtest also exits non-zero on a failed check
 # or an unknown output.
 SEQ_BAD_N  := 0 512
-SEQ_N_STOP := sequencer: N must be 1 to 511
+SEQ_N_STOP := sequencer: N must be 1 to 509
 seqbench:
 	@mkdir -p build/rtl
 	@iverilog -g2012 -o build/rtl/sequencer_tb.vvp tests/sequencer_tb.sv rtl/sequencer.sv
@@ -74,13 +74,13 @@ check-args:
 # 50 nA on each of the four pixels in turn: swing, capacity, settling and power at one corner.
 # A row missed at this one corner and range is printed, not an error here (`make test` judges the rows;
 # the high-range capacity rows do not apply to RANGE=low); a run that printed no figures is an error.
-sim: check-args vvp
+sim: check-args vvp layout
 	@mkdir -p build
 	@signoff sim $(CONFIG) readout --corner $(CORNER) --at range=$(range_param) | tee build/sim.log; \
 	grep -q '^readout $(CORNER).*: capacity_me=[-0-9.e+]*, ' build/sim.log
 
 # Integration-time sweep (20 nA low range, 50 nA high range): nonlinearity at one corner.
-sweep: check-args vvp
+sweep: check-args vvp layout
 	@mkdir -p build
 	@signoff sim $(CONFIG) linearity --corner $(CORNER) --at range=$(range_param) | tee build/sweep.log; \
 	grep -q '^linearity $(CORNER).*: nl_pct=[-0-9.e+]*, ' build/sweep.log
@@ -93,11 +93,15 @@ posttest:
 modeltest:
 	python3 tests/test_model.py -q
 
-# The whole sign-off (the drawn cluster core alone, then the slice on its extraction), then the list of
-# what is still open.
+# The whole sign-off (the drawn cluster core alone, and the slice on its extraction), then the list of
+# what is still open. The two runs go side by side, since the core's DRC and LVS run on one core each;
+# the core's report follows the slice's.
 test: vvp posttest modeltest layout
-	signoff run signoff/cluster.toml; cluster=$$?; \
+	@mkdir -p build
+	signoff run signoff/cluster.toml > build/cluster_signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG); slice=$$?; \
+	wait $$core; cluster=$$?; \
+	echo; echo "== signoff run signoff/cluster.toml =="; cat build/cluster_signoff.log; \
 	echo; echo "== signoff/pending =="; cat signoff/pending; \
 	[ $$cluster -eq 0 ] && [ $$slice -eq 0 ]
 

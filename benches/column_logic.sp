@@ -1,5 +1,5 @@
 Clustershare column_logic: the column's control drives at the foot and their edges at the far cluster
-* column_logic drives the column's control tracks (benches/tracks.inc) with 127 clusters' gates spread
+* column_logic drives the column's control tracks (netlists/column_tracks.sp) with 127 clusters' gates spread
 * along them and one cluster's gates at the far end. Its inputs come from 1 ns edges through 1 kOhm and
 * 0.2 pF of local wire, as the sequencer's outputs do. It has its own supply, so that i(VDD) is its current.
 * One pixel's slot: pixel 1 joins INT and Csh1 tracks (2 us), reset opens (2.25 us), the column reads
@@ -11,7 +11,7 @@ Clustershare column_logic: the column's control drives at the foot and their edg
 * of the pair's two VDD/2 crossing differences at the far cluster. idd_hold_na: the current from VDD with
 * RST1, RST2 high and every other input low; idd_run_na: with RST1, RST2 low, SWITCH1, VSH1, SW and CT high.
 .include benches/drivers.inc
-.include benches/tracks.inc
+.include netlists/column_tracks.sp
 VDD vdd 0 {vdd}
 
 * sequencer edges

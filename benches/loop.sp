@@ -21,7 +21,7 @@ xrefs vdd 0 irefs vdd toprf vdi vcm vref_foot ready refs
 xdrv vdd 0 irefs toprf lo vdd ready vrst vdump column_drivers
 xota vdd 0 vcm inm out iota ota
 xfb vdd 0 out cbus_foot cr column_feedback
-xclu vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vcm vref cbus lo lo lo lo lo lo lo lo lo ct
+xclu vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vcm vref cbus lo lo lo lo lo lo lo lo lo ct vdd
 + cluster
 VLO lo 0 0
 VCR cr 0 0

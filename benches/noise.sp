@@ -40,9 +40,10 @@ VDD vdd 0 {vdd}
 VDDREF vddref 0 {vdd}
 IREF vddref iref 10u
 xbias vdd 0 iref vdd iota irefs isf bias
+* the column drivers' boost follows the bench's RST1
 xcol vdd 0 cbus_foot out iota irefs cr rst1 vrst vdump vdi vcm vref_foot vdd ready column
 xclu vdd 0 det1 det2 det3 det4 vdi vrst vdump isf vcm vref cbus rst1 rst2 s1 s2 s3 s4 vsh1 vsh2 sw ct
-+ cluster
++ sel cluster
 * bench loads
 .include benches/lines.inc
 xlcbus cbus_foot cbus column_line w=0.7 c=1.6p
@@ -64,6 +65,8 @@ VCR dcr 0 0
 VCT dct 0 0
 xlines drst1 drst2 ds1 ds2 ds3 ds4 dvsh1 dvsh2 dsw dcr dct
 + rst1 rst2 s1 s2 s3 s4 vsh1 vsh2 sw cr ct control_lines
+VSEL dsel 0 {vdd}
+xlsel dsel sel ctl_line
 * dc path CBUS = OUT (noiseless, open above ~1 mHz): the floating column line gets a dc level
 EFB fbdc 0 out 0 1
 LFB fbdc cbus_foot 1e15

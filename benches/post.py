@@ -316,43 +316,106 @@ def standby():
 
 
 def array():
-    """Reset level and dump line of a column: the read cluster's INT at the end of each reset (RST1
-    falling) in the last frame at each photocurrent against the last dark frame, and VDUMP at the read
-    cluster (the line's far end) at each sample instant, where the slot's switching has settled, against
-    the same instant of that dark frame. dump_dip is VDUMP's lowest point in the frame against the dark
-    frame's mean: the switching transients, which the sag leaves out."""
+    """A column of 128 clusters read four to a slot (benches/array.sp). Each transfer reads the row whose
+    SEL is high through it, from the samples taken last; its output is OUT in the middle of its hold. The
+    last complete frame with the idle clusters dark is judged against the last one with them lit."""
     r = Run("array.dat")
     t, w = r.t, r.w
-    reads = frames(r.samples, len(r.samples) // 4)
-    level = [float(at(t, w["iph"], np.mean([s["t0"] for s in f]))) for f in reads]
-    currents = sorted(set(round(i, 12) for i in level))
-    need(len(currents) >= 2 and currents[0] == 0, f"frames at {currents} A: a dark frame and a lit one needed")
+    half = r.vdd / 2
+    rows = 4
 
-    def last(current):
-        return reads[max(i for i, x in enumerate(level) if round(x, 12) == current)]
+    # the reads: (sample index, row) -> OUT in the hold
+    sample_times = np.array([s["ts"] for s in r.samples])
+    out = {}
+    for c0 in r.ct_rise:
+        later = r.ct_fall[r.ct_fall > c0]
+        need(len(later), "a transfer that does not end")
+        c1 = float(later[0])
+        selected = [k for k in range(rows) if at(t, w[f"sel{k}"], (c0 + c1) / 2) > half]
+        need(len(selected) == 1, f"{len(selected)} rows selected through the transfer at {c0 * 1e6:.3f} us")
+        before = np.nonzero(sample_times < c0)[0]
+        if len(before) == 0 or c1 + 125e-9 > t[-1]:
+            continue            # the first slot after the wake holds no sample; the run may end in a read
+        key = (int(before[-1]), selected[0])
+        need(key not in out, f"row {selected[0]} read twice from one sample")
+        out[key] = float(at(t, w["out"], c1 + 125e-9))
 
-    def reset_levels(frame):
-        return np.array([at(t, w["int"], r.rst1_fall[r.rst1_fall < s["t0"]][-1] - 2e-9) for s in frame])
+    # frames whose four samples were read in every row, and the idle clusters' current in each
+    complete = [f for f in range(len(r.samples) // 4)
+                if all((4 * f + p, k) in out for p in range(4) for k in range(rows))]
+    level = {f: float(at(t, w["iph"], np.mean([s["t0"] for s in r.samples[4 * f:4 * f + 4]]))) for f in complete}
+    dark = [f for f in complete if level[f] == 0.0]
+    lit = [f for f in complete if level[f] > 0.0]
+    need(len(dark) and len(lit), "a complete frame with the idle clusters dark and one with them lit are needed")
+    dark, lit = dark[-1], lit[-1]
+    need(lit > dark, "the lit frame must follow the dark one")
+
+    def read(frame, pixel, row):
+        return out[(4 * frame + pixel - 1, row)]
+
+    # crosstalk on each row's dark pixels 1 and 4, in % of that row's full swing (pixel 2 saturated, on Csh2
+    # as pixel 4 is)
+    swing = [read(dark, 4, k) - read(dark, 2, k) for k in range(rows)]
+    need(min(swing) > 0.1, f"full swing {min(swing):.3f} V: pixel 2 does not saturate")
+    crosstalk = [max(abs(read(lit, p, k) - read(dark, p, k)) for p in (1, 4)) / swing[k] * 100 for k in range(rows)]
+
+    # conversion gain of each row from pixel 3 against pixel 1, both on Csh1, uV per ke-
+    def gains(frame):
+        values = []
+        s = r.samples[4 * frame + 2]
+        for k in range(rows):
+            current = float(w[f"ir3c{k}"][-1])
+            need(current > 0, f"row {k} pixel 3 carries no photocurrent")
+            charge_ke = current * (s["ts"] - s["t0"]) / Q_E / 1e3
+            values.append((read(frame, 1, k) - read(frame, 3, k)) / charge_ke * 1e6)
+        return values
+
+    spreads = []
+    for frame in (dark, lit):
+        g = gains(frame)
+        spreads.append((max(g) - min(g)) / float(np.mean(g)) * 100)
+
+    # reset levels of every read row and the dump line at the far row
+    def reset_levels(frame, k):
+        ends = [r.rst1_fall[r.rst1_fall < s["t0"]][-1] for s in r.samples[4 * frame:4 * frame + 4]]
+        return np.array([at(t, w[f"xr{k}.xcore.int"], e - 2e-9) for e in ends])
 
     def dump_levels(frame):
-        return np.array([at(t, w["vdump"], s["ts"] - 2e-9) for s in frame])
+        return np.array([at(t, w["vdump_far"], s["ts"] - 2e-9) for s in r.samples[4 * frame:4 * frame + 4]])
 
-    dark = last(0.0)
-    dump_dark = mean(t, w["vdump"], dark[0]["t0"], dark[-1]["ts"])
-    errors, sags, dips = [], [], []
-    for current in currents[1:]:
-        frame = last(current)
-        errors.append(float(np.max(np.abs(reset_levels(frame) - reset_levels(dark)))) * 1e3)
-        sags.append(float(np.max(dump_levels(dark) - dump_levels(frame))) * 1e3)
-        m = (t >= frame[0]["t0"]) & (t <= frame[-1]["ts"])
-        dips.append((dump_dark - float(np.min(w["vdump"][m]))) * 1e3)
-        name = f"{current * 1e9:.0f}n"
-        fig(f"reset_error_{name}_mv", errors[-1])
-        fig(f"dump_sag_{name}_mv", sags[-1])
-        fig(f"dump_dip_{name}_mv", dips[-1])
-    fig("reset_error_mv", max(errors))
-    fig("dump_sag_mv", max(sags))
-    fig("dump_dip_mv", max(dips))
+    reset_error = max(float(np.max(np.abs(reset_levels(lit, k) - reset_levels(dark, k)))) for k in range(rows))
+    f_dark, f_lit = r.samples[4 * dark:4 * dark + 4], r.samples[4 * lit:4 * lit + 4]
+    dump_dark = mean(t, w["vdump_far"], f_dark[0]["t0"], f_dark[-1]["ts"])
+    m = (t >= f_lit[0]["t0"]) & (t <= f_lit[-1]["ts"])
+
+    # the sample's order at the far row: BPk open before VSk, after every VSHk falling
+    leads = []
+    for s in r.samples:
+        k = s["k"]
+
+        def first(name, rising):
+            found = crossings(t, w[f"{name}_far"], half, rising)
+            found = found[found > s["ts"]]
+            need(len(found), f"{name} does not switch at the far row after the sample at {s['ts'] * 1e6:.3f} us")
+            return float(found[0])
+
+        bp_open = max(first(f"bp{k}", False), first(f"bp{k}b", True))
+        vs_open = min(first(f"vs{k}", False), first(f"vs{k}b", True))
+        leads.append((vs_open - bp_open) * 1e9)
+
+    for k in range(rows):
+        fig(f"crosstalk_row{k}_pct", crosstalk[k])
+    fig("crosstalk_pct", max(crosstalk))
+    fig("gain_spread_dark_pct", spreads[0])
+    fig("gain_spread_lit_pct", spreads[1])
+    fig("gain_spread_pct", max(spreads))
+    fig("reset_error_mv", reset_error * 1e3)
+    fig("dump_sag_mv", float(np.max(dump_levels(dark) - dump_levels(lit))) * 1e3)
+    fig("dump_dip_mv", (dump_dark - float(np.min(w["vdump_far"][m]))) * 1e3)
+    fig("bp_lead_ns", min(leads))
+    fig("swing_v", min(swing))
+    fig("vdi_shift_mv", (mean(t, w["vdi"], f_lit[0]["t0"], f_lit[-1]["ts"])
+                         - mean(t, w["vdi"], f_dark[0]["t0"], f_dark[-1]["ts"])) * 1e3)
 
 
 def clock_pauses(t, clk, vdd, longest=2e-6):

@@ -28,7 +28,7 @@ VSP sp vdd 0
 
 * slice and bench loads, as benches/slice.inc
 xdut vdd 0 iref sp det1 det2 det3 det4 out cbus_foot vref_foot cbus vref rst1 rst2 switch1 switch2 switch3 switch4
-+ vsh1 vsh2 sw cr ct ready slice
++ vsh1 vsh2 sw cr ct sel boost ready slice
 .include benches/lines.inc
 xlcbus cbus_foot cbus column_line w=0.7 c=1.6p
 xlvref vref_foot vref column_line w=0.9 c=14.5p
@@ -41,34 +41,14 @@ IPH4 det4 dgnd PWL(0 0 {ramp0} 0 {ramp1} 500n)
 
 * Sequencer, as benches/sequencer.inc, except that every logic level follows the rising supply: a bridge
 * at the final {vdd} would drive the slice's gates above VDD while it rises.
-* The clock is digital and gated by VCLKEN, as benches/sequencer.inc makes it.
-VCLKEN clken 0 {vdd}
-VCLKCTL clkctl 0 0
-aclkosc clkctl d_osc clock_osc
-.model clock_osc d_osc(cntl_array=[-1 1] freq_array=[2e6 2e6] duty_cycle=0.5 init_phase=0
-+ rise_delay=1n fall_delay=1n)
-aclkinv d_osc d_oscb clock_inv
-.model clock_inv d_inverter(rise_delay=1p fall_delay=1p)
-aclken [clken] [d_clken] seq_adc
-aclkff d_clken d_oscb null null d_clkon null clock_enable
-.model clock_enable d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
-aclkand [d_osc d_clkon] d_clkgate clock_and
-.model clock_and d_and(rise_delay=1p fall_delay=1p)
-aclkout [d_clkgate] [clk] clock_dac
-.model clock_dac dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 VTINT tintv 0 8
-aseq_in [clk rst_n sp ready] [d_clk d_rstn d_sp d_ready] seq_adc
-.model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-* TINT = 8 (00001000), RANGE = 1
-VHI hi 0 {vdd}
-VLO lo 0 0
-aseq_k [hi lo] [d_hi d_lo] seq_adc
-aseq [d_ready d_lo d_lo d_lo d_lo d_hi d_lo d_lo d_lo d_sp d_hi d_rstn d_clk]
-+ [d_sel d_fval d_ct d_cr d_sw d_vsh2 d_vsh1 d_s4 d_s3 d_s2 d_s1 d_rst2 d_rst1] seq_cosim
+VRANGE rangev 0 1
+.include benches/sequencer_inputs.inc
+aseq [d_ready d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_sp d_range d_rstn d_clk]
++ [d_sel d_boost d_fval d_ct d_cr d_sw d_vsh2 d_vsh1 d_s4 d_s3 d_s2 d_s1 d_rst2 d_rst1] seq_cosim
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
-aseq_out [d_rst1 d_rst2 d_s1 d_s2 d_s3 d_s4 d_vsh1 d_vsh2 d_sw d_cr d_ct d_fval]
-+ [frst1 frst2 fswitch1 fswitch2 fswitch3 fswitch4 fvsh1 fvsh2 fsw fcr fct ffval] seq_dac
-.model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n
+aseq_out [d_rst1 d_rst2 d_s1 d_s2 d_s3 d_s4 d_vsh1 d_vsh2 d_sw d_cr d_ct d_fval d_sel d_boost]
++ [frst1 frst2 fswitch1 fswitch2 fswitch3 fswitch4 fvsh1 fvsh2 fsw fcr fct ffval fsel fboost] seq_dac
 BL1 drst1 0 V=v(frst1)*v(vdd)/{vdd}
 BL2 drst2 0 V=v(frst2)*v(vdd)/{vdd}
 BL3 dswitch1 0 V=v(fswitch1)*v(vdd)/{vdd}
@@ -81,8 +61,12 @@ BL9 dsw 0 V=v(fsw)*v(vdd)/{vdd}
 BL10 dcr 0 V=v(fcr)*v(vdd)/{vdd}
 BL11 dct 0 V=v(fct)*v(vdd)/{vdd}
 BL12 fval 0 V=v(ffval)*v(vdd)/{vdd}
+BL13 dsel 0 V=v(fsel)*v(vdd)/{vdd}
+BL14 dboost 0 V=v(fboost)*v(vdd)/{vdd}
 xlines drst1 drst2 dswitch1 dswitch2 dswitch3 dswitch4 dvsh1 dvsh2 dsw dcr dct
 + rst1 rst2 switch1 switch2 switch3 switch4 vsh1 vsh2 sw cr ct control_lines
+xlsel dsel sel ctl_line
+xlboost dboost boost ctl_line r=1k c=0.2p
 
 * The first frame's reads end about 44 us after READY. The clock stops in the next reset (RST1 high:
 * every pixel held in reset or dump, as in the wake hold), so no pixel integrates through the pause: RST1

@@ -1,49 +1,18 @@
-* Sequencer fixture for the benches: rtl/sequencer.sv in ngspice's d_cosim (Icarus Verilog), built by
-* `make vvp` into build/rtl/sequencer_cosim.vvp. The including deck drives the nodes tintv (TINT as a
-* number of clock cycles, volts = cycles) and rangev (1 high, 0 low), which the sequencer latches at each
-* frame boundary, and the 0/vdd nodes sp (0 standby), rst_n and ready (refs' READY).
+* Sequencer fixture for the benches: rtl/sequencer.sv (N = 1) in ngspice's d_cosim (Icarus Verilog), built
+* by `make vvp` into build/rtl/sequencer_cosim.vvp, with its inputs from benches/sequencer_inputs.inc.
+* The including deck drives the nodes tintv and rangev, which the sequencer latches at each frame boundary,
+* and the 0/vdd nodes sp (0 standby), rst_n and ready (refs' READY).
 * Outputs are 0/vdd analog nodes named as the sequencer's ports, each through its driver and line
 * (benches/drivers.inc); sel is SEL[0].
 .include benches/drivers.inc
-* Clock: a 2 MHz digital oscillator whose first rising edge is at 250 ns, gated without glitches by VCLKEN
-* (0 stops it at its next falling edge, vdd runs it; a deck may alter its dc value between a stop and a
-* resume), then a bridge with 1 ns edges onto the node clk, which only the sequencer's input bridge reads.
-* A pulse source through the clock's buffer and wire took half of a bench's time steps at edges that reach
-* no analog block. The clock must still cross into the sequencer at an analog time point: an event that
-* the oscillator sends straight into d_cosim can be followed by a rejected step, which Icarus cannot undo.
-VCLKEN clken 0 {vdd}
-VCLKCTL clkctl 0 0
-aclkosc clkctl d_osc clock_osc
-.model clock_osc d_osc(cntl_array=[-1 1] freq_array=[2e6 2e6] duty_cycle=0.5 init_phase=0
-+ rise_delay=1n fall_delay=1n)
-aclkinv d_osc d_oscb clock_inv
-.model clock_inv d_inverter(rise_delay=1p fall_delay=1p)
-aclken [clken] [d_clken] seq_adc
-aclkff d_clken d_oscb null null d_clkon null clock_enable
-.model clock_enable d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
-aclkand [d_osc d_clkon] d_clkgate clock_and
-.model clock_and d_and(rise_delay=1p fall_delay=1p)
-aclkout [d_clkgate] [clk] clock_dac
-.model clock_dac dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-BRANGE range_a 0 V={vdd}*v(rangev)
-BT0 tb0 0 V={vdd}*(floor(v(tintv)+0.5)-2*floor((v(tintv)+0.5)/2))
-BT1 tb1 0 V={vdd}*(floor((v(tintv)+0.5)/2)-2*floor((v(tintv)+0.5)/4))
-BT2 tb2 0 V={vdd}*(floor((v(tintv)+0.5)/4)-2*floor((v(tintv)+0.5)/8))
-BT3 tb3 0 V={vdd}*(floor((v(tintv)+0.5)/8)-2*floor((v(tintv)+0.5)/16))
-BT4 tb4 0 V={vdd}*(floor((v(tintv)+0.5)/16)-2*floor((v(tintv)+0.5)/32))
-BT5 tb5 0 V={vdd}*(floor((v(tintv)+0.5)/32)-2*floor((v(tintv)+0.5)/64))
-BT6 tb6 0 V={vdd}*(floor((v(tintv)+0.5)/64)-2*floor((v(tintv)+0.5)/128))
-BT7 tb7 0 V={vdd}*(floor((v(tintv)+0.5)/128)-2*floor((v(tintv)+0.5)/256))
-aseq_in [clk rst_n range_a sp tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 ready]
-+ [d_clk d_rstn d_range d_sp d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_ready] seq_adc
-.model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.include benches/sequencer_inputs.inc
 * d_cosim takes the first node of a list as the vector's most significant bit.
 aseq [d_ready d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_sp d_range d_rstn d_clk]
-+ [d_sel d_fval d_ct d_cr d_sw d_vsh2 d_vsh1 d_s4 d_s3 d_s2 d_s1 d_rst2 d_rst1] seq_cosim
++ [d_sel d_boost d_fval d_ct d_cr d_sw d_vsh2 d_vsh1 d_s4 d_s3 d_s2 d_s1 d_rst2 d_rst1] seq_cosim
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
-aseq_out [d_rst1 d_rst2 d_s1 d_s2 d_s3 d_s4 d_vsh1 d_vsh2 d_sw d_cr d_ct d_fval d_sel]
-+ [drst1 drst2 dswitch1 dswitch2 dswitch3 dswitch4 dvsh1 dvsh2 dsw dcr dct fval dsel] seq_dac
-.model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n
+aseq_out [d_rst1 d_rst2 d_s1 d_s2 d_s3 d_s4 d_vsh1 d_vsh2 d_sw d_cr d_ct d_fval d_sel d_boost]
++ [drst1 drst2 dswitch1 dswitch2 dswitch3 dswitch4 dvsh1 dvsh2 dsw dcr dct fval dsel dboost] seq_dac
 xlines drst1 drst2 dswitch1 dswitch2 dswitch3 dswitch4 dvsh1 dvsh2 dsw dcr dct
 + rst1 rst2 switch1 switch2 switch3 switch4 vsh1 vsh2 sw cr ct control_lines
 xlsel dsel sel ctl_line
+xlboost dboost boost ctl_line r=1k c=0.2p

@@ -16,7 +16,7 @@ VDDREF vddref 0 {vdd}
 IREF vddref iref 10u
 VRSTN rst_n 0 PWL(0 0 1u 0 1.001u {vdd})
 xdut vdd 0 iref sp det1 det2 det3 det4 out cbus_foot vref_foot cbus vref rst1 rst2 switch1 switch2 switch3 switch4
-+ vsh1 vsh2 sw cr ct ready slice
++ vsh1 vsh2 sw cr ct sel boost ready slice
 .include benches/lines.inc
 xlcbus cbus_foot cbus column_line w=0.7 c=1.6p
 xlvref vref_foot vref column_line w=0.9 c=14.5p

@@ -17,9 +17,10 @@ VDD vdd 0 {vdd}
 VDDREF vddref 0 {vdd}
 IREF vddref iref 10u
 xbias vdd 0 iref vdd iota irefs isf bias
+* the column drivers' boost follows the bench's RST1
 xcol vdd 0 cbus_foot out iota irefs cr rst1 vrst vdump vdi vcm vref_foot vdd ready column
 xclu vdd 0 det1p det2 det3 det4 vdi vrst vdump isf vcm vref cbus rst1 rst2 s1 s2 s3 s4 vsh1 vsh2 sw ct
-+ cluster
++ sel cluster
 VPIX det1p det1 0
 IPIX det1 dgnd {ipix}
 .include benches/lines.inc
@@ -44,6 +45,8 @@ VCR dcr 0 PWL(0 {vdd} {ts + 1u} {vdd} {ts + 1.001u} 0)
 VCT dct 0 PWL(0 0 {ts + 1.25u} 0 {ts + 1.251u} {vdd} {ts + 1.25u + tct} {vdd} {ts + 1.251u + tct} 0)
 xlines drst1 drst2 ds1 ds2 ds3 ds4 dvsh1 dvsh2 dsw dcr dct
 + rst1 rst2 s1 s2 s3 s4 vsh1 vsh2 sw cr ct control_lines
+VSEL dsel 0 {vdd}
+xlsel dsel sel ctl_line
 * Gear integration: the trapezoidal rule rings in the current of the detector's capacitor, and the fits
 * integrate i(vpix).
 .option method=gear

@@ -1,6 +1,6 @@
 * column: Clustershare's column stage (parent cell: .include'd by decks and by slice.sp, not listed in
 * signoff). Charge-transfer amplifier of gain -Csh/Cf = -1 (OTA, Cf, CR reset switch) and the reference
-* lines made from IREFS (refs, and column_drivers for VRST and VDUMP, whose boost follows RST1), with
+* lines made from IREFS (refs, and column_drivers for VRST and VDUMP, whose boost follows BOOST), with
 * refs' SP input and READY output.
 * OUT = VCM - (Csh/Cf)(VREF - Vsample) once XFER (in the cluster) has moved the sample charge from Csh
 * into Cf. CR (0/VDD, active high, from the sequencer) shorts Cf for one half cycle before each transfer;
@@ -30,11 +30,11 @@ CWOUT OUT  VSS 10f  $ est. 100 um: the OTA's output to Cf, the CR gate and the p
 CWCRB crb  VSS 4f   $ est. 40 um
 .ends column_feedback
 
-.subckt column VDD VSS CBUS OUT IOTA IREFS CR RST1 VRST VDUMP VDI VCM VREF SP READY
+.subckt column VDD VSS CBUS OUT IOTA IREFS CR BOOST VRST VDUMP VDI VCM VREF SP READY
 * reference lines VDI VCM VREF and the reset level TOPRF, made from the received IREFS
 XREFS VDD VSS IREFS SP TOPRF VDI VCM VREF READY refs
 * the column's reset and dump line drivers, on TOPRF
-XDRV  VDD VSS IREFS TOPRF RST1 SP READY VRST VDUMP column_drivers
+XDRV  VDD VSS IREFS TOPRF BOOST SP READY VRST VDUMP column_drivers
 * OTA: + at VCM, - at the column line CBUS (virtual ground during the transfer)
 XOTA  VDD VSS VCM CBUS OUT IOTA ota
 XFB   VDD VSS OUT CBUS CR column_feedback

@@ -7,8 +7,10 @@
 * branch: an amplifier holds the replica's output VREP at REFR, and the replica's current, set at GP,
 * sets the output stage's density. The output stage is outside the loop, so the column's load (3 pF for
 * one cluster, 300 pF for 128 behind the line) cannot make it ring. Its conductance sets the tail of
-* every reset, so while RST1, SP and READY are high nine times more output fingers are switched in by their
-* drains: 20 uA at rest, 200 uA in the reset, at the same density and so at the same level.
+* every reset, so while BOOST, SP and READY are high nine times more output fingers are switched in by
+* their drains: 20 uA at rest, 200 uA from the reset through the join, at the same density and so at the
+* same level. BOOST comes from the sequencer: high through each reset and the join that follows it, where
+* the column's sample capacitors start to track and kick the line through their bottom plates.
 *
 * VDUMP sources the dumped pixels' current (3 x 128 x 500 nA = 192 uA, 256 uA while a fourth pixel
 * goes to dump) through a native follower whose gate GD is driven by an amplifier comparing VDUMP with
@@ -19,7 +21,7 @@
 * amplifiers' mirror and tail nodes; G, GP output-stage gates; VREP replica output; DN, DP boost
 * fingers' switched drains; GD VDUMP follower gate. Junctions: ad = as = W*0.29, pd = ps = 2*(W+0.29).
 
-.subckt column_drivers VDD VSS IREFS TOPRF RST1 SP READY VRST VDUMP
+.subckt column_drivers VDD VSS IREFS TOPRF BOOST SP READY VRST VDUMP
 
 *---------------------------------------------------------------------------------------------------
 * Reset-level copy. W=10 L=0.8 at 6 uA: the density of refs' core follower, so REFR sits at V0.
@@ -29,13 +31,13 @@ XKREF REFR IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=3 ad={4*0.29} as={4*0
 XCREF REFR VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 *---------------------------------------------------------------------------------------------------
-* Boost enable: EN = RST1 and SP and READY. The sequencer holds every pixel in reset while READY is low
+* Boost enable: EN = BOOST and SP and READY. The sequencer holds every pixel in reset while READY is low
 * (after power-up and each wake), and a boost left on through that hold draws 200 uA for nothing.
 * L=0.18 for leakage in standby.
-XNA1 ENB RST1 NA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XNA1 ENB BOOST NA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XNA2 NA SP NB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XNA3 NB READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-XPA1 ENB RST1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+XPA1 ENB BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XPA2 ENB SP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XPA3 ENB READY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XIEN EN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}

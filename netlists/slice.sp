@@ -8,9 +8,9 @@
 .include netlists/column.sp
 .include netlists/cluster.sp
 .subckt slice VDD VSS IREF SP DET1 DET2 DET3 DET4 OUT CBUS VREF CBUSC VREFC
-+ RST1 RST2 SWITCH1 SWITCH2 SWITCH3 SWITCH4 VSH1 VSH2 SW CR CT READY
++ RST1 RST2 SWITCH1 SWITCH2 SWITCH3 SWITCH4 VSH1 VSH2 SW CR CT SEL BOOST READY
 xbias VDD VSS IREF SP IOTA IREFS ISF bias
-xcol VDD VSS CBUS OUT IOTA IREFS CR RST1 VRST VDUMP VDI VCM VREF SP READY column
+xcol VDD VSS CBUS OUT IOTA IREFS CR BOOST VRST VDUMP VDI VCM VREF SP READY column
 xclu VDD VSS DET1 DET2 DET3 DET4 VDI VRST VDUMP ISF VCM VREFC CBUSC RST1 RST2
-+ SWITCH1 SWITCH2 SWITCH3 SWITCH4 VSH1 VSH2 SW CT cluster
++ SWITCH1 SWITCH2 SWITCH3 SWITCH4 VSH1 VSH2 SW CT SEL cluster
 .ends slice

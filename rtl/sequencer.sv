@@ -2,9 +2,11 @@
 // In each of a frame's four pixel slots the previous pixel is sampled, INT is reset with every pixel on the
 // dump line, and the next pixel joins INT half a cycle after RST1 opens, for 2*TINT half cycles; meanwhile
 // the column reads the N samples just taken, one cluster after another (SEL), each with CR, a gap, CT and
-// a hold. RANGE and TINT are latched at each frame start. Reset, standby or READY low hold every pixel in
-// reset and dump until a wake count after all three are gone, and every output is the XOR of a rising-edge
-// and a falling-edge flop, so it changes on either clock edge without glitches.
+// a hold. The join falls between two reads, and BOOST holds the column's reset line from the reset through
+// the join, where every cluster's sample capacitor starts to track. RANGE and TINT are latched at each frame
+// start. Reset, standby or READY low hold every pixel in reset and dump until a wake count after all three
+// are gone, and every output is the XOR of a rising-edge and a falling-edge flop, so it changes on either
+// clock edge without glitches.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -30,19 +32,20 @@ module sequencer #(
     output wire         CR,
     output wire         CT,
     output wire         FVAL,
+    output wire         BOOST,       // the column drivers' boost on the VRST line
     output wire [N-1:0] SEL          // SEL[r]: cluster r is read (CR, gap, CT, hold)
 );
-    // The reads take h = 3 .. 2 + 4N of a slot, which must fit the 11-bit half-cycle count
-    if (N < 1 || 3 + 4 * N > 2048) begin : n_out_of_range
-        $error("sequencer: N must be 1 to 511, so that the N reads of a slot fit its 11-bit half-cycle count");
+    // A slot is at most 4N + 8 half cycles, which must fit the 11-bit half-cycle count
+    if (N < 1 || 4 * N + 8 > 2047) begin : n_out_of_range
+        $error("sequencer: N must be 1 to 509, so that the N reads of a slot fit its 11-bit half-cycle count");
     end
 
     // Output bit order of the packed vectors below
     localparam int O_RST1 = 0, O_RST2 = 1, O_SW1 = 2, O_SW4 = 5, O_VSH1 = 6, O_VSH2 = 7,
-                   O_SW = 8, O_CR = 9, O_CT = 10, O_FVAL = 11, O_SEL = 12, NOUT = 12 + N;
-    // Held in reset and dump: RST1, RST2 and CR on, every pixel to the dump line, nothing sampled or read
-    localparam logic [NOUT-1:0] HOLD = (1 << O_RST1) | (1 << O_RST2) | (1 << O_CR);
-    localparam logic [10:0] READ_END = 11'(3 + 4 * N);   // first half cycle after the last read's hold
+                   O_SW = 8, O_CR = 9, O_CT = 10, O_FVAL = 11, O_BOOST = 12, O_SEL = 13, NOUT = 13 + N;
+    // Held in reset and dump: RST1, RST2, BOOST and CR on, every pixel to the dump line, nothing sampled or
+    // read
+    localparam logic [NOUT-1:0] HOLD = (1 << O_RST1) | (1 << O_RST2) | (1 << O_CR) | (1 << O_BOOST);
 
     // ---- synchronisers (R8, R9, R16) ----
     logic [1:0] range_s, sp_s, ready_s;
@@ -75,16 +78,26 @@ module sequencer #(
     logic        good;          // the current frame started from a wake and is complete so far
     logic        fval_q;        // FVAL for the half cycle that starts at this rising edge
 
-    // Integration in half cycles (TINT below 2 acts as 2), and the slot: the longer of the integration with
-    // its reset and the N reads
+    // Integration in half cycles (TINT below 2 acts as 2). The reads that come before the join are those
+    // that the integration cannot hold after it: j = N - floor((2T - 1) / 4), at least 0. The pixel joins at
+    // hj = 4 + 4j, after j reads in the reset and a free half cycle, and the slot ends 2T half cycles later.
     function automatic logic [10:0] integration(input logic [7:0] t);
         return {2'b00, t < 8'd2 ? 8'd2 : t, 1'b0};
     endfunction
+    function automatic logic [10:0] reads_before(input logic [7:0] t);
+        logic [10:0] after;
+        after = (integration(t) - 11'd1) >> 2;
+        return (11'(N) > after) ? 11'(N) - after : 11'd0;
+    endfunction
+    function automatic logic [10:0] join_half(input logic [7:0] t);
+        return 11'd4 + (reads_before(t) << 2);
+    endfunction
     function automatic logic [10:0] slot_length(input logic [7:0] t);
-        return (11'd4 + integration(t) > READ_END) ? 11'd4 + integration(t) : READ_END;
+        return join_half(t) + integration(t);
     endfunction
     wire [10:0] slot_len = slot_length(tint_q);
-    wire [10:0] join_h   = slot_len - integration(tint_q);   // the half cycle in which the pixel joins INT
+    wire [10:0] join_h   = join_half(tint_q);             // the half cycle in which the pixel joins INT
+    wire [10:0] fval_h   = (join_h == 11'd4) ? 11'd8 : 11'd6;
 
     // The wake count's rhythm: the count lasts 2*WAKE_CYCLES half cycles and the first frame starts at h = 1,
     // so the count starts at h = (1 - 2*WAKE_CYCLES) mod L, with L from TINT as it is at the count's start.
@@ -102,13 +115,19 @@ module sequencer #(
     endfunction
 
     // INT reset: h = 1 .. hj-2. RST1 then opens half a cycle before the pixel joins at hj, so that the
-    // pixel's photocurrent never flows through RST1 into the VRST line.
+    // pixel's photocurrent never flows through RST1 into the VRST line. The boost stays on through the join:
+    // the sample capacitors of the whole column start to track there and kick VRST through their bottom
+    // plates, and its end falls on the next read's CR.
     function automatic logic resetting(input logic [10:0] h, input logic [10:0] hj);
         return (h != 11'd0) && (h < hj - 11'd1);
     endfunction
+    function automatic logic boosting(input logic [10:0] h, input logic [10:0] hj);
+        return (h != 11'd0) && (h <= hj);
+    endfunction
 
     // Slot schedule by half cycle h: 0 sample, 1 .. hj-2 reset and dump, hj-1 INT released with no pixel,
-    // hj .. L-1 the next pixel integrates; read r has CR at 3+4r, a gap, CT at 5+4r and the hold at 6+4r.
+    // hj .. L-1 the next pixel integrates. Read r has CR at 3+4r, a gap, CT and the hold if it comes before
+    // the join (r < j), and two half cycles later after it: CR at 5+4r.
     // Value of every output in half cycle x. rng: this frame's range; rng_prev: the range under which the
     // pixel sampled at h = 0 integrated (the previous frame's, in slot 0); fv: FVAL for this half cycle.
     function automatic logic [NOUT-1:0] outputs(input half_t x, input logic [10:0] hj, input logic rng,
@@ -118,7 +137,8 @@ module sequencer #(
         logic [10:0] read_h;
         prev = x.p - 2'd1;
         o = '0;
-        o[O_RST1] = resetting(x.h, hj);
+        o[O_RST1]  = resetting(x.h, hj);
+        o[O_BOOST] = boosting(x.h, hj);
         if (x.h == 11'd0)
             o[O_RST2] = (x.p == 2'd0) ? rng_prev : rng;             // as the sampled pixel integrated
         else
@@ -130,8 +150,8 @@ module sequencer #(
         if (x.h >= hj)
             o[x.p[0] ? O_VSH2 : O_VSH1] = 1'b1;                      // pixels 1, 3 on Csh1; 2, 4 on Csh2
         o[O_SW] = prev[0];                                           // read the previous pixel's capacitor
-        read_h = x.h - 11'd3;
-        if (x.h >= 11'd3 && x.h < READ_END) begin
+        read_h = (x.h > hj) ? x.h - 11'd5 : x.h - 11'd3;      // from CR of read 0, the join's two left out
+        if (x.h >= 11'd3 && x.h != hj - 11'd1 && x.h != hj && read_h < 11'(4 * N)) begin
             o[O_CR] = (read_h[1:0] == 2'd0);
             o[O_CT] = (read_h[1:0] == 2'd2);
             o[O_SEL + int'(read_h[10:2])] = 1'b1;
@@ -140,12 +160,13 @@ module sequencer #(
         return o;
     endfunction
 
-    // The wake count's outputs: the hold, with RST1 as a slot's. The column drivers' boost, on while RST1
-    // is, then meets the first frame's reset with the history it has before every other reset.
+    // The wake count's outputs: the hold, with RST1 and BOOST as a slot's. The column drivers' boost then
+    // meets the first frame's reset with the history it has before every other reset.
     function automatic logic [NOUT-1:0] waking(input half_t x, input logic [10:0] hj);
         logic [NOUT-1:0] o;
         o = HOLD;
-        o[O_RST1] = resetting(x.h, hj);
+        o[O_RST1]  = resetting(x.h, hj);
+        o[O_BOOST] = boosting(x.h, hj);
         return o;
     endfunction
 
@@ -158,9 +179,10 @@ module sequencer #(
         // A new frame starts when the state leaves pixel 4's slot; its range and TINT are latched then.
         wraps     = (s.p == 2'd3) && (s2.p == 2'd0);
         latch_now = run && wraps;
-        // FVAL rises at the end of the transfer of pixel 1's read 0 (slot of pixel 2, h = 6) of a good frame.
-        fval_s1 = fval_q || (good && s1.p == 2'd1 && s1.h == 11'd6);
-        fval_s2 = fval_s1 || (good && s2.p == 2'd1 && s2.h == 11'd6);
+        // FVAL rises at the end of the transfer of pixel 1's read 0 (slot of pixel 2) of a good frame: h = 6,
+        // or 8 where every read comes after the join.
+        fval_s1 = fval_q || (good && s1.p == 2'd1 && s1.h == fval_h);
+        fval_s2 = fval_s1 || (good && s2.p == 2'd1 && s2.h == fval_h);
         if (run) begin
             v0 = outputs(s,  join_h, rng_q, latch_now ? rng_q : rng_last, fval_q);
             v1 = outputs(s1, join_h, rng_q, latch_now ? rng_q : rng_last, fval_s1);
@@ -242,6 +264,7 @@ module sequencer #(
     assign CR      = o[O_CR];
     assign CT      = o[O_CT];
     assign FVAL    = o[O_FVAL];
+    assign BOOST   = o[O_BOOST];
     assign SEL     = o[O_SEL +: N];
 endmodule
 

@@ -5,20 +5,22 @@ module sequencer_reset_tb;
     localparam real HALF = 250.0;
     logic clk = 0, rst_n = 1, range_in = 0, sp = 0, ready = 0;
     logic [7:0] tint = 8'd0;
-    wire [12:0]  outputs;         // N = 1, the slice: SEL on top
-    wire [139:0] outputs_column;  // N = 128
+    wire [13:0]  outputs;         // N = 1, the slice: BOOST, then SEL on top
+    wire [140:0] outputs_column;  // N = 128
     sequencer dut (
         .CLK(clk), .RST_N(rst_n), .RANGE(range_in), .SP(sp), .READY(ready), .TINT(tint),
         .RST1(outputs[0]), .RST2(outputs[1]), .SWITCH1(outputs[2]), .SWITCH2(outputs[3]),
         .SWITCH3(outputs[4]), .SWITCH4(outputs[5]), .VSH1(outputs[6]), .VSH2(outputs[7]),
-        .SW(outputs[8]), .CR(outputs[9]), .CT(outputs[10]), .FVAL(outputs[11]), .SEL(outputs[12])
+        .SW(outputs[8]), .CR(outputs[9]), .CT(outputs[10]), .FVAL(outputs[11]), .BOOST(outputs[12]),
+        .SEL(outputs[13])
     );
     sequencer #(.N(128)) dut_column (
         .CLK(clk), .RST_N(rst_n), .RANGE(range_in), .SP(sp), .READY(ready), .TINT(tint),
         .RST1(outputs_column[0]), .RST2(outputs_column[1]), .SWITCH1(outputs_column[2]),
         .SWITCH2(outputs_column[3]), .SWITCH3(outputs_column[4]), .SWITCH4(outputs_column[5]),
         .VSH1(outputs_column[6]), .VSH2(outputs_column[7]), .SW(outputs_column[8]), .CR(outputs_column[9]),
-        .CT(outputs_column[10]), .FVAL(outputs_column[11]), .SEL(outputs_column[139:12])
+        .CT(outputs_column[10]), .FVAL(outputs_column[11]), .BOOST(outputs_column[12]),
+        .SEL(outputs_column[140:13])
     );
     always #(HALF) clk = ~clk;
 
@@ -52,8 +54,8 @@ module sequencer_reset_tb;
 
     // A run that never raised every output has not exercised them: the test then exits non-zero. At N = 128
     // a slot outlasts most runs, so its outputs count over the whole test.
-    logic [12:0]  seen_high = '0;
-    logic [139:0] seen_high_column = '0;
+    logic [13:0]  seen_high = '0;
+    logic [140:0] seen_high_column = '0;
     int idle_runs = 0;
     always @(clk) if (armed) begin
         seen_high |= outputs;

@@ -11,13 +11,13 @@ module sequencer_check #(
     input wire [7:0] tint
 );
     localparam real HALF = 250.0;
-    wire rst1, rst2, vsh1, vsh2, sw, cr, ct, fval;
+    wire rst1, rst2, vsh1, vsh2, sw, cr, ct, fval, boost;
     wire [3:0]   pix;          // SWITCH4 .. SWITCH1
     wire [N-1:0] sel;
     sequencer #(.N(N), .WAKE_CYCLES(WAKE_CYCLES)) dut (
         .CLK(clk), .RST_N(rst_n), .RANGE(range_in), .SP(sp), .READY(ready), .TINT(tint),
         .RST1(rst1), .RST2(rst2), .SWITCH1(pix[0]), .SWITCH2(pix[1]), .SWITCH3(pix[2]), .SWITCH4(pix[3]),
-        .VSH1(vsh1), .VSH2(vsh2), .SW(sw), .CR(cr), .CT(ct), .FVAL(fval), .SEL(sel)
+        .VSH1(vsh1), .VSH2(vsh2), .SW(sw), .CR(cr), .CT(ct), .FVAL(fval), .BOOST(boost), .SEL(sel)
     );
 
     int checks = 0, failures = 0;
@@ -34,16 +34,24 @@ module sequencer_check #(
     function automatic int integration(input int t);
         return 2 * (t < 2 ? 2 : t);
     endfunction
-    function automatic int slot_length(input int t);
-        return (4 + integration(t) > 3 + 4 * N) ? 4 + integration(t) : 3 + 4 * N;
+    // reads before the join: those that the integration cannot hold after it
+    function automatic int reads_before(input int t);
+        return N > (integration(t) - 1) / 4 ? N - (integration(t) - 1) / 4 : 0;
     endfunction
     function automatic int join_half(input int t);
-        return slot_length(t) - integration(t);
+        return 4 + 4 * reads_before(t);
+    endfunction
+    function automatic int slot_length(input int t);
+        return join_half(t) + integration(t);
+    endfunction
+    // h of read r's CR: two half cycles later once the join has passed
+    function automatic int read_start(input int r, input int t);
+        return 3 + 4 * r + (r >= reads_before(t) ? 2 : 0);
     endfunction
 
     // Full hold: reset and dump, CR on, nothing sampled, read or valid
     function automatic bit held();
-        return rst1 && rst2 && cr && !ct && pix == 0 && !vsh1 && !vsh2 && sel == 0 && !fval;
+        return rst1 && rst2 && boost && cr && !ct && pix == 0 && !vsh1 && !vsh2 && sel == 0 && !fval;
     endfunction
 
     // TINT and RANGE 1 ns before and after every edge, for the latch checks
@@ -64,7 +72,7 @@ module sequencer_check #(
     // State of the checks
     int hc = 0, last_bad = 0;
     bit quiet;                                   // RST_N, SP and READY high for the last four clocks
-    logic rst1_q = 0, rst2_q = 0, vsh1_q = 0, vsh2_q = 0, ct_q = 0, cr_q = 0, fval_q = 0;
+    logic rst1_q = 0, rst2_q = 0, vsh1_q = 0, vsh2_q = 0, ct_q = 0, cr_q = 0, fval_q = 0, boost_q = 0;
     logic [3:0]   pix_q = 0;
     logic [N-1:0] sel_q = 0;
     int last_rise = -1, last_fall = -1, rst2_changed = -1, low_before = 0, high_before = 0;
@@ -73,7 +81,7 @@ module sequencer_check #(
     int join_at[4];
     int last_sample = -1, last_pixel = 0, samples = 0, joins = 0;
     int first_integration = 0, first_rst2 = 0;
-    int read_phase = -1, read_index = 0, next_read = 0;
+    int read_phase = -1, read_index = 0, next_read = 0, last_join = -1;
 
     // A measured length against the frame's TINT (either latch candidate)
     function automatic bit integration_fits(input int got);
@@ -116,6 +124,12 @@ module sequencer_check #(
         check($countones(pix) <= 1, "two pixels on INT at once");
         check($countones(sel) <= 1, "two SEL lines high at once");
         check(!rst1 || rst2, "RST1 closed while RST2 is open");
+        check(!rst1 || boost, "RST1 closed without the boost");
+        check(!boost || pix == 0 || joined != 0, "the boost on while a pixel integrates past its join");
+        if (quiet && dut.run && boost_q && !boost) begin
+            check(last_join == hc - 1, "the boost does not end half a cycle after the join");
+            check(cr || next_read == N, "the boost does not end on a CR");
+        end
         check(!vsh1 || pix[0] || pix[2], "VSH1 tracks with neither pixel 1 nor 3 on INT");
         check(!vsh2 || pix[1] || pix[3], "VSH2 tracks with neither pixel 2 nor 4 on INT");
         if (left != 0)
@@ -213,8 +227,10 @@ module sequencer_check #(
                 if (2 * WAKE_CYCLES > slot)
                     check(high_before == join_half(t) - 2, "the wake count's last reset is not a slot's");
             end
+            check(boost, "the boost is off at the join");
             if (pixel != 0)
                 join_at[pixel - 1] = hc;
+            last_join = hc;
             joins++;
         end
 
@@ -222,7 +238,11 @@ module sequencer_check #(
         if (quiet) begin
             if ((sel & ~sel_q) != 0) begin
                 check(sel_index == next_read, "reads out of order");
-                check(hc - last_rise == 2 + 4 * sel_index, "a read that does not start at h = 3 + 4r");
+                check(hc - last_rise + 1 == read_start(sel_index, frame_tint[0])
+                      || hc - last_rise + 1 == read_start(sel_index, frame_tint[1])
+                      || hc - last_rise + 1 == read_start(sel_index, rise_tint[0])
+                      || hc - last_rise + 1 == read_start(sel_index, rise_tint[1]),
+                      "a read that does not start at h = 3 + 4r, or 5 + 4r after the join");
                 check(read_phase == -1 || read_phase == 3, "a read starts before the last one's hold ends");
                 read_phase = 0;
                 read_index = sel_index;
@@ -242,6 +262,8 @@ module sequencer_check #(
                     end
                 3:  check(!cr && !ct && sel == own, "no hold after CT (A1)");
             endcase
+            if (read_phase >= 0)
+                check(joined == 0 && !(rst1_q && !rst1), "a read runs through the free half cycle or the join");
             if (read_phase == 2 && samples > 0)
                 check(sw == (last_pixel % 2 == 0), "CT reads the other capacitor");
         end
@@ -259,6 +281,7 @@ module sequencer_check #(
         ct_q   = ct;
         cr_q   = cr;
         fval_q = fval;
+        boost_q = boost;
         pix_q  = pix;
         sel_q  = sel;
     end

@@ -76,7 +76,7 @@ class BadInputs(unittest.TestCase):
     # Besides CT (every bench's events), the column that each bench's figures are made of.
     FIGURE_COLUMN = {"readout": "v(xdut.xclu.xcore.int)", "ranges": "v(out)", "linearity": "v(out)",
                      "injection": "v(xdut.xclu.xcore.int)", "offset": "v(out)", "overload": "v(out)",
-                     "standby": "i(vdgnd)", "powerup": "v(vdd)", "array": "v(vdump)"}
+                     "standby": "i(vdgnd)", "powerup": "v(vdd)", "array": "v(vdump_far)"}
 
     @classmethod
     def setUpClass(cls):

@@ -27,10 +27,17 @@ def columns(bench):
     raise SystemExit(f"wavegen: benches/{bench}.sp writes no wrdata")
 
 
-def slot_length(tint, reads=1):
-    """Half cycles of a slot: the reads (four half cycles each, from h = 3) or the reset, a free half cycle
-    and the integration, whichever is longer."""
-    return max(4 + 2 * tint, 3 + 4 * reads)
+def schedule(tint, reads=1):
+    """A slot's length, the half cycle in which the pixel joins INT and the number of reads before the
+    join (rtl/sequencer.sv): j = reads - floor((2 TINT - 1) / 4), at least 0; the join at 4 + 4j."""
+    before = max(0, reads - (2 * tint - 1) // 4)
+    join = 4 + 4 * before
+    return join + 2 * tint, join, before
+
+
+def read_start(read, before):
+    """h of a read's CR: 3 + 4r, two half cycles later once the join has passed."""
+    return 3 + 4 * read + (2 if read >= before else 0)
 
 
 def per_frame(table, frame):
@@ -67,7 +74,8 @@ class Sequence:
         for start, stop in zip(starts, stops):
             p, h, fval = 0, 1, 0
             tint = max(per_frame(case["tint"], frame), 2)
-            length, join = slot_length(tint), slot_length(tint) - 2 * tint
+            length, join, before = schedule(tint)
+            cr_h = read_start(0, before)
             current, previous = None, None
             for n in range(start, stop):
                 t = self.time(n)
@@ -79,9 +87,9 @@ class Sequence:
                                       cut=False))
                 if h == join:
                     slots[current]["join"] = slots[current]["t0"] = t
-                if h == 5:
+                if h == cr_h + 2:
                     reads.append(dict(ct0=t, ct1=self.time(n + 1), slot=previous))
-                if p == 1 and h == 6:
+                if p == 1 and h == cr_h + 3:
                     fval = 1
                 if h == 0:
                     switch = (p - 1) % 4 + 1    # the sampled pixel stays on INT through its sample
@@ -89,7 +97,7 @@ class Sequence:
                     switch = 0
                 else:
                     switch = p + 1
-                self.out[n] = dict(rst1=int(1 <= h <= join - 2), cr=int(h == 3), ct=int(h == 5), fval=fval,
+                self.out[n] = dict(rst1=int(1 <= h <= join - 2), cr=int(h == cr_h), ct=int(h == cr_h + 2), fval=fval,
                                    vsh1=int(h >= join and p % 2 == 0), vsh2=int(h >= join and p % 2 == 1),
                                    switch=switch)
                 h += 1
@@ -99,7 +107,8 @@ class Sequence:
                     if p == 0:
                         frame += 1
                         tint = max(per_frame(case["tint"], frame), 2)
-                        length, join = slot_length(tint), slot_length(tint) - 2 * tint
+                        length, join, before = schedule(tint)
+                        cr_h = read_start(0, before)
             # Standby drops VSHk at once: the integrating pixel is cut off there.
             if stop < n_end and current is not None and slots[current]["t0"] is not None:
                 slots[current]["ts"] = self.time(stop)
@@ -240,6 +249,8 @@ class Slice:
 def generate(case, path):
     """Write the case's waveforms to path in the deck's wrdata format (header line, then one row a point)."""
     bench = case["bench"]
+    if bench == "array":
+        return generate_array(case, path)
     names = columns(bench)
     vdd = case.get("vdd", 1.8)
     seq = Sequence(case)
@@ -391,6 +402,130 @@ def generate(case, path):
         "v(vdump)": lambda: current("vdump", 0.9),
     }
     data = np.column_stack([columns_made[name]() for name in names])
+    with open(path, "w") as f:
+        f.write(" ".join(f"{name:<17s}" for name in names) + "\n")
+        np.savetxt(f, data, fmt="% .10e")
+    return names
+
+
+def generate_array(case, path):
+    """The array bench's waveforms: N = 4 reads a slot, each row's output, reset level and far-row lines
+    taken from the case's tables (frame first, then pixel or row)."""
+    names = columns("array")
+    vdd, rows, tint = case.get("vdd", 1.8), 4, case["tint"][0]
+    length, join, before = schedule(tint, rows)
+    start, n_end = int(round(case["t_run"] / HALF)), int(round(case["t_end"] / HALF))
+
+    # the sequencer's half cycles from h = 1 of the first frame
+    logic = {name: np.zeros(n_end + 1) for name in ("rst1", "cr", "ct", "vsh1", "vsh2", "fval")}
+    logic.update({f"sel{k}": np.zeros(n_end + 1) for k in range(rows)})
+    logic["rst1"][:start] = logic["cr"][:start] = 1
+    slots, reads = [], []
+    h, p, frame, fval = 1, 0, 0, 0
+    for n in range(start, n_end + 1):
+        if h == 0 or not slots:
+            slots.append(dict(frame=frame, pixel=p + 1, begin=n * HALF))
+        slot = len(slots) - 1
+        begun = [r for r in range(rows) if 0 <= h - read_start(r, before) < 4]
+        if begun:
+            row, phase = begun[0], h - read_start(begun[0], before)
+            logic[f"sel{row}"][n] = 1
+            logic["cr"][n] = int(phase == 0)
+            logic["ct"][n] = int(phase == 2)
+            if phase == 2 and slot > 0:
+                reads.append(dict(ct0=n * HALF, ct1=(n + 1) * HALF, row=row, sample=slot - 1))
+        if p == 1 and h == read_start(0, before) + 3:
+            fval = 1
+        logic["rst1"][n] = int(1 <= h <= join - 2)
+        logic[f"vsh{p % 2 + 1}"][n] = int(h >= join)
+        logic["fval"][n] = fval
+        h += 1
+        if h >= length:
+            h, p = 0, (p + 1) % 4
+            frame += p == 0
+
+    if "sel_stuck" in case:            # a row select held high from the first frame on
+        logic[f"sel{case['sel_stuck']}"][start:] = 1
+
+    def frame_table(key, frame):
+        return per_frame(case[key], frame)
+
+    edges = np.arange(1, n_end + 1) * HALF
+    t = np.unique(np.concatenate([np.arange(0.0, n_end * HALF, case.get("base_step", BASE_STEP)),
+                                  edges - EDGE, edges + EDGE]
+                                 + [r["ct0"] + CT_POINTS for r in reads]
+                                 + [np.array([r["ct1"] + 125e-9 for r in reads])]
+                                 + [slot["begin"] + np.arange(0.0, 20e-9, 0.25e-9) for slot in slots]))
+    t = t[(t >= 0) & (t <= n_end * HALF)]
+
+    def wave(values):
+        bt, bv = [0.0], [values[0] * vdd]
+        for n in range(1, len(values)):
+            if values[n] != values[n - 1]:
+                bt += [n * HALF - EDGE, n * HALF + EDGE]
+                bv += [values[n - 1] * vdd, values[n] * vdd]
+        return np.interp(t, bt, bv)
+
+    def output():
+        bt, bv, level = [0.0], [case.get("out_cr", 1.1)], case.get("out_cr", 1.1)
+        for r in reads:
+            s = slots[r["sample"]]
+            value = case["out"][s["frame"]][s["pixel"] - 1][r["row"]] if s["frame"] < len(case["out"]) \
+                else case.get("out_cr", 1.1)
+            cr = r["ct0"] - 2 * HALF
+            bt += [cr - EDGE, cr + EDGE, r["ct0"], r["ct0"] + 100e-9]
+            bv += [level, case.get("out_cr", 1.1), case.get("out_cr", 1.1), value]
+            level = value
+        return np.interp(t, bt, bv)
+
+    def reset_level(row):
+        bt, bv = [0.0], [case.get("vrst", 1.1)]
+        for s in slots:
+            when = s["begin"] + HALF
+            offset = frame_table("reset_offset", s["frame"])[row]
+            bt += [when - EDGE, when + EDGE]
+            bv += [bv[-1], case.get("vrst", 1.1) + offset]
+        return np.interp(t, bt, bv)
+
+    def per_slot(key, default):
+        bt, bv = [0.0], [default]
+        for s in slots:
+            bt += [s["begin"] - EDGE, s["begin"] + EDGE]
+            bv += [bv[-1], per_frame(case.get(key, [default]), s["frame"])]
+        return np.interp(t, bt, bv)
+
+    def far_line(name):
+        """BPk, BPkB, VSk or VSkB at the far row: each opening edge some ns after its VSHk falls, as the
+        case's delays give them (default bp 3, bp_b 4, vs 9, vs_b 8), and back with VSHk rising."""
+        k, kind = int(name[2]), name[:2] + ("b" if name.endswith("b") else "")
+        default = dict(bp=3.0, bpb=4.0, vs=9.0, vsb=8.0)[kind]
+        closed = 1.0 if kind in ("bp", "vs") else 0.0
+        bt, bv = [0.0], [(1 - closed) * vdd]
+        vsh = logic[f"vsh{k}"]
+        for n in range(1, len(vsh)):
+            if vsh[n] != vsh[n - 1]:
+                if vsh[n]:
+                    when, value = n * HALF + 3e-9, closed
+                else:
+                    sample = [i for i, s in enumerate(slots[1:]) if abs(s["begin"] - n * HALF) < 1e-12][0]
+                    delays = case.get("far_delays_ns", {}).get(str(sample), {})
+                    when, value = n * HALF + delays.get(kind, default) * 1e-9, 1 - closed
+                bt += [when - EDGE, when + EDGE]
+                bv += [bv[-1], value * vdd]
+        return np.interp(t, bt, bv)
+
+    made = {"time": lambda: t, "v(clk)": lambda: wave(((np.arange(n_end + 1) % 2) == 1).astype(float)),
+            "v(out)": output, "v(iph)": lambda: per_slot("iph_frames", 0.0),
+            "v(vdump_far)": lambda: per_slot("vdump_frames", 0.9), "v(vdi)": lambda: per_slot("vdi_frames", 0.73)}
+    for name in logic:
+        made[f"v({name})"] = lambda name=name: wave(logic[name])
+    for k in range(rows):
+        made[f"v(xr{k}.xcore.int)"] = lambda k=k: reset_level(k)
+        made[f"v(ir3c{k})"] = lambda k=k: np.full(len(t), case["ir"][k])
+    for k in (1, 2):
+        for line in (f"bp{k}", f"bp{k}b", f"vs{k}", f"vs{k}b"):
+            made[f"v({line}_far)"] = lambda line=line: far_line(line)
+    data = np.column_stack([made[name]() for name in names])
     with open(path, "w") as f:
         f.write(" ".join(f"{name:<17s}" for name in names) + "\n")
         np.savetxt(f, data, fmt="% .10e")
