@@ -9,7 +9,7 @@ VVP_N4  := build/rtl/sequencer_cosim_n4.vvp
 
 range_param = $(if $(filter high,$(RANGE)),1,$(if $(filter low,$(RANGE)),0,bad))
 
-.PHONY: all vvp seqbench seqtest posttest modeltest sim sweep test check-args layout crossings model datasheet pydeps clean
+.PHONY: all vvp seqbench seqtest posttest modeltest sim sweep test check-args layout crossings column model datasheet pydeps clean
 
 all: vvp
 
@@ -19,9 +19,9 @@ vvp: $(VVP) $(VVP_N4)
 $(VVP): rtl/sequencer.sv benches/sequencer_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
-$(VVP_N4): rtl/sequencer.sv benches/sequencer_cosim.sv
+build/rtl/sequencer_cosim_n%.vvp: rtl/sequencer.sv benches/sequencer_cosim.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -P sequencer_cosim.N=4 -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
+	iverilog -g2012 -P sequencer_cosim.N=$* -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
 
 # The sequencer's testbench and reset test (Icarus): print seq_failures and unknown_outputs. seqbench is the
 # sign-off's command bench and fails only when a simulation can't run or leaves out its figure, or when N = 0
@@ -110,6 +110,17 @@ test: vvp posttest modeltest layout
 layout: build/layout/cluster_core.gds build/layout/cluster_tile.gds
 build/layout/cluster_core.gds build/layout/cluster_tile.gds &: layout/cluster.py netlists/cluster_core.sp
 	klayout -zz -r layout/cluster.py
+
+# A frame of a column whose every cluster is read, CLUSTERS clusters (128) at one corner: the sequencer at
+# N = CLUSTERS and each cluster on the column's lines (benches/column.py). Not part of the sign-off: at 128
+# clusters it runs for hours; its figures go to build/column.log.
+CLUSTERS ?= 128
+column: vvp layout build/rtl/sequencer_cosim_n$(CLUSTERS).vvp
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: CORNER must be one of: $(CORNERS)" >&2; exit 2;; esac
+	@mkdir -p build
+	@signoff sim sweeps/column.toml column --corner $(CORNER) --at clusters=$(CLUSTERS) \
+	  --out build/column/$(CORNER)_$(CLUSTERS) | tee build/column.log; \
+	grep -q '^column $(CORNER).*: reads=' build/column.log
 
 # Each block's shortest bench once at each crossing corner (sweeps/crossing_corners.toml): supply against
 # process and temperature, and the passives against the transistors. Not part of the sign-off; the

@@ -33,6 +33,7 @@ Clustershare array: a column of 128 clusters read four to a slot (N = 4)
 .include netlists/column_tracks.sp
 .include benches/drivers.inc
 .include benches/sequencer_inputs.inc
+.include benches/read_cluster.inc
 
 * a line of the column with taps at its thirds and middle: six sections of the kit's met4
 .subckt tapped_line foot third half twothirds far w=1 c=0.54p
@@ -52,22 +53,6 @@ C5 s5 0 {c/6}
 C6 far 0 {c/12}
 .ends tapped_line
 
-* one read cluster with its detectors: pixels 1 and 4 dark, pixel 2 at 500 nA, pixel 3 at i3
-.subckt read_cluster VDD VSS VDI VRST VDUMP ISF VREF CBUS SWITCH1 SWITCH2 SWITCH3 SWITCH4 SW1B SW2B SW3B
-+ SW4B RST1B RST2 RST2B VS1 VS1B VS2 VS2B BP1 BP1B BP2 BP2B CT SW SWB SEL i3=0
-xcore VDD VSS det1 det2 det3 det4 VDI VRST VDUMP ISF VREF CBUS SWITCH1 SWITCH2 SWITCH3 SWITCH4 SW1B SW2B
-+ SW3B SW4B RST1B RST2 RST2B VS1 VS1B VS2 VS2B BP1 BP1B BP2 BP2B CT SW SWB SEL cluster_core
-RDET1 det1 VSS 1G
-RDET2 det2 VSS 1G
-RDET3 det3 VSS 1G
-RDET4 det4 VSS 1G
-CDET1 det1 VSS 500f
-CDET2 det2 VSS 500f
-CDET3 det3 VSS 500f
-CDET4 det4 VSS 500f
-IPH2 det2 VSS 500n
-IPH3 det3 VSS {i3}
-.ends read_cluster
 
 * supplies and the sequencer's inputs
 VDD vdd 0 {vdd}

@@ -1,7 +1,7 @@
 Clustershare column_logic: the column's control drives at the foot and their edges at the far cluster
-* column_logic drives the column's control tracks (netlists/column_tracks.sp) with 127 clusters' gates spread
-* along them and one cluster's gates at the far end. Its inputs come from 1 ns edges through 1 kOhm and
-* 0.2 pF of local wire, as the sequencer's outputs do. It has its own supply, so that i(VDD) is its current.
+* column_logic drives the column's control tracks (netlists/column_tracks.sp) with the load of 127
+* clusters spread along them and one more cluster's at the far end. Its inputs come from 1 ns edges
+* through 1 kOhm and 0.2 pF of local wire, as the sequencer's outputs do. It has its own supply, so that i(VDD) is its current.
 * One pixel's slot: pixel 1 joins INT and Csh1 tracks (2 us), reset opens (2.25 us), the column reads
 * Csh2 (SW and CT), Csh1 is sampled (4.25 us) and the reset closes (4.5 us). Then Csh2 tracks and is
 * sampled (4.75 to 5.75 us), and SWITCH2..4 step in turn, so that every line rises and falls once.

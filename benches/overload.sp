@@ -19,7 +19,7 @@ IPH4 det4 dgnd PWL(0 1n {tc4} 1n {tc4+1n} 0)
 .control
 set num_threads=1
 save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out)
-tran 10n 168u 0 100n
+tran 10n 170u 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata overload.dat v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out)

@@ -226,7 +226,9 @@ def ranges():
 
 def linearity():
     r = Run("linearity.dat")
-    fr = frames(r.good(), 8)
+    reads = r.good()
+    need(len(reads) >= 20, f"{len(reads)} reads under FVAL: four frames in range and a saturated one needed")
+    fr = frames(reads, len(reads) // 4)
     x = np.array([np.mean([s["ts"] - s["t0"] for s in f]) for f in fr])
     y = np.array([np.mean([r.out(s) for s in f]) for f in fr])
     y_sat = y[-1]                                  # the last frame saturates
@@ -315,16 +317,11 @@ def standby():
     fig("ready_us", (ready[0] - wake) * 1e6)
 
 
-def array():
-    """A column of 128 clusters read four to a slot (benches/array.sp). Each transfer reads the row whose
-    SEL is high through it, from the samples taken last; its output is OUT in the middle of its hold. The
-    last complete frame with the idle clusters dark is judged against the last one with them lit."""
-    r = Run("array.dat")
-    t, w = r.t, r.w
-    half = r.vdd / 2
-    rows = 4
-
-    # the reads: (sample index, row) -> OUT in the hold
+def row_reads(r, rows):
+    """The reads of a run whose transfers select one row each (SEL0 .. SEL<rows-1>): {(sample index, row):
+    OUT in the middle of the read's hold}. Each transfer reads the row whose SEL is high through it, from
+    the samples taken last."""
+    t, w, half = r.t, r.w, r.vdd / 2
     sample_times = np.array([s["ts"] for s in r.samples])
     out = {}
     for c0 in r.ct_rise:
@@ -339,10 +336,48 @@ def array():
         key = (int(before[-1]), selected[0])
         need(key not in out, f"row {selected[0]} read twice from one sample")
         out[key] = float(at(t, w["out"], c1 + 125e-9))
+    return out
+
+
+def complete_frames(r, out, rows):
+    """Frames (four samples each from the first after the wake) read in every row."""
+    return [f for f in range(len(r.samples) // 4)
+            if all((4 * f + p, k) in out for p in range(4) for k in range(rows))]
+
+
+def sample_leads(r, suffix):
+    """At a row whose lines are the columns NAME<suffix>: for every sample, the lead in ns of VSk's opening
+    (the earlier of VSk falling and VSkB rising through VDD/2) over BPk's (the later of BPk falling and
+    BPkB rising), each the first crossing after VSHk falls at the foot."""
+    t, w, half = r.t, r.w, r.vdd / 2
+    leads = []
+    for s in r.samples:
+        k = s["k"]
+
+        def first(name, rising):
+            found = crossings(t, w[f"{name}{suffix}"], half, rising)
+            found = found[found > s["ts"]]
+            need(len(found), f"{name} does not switch after the sample at {s['ts'] * 1e6:.3f} us")
+            return float(found[0])
+
+        bp_open = max(first(f"bp{k}", False), first(f"bp{k}b", True))
+        vs_open = min(first(f"vs{k}", False), first(f"vs{k}b", True))
+        leads.append((vs_open - bp_open) * 1e9)
+    return leads
+
+
+def array():
+    """A column of 128 clusters read four to a slot (benches/array.sp). Each transfer reads the row whose
+    SEL is high through it, from the samples taken last; its output is OUT in the middle of its hold. The
+    last complete frame with the idle clusters dark is judged against the last one with them lit."""
+    r = Run("array.dat")
+    t, w = r.t, r.w
+    half = r.vdd / 2
+    rows = 4
+    out = row_reads(r, rows)
 
     # frames whose four samples were read in every row, and the idle clusters' current in each
-    complete = [f for f in range(len(r.samples) // 4)
-                if all((4 * f + p, k) in out for p in range(4) for k in range(rows))]
+    complete = complete_frames(r, out, rows)
     level = {f: float(at(t, w["iph"], np.mean([s["t0"] for s in r.samples[4 * f:4 * f + 4]]))) for f in complete}
     dark = [f for f in complete if level[f] == 0.0]
     lit = [f for f in complete if level[f] > 0.0]
@@ -388,20 +423,7 @@ def array():
     dump_dark = mean(t, w["vdump_far"], f_dark[0]["t0"], f_dark[-1]["ts"])
     m = (t >= f_lit[0]["t0"]) & (t <= f_lit[-1]["ts"])
 
-    # the sample's order at the far row: BPk open before VSk, after every VSHk falling
-    leads = []
-    for s in r.samples:
-        k = s["k"]
-
-        def first(name, rising):
-            found = crossings(t, w[f"{name}_far"], half, rising)
-            found = found[found > s["ts"]]
-            need(len(found), f"{name} does not switch at the far row after the sample at {s['ts'] * 1e6:.3f} us")
-            return float(found[0])
-
-        bp_open = max(first(f"bp{k}", False), first(f"bp{k}b", True))
-        vs_open = min(first(f"vs{k}", False), first(f"vs{k}b", True))
-        leads.append((vs_open - bp_open) * 1e9)
+    leads = sample_leads(r, "_far")
 
     for k in range(rows):
         fig(f"crosstalk_row{k}_pct", crosstalk[k])
@@ -416,6 +438,42 @@ def array():
     fig("swing_v", min(swing))
     fig("vdi_shift_mv", (mean(t, w["vdi"], f_lit[0]["t0"], f_lit[-1]["ts"])
                          - mean(t, w["vdi"], f_dark[0]["t0"], f_dark[-1]["ts"])) * 1e3)
+
+
+def column():
+    """A frame of a column whose every cluster is read (benches/column.py): the first frame under FVAL, each
+    read in its hold. Cluster c has pixels 1 and 4 dark, pixel 2 saturated and pixel 3 at the current that
+    the run's currents.txt gives (A, one line a cluster). gain_spread_pct: the clusters' conversion gains
+    (pixel 3 against pixel 1, both on Csh1), (largest - smallest) / mean; dark_spread_mv: the spread of
+    pixel 1's output; swing_min_v: the smallest full swing (pixel 4 less pixel 2, both on Csh2);
+    bp_lead_ns: the smallest lead of BPk's opening over VSk's at the last cluster."""
+    r = Run("column.dat")
+    t, w = r.t, r.w
+    rows = len([name for name in w if name.startswith("sel")])
+    need(rows >= 2, f"{rows} row selects in the waveforms")
+    path = os.path.join(os.environ["SIGNOFF_DIR"], "currents.txt")
+    with open(path) as f:
+        currents = [float(line) for line in f.read().split()]
+    need(len(currents) == rows, f"{path}: {len(currents)} currents for {rows} clusters")
+    out = row_reads(r, rows)
+    frames_read = complete_frames(r, out, rows)
+    need(len(frames_read), "no frame was read in every cluster")
+    frame = frames_read[0]
+
+    def read(pixel, row):
+        return out[(4 * frame + pixel - 1, row)]
+
+    s = r.samples[4 * frame + 2]
+    gains = [(read(1, k) - read(3, k)) / (currents[k] * (s["ts"] - s["t0"]) / Q_E / 1e3) * 1e6
+             for k in range(rows)]
+    dark = [read(1, k) for k in range(rows)]
+    swing = [read(4, k) - read(2, k) for k in range(rows)]
+    fig("reads", 4 * rows, "%d")
+    fig("gain_spread_pct", (max(gains) - min(gains)) / float(np.mean(gains)) * 100)
+    fig("gain_mean_uv_per_ke", float(np.mean(gains)))
+    fig("dark_spread_mv", (max(dark) - min(dark)) * 1e3)
+    fig("swing_min_v", min(swing))
+    fig("bp_lead_ns", min(sample_leads(r, f"_{rows - 1}")))
 
 
 def clock_pauses(t, clk, vdd, longest=2e-6):

@@ -3,7 +3,7 @@ Clustershare standby: current in standby, and the first frame after 1 ms of stan
 * (saturated: full swing = OUT1 - OUT4).
 * The run starts in standby and SP rises at 1 us: the operating point leaves the control lines at VDD/2,
 * and their first edges pump VDI several mV off its level, so the frames before standby must also follow
-* a start of the reference lines. SP falls 90 us after refs' READY rises, after three frames under FVAL
+* a start of the reference lines. SP falls 70 us after refs' READY rises, after two frames under FVAL
 * (the wake hold takes 21 us and a frame 20 us), and rises 1001 us later. The clock is stopped from 10 us
 * after SP falls, when the sequencer has seen it, and each time from SP rising until READY rises: the
 * sequencer holds in both. The stop points come from READY itself, so its corner spread moves the frames,
@@ -43,7 +43,7 @@ alter vspset dc = $&clock_high
 delete all
 stop when v(ready) > $&half
 resume
-let fall = time[length(time) - 1] + 90u
+let fall = time[length(time) - 1] + 70u
 let clock_off = fall + 10u
 let wake = fall + 1001u
 alter vclken dc = $&clock_high

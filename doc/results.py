@@ -37,8 +37,8 @@ def main():
                             capture_output=True, text=True, check=True).stdout.strip()
     head = (f"Made by `python3 doc/results.py` from the run `make test` that ended {max(stamps):%Y-%m-%d %H:%M} "
             f"UTC on commit {commit}. In the slice's table signoff writes \"on the schematic\" because bias, refs, "
-            f"ota and cluster_logic are schematic; the cluster core in every one of its rows is the C-only "
-            f"extraction of the drawn cell.")
+            f"ota, column_drivers and column_logic are schematic; the cluster core in every one of its rows is the "
+            f"C-only extraction of the drawn cell.")
     text = README.read_text()
     if BEGIN not in text or END not in text:
         sys.exit("README.md has no results markers")

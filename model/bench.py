@@ -37,10 +37,12 @@ def printed(text):
 
 
 def events(w, vdd):
-    """Edge times of a block run: RST1 opens twice (integration, then the next reset), the rest once."""
+    """Edge times of a block run: RST1 opens twice (before the pixel joins, then after the next reset), the
+    rest once; the integration runs from the join (VSH1 rising) to the sample (VSH1 falling)."""
     half = vdd / 2
     one = {}
-    for name, node, rising, count in (("t_open", "rst1", False, 2), ("ts", "vsh1", False, 1),
+    for name, node, rising, count in (("t_open", "rst1", False, 2), ("t_join", "vsh1", True, 1),
+                                      ("ts", "vsh1", False, 1),
                                       ("cr_open", "cr", False, 1), ("ct0", "ct", True, 1),
                                       ("ct1", "ct", False, 1)):
         edges = crossings(w["time"], w[node], half, rising)
@@ -76,19 +78,19 @@ def fit(env, log_text, vdd):
     p["r_det"] = float(v_det[0] / i_di[0])
     p["di"] = model.fit_di(v_det, i_di, p["ut"])
 
-    # each range's capacitance and INT's level at RST1's opening
+    # each range's capacitance and INT's level where the pixel joins, after RST1's opening
     p["c_int"], p["v_int0"] = {}, {}
     for rng, name, drop in (("high", "ramp", 0.5), ("low", "low", 0.3)):
         w, e = runs[name], ev[name]
-        c, v0 = model.fit_capacitance(w["time"], w["int"], w["i_vpix"], e["t_open"], e["ts"], 0.2e-6,
+        c, v0 = model.fit_capacitance(w["time"], w["int"], w["i_vpix"], e["t_join"], e["ts"], 0.2e-6,
                                       drop)
         p["c_int"][rng], p["v_int0"][rng] = c, v0
     w, e = runs["ramp"], ev["ramp"]
     p["vrst"] = node(w, "vrst", e["t_open"] - 10e-9)
 
     # the clamp, and the follower tracked on Csh1 over INT's range down to the clamp
-    track = (w["time"] > e["t_open"] + 0.2e-6) & (w["time"] < e["ts"] - 5e-9)
-    v_c, k = model.fit_clamp(w["time"], w["int"], w["i_vpix"], p["c_int"]["high"], e["t_open"] + 0.2e-6,
+    track = (w["time"] > e["t_join"] + 0.2e-6) & (w["time"] < e["ts"] - 5e-9)
+    v_c, k = model.fit_clamp(w["time"], w["int"], w["i_vpix"], p["c_int"]["high"], e["t_join"] + 0.2e-6,
                              e["ts"] - 5e-9)
     p["clamp"] = dict(v_c=v_c, k=k)
     p["int_floor"] = float(np.min(w["int"][track]))
@@ -119,7 +121,7 @@ def fit(env, log_text, vdd):
     # dark level and the saturated output, read 20 ns after CT as the slice is read
     w, e = runs["dark"], ev["dark"]
     out_dark = node(w, "out", e["ct1"] + 20e-9)
-    p["dark_level"] = model.dark_level_from_run(out_dark, e["ts"] - e["t_open"], p)
+    p["dark_level"] = model.dark_level_from_run(out_dark, e["ts"] - e["t_join"], p)
     p["out_sat"] = node(runs["ramp"], "out", ev["ramp"]["ct1"] + 20e-9)
     p["swing_measured"] = out_dark - p["out_sat"]
     p["dark_terms"] = dict(

@@ -18,12 +18,12 @@ set wr_vecnames
 save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out)
 
 * FVAL rises at the end of pixel 1's transfer, whenever the sequencer's hold ends: run on from there for
-* the three slots (3 x 27 half cycles) that read pixels 2 to 4. 600 us bounds a start that never ends.
+* the three slots (3 x 28 half cycles) that read pixels 2 to 4. 600 us bounds a start that never ends.
 let half = @vdd[dc] / 2
 stop when v(fval) > $&half
 tran 10n 600u 0 20n
 let tfval = time[length(time) - 1]
-let tend = tfval + 20.6u
+let tend = tfval + 21.6u
 delete all
 stop when time > $&tend
 resume

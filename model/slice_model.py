@@ -108,19 +108,20 @@ def dark_current(p):
 
 # ---- fits of the transient block runs ----
 
-def fit_capacitance(t, v_int, i_di, t_open, t_end, settle, drop):
-    """INT against the charge that the DI delivered since RST1 opened: (C, V_INT0).
+def fit_capacitance(t, v_int, i_di, t_start, t_end, settle, drop):
+    """INT against the charge that the DI delivered since the pixel joined INT at t_start: (C, V_INT0).
 
-    The straight line is fitted from t_open + settle until INT has fallen by drop (or t_end); its
-    intercept at zero charge is INT at RST1's opening, its reset pedestal included."""
+    The straight line is fitted from t_start + settle until INT has fallen by drop (or t_end); its
+    intercept at zero charge is INT where the integration starts, the pedestals of RST1's opening and of
+    the join included."""
     t, v_int, i_di = (np.asarray(a, float) for a in (t, v_int, i_di))
-    after = (t >= t_open) & (t <= t_end)
+    after = (t >= t_start) & (t <= t_end)
     if np.count_nonzero(after) < 5:
-        raise ValueError("fit_capacitance: the run ends before RST1 opens")
+        raise ValueError("fit_capacitance: the run ends before the integration starts")
     tq, vq, iq = t[after], v_int[after], i_di[after]
     charge = np.concatenate([[0.0], np.cumsum(np.diff(tq) * (iq[1:] + iq[:-1]) / 2)])
-    start = np.interp(t_open + settle, tq, vq)
-    window = (tq >= t_open + settle) & (vq >= start - drop)
+    start = np.interp(t_start + settle, tq, vq)
+    window = (tq >= t_start + settle) & (vq >= start - drop)
     if np.count_nonzero(window) < 5:
         raise ValueError("fit_capacitance: too few points on the straight part")
     if charge[window][-1] - charge[window][0] <= 0:

@@ -276,11 +276,13 @@ class Inputs(unittest.TestCase):
     def test_events_need_one_edge(self):
         t = np.arange(0, 10e-6, 10e-9)
         square = lambda t0, t1: np.where((t > t0) & (t < t1), 1.8, 0.0)   # noqa: E731
-        w = dict(time=t, rst1=1.8 - square(1e-6, 5.25e-6) - square(5.75e-6, 20e-6), vsh1=1.8 - square(5e-6, 20e-6),
-                 cr=1.8 - square(6e-6, 20e-6), ct=square(6.25e-6, 6.5e-6))
+        w = dict(time=t, rst1=1.8 - square(1e-6, 5.5e-6) - square(6e-6, 20e-6), vsh1=square(1.25e-6, 5.25e-6),
+                 cr=1.8 - square(6.75e-6, 20e-6), ct=square(7e-6, 7.25e-6))
         e = bench.events(w, 1.8)
         near(self, e["t_open"], (1e-6, 10e-9), "RST1 opening")
-        near(self, e["ct1"], (6.5e-6, 10e-9), "CT falling")
+        near(self, e["t_join"], (1.25e-6, 10e-9), "the join")
+        near(self, e["ts"], (5.25e-6, 10e-9), "the sample")
+        near(self, e["ct1"], (7.25e-6, 10e-9), "CT falling")
         w["ct"] = w["ct"] + square(8e-6, 8.25e-6)
         with self.assertRaises(decks.RunError):
             bench.events(w, 1.8)

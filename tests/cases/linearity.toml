@@ -1,35 +1,47 @@
-# Linearity: one TINT a frame as the high-range deck runs them (2 to 20 us, then 32 us saturating).
-# OUT = 1.0 V - 0.02 V/us x t except for a bend on three of the six frames inside 10-90% of the 0.5 V
-# swing: +0.5, -1.0, +0.5 mV. That bend is orthogonal to a line through those six points, so the
-# least-squares line is the straight one and nl_pct = 1.0 mV / 0.5 V = 0.2. The first frame (2 us, 8% of
-# the swing) lies 1.5 mV off the line; it is outside the judged range and must not count.
+# Linearity: one TINT a frame, OUT = 1.0 V - 0.02 V/us x t, saturating at 0.50 V (swing 0.5 V), except for a
+# bend on the frames inside 10-90% of the swing that is orthogonal to a line through their points, so
+# that the least-squares line is the straight one and nl_pct is the bend's largest point over 0.5 V.
 
+# The deck's frames (TINT 10 to 40, then 64 saturating: 5 to 20 us): +0.5, -0.5, -0.5, +0.5 mV, so
+# nl_pct = 0.5 mV / 0.5 V = 0.1 over 4 points.
 [[case]]
-name = "bend_at_low_end"
+name = "bend_inside"
 bench = "linearity"
 base_step = 20e-9
 t_run = 22.0e-6
-t_end = 492e-6
-tint = [4, 10, 16, 22, 28, 34, 40, 64]
-out = [[0.9615, 0.9615, 0.9615, 0.9615], [0.9005, 0.9005, 0.9005, 0.9005], [0.8390, 0.8390, 0.8390, 0.8390],
-       [0.7805, 0.7805, 0.7805, 0.7805], [0.72, 0.72, 0.72, 0.72], [0.66, 0.66, 0.66, 0.66],
-       [0.60, 0.60, 0.60, 0.60], [0.50, 0.50, 0.50, 0.50]]
-[case.expect]
-nl_pct = [0.2, 0.002]
-swing_v = [0.5, 0.0005]
-points = [6, 0]
-
-[[case]]
-name = "bend_at_high_end"
-bench = "linearity"
-base_step = 20e-9
-t_run = 22.0e-6
-t_end = 492e-6
-tint = [4, 10, 16, 22, 28, 34, 40, 64]
-out = [[0.9615, 0.9615, 0.9615, 0.9615], [0.90, 0.90, 0.90, 0.90], [0.84, 0.84, 0.84, 0.84],
-       [0.78, 0.78, 0.78, 0.78], [0.7205, 0.7205, 0.7205, 0.7205], [0.6590, 0.6590, 0.6590, 0.6590],
+t_end = 372e-6
+tint = [10, 20, 30, 40, 64]
+out = [[0.9005, 0.9005, 0.9005, 0.9005], [0.7995, 0.7995, 0.7995, 0.7995], [0.6995, 0.6995, 0.6995, 0.6995],
        [0.6005, 0.6005, 0.6005, 0.6005], [0.50, 0.50, 0.50, 0.50]]
 [case.expect]
-nl_pct = [0.2, 0.002]
+nl_pct = [0.1, 0.001]
 swing_v = [0.5, 0.0005]
-points = [6, 0]
+points = [4, 0]
+
+# A first frame at 2 us (7.7% of the swing) 1.5 mV off the line, outside the judged range: it must not
+# count. The bend is the other way round, -0.8, +0.8, +0.8, -0.8 mV: nl_pct = 0.16.
+[[case]]
+name = "bend_inside_first_frame_outside"
+bench = "linearity"
+base_step = 20e-9
+t_run = 22.0e-6
+t_end = 384e-6
+tint = [4, 10, 20, 30, 40, 64]
+out = [[0.9615, 0.9615, 0.9615, 0.9615], [0.8992, 0.8992, 0.8992, 0.8992], [0.8008, 0.8008, 0.8008, 0.8008],
+       [0.7008, 0.7008, 0.7008, 0.7008], [0.5992, 0.5992, 0.5992, 0.5992], [0.50, 0.50, 0.50, 0.50]]
+[case.expect]
+nl_pct = [0.16, 0.001]
+swing_v = [0.5, 0.0005]
+points = [4, 0]
+
+# Only three frames inside 10-90% of the swing: the run must fail.
+[[case]]
+name = "three_frames_in_range"
+bench = "linearity"
+base_step = 20e-9
+t_run = 22.0e-6
+t_end = 372e-6
+tint = [10, 20, 30, 40, 64]
+out = [[0.9005, 0.9005, 0.9005, 0.9005], [0.80, 0.80, 0.80, 0.80], [0.70, 0.70, 0.70, 0.70],
+       [0.52, 0.52, 0.52, 0.52], [0.50, 0.50, 0.50, 0.50]]
+fails = "frames within 10-90% of the swing"

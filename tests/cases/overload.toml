@@ -6,7 +6,7 @@
 name = "dim_pair_larger"
 bench = "overload"
 t_run = 22.0e-6
-t_end = 168e-6
+t_end = 170e-6
 tint = [16]
 out = [[0.52, 0.95, 1.08, 0.96], [0.50, 0.9000, 1.10, 0.8997],
        [0.51, 1.05, 1.09, 1.06], [0.50, 1.0998, 1.10, 1.1000]]
@@ -20,7 +20,7 @@ swing_v = [0.6, 0.0005]
 name = "dark_pair_larger"
 bench = "overload"
 t_run = 22.0e-6
-t_end = 168e-6
+t_end = 170e-6
 tint = [16]
 out = [[0.52, 0.95, 1.08, 0.96], [0.50, 0.9000, 1.10, 0.90012],
        [0.51, 1.05, 1.09, 1.06], [0.50, 1.1003, 1.10, 1.1000]]

@@ -30,21 +30,22 @@ every result and the main curves. What is still open stands in `signoff/pending`
           OTA out = OUT (10 pF);  Cf between CBUS and OUT;  CR shorts Cf
  IREF (10 uA) --> bias (SP: full or 1/100) --> IOTA, IREFS (column stage), ISF (cluster)
  column stage: the OTA, the levels VDI, VCM, VREF (refs) and the drivers of VRST, VDUMP, from IREFS
- CLK 2 MHz --> rtl/sequencer.sv --> RST1 RST2 SWITCH1..4 VSH1 VSH2 SW CR CT FVAL SEL[N-1:0]
+ CLK 2 MHz --> rtl/sequencer.sv --> RST1 RST2 SWITCH1..4 VSH1 VSH2 SW CR CT FVAL BOOST SEL[N-1:0]
+ column foot: column_logic --> every control line of the column (met2 tracks, 128 clusters)
 ```
 
 | Block | File | What it is |
 |---|---|---|
-| cluster | `netlists/cluster.sp` | the 2x2 cluster (parent): its drawn core and its local logic |
-| cluster_core | `netlists/cluster_core.sp` | drawn: 4 DI devices, pixel and dump switches, reset, range switch, Cint1, Cint2, clamp, 4 selected native followers, ISF load, Csh1, Csh2 with track, bottom-plate and transfer switches |
-| cluster_logic | `netlists/cluster_logic.sp` | schematic: inverters for the PMOS gates, the transfer decode, the delay that opens BPk before VSHk |
+| cluster | `netlists/cluster.sp` | one cluster as its column drives it (parent): column_logic at the foot, the control tracks up the column (`netlists/column_tracks.sp`) and the drawn core at the far end |
+| cluster_core | `netlists/cluster_core.sp` | drawn: 4 DI devices, pixel and dump switches, reset, range switch, Cint1, Cint2, clamp, 4 selected native followers, ISF load, Csh1, Csh2 with track, bottom-plate and transfer switches, and the transfer decode Xk = CT and SEL and (SW or SWB) |
+| column_logic | `netlists/column_logic.sp` | schematic, at the column's foot: one driver a control line (the PMOS gates' complements included) and the delay that opens BPk before VSk, for 128 clusters |
 | ota | `netlists/ota.sp` | folded cascode, NMOS input pair, biased from IOTA |
 | refs | `netlists/refs.sp` | the reference levels from IREFS: VDI, VCM, VREF and TOPRF (the reset level); the start-up bypass of their filters and READY |
-| column_drivers | `netlists/column_drivers.sp` | VRST (push-pull, boosted while RST1 is high) and VDUMP (regulated) for a column of clusters, from TOPRF |
+| column_drivers | `netlists/column_drivers.sp` | VRST (push-pull, boosted while BOOST is high) and VDUMP (regulated) for a column of clusters, from TOPRF |
 | column | `netlists/column.sp` | ota, refs, column_drivers, Cf and the CR switch (column_feedback) (parent) |
 | bias | `netlists/bias.sp` | master mirror 100:99:1 switched by SP, branch mirrors IOTA, IREFS, ISF |
 | slice | `netlists/slice.sp` | cluster + column + bias (parent) |
-| sequencer | `rtl/sequencer.sv` | the frame of four pixel slots, N reads a slot with one SEL line a cluster; RANGE, SP and READY synchronised; RANGE and TINT latched a frame; wake hold; FVAL |
+| sequencer | `rtl/sequencer.sv` | the frame of four pixel slots, N reads a slot with one SEL line a cluster; RANGE, SP and READY synchronised; RANGE and TINT latched a frame; wake hold; FVAL; BOOST |
 
 The sample capacitors' bottom plates track on the VRST line, not on VCM as first planned: the tracking
 current of a bright pixel pulled VCM, the OTA's + input, during the read of the pixel before it
@@ -53,47 +54,93 @@ current of a bright pixel pulled VCM, the OTA's + input, during the read of the 
 ## Timing
 
 2 MHz clock, half cycles of 250 ns. The sequencer's parameter N is the number of clusters that share the
-column stage (1 in the slice, 128 in a column), and every cluster runs the same pixel phase. A slot, in
-which pixel q integrates, lasts L = max(4 + 2 TINT, 3 + 4N) half cycles h = 0 .. L-1, and pixel q joins
-INT at hj = L - 2 TINT:
+column stage and are read in each slot (1 in the slice, 128 in a column); every cluster runs the same
+pixel phase, and SEL[r] selects cluster r for its read. A slot, in which pixel q integrates for 2 TINT
+half cycles, runs h = 0 .. L-1:
 
 | h | What happens |
 |---|---|
-| 0 | the previous pixel is sampled: its bottom-plate switch, then VSHk, opened at the start of h = 0; it stays on INT |
+| 0 | the previous pixel is sampled: its bottom-plate switch, then VSHk, opens at the start of h = 0; it stays on INT |
 | 1 .. hj-2 | RST1 closed (INT reset), every pixel on the dump line; RST2 closed too in the low range |
 | hj-1 | RST1 and RST2 (low range) open, no pixel on INT: INT holds its reset level |
-| hj .. L-1 | pixel q on INT and its sample capacitor tracking, for exactly 2 TINT half cycles |
-| 3 + 4r .. 6 + 4r | read r = 0 .. N-1 of the samples taken at h = 0: CR, a gap, CT and a hold in which OUT is taken; SEL[r] high through all four |
+| hj .. L-1 | pixel q on INT and its sample capacitor tracking, exactly 2 TINT half cycles |
+| 1 .. hj | BOOST high: the column drivers' boost from the reset through the join |
+| reads | read r of the samples taken at h = 0: CR, a gap, CT and a hold in which OUT is taken, with SEL[r] high through all four; from h = 3 + 4r while it comes before the join, from h = 5 + 4r after it |
 
-RST2 stays closed throughout in the high range. SW names the capacitor read for the whole slot, and
-pixels 1 and 3 use Csh1, 2 and 4 Csh2. The pixel joins only after RST1 has opened, so that its
-photocurrent never flows through RST1 into the VRST line (in a column that would be N times the current
-on one line). For N = 1 the slot is 4 + 2 TINT half cycles, CR at h = 3 and CT at h = 5. With N = 4 and
-TINT = 8 the slot is 20 half cycles, the reads end at h = 18 and pixel q joins at h = 4; with N = 128
-the reads set the slot at every TINT (515 half cycles, 257.5 us).
+The reads never take the free half cycle or the join: j = max(0, N - floor((2 TINT - 1) / 4)) of them come
+before the join, in the reset, and the rest after it, during the integration. The join falls at
+hj = 4 + 4j and the slot lasts L = hj + 2 TINT half cycles, which is the longer of the reads and the
+integration, rounded up to the four half cycles of a read.
+
+| N | TINT | j | hj | L (half cycles) | Frame | Reads |
+|---|---|---|---|---|---|---|
+| 1 | 3 to 255 | 0 | 4 | 4 + 2 TINT | 2 TINT + 4 us | CR 5, CT 7, hold 8 |
+| 1 | 2 | 1 | 8 | 12 | 12 us | CR 3, CT 5, hold 6 |
+| 4 | 8 | 1 | 8 | 24 | 24 us | read 0 at 3 to 6, reads 1 to 3 at 9 to 20 |
+| 4 | 9 | 0 | 4 | 22 | 22 us | h = 5 to 20 |
+| 128 | 2 | 128 | 516 | 520 | 520 us | h = 3 to 514 |
+| 128 | 255 | 1 | 8 | 518 | 518 us | read 0 at 3 to 6, the rest at 9 to 516 |
+
+A pixel's effective integration runs from its join to its sample, 2 TINT half cycles (TINT x 500 ns) at
+the sequencer's outputs; at the far cluster of a column both edges come a few ns later through the
+control tracks. `readout` measures it from the sequencer's edges (t0 to ts in `benches/post.py`).
+
+The pixel joins INT only after RST1 has opened, so that its photocurrent never flows through RST1 into the
+VRST line (in a column that would be N times the current on one line). The boost runs through the join
+because every sample capacitor of the column starts to track there with its bottom plate on VRST, and
+it ends on the next read's CR. The followers are unpowered from the sample to the join (their drain
+selects follow the pixel switches), so SBUS collapses and comes back with the join, and its step reaches
+the floating INT through the four followers' gates: INT starts each integration about 45 mV above VRST
+(tt), a pedestal that is the same for every pixel and signal and that the model carries.
 
 - RANGE and TINT are latched together at the start of each frame (when RST1 closes after pixel 4's sample)
   and hold for its four pixels; TINT must be stable for one clock around that moment. TINT below 2 acts as 2.
 - FVAL is defined on the output: it rises at the end of the transfer of read 0 of pixel 1 of the first good
   frame and stays high while OUT carries good frames in the order cluster 0 .. N-1 of pixel 1, then of
-  pixel 2, 3 and 4. Each value is valid from the end of its CT to the next CR. A frame's range applies to its outputs, which lag its integration by one slot:
-  the previous frame's pixel 4 is read in the first slot of the next frame.
+  pixel 2, 3 and 4. Each value is taken in its read's hold. A frame's range applies to its outputs, which
+  lag its integration by one slot: the previous frame's pixel 4 is read in the first slot of the next frame.
 - SP = 0 (standby) holds every pixel in reset and dump at 1/100 of the bias current. Standby also re-arms
   the reference lines' start-up: their filters are bypassed through standby and for 43 to 98 us after SP
   rises, and READY stays low meanwhile. The sequencer holds while SP or READY is low (or RST_N), then for
   40 more clocks (20 us), restarts at pixel 1 and raises FVAL with the first good output. Through those 40
-  clocks no pixel is on INT and every SEL is low, and RST1 already keeps the slot's rhythm (closed for
-  h = 1 .. hj-2), phased so that the first frame's reset is the next in it: the column drivers' boost,
-  which is on while RST1 is, then meets the first frame's reset with the history it has before every other.
+  clocks no pixel is on INT and every SEL is low, and RST1 and BOOST already keep the slot's rhythm,
+  phased so that the first frame's reset is the next in it: the column drivers' boost then meets the first
+  frame's reset with the history it has before every other.
 - After power-up READY rises 35 to 87 us after the supply is up (the `powerup` bench); the sequencer
   holds until then in the same way. The clock may be stopped during standby and until READY rises (the
   `standby` bench stops it).
-- The slot's half-cycle count is 11 bits wide, so N is 1 to 511; any other N stops elaboration with a
-  message.
+- The slot's half-cycle count is 11 bits wide and a slot is at most 4N + 8 half cycles, so N is 1 to 509;
+  any other N stops elaboration with a message. A later CDS mode, whose slot is the reads plus the
+  integration (about 1030 half cycles at N = 128 and TINT = 255), fits the same count.
+
+## A column of clusters
+
+An imager tiles the slice: a column of 128 clusters (256 pixel rows, 5.39 mm) shares one column stage, one
+set of reference lines and one set of control lines, and the clusters of a row share a select line. The
+cell takes its column lines by abutment, and SEL crosses it from edge to edge, so that the clusters of a
+row (neighbouring columns) join it side by side. Inside the cell the transfer is decoded:
+X1 = CT and SEL and SWB reads Csh1, X2 = CT and SEL and SW reads Csh2, so an unselected cluster leaves CBUS
+and the VREF line alone whatever CT does.
+
+At the column's foot, `column_logic` takes the sequencer's outputs and drives every control line of the
+column through its met2 track (2.38 kOhm at tt, 1.45 to 3.55 kOhm over the corners) and the load of 128
+clusters, which the extracted cell gives as 10 to 21 fF a cluster a line. The pair of a transmission
+gate leaves through drivers of one size, one inverter apart, and BPk opens a delay before VSk, so that
+the sample (BPk's opening) leads the track switch's opening at every cluster. The sequencer's SEL lines
+reach the rows from a row driver; its BOOST line and CR stay at the foot.
+
+To read a column, build the sequencer with N = 128, wire SEL[r] to row r's select line, and take OUT in
+each read's hold: the outputs come in the order row 0 .. 127 of pixel 1, then of pixel 2, 3 and 4, under
+FVAL. The slot then lasts 518 to 520 half cycles whatever TINT is, and a frame about 0.52 ms.
+
+The `array` bench runs the column at N = 4: four read clusters, each with its own row select and
+photocurrents, at the foot, a third, two thirds and the far end of the lines, and the other 124 as one
+multiplied instance at the middle, first dark, then at 500 nA. `make column` reads all 128 clusters in one
+frame, outside the sign-off (see `doc/design-notes.md` for its result).
 
 ## Layout
 
-The cluster core is one cell of 106.00 x 42.10 um, drawn by `layout/cluster.py` (picture in
+The cluster core is one cell of 107.36 x 42.10 um, drawn by `layout/cluster.py` (picture in
 `doc/cluster_layout.png`). Cells are stacked in a column at their own height, unmirrored, so the column
 pitch is 42.10 um. The four MIM capacitors sit in a 2 x 2 array, Cint1 and Cint2 on one diagonal and Csh1
 and Csh2 on the other. The followers, injection devices and switches fill a strip to the left of the array,
@@ -115,9 +162,13 @@ covered, each sample capacitor read 32 fF of such wiring in parallel, and with t
 
 Every column line runs straight through the cell, so that stacked cells join it by abutment; x is that of
 the line's centre in the cell. The control lines and VDI are met2 tracks 0.32 um wide (2.1 kOhm over 128
-clusters). The transfer drives (X1, X1B, X2, X2B) and the detector inputs belong to one cluster and end
-inside it. `cluster_pair`, two cores stacked, holds the abutment to DRC and LVS in
-`signoff/cluster.toml`.
+clusters at the kit's nominal sheet resistance). The transfer decode (two NAND3 gates and two inverters)
+sits above and below column C, and its outputs X1, X1B, X2 and X2B end inside the cell, as the detector
+inputs do. SEL is a met1 line across the whole cell at y = 0.40 um, and a met1 VSS rail at the cell's
+head (y = 41.50 to 41.90 um) joins the ground of the clusters of a row in metal. `cluster_tile`, two
+columns of two cores, holds both abutments to DRC and LVS in `signoff/cluster.toml`. The cell is 1.36 um
+wider than before the decode: at 106 um a right-hand neighbour's met3 trunks would have come within
+0.14 um of this cell's far capacitor, where 1.34 um is needed.
 
 | Line | x (um) | Line | x (um) | Line | x (um) |
 |---|---|---|---|---|---|
@@ -128,6 +179,7 @@ inside it. `cluster_pair`, two cores stacked, holds the abutment to DRC and LVS 
 | VS1B | 17.00 | RST2B | 34.76 | BP1B | 75.06 |
 | RST2 | 17.92 | RST1B | 35.22 | BP2 | 75.52 |
 | ISF | 32.46 | SW4B | 35.68 | BP2B | 75.98 |
+| SW | 37.52 | SWB | 37.98 | CT | 38.44 |
 
 The supplies, the references and CBUS carry the column's currents or its signal over the whole column, so
 they have met4 lines beside their met2 tracks (CBUS has met4 alone). Their resistance over 128 clusters
@@ -144,11 +196,10 @@ layers of a line in parallel.
 | VSS | 3.00 | 7.04 | 7.04, 76.44, 81.78 | 75 Ohm |
 
 The benches carry CBUS and the VREF line as these distributed lines, of the kit's metal resistor, with the
-read cluster at the far end (`benches/lines.inc`). With 384 pixels dumping 500 nA, the 192 uA are drawn
-all along VDUMP, which then sags by about 192 uA x 119 Ohm / 2 = 11 mV at the column's far end. The
-`array` bench runs 128 clusters on these lines: with the column drivers VDUMP holds within 7.4 to 16.6 mV
-of its dark level (budget 20 mV), and INT's reset level misses its 0.2 mV budget by far (3.4 to 10.5 mV
-at 500 nA; run of commit 32d79b0, `signoff/pending`).
+read cluster at the far end (`benches/lines.inc`), and every control line as its met2 track from
+column_logic (`netlists/column_tracks.sp`). With 384 pixels dumping 500 nA, the 192 uA are drawn all along
+VDUMP, which then sags by about 192 uA x 119 Ohm / 2 = 11 mV at the column's far end. The `array` bench
+runs 128 clusters on these lines (Results).
 
 Each idle cluster loads the column lines with the capacitance that `cluster_ports` measures on the
 extracted core (every switch open, 1 MHz), and the line itself adds 0.1 fF/um. For 128 clusters:
@@ -218,6 +269,7 @@ The slice (`signoff run signoff/clustershare.toml`): the cluster core from its C
     make test                        # the whole sign-off, then the list of what is still open
     make datasheet                   # doc/datasheet.md from the last sign-off run (runs make test if stale)
     make crossings                   # each block's shortest bench at the crossing corners (not a sign-off)
+    make column                      # a frame of a 128-cluster column, every cluster read (hours; CLUSTERS=K)
 
 `make test` is the project's test command. It runs the tests of the benches' measurement code
 (`make posttest`) and of the model's fits (`make modeltest`), draws the cluster (`make layout`), runs

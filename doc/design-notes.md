@@ -648,3 +648,96 @@ hold, the block-alone deck gave 0.29 mV at ff_hot and 0.46 mV at ss_hot for RST1
 reset instead of 4.25 us; a TINT change itself has not been run). A clock stopped inside a frame, as the
 `powerup` bench does after its first frame, gives the read after the restart the same offset as before
 this fix; the bench's reference frame starts a whole frame after its restart.
+
+## A column of clusters
+
+A column of 128 clusters now shares one column_logic at its foot, each cell decodes its own transfer from
+CT, SEL and SW, and the sequencer reads N clusters a slot. The figures below are from development runs of
+single benches (`signoff sim`, one corner unless named) on the tree as it stood, which were not kept, and
+from the sign-off run named at the end.
+
+**The benches' clock took half their time steps.** In `readout` at tt, 20,334 of 32,383 accepted time
+points lay within 10 ns after a clock edge: the pulse source's two breakpoints an edge, its 1 kOhm and
+0.2 pF line and the bridge's threshold each forced a run of small steps, at edges that reach only the
+sequencer. A digital oscillator halved the points (62 us of `readout`: 10,867 to 5,309), but fed straight
+into d_cosim it failed `linearity` with "time reversal in Icarus Shim VPI": an event at a clock edge
+advanced Icarus to that time, and a rejected analog step then went back before it, which Icarus cannot
+undo. Fix: the oscillator, gated without glitches by a flop on its falling edge, drives the clock node
+through a bridge with 1 ns edges, and only the sequencer's input bridge reads that node, so the sequencer
+still sees each edge at an accepted analog point (`benches/sequencer_inputs.inc`). A maximum step of
+100 ns instead of 20 ns in `linearity`, `offset`, `injection`, `overload` and `ranges` moved no output by
+more than 0.07 mV (62 us of `readout` at tt); a deck at 20 ns and at 100 ns gave nl_pct 0.0532 and
+0.0534 (`linearity`, tt, range 1). Against the pulse source every output moved by up to 0.27 mV, at the
+level of the solver's own noise at default tolerances (0.1 to 0.5 mV from run to run, as noted above),
+and nl_pct from 0.045 to 0.053 (tt). With the column's logic and tracks added to the slice the gain
+shrank again: `linearity` at tt took 8.5 CPU minutes against 10.4 for the slice of commit 8b9b397, both
+run side by side on the shared cores. The rest came from less simulated time: `linearity` runs four
+frames inside 10 to 90% of the swing and the saturating one (five frames, 348 us, instead of eight,
+468 us), `standby` lets SP fall 70 us after READY (two frames) instead of at 215 us, and the two
+sign-off configurations run side by side in `make test`.
+
+**A cluster's local drive edges became the track's.** With column_logic at the foot, BPk and VSk reach
+the far cluster through 2.4 kOhm of met2 and 128 clusters' load, with 5 to 8 ns edges instead of the
+local logic's fraction of a ns. The delay at the foot keeps BPk's opening 3.7 to 11.9 ns ahead of VSk's
+at the far cluster (`array`, five corners), and 4.8 to 13.6 ns in the block bench `column_logic`. The
+held sample moved more against the tracked one: sample_error_pct 0.064 to 0.072% at five corners
+(`readout`), against 0.021 to 0.034% with the local logic; the row's 0.1% is met.
+
+**column_logic leaked at ff_hot.** With the small PMOS at L = 0.18 and the drivers' PMOS at 0.15 the
+block drew 15 nA from VDD at ff_hot; the kit's pfet leaks 44 nA/um at L = 0.15, 0.15 nA/um at 0.18 and
+0.007 nA/um at 0.2 there, and the drivers hold 224 um of PMOS. Fix: every PMOS at L = 0.2, 4.7 nA
+(`column_logic`, ff_hot).
+
+**The control tracks' load from gate widths was a third of the drawn one.** The first track model took
+each cluster's gates on a line (1.35 fF/um of NMOS width) and 0.1 fF/um of wire: 5.3 fF a cluster on
+SWITCHn. An ac run of the extracted core, each port driven in turn with the others at their idle levels
+(tt), gave 9.9 to 21.1 fF on the column lines (SWITCHn 17.3 to 18.2 fF, SEL 28 fF), because every line
+crosses the others and the plates in the cell. `netlists/column_tracks.sp` now takes those figures,
+rounded up, and the `array` bench simulates its clusters' own extraction.
+
+**The pixel's join after RST1 kicked VRST into the first read.** With the join moved to half a cycle after
+RST1 opens (the pixel's photocurrent no longer flows through RST1), the first `array` run at tt read the
+cluster at the foot 4% low in gain and 10 mV off in the dark. At the join every sample capacitor of the
+column starts to track with its bottom plate on VRST, and the step of its top plate drives charge into
+the line: VRST rose 80 mV in the dark column and up to 600 mV in the lit one, after the boost had ended
+with RST1, and was still 5 to 27 mV off when the next read's CT closed (a development copy of `array`
+with the lines saved, tt). The 128 transfer PMOS's wells sit on VRST, so that step reached CBUS and OUT.
+Read 0 had its CR one half cycle before the join and its CT one after it. Fix, in the sequencer: a
+BOOST output that the column drivers take instead of RST1, on from the reset through the join, and reads
+that never take the free half cycle or the join (the join falls between two reads, with the boost's end
+on the next CR). The slot is then the longer of the reads and the integration, rounded up to a read:
+at N = 4 and TINT 8 it takes 24 half cycles, at TINT 9 only 22, which the `array` bench uses.
+
+**The followers left INT a pedestal of 45 mV.** With the join after RST1, INT started each integration
+about 45 mV above VRST (`array`, tt: 1.1367 V at the reset's end, 1.135 V 100 ns after the join).
+From the sample to the join no pixel is on INT, so no follower is powered (their drain selects follow the
+pixel switches) and the ISF load pulls SBUS to ground; the join brings SBUS back up by about 1.2 V, which
+reaches the floating INT through the gate-source capacitance of all four followers. Before, the join
+came while RST1 was still closed, which absorbed it. The pedestal is the same for every pixel and signal:
+the dark level moved from 1.087 to 1.128 V (`model`, tt) and the output swing grew with INT's. The model's
+block runs still joined the pixel before RST1 opened, so model_agreement read 5.42% (`model`, tt); with
+the block runs on the slot's own timing (the pixel joins 250 ns after RST1 opens, the capacitance fitted
+from the join) it reads 0.21%.
+
+**The array's gain figure took the two capacitors' pedestals for gain.** Measured as pixel 2 against
+pixel 1 (Csh2 against Csh1) with unequal currents, the four read clusters' gains spread 3.1% in the dark
+column (`array`, tt): pixel 2's INT fell about 6 mV further than its charge (1.58 pF where pixel 3 gives
+1.66 pF), an offset that a smaller charge turns into more apparent gain. Fix: the gain is taken from
+pixel 3 against pixel 1, both on Csh1, and pixel 2 saturates for the full swing beside dark pixel 4 on
+Csh2. The dark column's spread fell to 0.54 to 1.30% (five corners), still above the row's 0.5%: pixels
+3 and 1 still differ by a fixed 1.4 mV (tt), which the unequal currents (45 to 120 nA) spread over 0.8%.
+That offset is not traced yet; the slice shows pixel 1 reading 2 mV above pixels 2 to 4 at equal light
+(`readout`, tt), where the slice with the local logic read them within 0.3 mV.
+
+**A lit column drags VDI by 150 to 170 mV.** VDI is a filtered node, and with the other 124 clusters at
+500 nA their detectors pull it down through the DI devices' gates (A2): -149 to -172 mV between the dark
+and the lit frame (`array`, five corners). Each read pixel's detector must then give up 500 fF x 0.15 V
+before its DI conducts again, so a 45 nA pixel loses a third of its charge in the first lit frame: the
+lit column's gain spread reads 19.8 to 31.9% and a dark pixel moves 0.46 to 1.62% of full swing. Both
+rows (column_gain_spread, column_crosstalk) wait for VDI's drive at the foot, with array_reset_error,
+which reads 1.29 to 2.01 mV now that no photocurrent flows through RST1 (3.4 to 10.5 mV before).
+
+**The array bench ran 18 minutes a corner.** Four read clusters, each extracted, the column's logic and 22
+tracks, and four reads a slot made every step dearer and every slot busier. Fix: KLU (1.4 times faster
+on the same deck, the outputs within 1 uV), two frames (dark, then lit) instead of four, and TINT 9:
+7.3 CPU minutes at tt.
