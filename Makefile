@@ -129,7 +129,7 @@ CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_hicap ff_hot_locap
 crossings: vvp layout
 	@mkdir -p build; : > build/crossings.log; fail=0; \
 	for corner in $(CROSSINGS); do \
-	  for bench in loop settling injection standby; do \
+	  for bench in loop settling injection powerup; do \
 	    signoff sim sweeps/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
 	      >> build/crossings.log 2>&1 || fail=1; \
 	  done; \

@@ -281,42 +281,6 @@ def overload():
     fig("swing_v", fs)
 
 
-def standby():
-    r = Run("standby.dat")
-    t, w = r.t, r.w
-
-    # SP's own edges: it may start low (a start of the lines before the frames); the standby is its one
-    # fall, and the wake its last rise
-    sp_fall = crossings(t, w["sp"], r.vdd / 2, False)
-    sp_rise = crossings(t, w["sp"], r.vdd / 2, True)
-    need(len(sp_fall) == 1 and len(sp_rise) in (1, 2), "SP must fall once and rise after it")
-    fall, wake = sp_fall[0], sp_rise[-1]
-    need(wake > fall, "SP must fall once and rise after it")
-    need(wake - fall >= 1e-3, "standby shorter than 1 ms")
-    before = [s for s in r.good(0) if s["ct1"] < fall]
-    need(len(before) >= 4, "no complete frame before standby")
-    steady = frames(before, len(before) // 4)[-1]
-    woke = frames(r.good(len(r.fval_rise) - 1), 1)[0]
-    need(woke[0]["t0"] > wake, "no frame after the wake")
-    fs = r.out(steady[0]) - r.out(steady[3])
-    err = max(abs(r.out(a) - r.out(b)) for a, b in zip(steady, woke)) / fs * 100
-
-    def i_mean(t0, t1):
-        return mean(t, -w["i_vdd"] - w["i_vdgnd"], t0, t1)
-
-    # current windows: standby once settled, full current in the wake hold
-    asleep = (fall + 40e-6, wake - 1e-6)
-    awake = (wake + 10e-6, wake + 19e-6)
-    need(not np.any((r.rst1_fall > wake) & (r.rst1_fall < awake[1])), "the wake hold ends too early")
-    ready = crossings(t, w["ready"], r.vdd / 2, True)
-    ready = ready[ready > wake]
-    need(len(ready) >= 1, "READY does not rise after the wake")
-    need(not np.any((r.rst1_fall > wake) & (r.rst1_fall < ready[0])), "a pixel integrates before READY")
-    fig("standby_ratio", i_mean(*asleep) / i_mean(*awake))
-    fig("wake_error_pct", err)
-    fig("ready_us", (ready[0] - wake) * 1e6)
-
-
 def row_reads(r, rows):
     """The reads of a run whose transfers select one row each (SEL0 .. SEL<rows-1>): {(sample index, row):
     OUT in the middle of the read's hold}. Each transfer reads the row whose SEL is high through it, from
@@ -484,38 +448,69 @@ def clock_pauses(t, clk, vdd, longest=2e-6):
 
 
 def powerup():
+    """The first frame under FVAL after power-up and after 1 ms of standby, each against the reference
+    frame: the last complete frame before standby, which starts 0.5 ms or more after READY with a whole
+    frame between any pause of the clock and it. And the slice's VDD current in standby over that early in
+    the wake hold (the pixels' own current, i(vdgnd), taken out)."""
     r = Run("powerup.dat")
     t, w = r.t, r.w
+    half = r.vdd / 2
     need(float(w["vdd"][0]) < 0.05, "the supply does not start from 0 V")
     # The supply's own final value: the clock can ring above it at the edges after its restart.
     ramp_end = t[np.nonzero(w["vdd"] >= 0.99 * float(np.max(w["vdd"])))[0][0]]
-    need(len(r.fval_rise) == 1, f"FVAL rose {len(r.fval_rise)} times, once expected")
-    need(len(r.rst1_fall), "no pixel integrates")
-    ready = crossings(t, w["ready"], r.vdd / 2, True)
-    ready = ready[ready < r.rst1_fall[0]]
-    need(len(ready) >= 1, "a pixel integrates before READY")
-    need(not np.any(crossings(t, w["ready"], r.vdd / 2, False) > ready[-1]), "READY falls after it rose")
-    reads = r.good(0)
-    n = len(reads) // 4
-    need(n >= 2, f"{n} frames under FVAL, 2 needed")
-    first, last = frames(reads, n)[0], frames(reads, n)[-1]
 
-    # The reference is the last complete frame: it starts 0.5 ms or more after READY, and a whole frame
-    # runs after any pause of the clock before it starts.
-    need(last[0]["t0"] - ready[-1] >= 0.5e-3, "the reference frame starts less than 0.5 ms after READY")
+    # SP rises with the supply, falls once for the standby and rises again for the wake
+    sp_fall = crossings(t, w["sp"], half, False)
+    sp_rise = crossings(t, w["sp"], half, True)
+    need(len(sp_fall) == 1 and len(sp_rise) == 2 and sp_rise[0] < sp_fall[0] < sp_rise[1],
+         "SP must rise with the supply, fall once and rise again")
+    fall, wake = sp_fall[0], sp_rise[1]
+    need(wake - fall >= 1e-3, "standby shorter than 1 ms")
+    need(len(r.fval_rise) == 2 and r.fval_rise[0] < fall < r.fval_rise[1],
+         f"FVAL rose {len(r.fval_rise)} times: once after power-up and once after the wake expected")
+    need(len(r.samples), "no pixel integrates")
+    joins = np.array([s["t0"] for s in r.samples])
+
+    # power-up: READY before the first pixel joins, and not falling again until the standby
+    ready = crossings(t, w["ready"], half, True)
+    up = ready[ready < joins[0]]
+    need(len(up) >= 1, "a pixel integrates before READY")
+    drops = crossings(t, w["ready"], half, False)
+    need(not np.any((drops > up[-1]) & (drops < fall)), "READY falls after it rose")
+    reads = [s for s in r.good(0) if s["ct1"] < fall]
+    n = len(reads) // 4
+    need(n >= 2, f"{n} frames under FVAL before standby, 2 needed")
+    first, last = frames(reads, n)[0], frames(reads, n)[-1]
+    need(last[0]["t0"] - up[-1] >= 0.5e-3, "the reference frame starts less than 0.5 ms after READY")
     for start, end in clock_pauses(t, w["clk"], r.vdd):
-        if end < r.fval_rise[0]:
+        if end < r.fval_rise[0] or end > fall:
             continue
         need(first[-1]["ct1"] < start, "the clock pauses before the first frame is read")
-        need(at(t, w["rst1"], (start + end) / 2) > r.vdd / 2, "the clock pauses outside a reset")
+        need(at(t, w["rst1"], (start + end) / 2) > half, "the clock pauses outside a reset")
         after = [s for s in reads if s["t0"] > end and s["ts"] < last[0]["t0"]]
         need(len(after) >= 4, "no complete frame between the pause and the reference frame")
-
     fs = r.out(last[0]) - r.out(last[3])
     need(fs > 0.1, f"full swing {fs:.3f} V: pixel 4 does not saturate")
+
+    # the wake: READY again before a pixel joins, the hold through the current window, the first frame
+    back = ready[ready > wake]
+    need(len(back) >= 1, "READY does not rise after the wake")
+    need(not np.any((joins > wake) & (joins < back[0])), "a pixel integrates before READY")
+    asleep = (fall + 40e-6, wake - 1e-6)
+    awake = (wake + 10e-6, wake + 19e-6)
+    need(not np.any((joins > wake) & (joins < awake[1])), "the wake hold ends too early")
+    woke = frames(r.good(1), 1)[0]
+    need(woke[0]["t0"] > wake, "no frame after the wake")
+
+    def i_mean(t0, t1):
+        return mean(t, -w["i_vdd"] - w["i_vdgnd"], t0, t1)
+
     fig("first_frame_error_pct", max(abs(r.out(a) - r.out(b)) for a, b in zip(first, last)) / fs * 100)
-    fig("ready_us", (ready[-1] - ramp_end) * 1e6)
-    fig("reference_us", (last[0]["t0"] - ready[-1]) * 1e6)
+    fig("wake_error_pct", max(abs(r.out(a) - r.out(b)) for a, b in zip(woke, last)) / fs * 100)
+    fig("standby_ratio", i_mean(*asleep) / i_mean(*awake))
+    fig("ready_us", (up[-1] - ramp_end) * 1e6)
+    fig("wake_ready_us", (back[0] - wake) * 1e6)
+    fig("reference_us", (last[0]["t0"] - up[-1]) * 1e6)
     fig("swing_v", fs)
 
 

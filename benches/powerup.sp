@@ -1,20 +1,30 @@
-Clustershare power-up: the first frame under FVAL after the supply rises from 0 V (design review R16)
+Clustershare power-up and standby: the first frame after the supply rises and after 1 ms of standby (R9, R16, R17)
 * VDD and IREF rise together from 0 over 40 us (5 to 45 us). The bench's own power-on reset, an RC of
 * 10 us on VDD and a comparator at 90% of the final supply, releases RST_N. The sequencer then holds
 * every pixel in reset until refs' READY has been high for its wake time. TINT = 8 (4 us), high range:
 * pixel 1 dark, pixel 2 at 50 nA, pixel 3 at 20 nA, pixel 4 at 500 nA (saturated, so that full swing is
 * OUT1 - OUT4). The photocurrents rise with the supply: the ideal sources would otherwise pull the
-* unbiased detectors far below ground. first_frame_error_pct (post.py): the largest difference between
-* the first frame under FVAL and the last complete frame of the run, in % of full swing. That reference
-* must start at least 0.5 ms after READY, after the lines' and detectors' slow settling: the clock is
-* stopped in the reset after the first frame and restarted 0.54 ms after READY, and the run ends with two
-* complete frames after the restart. The maximum step is 250 ns: the sequencer's edges set the steps.
+* unbiased detectors far below ground.
+* The reference frame must start at least 0.5 ms after READY, after the lines' and detectors' slow
+* settling: the clock is stopped in the reset after the first frame and restarted 0.54 ms after READY, and
+* two complete frames follow the restart, the second of them the reference. SP then falls (through 1 kOhm
+* and 10 pF: 10 ns edges), the clock stops 10 us later, and SP rises 1001 us after it fell. The clock
+* stays stopped until READY rises again (the start-up bypass is re-armed through standby), then runs
+* through the wake hold and the first frame after it.
+* post.py: first_frame_error_pct, the largest difference between the first frame under FVAL and the
+* reference, in % of full swing; wake_error_pct, the same for the first frame after the wake;
+* standby_ratio, the slice's VDD current less the pixels' own (i(vdgnd), which flows in from the dump
+* line) in standby (from 40 us after SP falls to 1 us before it rises) over that early in the wake hold
+* (10 to 19 us after SP rises, the same static state at full current). The maximum step is 250 ns: the
+* sequencer's edges set the steps while it runs, and the stopped clock leaves few.
 .include netlists/slice.sp
 .include benches/drivers.inc
 * Tight tolerances: the filtered reference nodes sit behind ~1e12 Ohm and keep the transient's charge
 * error of every large kick. At the defaults VCM and VDI climb ~0.025 mV a frame and the outputs jitter
-* by 0.3 to 0.6 mV from frame to frame, near this row's 0.1% of full swing (doc/design-notes.md).
-.option reltol=1e-4 abstol=1e-14 chgtol=1e-16 vntol=1e-8
+* by 0.3 to 0.6 mV from frame to frame, near this row's 0.1% of full swing (doc/design-notes.md). The
+* absolute tolerances carry it: reltol 1e-4 took twice as long at ss_cold and moved no figure by more than
+* 0.0012% of full swing. KLU is not used: it stalls in the supply's ramp.
+.option abstol=1e-14 chgtol=1e-16 vntol=1e-8
 .param ramp0=5u ramp1=45u
 
 * supply, reference current and power-on reset
@@ -24,7 +34,11 @@ IREF vddref iref PWL(0 0 {ramp0} 0 {ramp1} 10u)
 RPOR vdd porrc 1meg
 CPOR porrc 0 10p
 BPOR rst_n 0 V=v(vdd)/(1+exp(-(v(porrc)-{0.9*vdd})/5m))
-VSP sp vdd 0
+* SP follows the supply up, falls for the standby and rises for the wake (VSPCTL, 1 or 0)
+VSPCTL spctl 0 1
+BSP spd 0 V=v(vdd)*v(spctl)
+RSP spd sp 1k
+CSP sp 0 10p
 
 * slice and bench loads, as benches/slice.inc
 xdut vdd 0 iref sp det1 det2 det3 det4 out cbus_foot vref_foot cbus vref rst1 rst2 switch1 switch2 switch3 switch4
@@ -71,17 +85,21 @@ xlboost dboost boost ctl_line r=1k c=0.2p
 * The first frame's reads end about 44 us after READY. The clock stops in the next reset (RST1 high:
 * every pixel held in reset or dump, as in the wake hold), so no pixel integrates through the pause: RST1
 * rises on a rising edge (a slot has an even number of half cycles) and the gate closes on the falling edge
-* after it.
+* after it. The restart lets the clock through from its next falling edge, on the clock's own grid; the
+* frame paused in and the two after it take 57 us.
 .csparam clock_high={vdd}
 .csparam half={vdd/2}
 .control
 set num_threads=1
-save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(vdd) v(rst_n) v(ready)
+save v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(vdd) v(rst_n) v(ready) v(sp) i(vdd) i(vdgnd)
 stop when v(ready) > $&half
-tran 10n 1500u 0 250n
+tran 10n 2500u 0 250n
 let ready_at = time[length(time) - 1]
 let first_done = ready_at + 48u
 let restart = ready_at + 540u
+let fall = restart + 60u
+let clock_off = fall + 10u
+let wake = fall + 1001u
 delete all
 
 * pause in a reset
@@ -95,14 +113,33 @@ delete all
 stop when time > $&restart
 resume
 
-* restart: the gate lets the clock through from its next falling edge, on the clock's own grid
-let done = restart + 66u
+* restart, then standby
+alter vclken dc = $&clock_high
+delete all
+stop when time > $&fall
+resume
+alter vspctl dc = 0
+delete all
+stop when time > $&clock_off
+resume
+alter vclken dc = 0
+delete all
+stop when time > $&wake
+resume
+alter vspctl dc = 1
+delete all
+
+* wake: clock stopped until READY, then the wake hold and the first frame
+stop when v(ready) > $&half
+resume
+let done = time[length(time) - 1] + 56u
 alter vclken dc = $&clock_high
 delete all
 stop when time > $&done
 resume
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.dat v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(vdd) v(rst_n) v(ready)
+wrdata powerup.dat v(clk) v(rst1) v(ct) v(cr) v(fval) v(vsh1) v(vsh2) v(out) v(vdd) v(rst_n) v(ready) v(sp)
++ i(vdd) i(vdgnd)
 .endc
 .end

@@ -9,6 +9,9 @@
 * The supply is up from the start, so the operating point finds the reference lines started (refs' READY
 * high). The sequencer is released from reset at 1 us; it then holds every pixel in reset for its wake time
 * (40 clock cycles) and starts at pixel 1 at 22.25 us.
+* KLU solves the matrix: 1.2 times faster than the default solver on the ranges deck at tt, the same
+* figures to five digits.
+.option klu
 .include netlists/slice.sp
 .include benches/sequencer.inc
 VDD vdd 0 {vdd}

@@ -97,7 +97,8 @@ def netlist_kind(bench):
     if "command" in bench:
         return {"sequencer": "RTL (Icarus Verilog)", "flow": "routed layout (OpenROAD)",
                 "model": "model fitted to block runs of the extracted cluster core and schematic others",
-                "array": "extracted cluster core and 127 copies of it, schematic others"}.get(bench["name"], "command")
+                "array": "four extracted cluster cores and 124 copies of one, schematic others"}.get(bench["name"],
+                                                                                                       "command")
     text = deck_text(bench["deck"]).replace("\n+", " ")
     if not re.search(r"^\s*x\S*\s.*\s(cluster|cluster_core)\s*$", text, flags=re.M | re.I):
         return "schematic"
@@ -176,7 +177,8 @@ def plot_transfer():
     table = []
     for rng, label, iph in ((1, "high range (50 nA)", 50e-9), (0, "low range (20 nA)", 20e-9)):
         run = waves("linearity", f"tt_range_{rng}", "linearity.dat")
-        fr = post.frames(run.good(), 8)
+        reads = run.good()
+        fr = post.frames(reads, len(reads) // 4)
         x = np.array([np.mean([s["ts"] - s["t0"] for s in f]) for f in fr]) * iph / post.Q_E / 1e6
         y = np.array([np.mean([run.out(s) for s in f]) for f in fr])
         dark = np.polyval(np.polyfit(x[:2], y[:2], 1), 0)
@@ -290,7 +292,8 @@ SLICE_PINS = [
     ("CBUS, VREF", "analog", "the column lines at the column stage (the foot of the column)"),
     ("CBUSC, VREFC", "analog", "the same lines at the cluster; the chip joins them through the column"),
     ("READY", "output", "1 once the reference lines have started (after power-up and after each wake)"),
-    ("RST1, RST2, SWITCH1..4, VSH1, VSH2, SW, CR, CT", "input", "the sequencer's outputs, 0/VDD"),
+    ("RST1, RST2, SWITCH1..4, VSH1, VSH2, SW, CR, CT, SEL, BOOST", "input",
+     "the sequencer's outputs, 0/VDD (SEL: the one cluster's row select, SEL[0])"),
 ]
 SEQUENCER_PINS = [
     ("CLK", "input", "2 MHz; outputs change on both edges"),
@@ -300,7 +303,9 @@ SEQUENCER_PINS = [
     ("READY", "input", "from the slice; low holds every pixel in reset and dump"),
     ("TINT[7:0]", "input", "integration time in clock cycles (x 500 ns), latched at each frame start"),
     ("RST1 ... CT", "output", "to the slice's control pins of the same names"),
-    ("FVAL", "output", "rises at the end of pixel 1's transfer of the first good frame"),
+    ("BOOST", "output", "the column drivers' boost, from each reset through the pixel's join"),
+    ("SEL[N-1:0]", "output", "SEL[r] high through read r (CR, gap, CT, hold): row r's select"),
+    ("FVAL", "output", "rises at the end of read 0's transfer of pixel 1 in the first good frame"),
 ]
 
 
@@ -417,30 +422,24 @@ def main():
     worst_noise = max(noise_data.values(), key=lambda d: d["read_noise_uv"])["read_noise_uv"]
 
     fault_table = faults(cluster_rep) + faults(slice_rep)
-    need("array_reset_error" in slice_rows and "array_dump_sag" in slice_rows, "no array figures in the run")
-    reset = [v for _, v, _ in slice_rows["array_reset_error"]]
-    sag = [v for _, v, _ in slice_rows["array_dump_sag"]]
-    # The column paragraph follows the two rows' verdicts in the report.
+    # The column's table follows its rows' verdicts in the report.
     row_status = {i["name"]: i["status"] for i in slice_rep["checks"]["spec"]["items"]}
-    need("array_reset_error" in row_status and "array_dump_sag" in row_status, "no array verdicts in the run")
-    sag_met = row_status["array_dump_sag"] == "pass"
-    reset_met = row_status["array_reset_error"] == "pass"
-    column_paragraph = (
-        f"The dump line {'holds' if sag_met else 'does not hold'}: VDUMP at the far cluster stays within "
-        f"{min(sag):.1f} to {max(sag):.1f} mV of its dark level over the corners (budget 20 mV). The reset level "
-        f"{'holds' if reset_met else 'does not'}: INT ends a lit reset {min(reset):.2f} to "
-        f"{max(reset):.2f} mV away from its dark level (budget 0.2 mV).")
-    if not reset_met:
-        column_paragraph += (
-            " About 0.6 mV of that at 500 nA is set in the cluster itself, where the pixel that joins INT in the"
-            " second reset half cycle draws its photocurrent through RST1, so no column of two or more clusters"
-            " meets the 0.2 mV budget at 500 nA whatever drives VRST (doc/design-notes.md has the figures for"
-            " smaller columns).")
-    if reset_met and sag_met:
-        column_paragraph += " The slice is specified for a column of 128 clusters on its lines."
-    else:
-        column_paragraph += (" The slice is therefore specified for one cluster on its lines; a column needs"
-                             " the open items on these rows closed first.")
+    column_rows = ["column_sample_order", "array_dump_sag", "array_reset_error", "column_crosstalk",
+                   "column_gain_spread"]
+    specs, _ = config("signoff/clustershare.toml")
+    column_lines = ["| Row | Limit | Over the corners | Status |", "|---|---|---|---|"]
+    for row in column_rows:
+        need(row in slice_rows and row in row_status, f"no {row} figures or verdict in the run")
+        vals = [v for _, v, _ in slice_rows[row]]
+        unit = specs[row].get("unit", "")
+        column_lines.append(f"| {specs[row]['about']} | {limit_text(specs[row])} {unit} | {fmt(min(vals))} to "
+                            f"{fmt(max(vals))} {unit} | {'met' if row_status[row] == 'pass' else 'open'} |")
+    all_met = all(row_status[row] == "pass" for row in column_rows)
+    column_paragraph = ("Every row of the column is met, so the slice is specified for a column of 128 clusters"
+                        " read N to a slot." if all_met else
+                        "The rows left open stand in `signoff/pending` with their reasons, so a column is"
+                        " specified for its reads and its sample order, and not yet for a lit column's"
+                        " crosstalk, gain spread and reset level.")
     doc = f"""<!-- {STAMP} -->
 # Clustershare datasheet
 
@@ -452,7 +451,7 @@ complete the slice. Two ranges are selected by RANGE: the high range holds at le
 
 Every figure below comes from {source}, read from its `spec/values.csv`, its report and the benches'
 waveforms. The cluster core is simulated from the C-only extraction of its drawn cell; bias, refs, the
-OTA and the cluster's local logic from their schematics. Figures are the worst over the five corners of
+OTA, the column drivers and the column's logic from their schematics. Figures are the worst over the five corners of
 the specification (tt; ss and ff, each cold at -40 C and hot at 85 C, at 1.62 V for ss and 1.98 V for ff)
 unless a row names one corner.
 
@@ -486,18 +485,22 @@ The sequencer (`rtl/sequencer.sv`):
 | Clock CLK | 2 MHz (half cycles of 250 ns) |
 | Detector (each pixel) | 1 GOhm in parallel with 500 fF |
 | Load on OUT | 10 pF |
-| Column | 128 clusters: CBUS 1.6 pF and the VREF line 14.5 pF, distributed, cluster at the far end |
+| Column | 128 clusters: CBUS 1.6 pF and the VREF line 14.5 pF, distributed, cluster at the far end; the control lines as met2 tracks from the column's logic at the foot |
 | Integration time | TINT x 500 ns, TINT 2 to 255 |
 
 ## Timing
 
-A frame is four pixel slots of (3 + 2 TINT) half cycles. In the slot of pixel p+1 the previous pixel p is
-sampled (its bottom-plate switch opens, then VSHk), half a cycle later it goes to the dump line while RST1
-and RST2 reset INT, half a cycle later pixel p+1 joins INT and its sample capacitor tracks, and half a
-cycle later RST1 opens. The column reads the sample just taken: CR for half a cycle, a gap, CT for half a
-cycle, and OUT holds until the next CR. RANGE and TINT are latched at each frame start. FVAL rises at the
-end of pixel 1's transfer in the first good frame. Reset, standby (SP low) and READY low hold every pixel
-in reset and dump; the hold ends a wake count of 40 clocks after all three are gone.
+A frame is four pixel slots. In the slot of pixel p+1 the previous pixel p is sampled (its bottom-plate
+switch opens, then VSHk), half a cycle later it goes to the dump line while RST1 and RST2 reset INT, RST1
+opens, and half a cycle later pixel p+1 joins INT and its sample capacitor tracks, for 2 TINT half
+cycles to the end of the slot. The column reads the N samples just taken (N = 1 in the slice), each with
+CR, a gap, CT and a hold in which OUT is taken, and SEL[r] high through read r; a read never takes the
+free half cycle or the join. With j = max(0, N - floor((2 TINT - 1) / 4)) reads before the join, a slot
+lasts 4 + 4j + 2 TINT half cycles: 4 + 2 TINT for the slice from TINT 3 on, 518 to 520 for N = 128.
+BOOST holds the column drivers' boost from each reset through the join. RANGE and TINT are latched at each
+frame start. FVAL rises at the end of read 0's transfer of pixel 1 in the first good frame. Reset, standby
+(SP low) and READY low hold every pixel in reset and dump; the hold ends a wake count of 40 clocks after
+all three are gone.
 
 ![timing]({timing})
 
@@ -521,9 +524,14 @@ Planted faults, each a patch applied to a copy of the project, and the row that 
 
 ## In a column
 
-The column lines are benched for 128 clusters (a 256-row column), with the read cluster at their far end.
-The `array` bench runs the slice with 127 more clusters on the same lines and controls, every pixel dark,
-{textwrap.fill("then at 500 nA, then at 50 nA. " + column_paragraph, 107, break_on_hyphens=False)}
+A column of 128 clusters (a 256-row column) shares the column stage, the reference lines and the control
+lines, driven by the column's logic at its foot, and each cluster decodes its own transfer from CT, SW
+and its row's select SEL. The `array` bench reads four clusters a slot (N = 4), at the foot, a third, two
+thirds and the far end of the lines, with the other 124 on the same lines, first dark, then at 500 nA:
+
+""" + "\n".join(column_lines) + f"""
+
+{textwrap.fill(column_paragraph, 107, break_on_hyphens=False)}
 
 ## Curves
 
@@ -547,9 +555,9 @@ Read noise over the five corners: {worst_noise:.1f} uV rms at OUT at the worst c
 
 ## Layout
 
-The cluster core (`make layout`, `layout/cluster.py`), 106.00 x 42.10 um, stacking at a 42.10 um pitch:
-the four MIM capacitors on two diagonals, the device strip on the left and the column lines on met2 and
-met4 running straight through.
+The cluster core (`make layout`, `layout/cluster.py`), 107.36 x 42.10 um, stacking at a 42.10 um pitch:
+the four MIM capacitors on two diagonals, the device strip on the left, the column lines on met2 and
+met4 running straight through, and the row select SEL on met1 across the cell.
 
 ![cluster core](cluster_layout.png)
 

@@ -6,15 +6,18 @@ the review of the plan, R15 to R21 from the review of the revised plan and the f
 C4 from the review of the first cut's benches, V1 to V5 from the review of the drawn cluster and the
 column stage's repairs (the changes to the plan that they made: the split cluster, the PMOS-only
 bottom-side transfer switch, the flipped sample capacitors, the column lines and the VREF replica), and
-S1 to S6 from the reset test, the model and the start-up, standby and array benches. Each row gives the
-failing case, its severity, the fix (or why there is none) and the bench, run or test that covers it,
+S1 to S6 from the reset test, the model and the start-up, standby and array benches, A1 to A5 from the
+review of the plan for a column of clusters, CDS and the drawn column stage, and A6 and A7 from the first
+runs of that column. Each row gives the failing case, its severity, the fix (or why there is none) and the bench, run or test that covers it,
 with its result.
 
 Results are from the sign-off run of commit e9e7d2d (``make test``: ``signoff run signoff/cluster.toml``
 and ``signoff run signoff/clustershare.toml``) unless the row names another. Rows R16 to R18, R20 and S1 to
-S6 are from the run of commit e2d69f1, whose whole table is in the README; its figures for the older rows
-differ from those below by under 10% (capacity 7.49 to 9.15 Me-, read noise 275.6 to
-293.5 uV, offset sigma 4.62 mV), except the power (V4). Figures are on the extracted
+S6 are from the run of commit e2d69f1, whose figures for the older rows differ from those below by under
+10% (capacity 7.49 to 9.15 Me-, read noise 275.6 to 293.5 uV, offset sigma 4.62 mV), except the power
+(V4). Rows A1 to A7 are from the sign-off run of commit d5f2d95 (a clean clone through ``.ci/run``). The
+standby bench of those runs is now part of the ``powerup`` bench, which runs the power-up, 1 ms of
+standby and the wake in one transient. Figures are on the extracted
 cluster core and at all five corners unless a row names fewer. Severity is high where a binding row or the function is
 lost, medium where a project row, a budget or a later use is at risk, and low where only a stretch row or
 a document is.
@@ -36,7 +39,7 @@ a document is.
        sample.
      - high
      - Sample on one edge, reset and pixel change half a cycle later, next pixel half a cycle after that.
-     - ``sequencer`` testbench (order checks) and ``readout`` sample_error_pct (row sample_error): met, testbench 0 failures in 776 checks; sample_error_pct 0.021 to 0.034% (row <= 0.1%).
+     - ``sequencer`` testbench (order checks) and ``readout`` sample_error_pct (row sample_error): met, testbench 0 failures in 776 checks; sample_error_pct 0.021 to 0.034% (row <= 0.1%); 0.064 to 0.073% with the column's logic at the foot (sign-off run of commit d5f2d95).
    * - R3. CR/CT non-overlap made in the column while the cluster decodes raw CT; 0.5 to 1 ns of overlap loses
        1 to 3% of the charge.
      - high
@@ -121,6 +124,9 @@ a document is.
        500 nA; the fix needs the cluster, its layout and the sequencer.
      - ``array`` (N = 128, every pixel dark, 500 nA, 50 nA): dump_sag_mv 7.4 to 16.6 mV (row 20 mV, met);
        reset_error_mv 3.44 to 10.5 mV at 500 nA over the corners (row 0.2 mV, missed, pending with its reason).
+       With the pixel joining after RST1 opens and BOOST through the join (A3, A6), in the ``array`` bench
+       of four read clusters (sign-off run of commit d5f2d95): dump_sag 7.8 to 17.3 mV (met), reset_error
+       1.29 to 2.01 mV (missed, pending).
    * - R19. The column lines are about twice the benched 1.3 pF.
      - medium
      - The first drawing gave 4.05 pF on CBUS and 14.1 pF on the VREF line (368 ns of settling at ss_hot).
@@ -201,7 +207,9 @@ a document is.
        0.3 to 0.6 mV from frame to frame (standby at ss_cold read 0.150%).
      - medium
      - The standby and powerup benches, which judge frames hundreds of microseconds apart, run with reltol
-       1e-4, abstol 1e-14, chgtol 1e-16 and vntol 1e-8 (about three times the run time). The circuit is
+       1e-4, abstol 1e-14, chgtol 1e-16 and vntol 1e-8 (about three times the run time). The merged
+       ``powerup`` bench keeps reltol at its default: at ss_cold reltol 1e-4 took 1.9 times as long and
+       moved no figure by more than 0.0012% of full swing. The circuit is
        unchanged: no current into the nodes was found (under 1 fA through every device on them).
      - ``standby`` and ``powerup`` at tight tolerances: wake_error 0.0056 to 0.012%, startup 0.0077 to 0.034%
        (row 0.1%, both met). The other system benches judge frames within 200 us of each other at the
@@ -241,3 +249,62 @@ a document is.
      - ``powerup`` and ``standby`` at every corner: startup 0.0077 to 0.034%, wake_error 0.0056 to 0.012%
        (both met). ``make seqbench``: the wake rhythm's checks (second instance, 40-clock count, TINT 3)
        pass, and fail on the previous RTL; seq_failures 0.
+   * - A1. With N reads in a slot, read k's CT ended on the edge that closed read k+1's CR; at the far
+       cluster CT arrives 1 to 2 ns late, when CR at the foot has already joined OUT to CBUS, so OUT is
+       never both settled and held.
+     - high
+     - A read is four half cycles (CR, gap, CT, hold) and OUT is taken in the hold. The half-cycle count is
+       11 bits wide, so N runs to 509 (rtl/sequencer.sv). At the far cluster BPk opens ahead of VSk
+       because column_logic delays VSk at the foot.
+     - ``sequencer`` testbench at N = 1, 4 and 128 (TINT 2 and 255 at N = 128): seq_failures 0 in 1,672,903
+       checks. ``array`` (N = 4, every read taken in its hold): column_sample_order 3.68 to 11.9 ns (row
+       >= 1 ns, met). ``readout`` sample_error 0.064 to 0.073% (row <= 0.1%, met). CDS mode is not built
+       (pending cds).
+   * - A2. VDI is a filtered node with no drive, and the column's INT and detector nodes drag it: 127 lit
+       clusters pull it down and a read pixel's DI current collapses until its detector has given up the
+       difference.
+     - high
+     - Not built yet: a follower on the filtered level at the column's foot, with at least 1 mS. The array
+       bench measures the shift between the dark and the lit column.
+     - ``array``: VDI shift -149 to -172 mV; column_crosstalk 0.46 to 1.62% and column_gain_spread 19.8 to
+       31.9% in the lit column (rows 0.1% and 0.5%, unmet). Pending (vdi-drive, column_crosstalk,
+       column_gain_spread).
+   * - A3. VRST's boost followed RST1: on through the long reset, at rest through the tracking window. At
+       N = 128 and TINT 12 the column would draw about 1.21 mW, and a striped scene steps 127 sample
+       capacitors into VRST at rest.
+     - medium
+     - The sequencer's BOOST output drives the column drivers' boost, on from each reset through the join.
+       The followers are not gated yet, so the tracking window and the column's power are still open.
+     - ``array``: dump_sag 7.8 to 17.3 mV (row <= 20 mV, met); array_reset_error 1.29 to 2.01 mV (row
+       <= 0.2 mV, unmet). ``sequencer`` testbench checks BOOST at N = 1, 4 and 128: 0 failures. Pending
+       (follower-current, vrst-boost, power-budget, array_reset_error).
+   * - A4. A CDS mode latched at a frame start loses or repeats a pixel while FVAL stays high.
+     - high
+     - Not built yet: the sequencer keeps the mode of the sample it holds, and a change of mode restarts
+       the frame at pixel 1 with FVAL low.
+     - Pending (cds): the testbench that toggles CDS at every frame boundary comes with the mode.
+   * - A5. A series CDS transfer halves the gain, slows settling past the budget and adds noise.
+     - medium
+     - Not built yet: CDS will transfer the two samples into Cf in turn, the second with its plates
+       swapped. The benches' CBUS load follows the drawn cell's (7.61 to 7.89 fF a cluster from its
+       extraction).
+     - Pending (cds, vcm-window): settling, loop and noise in CDS mode come with the mode. ``cluster_cap``
+       on the extraction: cluster_cbus 7.61 to 7.89 fF.
+   * - A6. Found in the first ``array`` run at tt: with the pixel joining INT after RST1 opens, every
+       sample capacitor of the column starts to track at the join, and the step drove VRST up 80 mV in
+       the dark column and 600 mV in the lit one after the boost had ended. Read 0 of that slot read 4% low
+       in gain and 10 mV off.
+     - high
+     - BOOST stays on through the join, and no read takes the free half cycle or the join; the join falls
+       between two reads (rtl/sequencer.sv).
+     - ``array``: dump_sag 7.8 to 17.3 mV, column_sample_order met (above). ``sequencer`` testbench (join
+       placement and BOOST at N = 1, 4, 128): 0 failures.
+   * - A7. Found in ``model`` at tt: with the join after RST1, SBUS falls while no follower is powered and
+       comes back about 1.2 V at the join, which reaches the floating INT through the followers'
+       gate-source capacitance: a pedestal of about 45 mV on every pixel. The model's block runs still
+       joined the pixel before RST1 opened, so model_agreement read 5.42%.
+     - medium
+     - The pedestal is the same for every pixel and signal, so it stays in the circuit. The model's block
+       runs follow the slot's timing (join 250 ns after RST1 opens) and fit the capacitance from the join.
+     - ``model`` at tt: model_agreement 0.207% (row <= 1%, met), model_capacity 8.75 Me-, model_gain_ratio
+       1.965 (met).

@@ -16,7 +16,7 @@ import post      # noqa: E402
 import wavegen   # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-BENCHES = ["readout", "ranges", "linearity", "injection", "offset", "overload", "standby", "powerup", "array"]
+BENCHES = ["readout", "ranges", "linearity", "injection", "offset", "overload", "powerup", "array"]
 
 # Cases that fail because post.py is wrong and whose fix is not settled yet: test name and reason.
 # They are run and printed, and do not fail the target.
@@ -76,7 +76,7 @@ class BadInputs(unittest.TestCase):
     # Besides CT (every bench's events), the column that each bench's figures are made of.
     FIGURE_COLUMN = {"readout": "v(xdut.xclu.xcore.int)", "ranges": "v(out)", "linearity": "v(out)",
                      "injection": "v(xdut.xclu.xcore.int)", "offset": "v(out)", "overload": "v(out)",
-                     "standby": "i(vdgnd)", "powerup": "v(vdd)", "array": "v(vdump_far)"}
+                     "powerup": "i(vdgnd)", "array": "v(vdump_far)"}
 
     @classmethod
     def setUpClass(cls):

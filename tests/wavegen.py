@@ -61,9 +61,9 @@ class Sequence:
         stops = []
         if "standby" in case:
             fall, rise = case["standby"]
-            stops.append(math.ceil(fall / HALF - 1e-9) + 4)
+            stops.append(self.half_after(fall) + 4)
             # the wake time counts from READY, which rises ready_after SP
-            starts.append(math.ceil((rise + case.get("ready_after", 0.0)) / HALF - 1e-9) + WAKE_HALVES)
+            starts.append(self.half_after(rise + case.get("ready_after", 0.0)) + WAKE_HALVES)
         stops.append(n_end)
 
         hold = dict(rst1=1, cr=1, ct=0, vsh1=0, vsh2=0, fval=0, switch=0)
@@ -126,6 +126,12 @@ class Sequence:
         if self.pause is not None and n > self.pause[0]:
             return n * HALF + self.pause[1]
         return n * HALF
+
+    def half_after(self, t):
+        """The first half cycle that starts at or after time t."""
+        if self.pause is not None and t > self.pause[0] * HALF:
+            t = max(t - self.pause[1], self.pause[0] * HALF)
+        return math.ceil(t / HALF - 1e-9)
 
     def half_at(self, t):
         """The half cycle that starts at time t."""
@@ -339,15 +345,12 @@ def generate(case, path):
         return np.interp(t, bt, bv)
 
     def sp():
-        """SP: low from 0 to sp_start when the case gives it, and low through the case's standby."""
+        """SP: the supply's level (it follows a ramp), and low through the case's standby."""
         if "standby" not in case:
-            return np.full(len(t), vdd)
+            return supply()
         fall, rise = case["standby"]
-        bt, bv = [0.0], [vdd]
-        if "sp_start" in case:
-            bt, bv = [0.0, case["sp_start"], case["sp_start"] + 10e-9], [0.0, 0.0, vdd]
-        return np.interp(t, bt + [fall, fall + 10e-9, rise, rise + 10e-9, t_end + 1],
-                         bv + [vdd, 0, 0, vdd, vdd])
+        return supply() * np.interp(t, [0.0, fall, fall + 10e-9, rise, rise + 10e-9, t_end + 1],
+                                    [1.0, 1.0, 0.0, 0.0, 1.0, 1.0])
 
     def ready():
         """refs' READY: low until ready_at (power-up), and from SP falling to ready_after its rise."""

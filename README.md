@@ -108,7 +108,7 @@ the floating INT through the four followers' gates: INT starts each integration 
   frame's reset with the history it has before every other.
 - After power-up READY rises 35 to 87 us after the supply is up (the `powerup` bench); the sequencer
   holds until then in the same way. The clock may be stopped during standby and until READY rises (the
-  `standby` bench stops it).
+  `powerup` bench, which also runs 1 ms of standby and the wake, stops it).
 - The slot's half-cycle count is 11 bits wide and a slot is at most 4N + 8 half cycles, so N is 1 to 509;
   any other N stops elaboration with a message. A later CDS mode, whose slot is the reads plus the
   integration (about 1030 half cycles at N = 128 and TINT = 255), fits the same count.

@@ -741,3 +741,20 @@ which reads 1.29 to 2.01 mV now that no photocurrent flows through RST1 (3.4 to 
 tracks, and four reads a slot made every step dearer and every slot busier. Fix: KLU (1.4 times faster
 on the same deck, the outputs within 1 uV), two frames (dark, then lit) instead of four, and TINT 9:
 7.3 CPU minutes at tt.
+
+## Sign-off time
+
+**The sign-off took 72 minutes on a clean clone** (`.ci/run` on commit d5f2d95, 4306 s, with two
+development runs beside it for its first half hour). The start-up and standby benches took 43% of its
+CPU time: 23 to 24 minutes a corner for `powerup` and 19 to 21 for `standby`, against 4 for `readout`
+and 7 for `linearity`. Their time went into the running clock, not into the long pauses: with reltol
+1e-4 each control edge took 150 to 500 time points, about 600 a microsecond while the sequencer ran,
+and the 1 ms of standby with the clock stopped took 5,628 points in all (`powerup`, tt). Fix, in two
+steps. `powerup` now runs the standby and the wake after its reference frame, so one transient makes
+every figure of both benches (first_frame_error 0.0110%, wake_error 0.0079%, standby_ratio 0.01087 at
+tt). Its absolute tolerances stay tight and reltol returns to its default: at ss_cold that took 538 s
+against 1007 s, with first_frame_error 0.0099% against 0.0088%, wake_error 0.0122% against 0.0123% and
+standby_ratio equal. KLU solves the other system benches' matrices (`benches/slice.inc`): `ranges` ran
+1.2 times faster at tt with the same figures to five digits, and gave cg_ratio 1.94359 at ss_cold
+against 1.94357. In `powerup` it stalled in the supply's ramp (8.4 us of transient in 5 minutes, against
+60 us in 43 s with the default solver, ss_cold), so that bench keeps the default.
