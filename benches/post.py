@@ -225,17 +225,22 @@ def ranges():
 
 
 def linearity():
+    """Pixels 1 to 3 at the sweep's current, one TINT a frame; pixel 4 saturates in every frame and gives
+    the full swing."""
     r = Run("linearity.dat")
     reads = r.good()
-    need(len(reads) >= 20, f"{len(reads)} reads under FVAL: four frames in range and a saturated one needed")
+    need(len(reads) >= 16, f"{len(reads)} reads under FVAL: four frames needed")
     fr = frames(reads, len(reads) // 4)
-    x = np.array([np.mean([s["ts"] - s["t0"] for s in f]) for f in fr])
-    y = np.array([np.mean([r.out(s) for s in f]) for f in fr])
-    y_sat = y[-1]                                  # the last frame saturates
-    x, y = x[:-1], y[:-1]
+    x = np.array([np.mean([s["ts"] - s["t0"] for s in f[:3]]) for f in fr])
+    y = np.array([np.mean([r.out(s) for s in f[:3]]) for f in fr])
+    sat = np.array([r.out(f[3]) for f in fr])
+    y_sat = float(np.mean(sat))
     p = np.polyfit(x[:2], y[:2], 1)                # first estimate of the dark level: two lowest points
     for _ in range(3):
         fs = p[1] - y_sat
+        need(fs > 0.1, f"full swing {fs:.3f} V: pixel 4 does not saturate")
+        need(np.ptp(sat) <= 0.01 * fs, f"pixel 4 spreads {np.ptp(sat) * 1e3:.1f} mV over the frames: "
+             "it does not saturate in every frame")
         swing = p[1] - y
         m = (swing >= 0.10 * fs) & (swing <= 0.90 * fs)
         need(np.count_nonzero(m) >= 4, f"{np.count_nonzero(m)} frames within 10-90% of the swing")

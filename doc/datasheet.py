@@ -179,14 +179,17 @@ def plot_transfer():
         run = waves("linearity", f"tt_range_{rng}", "linearity.dat")
         reads = run.good()
         fr = post.frames(reads, len(reads) // 4)
-        x = np.array([np.mean([s["ts"] - s["t0"] for s in f]) for f in fr]) * iph / post.Q_E / 1e6
-        y = np.array([np.mean([run.out(s) for s in f]) for f in fr])
+        # pixels 1 to 3 carry the sweep's current; pixel 4 (500 nA) saturates in every frame
+        x = np.array([np.mean([s["ts"] - s["t0"] for s in f[:3]]) for f in fr]) * iph / post.Q_E / 1e6
+        y = np.array([np.mean([run.out(s) for s in f[:3]]) for f in fr])
+        sat = np.mean([run.out(f[3]) for f in fr])
         dark = np.polyval(np.polyfit(x[:2], y[:2], 1), 0)
-        ax.plot(x, (dark - y) * 1e3, "o-", ms=3, label=label)
+        line, = ax.plot(x, (dark - y) * 1e3, "o-", ms=3, label=label)
+        ax.axhline((dark - sat) * 1e3, ls="--", lw=0.8, color=line.get_color())
         table.append((label, x, (dark - y) * 1e3))
     ax.set_xlabel("charge (Me-)")
     ax.set_ylabel("dark level - OUT (mV)")
-    ax.set_title("Transfer, linearity bench at tt (mean of the four pixels)", fontsize=9)
+    ax.set_title("Transfer, linearity bench at tt (mean of pixels 1 to 3; dashed: saturated pixel 4)", fontsize=9)
     ax.legend(fontsize=8)
     ax.grid(alpha=0.3)
     return save(plt, fig, "transfer.png")
@@ -535,8 +538,8 @@ thirds and the far end of the lines, with the other 124 on the same lines, first
 
 ## Curves
 
-Transfer of both ranges: the linearity bench steps TINT frame by frame at tt (50 nA high, 20 nA low);
-the last point of each curve saturates.
+Transfer of both ranges: the linearity bench steps TINT frame by frame at tt (50 nA high, 20 nA low on
+pixels 1 to 3); the dashed lines are pixel 4's output at 500 nA, saturated in every frame (full swing).
 
 ![transfer]({transfer})
 

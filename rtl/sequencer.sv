@@ -12,7 +12,7 @@
 
 module sequencer #(
     parameter int N           = 1,    // clusters read in each slot, one SEL line each
-    parameter int WAKE_CYCLES = 40    // 20 us: the reference lines recover from 1/100 current (standby bench)
+    parameter int WAKE_CYCLES = 40    // 20 us: the reference lines recover from 1/100 current (powerup bench, wake)
 ) (
     input  wire         CLK,
     input  wire         RST_N,       // asynchronous reset, low active

@@ -758,3 +758,11 @@ standby_ratio equal. KLU solves the other system benches' matrices (`benches/sli
 1.2 times faster at tt with the same figures to five digits, and gave cg_ratio 1.94359 at ss_cold
 against 1.94357. In `powerup` it stalled in the supply's ramp (8.4 us of transient in 5 minutes, against
 60 us in 43 s with the default solver, ss_cold), so that bench keeps the default.
+
+`linearity` ran five frames, the last at TINT 64 (high) or 80 (low) only to saturate and give the full
+swing: 38% of its simulated time. Pixel 4 now carries 500 nA, which saturates it in every one of the four
+frames, and pixels 1 to 3 carry the sweep; nl_pct comes from the mean of pixels 1 to 3, the full swing from
+the mean of pixel 4's four outputs, and post.py refuses a run in which pixel 4 spreads by more than 1% of
+the swing. `signoff sim` of commit 13263aa with this bench: nl_pct 0.2268% at ss_cold high (0.241% in the
+five-frame bench of d5f2d95), 0.1033% at ss_cold low, 0.0423% and 0.0224% at tt high and low; the four
+runs took 59 s side by side.
