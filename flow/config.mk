@@ -10,8 +10,10 @@ export SYNTH_HDL_FRONTEND = slang
 # The product's column of 128 clusters, one SEL output each
 export VERILOG_TOP_PARAMS = N 128
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# A sparse core: the 141 output pins crowd a dense one. At 40% and density 0.60 global placement took ten
+# routability passes (159 s) and the flow 369 s on 4 threads; here four passes (7 s) and 166 s.
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.45
 
 # Repair at both corners
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

@@ -766,3 +766,27 @@ the mean of pixel 4's four outputs, and post.py refuses a run in which pixel 4 s
 the swing. `signoff sim` of commit 13263aa with this bench: nl_pct 0.2268% at ss_cold high (0.241% in the
 five-frame bench of d5f2d95), 0.1033% at ss_cold low, 0.0423% and 0.0224% at tt high and low; the four
 runs took 59 s side by side.
+
+On the machine that runs the sign-off now, `.ci/run` on a clean clone of commit b8b01ed took 688 s with
+every bench dispatched in the locked rows' order on 8 cores. Its runs added up to about 5,000 CPU seconds:
+`powerup` 1,035 (five runs of 202 to 217 s), `array` 671, `offset` 502 (30 runs of 17 s), `linearity`
+499, the flow about 810 on its 4 threads, `overload` 274, `readout` 231; the three planted faults ran
+for 54 s after the last row. The 8 cores were busy from the first bench to the last, so the wall time
+follows the CPU time. The longest single run was the flow's, 369 s at N = 128: global placement took ten
+routability passes (159 s), since 141 output pins crowd a core at 40% utilisation and density 0.60, and
+it was dispatched after `powerup`, so that it ended the rows at 633 s. At 30% and density 0.45
+(flow/config.mk) placement takes four passes and the flow 166 s, with setup slack 22.526 ns, hold slack
+0.203 ns and no violations (`make flow` of b8b01ed with that change; 30% alone gave 194 s, 20% 186 s,
+and placement without its routability passes 215 s).
+
+Two further cuts were tried and not kept, since each moved figures that the rows judge:
+- A wake hold of 8 cycles (4 us) in the benches' sequencer build, with the `offset` run cut from 37 to
+  21 us: `signoff sim` of offset at tt, 8 samples, gave pixel_offset_mv 3.590, 6.288, -3.461, 4.148,
+  2.981, 5.364, 4.278 and 1.763 against 3.165, 5.802, -3.919, 3.644, 2.952, 4.892, 4.244 and 1.757 with
+  the full hold. The first frame still settles from the benches' operating-point start (open item
+  bench-start), so the benches keep the product's 40 cycles.
+- ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE device (the sequencer's
+  bridges); `set xtrtol=7` keeps 7. `powerup` then ran in 87 s instead of about 140, but settle_ns moved
+  from 168.51 to 164.61 ns at ss_cold (`readout`), and first_frame_error from 0.0083 to 0.0144% and
+  wake_error from 0.0097 to 0.0035% at tt (`powerup`): the truncation tolerance matters to both rows, so
+  the benches keep ngspice's setting.
