@@ -312,6 +312,39 @@ SEQUENCER_PINS = [
 ]
 
 
+def slot_table():
+    """The slot against N and TINT, from the sequencer's rule: j = max(0, N - floor((2 TINT - 1) / 4))
+    reads before the join, L = 4 + 4 j + 2 TINT half cycles, and a frame of four slots."""
+    lines = ["| N | TINT | Reads before the join | Slot (half cycles) | Frame (us) |", "|---|---|---|---|---|"]
+    for n, tint in ((1, 2), (1, 3), (1, 255), (4, 8), (4, 9), (128, 2), (128, 255)):
+        j = max(0, n - (2 * tint - 1) // 4)
+        length = 4 + 4 * j + 2 * tint
+        lines.append(f"| {n} | {tint} | {j} | {length} | {4 * length * 0.25:g} |")
+    return lines
+
+
+def integration_table():
+    """A pixel's effective integration, from its join (VSHk rising at the cluster) to its sample (VSHk
+    falling), as the linearity bench at tt measures it in each frame, against TINT x 500 ns."""
+    text = (ROOT / "benches" / "linearity.sp").read_text()
+    tints = {int(i): (int(hi), int(lo)) for i, hi, lo in
+             re.findall(r"a(\d)=\{range > 0\.5 \? (\d+) : (\d+)\}", text)}
+    need(sorted(tints) == [1, 2, 3, 4], "benches/linearity.sp: the four TINT parameters a1 to a4 not found")
+    lines = ["| Range | TINT | TINT x 500 ns (us) | Join to sample, measured (us) | Difference (ns) |",
+             "|---|---|---|---|---|"]
+    for rng, name in ((1, "high"), (0, "low")):
+        run = waves("linearity", f"tt_range_{rng}", "linearity.dat")
+        reads = run.good()
+        fr = post.frames(reads, len(reads) // 4)
+        need(len(fr) == 4, f"linearity tt range {rng}: {len(fr)} frames, four expected")
+        for k, f in enumerate(fr):
+            tint = tints[k + 1][0 if rng else 1]
+            measured = float(np.mean([s["ts"] - s["t0"] for s in f]))
+            diff_ns = round((measured - tint * 0.5e-6) * 1e9, 2) + 0.0     # + 0.0: no "-0.00"
+            lines.append(f"| {name} | {tint} | {tint * 0.5:g} | {measured * 1e6:.4f} | {diff_ns:.2f} |")
+    return lines
+
+
 def check_pins():
     ports = re.search(r"^\.subckt\s+slice\s+(.*?)\n(?!\+)", (ROOT / "netlists/slice.sp").read_text(),
                       flags=re.M | re.S)
@@ -504,6 +537,14 @@ BOOST holds the column drivers' boost from each reset through the join. RANGE an
 frame start. FVAL rises at the end of read 0's transfer of pixel 1 in the first good frame. Reset, standby
 (SP low) and READY low hold every pixel in reset and dump; the hold ends a wake count of 40 clocks after
 all three are gone.
+
+""" + "\n".join(slot_table()) + f"""
+
+A pixel integrates from its join (its sample capacitor starts to track, VSHk rising at the cluster) to its
+sample (VSHk falling): 2 TINT half cycles at the sequencer's outputs, and as the linearity bench measures
+it at tt through the column's drivers and control lines, frame by frame:
+
+""" + "\n".join(integration_table()) + f"""
 
 ![timing]({timing})
 

@@ -15,7 +15,9 @@ Results are from the sign-off run of commit e9e7d2d (``make test``: ``signoff ru
 and ``signoff run signoff/clustershare.toml``) unless the row names another. Rows R16 to R18, R20 and S1 to
 S6 are from the run of commit e2d69f1, whose figures for the older rows differ from those below by under
 10% (capacity 7.49 to 9.15 Me-, read noise 275.6 to 293.5 uV, offset sigma 4.62 mV), except the power
-(V4). Rows A1 to A7 are from the sign-off run of commit d5f2d95 (a clean clone through ``.ci/run``). The
+(V4). Rows A1 to A7 are from the sign-off run of commit d5f2d95 (a clean clone through ``.ci/run``); the
+run of commit f9a1541 (the same, with the four-frame ``linearity`` bench and the flow on a sparser core)
+gives the same array and sample figures to the printed digits. The
 standby bench of those runs is now part of the ``powerup`` bench, which runs the power-up, 1 ms of
 standby and the wake in one transient. Figures are on the extracted
 cluster core and at all five corners unless a row names fewer. Severity is high where a binding row or the function is

@@ -215,48 +215,51 @@ are on VREF: the same bench on the schematic gives 69 fF at tt, against 103.8 fF
 ## Results
 
 <!-- RESULTS-BEGIN -->
-Made by `python3 doc/results.py` from the run `make test` that ended 2026-12-21 10:57 UTC on commit e2d69f1. In the slice's table signoff writes "on the schematic" because bias, refs, ota and cluster_logic are schematic; the cluster core in every one of its rows is the C-only extraction of the drawn cell.
+Made by `python3 doc/results.py` from the run `make test` that ended 2026-12-21 23:49 UTC on commit f9a1541. In the slice's table signoff writes "on the schematic" because bias, refs, ota, column_drivers and column_logic are schematic; the cluster core in every one of its rows is the C-only extraction of the drawn cell.
 
 The drawn cluster core alone (`signoff run signoff/cluster.toml`), extracted:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| High-range integration capacitance at INT from a known injection current, extracted core alone (architecture budget) | at least 1.33 | 1.4652 | pF | ss_cold | 1.4652 | 1.8505 | met |
-| Capacitance of one idle cluster on CBUS at 1 MHz, extracted core alone: (1600 - 128 x 42.10 x 0.1) / 127 | at most 8.35 | 7.8509 | fF | ss_hot | 7.5705 | 7.8509 | met |
-| Capacitance of one idle cluster on the VREF line at 1 MHz, extracted core alone: (14500 - 128 x 42.10 x 0.1) / 127 | at most 109.9 | 105.71 | fF | ff_cold | 99.781 | 105.71 | met |
+| High-range integration capacitance at INT from a known injection current, extracted core alone (architecture budget) | at least 1.33 | 1.4664 | pF | ss_cold | 1.4664 | 1.8518 | met |
+| Capacitance of one idle cluster on CBUS at 1 MHz, extracted core alone: (1600 - 128 x 42.10 x 0.1) / 127 | at most 8.35 | 7.888 | fF | ss_hot | 7.6076 | 7.888 | met |
+| Capacitance of one idle cluster on the VREF line at 1 MHz, extracted core alone: (14500 - 128 x 42.10 x 0.1) / 127 | at most 109.9 | 106.4 | fF | ff_cold | 100.44 | 106.4 | met |
 
 The slice (`signoff run signoff/clustershare.toml`): the cluster core from its C-only extraction, every other block from its schematic:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Charge capacity, high range (extracted, worst corner) | at least 4 | 7.4888 | Me- | ff_cold | 7.4888 | 9.1484 | met on the schematic |
-| Low-range conversion gain over high-range (extracted) | at least 1.8, at most 2.2 | 1.9334 |  | ss_cold | 1.9334 | 1.9726 | met on the schematic |
-| Column settling of a 0.5 V output step to 0.1% into 10 pF | at most 250 | 183.86 | ns | ss_hot | 129.8 | 183.86 | met on the schematic |
+| Charge capacity, high range (extracted, worst corner) | at least 4 | 7.9224 | Me- | ff_cold | 7.9224 | 9.5827 | met on the schematic |
+| Low-range conversion gain over high-range (extracted) | at least 1.8, at most 2.2 | 1.9436 |  | ss_cold | 1.9436 | 1.963 | met on the schematic |
+| Column settling of a 0.5 V output step to 0.1% into 10 pF | at most 250 | 189.17 | ns | ss_hot | 131.31 | 189.17 | met on the schematic |
 | Column stage phase margin in its charge-transfer loop, 10 pF load | at least 60 | 89.023 | deg | ff_cold | 89.023 | 89.828 | met on the schematic |
-| Column stage phase margin while CR shorts Cf (reset, unity feedback), 10 pF load | at least 60 | 66.626 | deg | ss_cold | 66.626 | 76.009 | met on the schematic |
-| Injection efficiency at 1 nA, detector 1 GOhm \|\| 500 fF (worst corner) | at least 90 | 96.263 | % | ss_hot | 96.263 | 98.665 | met on the schematic |
-| Nonlinearity from 10% to 90% of swing, % of full scale, each range (extracted) | at most 0.5 | 0.19269 | % | ss_cold range=1 | 0.013777 | 0.19269 | met on the schematic |
-| Pixel-to-pixel output offset sigma within the cluster, uncorrected | at most 5 | 4.6254 | mV | tt, sigma of 30 samples | 4.6254 | 4.6254 | met on the schematic |
-| Slice power from VDD while reading the four pixels (typical) | at most 1 | 0.9343 | mW | tt | 0.9343 | 0.9343 | met on the schematic |
-| Python model against transistors: column output after 6 us at 50 nA, high range, % of full swing | at most 1 | 0.053918 | % | tt | 0.053918 | 0.053918 | met on the schematic |
-| Read noise, output-referred: .noise plus kT/C on the integration and sample capacitors | at most 300 | 293.49 | uV | ss_hot | 275.57 | 293.49 | met on the schematic (stretch) |
-| Column settling within 0.2 us | at most 200 | 183.86 | ns | ss_hot | 129.8 | 183.86 | met on the schematic (stretch) |
-| The whole slice reads 50 nA on each pixel in turn under its sequencer: high-range capacity at tt | at least 4 | 8.2522 | Me- | tt | 8.2522 | 8.2522 | met on the schematic |
-| First frame under FVAL after the supply rises from 0 V against steady state, % of full swing | at most 0.1 | 0.034332 | % | ss_cold | 0.0077483 | 0.034332 | met on the schematic |
+| Column stage phase margin while CR shorts Cf (reset, unity feedback), 10 pF load | at least 60 | 66.564 | deg | ss_cold | 66.564 | 76.009 | met on the schematic |
+| Injection efficiency at 1 nA, detector 1 GOhm \|\| 500 fF (worst corner) | at least 90 | 96.594 | % | ss_hot | 96.594 | 99.16 | met on the schematic |
+| Nonlinearity from 10% to 90% of swing, % of full scale, each range (extracted) | at most 0.5 | 0.22675 | % | ss_cold range=1 | 0.0039819 | 0.22675 | met on the schematic |
+| Pixel-to-pixel output offset sigma within the cluster, uncorrected | at most 5 | 3.8417 | mV | tt, sigma of 30 samples | 3.8417 | 3.8417 | met on the schematic |
+| Slice power from VDD while reading the four pixels (typical) | at most 1 | 0.94051 | mW | tt | 0.94051 | 0.94051 | met on the schematic |
+| Python model against transistors: column output after 6 us at 50 nA, high range, % of full swing | at most 1 | 0.2073 | % | tt | 0.2073 | 0.2073 | met on the schematic |
+| Read noise, output-referred: .noise plus kT/C on the integration and sample capacitors | at most 300 | 293.44 | uV | ss_hot | 274.83 | 293.44 | met on the schematic (stretch) |
+| Column settling within 0.2 us | at most 200 | 189.17 | ns | ss_hot | 131.31 | 189.17 | met on the schematic (stretch) |
+| The whole slice reads 50 nA on each pixel in turn under its sequencer: high-range capacity at tt | at least 4 | 8.7463 | Me- | tt | 8.7463 | 8.7463 | met on the schematic |
+| First frame under FVAL after the supply rises from 0 V against steady state, % of full swing | at most 0.1 | 0.015939 | % | ff_cold | 0.0076858 | 0.015939 | met on the schematic |
 | Sequencer testbench: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer reset test: clock edges after reset at which an output is x or z | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sequencer after the stock OpenROAD flow on sky130hd: worst setup slack, slow and fast corners, 5% derate | at least 0 | 22.891 | ns | tt | 22.891 | 22.891 | met |
-| Sequencer after the stock OpenROAD flow on sky130hd: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.104 | ns | tt | 0.104 | 0.104 | met |
+| Sequencer after the stock OpenROAD flow on sky130hd: worst setup slack, slow and fast corners, 5% derate | at least 0 | 22.526 | ns | tt | 22.526 | 22.526 | met |
+| Sequencer after the stock OpenROAD flow on sky130hd: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.203 | ns | tt | 0.203 | 0.203 | met |
 | Sequencer after the stock OpenROAD flow on sky130hd: detailed-route DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| A dim or dark pixel after a saturated one against the same after a dark one, % of full swing | at most 0.1 | 0.028468 | % | ss_cold | 0.022077 | 0.028468 | met on the schematic |
-| First frame under FVAL after standby against steady state, % of full swing | at most 0.1 | 0.012063 | % | tt | 0.0055865 | 0.012063 | met on the schematic |
-| Slice VDD current in standby over full current | at least 0.008, at most 0.012 | 0.011523 |  | ff_hot | 0.010534 | 0.011523 | met on the schematic |
-| VREF line 250 ns after a transfer starts, from its final value: half of the 0.1% band of a 0.5 V step | at most 250 | 25 | uV | ss_hot | 0 | 25 | met on the schematic |
-| Held samples against the tracked sample at the sample instant, spread over 8 samples, % of full swing (R2) | at most 0.1 | 0.034026 | % | ff_cold | 0.020862 | 0.034026 | met on the schematic |
-| Python model's own high-range charge capacity, from its fitted parameters | at least 4 | 8.25 | Me- | tt | 8.25 | 8.25 | met on the schematic |
-| Python model's own low-range over high-range conversion gain, from its fitted parameters | at least 1.8, at most 2.2 | 1.9706 |  | tt | 1.9706 | 1.9706 | met on the schematic |
-| Column of 128 clusters, every pixel at 500 nA and at 50 nA: INT at the end of reset against the dark frame | at most 0.2 | 10.514 | mV | ss_cold | 3.4357 | 10.514 | missed on the schematic |
-| Column of 128 clusters, every pixel at 500 nA and at 50 nA: VDUMP at the far cluster against the dark frame | at most 20 | 16.553 | mV | ss_hot | 7.4154 | 16.553 | met on the schematic |
+| A dim or dark pixel after a saturated one against the same after a dark one, % of full swing | at most 0.1 | 0.028289 | % | ss_cold | 0.023363 | 0.028289 | met on the schematic |
+| First frame under FVAL after standby against steady state, % of full swing | at most 0.1 | 0.012172 | % | ss_cold | 0.0063651 | 0.012172 | met on the schematic |
+| Slice VDD current in standby over full current | at least 0.008, at most 0.012 | 0.011509 |  | ff_hot | 0.010534 | 0.011509 | met on the schematic |
+| VREF line 250 ns after a transfer starts, from its final value: half of the 0.1% band of a 0.5 V step | at most 250 | 28 | uV | ss_hot | 0 | 28 | met on the schematic |
+| Held samples against the tracked sample at the sample instant, spread over 8 samples, % of full swing (R2) | at most 0.1 | 0.0725 | % | ff_cold | 0.063931 | 0.0725 | met on the schematic |
+| Python model's own high-range charge capacity, from its fitted parameters | at least 4 | 8.7502 | Me- | tt | 8.7502 | 8.7502 | met on the schematic |
+| Python model's own low-range over high-range conversion gain, from its fitted parameters | at least 1.8, at most 2.2 | 1.9649 |  | tt | 1.9649 | 1.9649 | met on the schematic |
+| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: a read cluster's INT at the end of reset | at most 0.2 | 2.0145 | mV | ss_cold | 1.2911 | 2.0145 | missed on the schematic |
+| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: VDUMP at the far cluster | at most 20 | 17.302 | mV | ss_hot | 7.7729 | 17.302 | met on the schematic |
+| Column of 128 clusters read four to a slot: a read cluster's dark pixel with the other 124 at 500 nA against dark, % of full swing | at most 0.1 | 1.6171 | % | ss_hot | 0.45698 | 1.6171 | missed on the schematic |
+| Column of 128 clusters read four to a slot: spread of the conversion gains of the clusters at the foot, a third, two thirds and the far end | at most 0.5 | 31.93 | % | ff_cold | 19.837 | 31.93 | missed on the schematic |
+| Column of 128 clusters: lead of BPk's opening over VSk's at the far cluster, every sample | at least 1 | 3.6835 | ns | ff_cold | 3.6835 | 11.88 | met on the schematic |
 <!-- RESULTS-END -->
 
 ## Use

@@ -7,9 +7,9 @@ writes the node onto two sample capacitors (integrate-while-read), and a column 
 gain -1 reads each sample into 10 pF. A bias block with a standby pin and a SystemVerilog sequencer
 complete the slice. Two ranges are selected by RANGE: the high range holds at least 4.0 Me- a pixel.
 
-Every figure below comes from the sign-off run (`make test`) that ended 2026-12-21 10:58 UTC on commit e2d69f1, read from its `spec/values.csv`, its report and the benches'
+Every figure below comes from the sign-off run (`make test`) that ended 2026-12-21 23:49 UTC on commit f9a1541, read from its `spec/values.csv`, its report and the benches'
 waveforms. The cluster core is simulated from the C-only extraction of its drawn cell; bias, refs, the
-OTA and the cluster's local logic from their schematics. Figures are the worst over the five corners of
+OTA, the column drivers and the column's logic from their schematics. Figures are the worst over the five corners of
 the specification (tt; ss and ff, each cold at -40 C and hot at 85 C, at 1.62 V for ss and 1.98 V for ff)
 unless a row names one corner.
 
@@ -26,7 +26,8 @@ unless a row names one corner.
           OTA out = OUT (10 pF);  Cf between CBUS and OUT;  CR shorts Cf
  IREF (10 uA) --> bias (SP: full or 1/100) --> IOTA, IREFS (column stage), ISF (cluster)
  column stage: the OTA, the levels VDI, VCM, VREF (refs) and the drivers of VRST, VDUMP, from IREFS
- CLK 2 MHz --> rtl/sequencer.sv --> RST1 RST2 SWITCH1..4 VSH1 VSH2 SW CR CT FVAL
+ CLK 2 MHz --> rtl/sequencer.sv --> RST1 RST2 SWITCH1..4 VSH1 VSH2 SW CR CT FVAL BOOST SEL[N-1:0]
+ column foot: column_logic --> every control line of the column (met2 tracks, 128 clusters)
 ```
 
 ## Pins
@@ -43,7 +44,7 @@ The slice (`netlists/slice.sp`):
 | CBUS, VREF | analog | the column lines at the column stage (the foot of the column) |
 | CBUSC, VREFC | analog | the same lines at the cluster; the chip joins them through the column |
 | READY | output | 1 once the reference lines have started (after power-up and after each wake) |
-| RST1, RST2, SWITCH1..4, VSH1, VSH2, SW, CR, CT | input | the sequencer's outputs, 0/VDD |
+| RST1, RST2, SWITCH1..4, VSH1, VSH2, SW, CR, CT, SEL, BOOST | input | the sequencer's outputs, 0/VDD (SEL: the one cluster's row select, SEL[0]) |
 
 The sequencer (`rtl/sequencer.sv`):
 
@@ -56,7 +57,9 @@ The sequencer (`rtl/sequencer.sv`):
 | READY | input | from the slice; low holds every pixel in reset and dump |
 | TINT[7:0] | input | integration time in clock cycles (x 500 ns), latched at each frame start |
 | RST1 ... CT | output | to the slice's control pins of the same names |
-| FVAL | output | rises at the end of pixel 1's transfer of the first good frame |
+| BOOST | output | the column drivers' boost, from each reset through the pixel's join |
+| SEL[N-1:0] | output | SEL[r] high through read r (CR, gap, CT, hold): row r's select |
+| FVAL | output | rises at the end of read 0's transfer of pixel 1 in the first good frame |
 
 ## Operating conditions
 
@@ -68,18 +71,47 @@ The sequencer (`rtl/sequencer.sv`):
 | Clock CLK | 2 MHz (half cycles of 250 ns) |
 | Detector (each pixel) | 1 GOhm in parallel with 500 fF |
 | Load on OUT | 10 pF |
-| Column | 128 clusters: CBUS 1.6 pF and the VREF line 14.5 pF, distributed, cluster at the far end |
+| Column | 128 clusters: CBUS 1.6 pF and the VREF line 14.5 pF, distributed, cluster at the far end; the control lines as met2 tracks from the column's logic at the foot |
 | Integration time | TINT x 500 ns, TINT 2 to 255 |
 
 ## Timing
 
-A frame is four pixel slots of (3 + 2 TINT) half cycles. In the slot of pixel p+1 the previous pixel p is
-sampled (its bottom-plate switch opens, then VSHk), half a cycle later it goes to the dump line while RST1
-and RST2 reset INT, half a cycle later pixel p+1 joins INT and its sample capacitor tracks, and half a
-cycle later RST1 opens. The column reads the sample just taken: CR for half a cycle, a gap, CT for half a
-cycle, and OUT holds until the next CR. RANGE and TINT are latched at each frame start. FVAL rises at the
-end of pixel 1's transfer in the first good frame. Reset, standby (SP low) and READY low hold every pixel
-in reset and dump; the hold ends a wake count of 40 clocks after all three are gone.
+A frame is four pixel slots. In the slot of pixel p+1 the previous pixel p is sampled (its bottom-plate
+switch opens, then VSHk), half a cycle later it goes to the dump line while RST1 and RST2 reset INT, RST1
+opens, and half a cycle later pixel p+1 joins INT and its sample capacitor tracks, for 2 TINT half
+cycles to the end of the slot. The column reads the N samples just taken (N = 1 in the slice), each with
+CR, a gap, CT and a hold in which OUT is taken, and SEL[r] high through read r; a read never takes the
+free half cycle or the join. With j = max(0, N - floor((2 TINT - 1) / 4)) reads before the join, a slot
+lasts 4 + 4j + 2 TINT half cycles: 4 + 2 TINT for the slice from TINT 3 on, 518 to 520 for N = 128.
+BOOST holds the column drivers' boost from each reset through the join. RANGE and TINT are latched at each
+frame start. FVAL rises at the end of read 0's transfer of pixel 1 in the first good frame. Reset, standby
+(SP low) and READY low hold every pixel in reset and dump; the hold ends a wake count of 40 clocks after
+all three are gone.
+
+| N | TINT | Reads before the join | Slot (half cycles) | Frame (us) |
+|---|---|---|---|---|
+| 1 | 2 | 1 | 12 | 12 |
+| 1 | 3 | 0 | 10 | 10 |
+| 1 | 255 | 0 | 514 | 514 |
+| 4 | 8 | 1 | 24 | 24 |
+| 4 | 9 | 0 | 22 | 22 |
+| 128 | 2 | 128 | 520 | 520 |
+| 128 | 255 | 1 | 518 | 518 |
+
+A pixel integrates from its join (its sample capacitor starts to track, VSHk rising at the cluster) to its
+sample (VSHk falling): 2 TINT half cycles at the sequencer's outputs, and as the linearity bench measures
+it at tt through the column's drivers and control lines, frame by frame:
+
+| Range | TINT | TINT x 500 ns (us) | Join to sample, measured (us) | Difference (ns) |
+|---|---|---|---|---|
+| high | 10 | 5 | 5.0000 | 0.00 |
+| high | 20 | 10 | 10.0000 | 0.00 |
+| high | 30 | 15 | 15.0000 | 0.00 |
+| high | 40 | 20 | 20.0000 | 0.00 |
+| low | 12 | 6 | 6.0000 | 0.00 |
+| low | 24 | 12 | 12.0000 | 0.00 |
+| low | 36 | 18 | 18.0000 | 0.00 |
+| low | 48 | 24 | 24.0000 | 0.00 |
 
 ![timing](plots/timing.png)
 
@@ -91,68 +123,77 @@ PASS.
 
 | Row | Limit | Worst | Unit | Where | Range over the corners | Simulated on | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| High-range integration capacitance at INT from a known injection current, extracted core alone (architecture budget) | >= 1.33 | 1.465 | pF | ss_cold | 1.465 to 1.85 | extracted cluster core | cluster_cap | met |
-| Capacitance of one idle cluster on CBUS at 1 MHz, extracted core alone: (1600 - 128 x 42.10 x 0.1) / 127 | <= 8.35 | 7.851 | fF | ss_hot | 7.571 to 7.851 | extracted cluster core | cluster_ports | met |
-| Capacitance of one idle cluster on the VREF line at 1 MHz, extracted core alone: (14500 - 128 x 42.10 x 0.1) / 127 | <= 109.9 | 105.7 | fF | ff_cold | 99.78 to 105.7 | extracted cluster core | cluster_ports | met |
+| High-range integration capacitance at INT from a known injection current, extracted core alone (architecture budget) | >= 1.33 | 1.466 | pF | ss_cold | 1.466 to 1.852 | extracted cluster core | cluster_cap | met |
+| Capacitance of one idle cluster on CBUS at 1 MHz, extracted core alone: (1600 - 128 x 42.10 x 0.1) / 127 | <= 8.35 | 7.888 | fF | ss_hot | 7.608 to 7.888 | extracted cluster core | cluster_ports | met |
+| Capacitance of one idle cluster on the VREF line at 1 MHz, extracted core alone: (14500 - 128 x 42.10 x 0.1) / 127 | <= 109.9 | 106.4 | fF | ff_cold | 100.4 to 106.4 | extracted cluster core | cluster_ports | met |
 
 The slice (`signoff run signoff/clustershare.toml`), verdict OPEN:
 
 | Row | Limit | Worst | Unit | Where | Range over the corners | Simulated on | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| Charge capacity, high range (extracted, worst corner) | >= 4 | 7.489 | Me- | ff_cold | 7.489 to 9.148 | extracted cluster core, schematic others | readout | met |
-| Low-range conversion gain over high-range (extracted) | >= 1.8 and <= 2.2 | 1.933 |  | ss_cold | 1.933 to 1.973 | extracted cluster core, schematic others | ranges | met |
-| Column settling of a 0.5 V output step to 0.1% into 10 pF | <= 250 | 183.9 | ns | ss_hot | 129.8 to 183.9 | extracted cluster core, schematic others | settling | met |
+| Charge capacity, high range (extracted, worst corner) | >= 4 | 7.922 | Me- | ff_cold | 7.922 to 9.583 | extracted cluster core, schematic others | readout | met |
+| Low-range conversion gain over high-range (extracted) | >= 1.8 and <= 2.2 | 1.944 |  | ss_cold | 1.944 to 1.963 | extracted cluster core, schematic others | ranges | met |
+| Column settling of a 0.5 V output step to 0.1% into 10 pF | <= 250 | 189.2 | ns | ss_hot | 131.3 to 189.2 | extracted cluster core, schematic others | settling | met |
 | Column stage phase margin in its charge-transfer loop, 10 pF load | >= 60 | 89.02 | deg | ff_cold | 89.02 to 89.83 | extracted cluster core, schematic others | loop | met |
-| Column stage phase margin while CR shorts Cf (reset, unity feedback), 10 pF load | >= 60 | 66.63 | deg | ss_cold | 66.63 to 76.01 | extracted cluster core, schematic others | loop | met |
-| Injection efficiency at 1 nA, detector 1 GOhm \|\| 500 fF (worst corner) | >= 90 | 96.26 | % | ss_hot | 96.26 to 98.66 | extracted cluster core, schematic others | injection | met |
-| Nonlinearity from 10% to 90% of swing, % of full scale, each range (extracted) | <= 0.5 | 0.1927 | % | ss_cold range=1 | 0.01378 to 0.1927 | extracted cluster core, schematic others | linearity | met |
-| Pixel-to-pixel output offset sigma within the cluster, uncorrected | <= 5 | 4.625 | mV | tt, sigma of 30 samples | 4.625 | extracted cluster core, schematic others | offset | met |
-| Slice power from VDD while reading the four pixels (typical) | <= 1 | 0.9343 | mW | tt | 0.9343 | extracted cluster core, schematic others | readout | met |
-| Python model against transistors: column output after 6 us at 50 nA, high range, % of full swing | <= 1 | 0.05392 | % | tt | 0.05392 | model fitted to block runs of the extracted cluster core and schematic others | model | met |
-| Read noise, output-referred: .noise plus kT/C on the integration and sample capacitors | <= 300 | 293.5 | uV | ss_hot | 275.6 to 293.5 | extracted cluster core, schematic others | noise | met (stretch) |
-| Column settling within 0.2 us | <= 200 | 183.9 | ns | ss_hot | 129.8 to 183.9 | extracted cluster core, schematic others | settling | met (stretch) |
-| The whole slice reads 50 nA on each pixel in turn under its sequencer: high-range capacity at tt | >= 4 | 8.252 | Me- | tt | 8.252 | extracted cluster core, schematic others | readout | met |
-| First frame under FVAL after the supply rises from 0 V against steady state, % of full swing | <= 0.1 | 0.03433 | % | ss_cold | 0.007748 to 0.03433 | extracted cluster core, schematic others | powerup | met |
+| Column stage phase margin while CR shorts Cf (reset, unity feedback), 10 pF load | >= 60 | 66.56 | deg | ss_cold | 66.56 to 76.01 | extracted cluster core, schematic others | loop | met |
+| Injection efficiency at 1 nA, detector 1 GOhm \|\| 500 fF (worst corner) | >= 90 | 96.59 | % | ss_hot | 96.59 to 99.16 | extracted cluster core, schematic others | injection | met |
+| Nonlinearity from 10% to 90% of swing, % of full scale, each range (extracted) | <= 0.5 | 0.2267 | % | ss_cold range=1 | 0.003982 to 0.2267 | extracted cluster core, schematic others | linearity | met |
+| Pixel-to-pixel output offset sigma within the cluster, uncorrected | <= 5 | 3.842 | mV | tt, sigma of 30 samples | 3.842 | extracted cluster core, schematic others | offset | met |
+| Slice power from VDD while reading the four pixels (typical) | <= 1 | 0.9405 | mW | tt | 0.9405 | extracted cluster core, schematic others | readout | met |
+| Python model against transistors: column output after 6 us at 50 nA, high range, % of full swing | <= 1 | 0.2073 | % | tt | 0.2073 | model fitted to block runs of the extracted cluster core and schematic others | model | met |
+| Read noise, output-referred: .noise plus kT/C on the integration and sample capacitors | <= 300 | 293.4 | uV | ss_hot | 274.8 to 293.4 | extracted cluster core, schematic others | noise | met (stretch) |
+| Column settling within 0.2 us | <= 200 | 189.2 | ns | ss_hot | 131.3 to 189.2 | extracted cluster core, schematic others | settling | met (stretch) |
+| The whole slice reads 50 nA on each pixel in turn under its sequencer: high-range capacity at tt | >= 4 | 8.746 | Me- | tt | 8.746 | extracted cluster core, schematic others | readout | met |
+| First frame under FVAL after the supply rises from 0 V against steady state, % of full swing | <= 0.1 | 0.01594 | % | ff_cold | 0.007686 to 0.01594 | extracted cluster core, schematic others | powerup | met |
 | Sequencer testbench: failed checks | <= 0 | 0 |  | tt | 0 | RTL (Icarus Verilog) | sequencer | met |
 | Sequencer reset test: clock edges after reset at which an output is x or z | <= 0 | 0 |  | tt | 0 | RTL (Icarus Verilog) | sequencer | met |
-| Sequencer after the stock OpenROAD flow on sky130hd: worst setup slack, slow and fast corners, 5% derate | >= 0 | 22.89 | ns | tt | 22.89 | routed layout (OpenROAD) | flow | met |
-| Sequencer after the stock OpenROAD flow on sky130hd: worst hold slack, slow and fast corners, 5% derate | >= 0 | 0.104 | ns | tt | 0.104 | routed layout (OpenROAD) | flow | met |
+| Sequencer after the stock OpenROAD flow on sky130hd: worst setup slack, slow and fast corners, 5% derate | >= 0 | 22.53 | ns | tt | 22.53 | routed layout (OpenROAD) | flow | met |
+| Sequencer after the stock OpenROAD flow on sky130hd: worst hold slack, slow and fast corners, 5% derate | >= 0 | 0.203 | ns | tt | 0.203 | routed layout (OpenROAD) | flow | met |
 | Sequencer after the stock OpenROAD flow on sky130hd: detailed-route DRC and antenna violations | <= 0 | 0 |  | tt | 0 | routed layout (OpenROAD) | flow | met |
-| A dim or dark pixel after a saturated one against the same after a dark one, % of full swing | <= 0.1 | 0.02847 | % | ss_cold | 0.02208 to 0.02847 | extracted cluster core, schematic others | overload | met |
-| First frame under FVAL after standby against steady state, % of full swing | <= 0.1 | 0.01206 | % | tt | 0.005587 to 0.01206 | extracted cluster core, schematic others | standby | met |
-| Slice VDD current in standby over full current | >= 0.008 and <= 0.012 | 0.01152 |  | ff_hot | 0.01053 to 0.01152 | extracted cluster core, schematic others | standby | met |
-| VREF line 250 ns after a transfer starts, from its final value: half of the 0.1% band of a 0.5 V step | <= 250 | 25 | uV | ss_hot | 0 to 25 | extracted cluster core, schematic others | settling | met |
-| Held samples against the tracked sample at the sample instant, spread over 8 samples, % of full swing (R2) | <= 0.1 | 0.03403 | % | ff_cold | 0.02086 to 0.03403 | extracted cluster core, schematic others | readout | met |
-| Python model's own high-range charge capacity, from its fitted parameters | >= 4 | 8.25 | Me- | tt | 8.25 | model fitted to block runs of the extracted cluster core and schematic others | model | met |
-| Python model's own low-range over high-range conversion gain, from its fitted parameters | >= 1.8 and <= 2.2 | 1.971 |  | tt | 1.971 | model fitted to block runs of the extracted cluster core and schematic others | model | met |
-| Column of 128 clusters, every pixel at 500 nA and at 50 nA: INT at the end of reset against the dark frame | <= 0.2 | 10.51 | mV | ss_cold | 3.436 to 10.51 | extracted cluster core and 127 copies of it, schematic others | array | open: with column_drivers (push-pull VRST, 200 uA while RST1 is high) INT ends a lit reset 3.44 to 10.5 mV off its dark level over the corners at 500 nA and 0.68 to 1.28 mV at 50 nA (array, N = 128, commit f00b5b1, every corner), against 194.5 mV on the one-cluster follower. The floor is in the cluster: the pixel that joins INT half a cycle into the reset integrates its photocurrent through RST1 (about 1.2 kOhm) until RST1 opens, 0.6 mV at 500 nA in every cluster, and the column's N x 500 nA adds the line's and the driver's drop; N = 2 gives 0.862 mV at tt, so no N meets the row at 500 nA (three recorded attempts in doc/design-notes.md). It needs the next pixel joined after RST1 opens or a much wider RST1 (cluster, its layout and the sequencer) |
-| Column of 128 clusters, every pixel at 500 nA and at 50 nA: VDUMP at the far cluster against the dark frame | <= 20 | 16.55 | mV | ss_hot | 7.415 to 16.55 | extracted cluster core and 127 copies of it, schematic others | array | met |
+| A dim or dark pixel after a saturated one against the same after a dark one, % of full swing | <= 0.1 | 0.02829 | % | ss_cold | 0.02336 to 0.02829 | extracted cluster core, schematic others | overload | met |
+| First frame under FVAL after standby against steady state, % of full swing | <= 0.1 | 0.01217 | % | ss_cold | 0.006365 to 0.01217 | extracted cluster core, schematic others | powerup | met |
+| Slice VDD current in standby over full current | >= 0.008 and <= 0.012 | 0.01151 |  | ff_hot | 0.01053 to 0.01151 | extracted cluster core, schematic others | powerup | met |
+| VREF line 250 ns after a transfer starts, from its final value: half of the 0.1% band of a 0.5 V step | <= 250 | 28 | uV | ss_hot | 0 to 28 | extracted cluster core, schematic others | settling | met |
+| Held samples against the tracked sample at the sample instant, spread over 8 samples, % of full swing (R2) | <= 0.1 | 0.0725 | % | ff_cold | 0.06393 to 0.0725 | extracted cluster core, schematic others | readout | met |
+| Python model's own high-range charge capacity, from its fitted parameters | >= 4 | 8.75 | Me- | tt | 8.75 | model fitted to block runs of the extracted cluster core and schematic others | model | met |
+| Python model's own low-range over high-range conversion gain, from its fitted parameters | >= 1.8 and <= 2.2 | 1.965 |  | tt | 1.965 | model fitted to block runs of the extracted cluster core and schematic others | model | met |
+| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: a read cluster's INT at the end of reset | <= 0.2 | 2.014 | mV | ss_cold | 1.291 to 2.014 | four extracted cluster cores and 124 copies of one, schematic others | array | open: a read cluster's INT ends a reset 1.29 to 2.01 mV off its dark level when the other 124 clusters of the column are at 500 nA (array, N = 4, five corners). The photocurrent no longer flows through RST1 (the pixel joins after it opens), so what is left is the VRST line: each reset draws 124 x 1.6 pF x 1 V from it at once, and the drivers at the foot (boost 200 uA) leave it short at the reset's end. It needs VRST's drive and boost reworked for a lit column (A3), with the followers gated (the next part of the column's work); recorded attempts in doc/design-notes.md |
+| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: VDUMP at the far cluster | <= 20 | 17.3 | mV | ss_hot | 7.773 to 17.3 | four extracted cluster cores and 124 copies of one, schematic others | array | met |
+| Column of 128 clusters read four to a slot: a read cluster's dark pixel with the other 124 at 500 nA against dark, % of full swing | <= 0.1 | 1.617 | % | ss_hot | 0.457 to 1.617 | four extracted cluster cores and 124 copies of one, schematic others | array | open: a read cluster's dark pixels move 0.46 to 1.62% of full swing when the other 124 clusters go from dark to 500 nA (array, five corners). The lit column drags VDI down 149 to 172 mV (VDI is a filtered node that 512 detectors pull through the DI devices' gates, A2: not driven yet) and moves the reset level by 1.3 to 2.0 mV (array_reset_error); both belong to the column's power and references, the next part of the work |
+| Column of 128 clusters read four to a slot: spread of the conversion gains of the clusters at the foot, a third, two thirds and the far end | <= 0.5 | 31.93 | % | ff_cold | 19.84 to 31.93 | four extracted cluster cores and 124 copies of one, schematic others | array | open: the four read clusters' conversion gains spread 0.54 to 1.30% in the dark column and 19.8 to 31.9% in the lit one (array, five corners). Lit: the 150 to 170 mV that VDI falls must come out of each detector's 500 fF before its DI conducts again, which takes a share of a 45 to 120 nA pixel's charge (A2, VDI not driven). Dark: pixel 3 and pixel 1 differ by a fixed offset of about 1.4 mV (tt), which the clusters' unequal currents turn into an apparent gain spread; not yet traced |
+| Column of 128 clusters: lead of BPk's opening over VSk's at the far cluster, every sample | >= 1 | 3.683 | ns | ff_cold | 3.683 to 11.88 | four extracted cluster cores and 124 copies of one, schematic others | array | met |
 
 Planted faults, each a patch applied to a copy of the project, and the row that must catch it:
 
 | Fault | Caught | Result |
 |---|---|---|
 | follower_finger_swap | pass | caught by lvs:cluster_core: XSF3 is nfet_03v3_nvt W=8 L=0.5 in the schematic and W=4 L=0.5 in the layout; XSF4 is nfet_03v3_nvt W=8 L=0.5 in the schematic and W=12 L=0.5 in the layout |
-| cr_overlaps_ct | pass | caught by spec:sequencer_bench: 66 (at most 0) at tt |
-| cr_pmos_width | pass | caught by spec:column_reset_phase_margin: 49.3979 deg (at least 60) at ss_cold; 5 values from 49.398 to 75.468, 1 outside |
-| rst2_ports_swapped | pass | caught by spec:model_gain_ratio: 0.508449 (at least 1.8, at most 2.2) at tt |
+| cr_overlaps_ct | pass | caught by spec:sequencer_bench: 51484 (at most 0) at tt |
+| cr_pmos_width | pass | caught by spec:column_reset_phase_margin: 49.3978 deg (at least 60) at ss_cold; 5 values from 49.398 to 75.468, 1 outside |
+| rst2_ports_swapped | pass | caught by spec:model_gain_ratio: 0.50784 (at least 1.8, at most 2.2) at tt |
 
 ## In a column
 
-The column lines are benched for 128 clusters (a 256-row column), with the read cluster at their far end.
-The `array` bench runs the slice with 127 more clusters on the same lines and controls, every pixel dark,
-then at 500 nA, then at 50 nA. The dump line holds: VDUMP at the far cluster stays within 7.4 to 16.6 mV of
-its dark level over the corners (budget 20 mV). The reset level does not: INT ends a lit reset 3.44 to
-10.51 mV away from its dark level (budget 0.2 mV). About 0.6 mV of that at 500 nA is set in the cluster
-itself, where the pixel that joins INT in the second reset half cycle draws its photocurrent through RST1,
-so no column of two or more clusters meets the 0.2 mV budget at 500 nA whatever drives VRST
-(doc/design-notes.md has the figures for smaller columns). The slice is therefore specified for one cluster
-on its lines; a column needs the open items on these rows closed first.
+A column of 128 clusters (a 256-row column) shares the column stage, the reference lines and the control
+lines, driven by the column's logic at its foot, and each cluster decodes its own transfer from CT, SW
+and its row's select SEL. The `array` bench reads four clusters a slot (N = 4), at the foot, a third, two
+thirds and the far end of the lines, with the other 124 on the same lines, first dark, then at 500 nA:
+
+| Row | Limit | Over the corners | Status |
+|---|---|---|---|
+| Column of 128 clusters: lead of BPk's opening over VSk's at the far cluster, every sample | >= 1 ns | 3.683 to 11.88 ns | met |
+| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: VDUMP at the far cluster | <= 20 mV | 7.773 to 17.3 mV | met |
+| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: a read cluster's INT at the end of reset | <= 0.2 mV | 1.291 to 2.014 mV | open |
+| Column of 128 clusters read four to a slot: a read cluster's dark pixel with the other 124 at 500 nA against dark, % of full swing | <= 0.1 % | 0.457 to 1.617 % | open |
+| Column of 128 clusters read four to a slot: spread of the conversion gains of the clusters at the foot, a third, two thirds and the far end | <= 0.5 % | 19.84 to 31.93 % | open |
+
+The rows left open stand in `signoff/pending` with their reasons, so a column is specified for its reads
+and its sample order, and not yet for a lit column's crosstalk, gain spread and reset level.
 
 ## Curves
 
-Transfer of both ranges: the linearity bench steps TINT frame by frame at tt (50 nA high, 20 nA low);
-the last point of each curve saturates.
+Transfer of both ranges: the linearity bench steps TINT frame by frame at tt (50 nA high, 20 nA low on
+pixels 1 to 3); the dashed lines are pixel 4's output at 500 nA, saturated in every frame (full swing).
 
 ![transfer](plots/transfer.png)
 
@@ -165,15 +206,15 @@ device's transconductance, and the efficiency falls.
 
 ![injection](plots/injection.png)
 
-Read noise over the five corners: 293.5 uV rms at OUT at the worst corner.
+Read noise over the five corners: 293.4 uV rms at OUT at the worst corner.
 
 ![noise](plots/noise.png)
 
 ## Layout
 
-The cluster core (`make layout`, `layout/cluster.py`), 106.00 x 42.10 um, stacking at a 42.10 um pitch:
-the four MIM capacitors on two diagonals, the device strip on the left and the column lines on met2 and
-met4 running straight through.
+The cluster core (`make layout`, `layout/cluster.py`), 107.36 x 42.10 um, stacking at a 42.10 um pitch:
+the four MIM capacitors on two diagonals, the device strip on the left, the column lines on met2 and
+met4 running straight through, and the row select SEL on met1 across the cell.
 
 ![cluster core](cluster_layout.png)
 
@@ -187,9 +228,14 @@ Rows, parts and faults of the specification not met or not built yet (`signoff/p
 
 | Item | Reason |
 |---|---|
-| clustershare:spec:array_reset_error | with column_drivers (push-pull VRST, 200 uA while RST1 is high) INT ends a lit reset 3.44 to 10.5 mV off its dark level over the corners at 500 nA and 0.68 to 1.28 mV at 50 nA (array, N = 128, commit f00b5b1, every corner), against 194.5 mV on the one-cluster follower. The floor is in the cluster: the pixel that joins INT half a cycle into the reset integrates its photocurrent through RST1 (about 1.2 kOhm) until RST1 opens, 0.6 mV at 500 nA in every cluster, and the column's N x 500 nA adds the line's and the driver's drop; N = 2 gives 0.862 mV at tt, so no N meets the row at 500 nA (three recorded attempts in doc/design-notes.md). It needs the next pixel joined after RST1 opens or a much wider RST1 (cluster, its layout and the sequencer) |
-| array-read | the drawn cluster runs its local gate drives (SWn_b, RST1_b, VSk, BPk ...) as column lines, so in a column the clusters' logic outputs are joined: that logic belongs at the column's foot, with only the transfer decode per cluster, and a per-cluster read select is not designed yet (the array bench holds the 127 clusters' CT low and runs their followers all the time). In standby a column of 128 clusters leaks about 7 uA at ff_hot (logic 13 nA, core 44 nA a cluster), more than one slice's standby current |
+| clustershare:spec:array_reset_error | a read cluster's INT ends a reset 1.29 to 2.01 mV off its dark level when the other 124 clusters of the column are at 500 nA (array, N = 4, five corners). The photocurrent no longer flows through RST1 (the pixel joins after it opens), so what is left is the VRST line: each reset draws 124 x 1.6 pF x 1 V from it at once, and the drivers at the foot (boost 200 uA) leave it short at the reset's end. It needs VRST's drive and boost reworked for a lit column (A3), with the followers gated (the next part of the column's work); recorded attempts in doc/design-notes.md |
+| clustershare:spec:column_crosstalk | a read cluster's dark pixels move 0.46 to 1.62% of full swing when the other 124 clusters go from dark to 500 nA (array, five corners). The lit column drags VDI down 149 to 172 mV (VDI is a filtered node that 512 detectors pull through the DI devices' gates, A2: not driven yet) and moves the reset level by 1.3 to 2.0 mV (array_reset_error); both belong to the column's power and references, the next part of the work |
+| clustershare:spec:column_gain_spread | the four read clusters' conversion gains spread 0.54 to 1.30% in the dark column and 19.8 to 31.9% in the lit one (array, five corners). Lit: the 150 to 170 mV that VDI falls must come out of each detector's 500 fF before its DI conducts again, which takes a share of a 45 to 120 nA pixel's charge (A2, VDI not driven). Dark: pixel 3 and pixel 1 differ by a fixed offset of about 1.4 mV (tt), which the clusters' unequal currents turn into an apparent gain spread; not yet traced |
 | vcm-window | architecture budget, not a row: VCM 1.06 to 1.12 V is missed at ss_cold (1.1217 V) and ff_cold (1.1361 V); three recorded searches of resistor-free level cores reached +-36 mV at best (doc/design-notes.md); loop gain at the dark level stays >= 77.5 dB at every corner |
 | refs-leakage | the filtered reference nodes (VCM, VDI, VRST's and VREF's gates) hold their dc level through pseudo-diodes whose ~1e12 Ohm comes from ngspice's gmin in simulation; their offset from leakage in silicon is not bounded by any bench yet |
-| power-budget | architecture budget, not a row: the slice draws 0.934 mW at tt against the 0.85 mW budget (readout, tt, with the column drivers; row 1.0 mW met); the VREF replica's 24 uA for the 14.5 pF line, the OTA's reset-loop sizing and the column's VRST and VDUMP drivers took it there, and ff_hot (1.002 mW before the drivers) is higher (the row is judged at tt) |
-| bench-start | the system benches other than standby and powerup start from an operating point in which the start-up bypass is already open, CR is open with the OTA's output at its rail, and the sequencer's bridges hold every control line at VDD/2: at ss_cold the first CR lifts VCM by 24 mV, which its filter then holds (model bench at ss_cold, error_pct_fs 4.9%, not a row there), so those benches' absolute dark level at ss_cold is off by tens of millivolts; they should start with a start-up of the lines as standby and powerup do |
+| power-budget | architecture budget, not a row: the slice draws 0.941 mW at tt against the 0.85 mW budget (readout, tt; row 1.0 mW met); the VREF replica's 24 uA for the 14.5 pF line, the OTA's reset-loop sizing, the column's VRST and VDUMP drivers and their boost through each join took it there, and ff_hot is higher (the row is judged at tt) |
+| bench-start | the system benches other than powerup start from an operating point in which the start-up bypass is already open, CR is open with the OTA's output at its rail, and the sequencer's bridges hold every control line at VDD/2: at ss_cold the first CR lifts VCM by 24 mV, which its filter then holds, so those benches' absolute dark level at ss_cold is off by tens of millivolts; they should start with a start-up of the lines as powerup does |
+| follower-current | A3: a column of 128 clusters runs 128 followers at 4 uA (0.92 mW) all the time; their load is not switched to a tracking window yet, and the column's power and standby current are not measured (rows column_power, column_standby_ratio and column_efficiency are not built) |
+| vrst-boost | A3: the drivers' boost now follows the sequencer's BOOST, on from each reset through the join (the tracking start), but not yet through a tracking window of gated followers, and a striped scene is not benched |
+| vdi-drive | A2: VDI is a filtered node with no drive at the foot, and a lit column pulls it down 149 to 172 mV (array, five corners; architecture budget 2 mV); it needs a follower on the filtered level with at least 1 mS |
+| cds | A4, A5: correlated double sampling at the column (the CDS pin, the plate swap and its switch in the cell, the CDS rows) is not built |

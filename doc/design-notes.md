@@ -790,3 +790,9 @@ Two further cuts were tried and not kept, since each moved figures that the rows
   from 168.51 to 164.61 ns at ss_cold (`readout`), and first_frame_error from 0.0083 to 0.0144% and
   wake_error from 0.0097 to 0.0035% at tt (`powerup`): the truncation tolerance matters to both rows, so
   the benches keep ngspice's setting.
+
+`.ci/run` on a clean clone of f9a1541 (both changes) took 625 s, exit 0, with the same verdicts: the flow
+ran 260 s beside the benches and ended at 502 s, `array` ended the rows at 573 s, and the faults took 52 s
+after them. The CI's own last report, of 13263aa, was 2780 s, about four times what the development
+machine took for nearly the same work, so the 30-minute aim is still open there (`ci-time` in
+signoff/pending).
