@@ -22,6 +22,11 @@ $(VVP): rtl/sequencer.sv benches/sequencer_cosim.sv
 build/rtl/sequencer_cosim_n%.vvp: rtl/sequencer.sv benches/sequencer_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -P sequencer_cosim.N=$* -o $@ benches/sequencer_cosim.sv rtl/sequencer.sv
+# The column bench's sequencer at N = 2 to 128, its row selects in ports of 32 bits (ngspice's Icarus link
+# passes at most 32 bits a port).
+build/rtl/sequencer_column_n%.vvp: rtl/sequencer.sv benches/sequencer_cosim_column.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -P sequencer_cosim_column.N=$* -o $@ benches/sequencer_cosim_column.sv rtl/sequencer.sv
 
 # The sequencer's testbench and reset test (Icarus): print seq_failures and unknown_outputs. seqbench is the
 # sign-off's command bench and fails only when a simulation can't run or leaves out its figure, or when N = 0
@@ -115,7 +120,7 @@ build/layout/cluster_core.gds build/layout/cluster_tile.gds &: layout/cluster.py
 # N = CLUSTERS and each cluster on the column's lines (benches/column.py). Not part of the sign-off: at 128
 # clusters it runs for hours; its figures go to build/column.log.
 CLUSTERS ?= 128
-column: vvp layout build/rtl/sequencer_cosim_n$(CLUSTERS).vvp
+column: vvp layout build/rtl/sequencer_column_n$(CLUSTERS).vvp
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: CORNER must be one of: $(CORNERS)" >&2; exit 2;; esac
 	@mkdir -p build
 	@signoff sim sweeps/column.toml column --corner $(CORNER) --at clusters=$(CLUSTERS) \

@@ -38,11 +38,12 @@ def deck(header):
     body = inlined(ROOT / "benches" / "column.sp")
     lines = [body[0], header, ".include cells.spice", ".option klu"] + body[1:body.index("* @CLUSTERS@")]
 
-    # the sequencer at N = CLUSTERS, its SEL lines, and each cluster on its taps
-    sel = " ".join(f"d_sel{c}" for c in reversed(range(CLUSTERS)))
+    # the sequencer at N = CLUSTERS (benches/sequencer_cosim_column.sv: the controls, then SEL[127] to SEL[0]
+    # in four ports of 32 bits, those at N and above unused), its SEL lines, and each cluster on its taps
+    sel = " ".join(f"d_sel{c}" if c < CLUSTERS else f"d_nosel{c}" for c in reversed(range(128)))
     lines += ["aseq [d_ready d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_sp d_range d_rstn d_clk]",
-              f"+ [{sel} d_boost d_fval d_ct d_cr d_sw d_vsh2 d_vsh1 d_s4 d_s3 d_s2 d_s1 d_rst2 d_rst1] seq_cosim_n",
-              f'.model seq_cosim_n d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/sequencer_cosim_n{CLUSTERS}.vvp"]',
+              f"+ [d_boost d_fval d_ct d_cr d_sw d_vsh2 d_vsh1 d_s4 d_s3 d_s2 d_s1 d_rst2 d_rst1 {sel}] seq_cosim_n",
+              f'.model seq_cosim_n d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/sequencer_column_n{CLUSTERS}.vvp"]',
               "aseq_out [d_rst1 d_rst2 d_s1 d_s2 d_s3 d_s4 d_vsh1 d_vsh2 d_sw d_cr d_ct d_fval d_boost "
               + " ".join(f"d_sel{c}" for c in range(CLUSTERS)) + "]",
               "+ [drst1 drst2 dswitch1 dswitch2 dswitch3 dswitch4 dvsh1 dvsh2 dsw dcr dct fval dboost "
@@ -71,10 +72,10 @@ def deck(header):
 
 
 def main():
-    if CLUSTERS < 2:
-        fail("a column needs at least two clusters")
+    if not 2 <= CLUSTERS <= 128:
+        fail(f"{CLUSTERS} clusters: the column bench takes 2 to 128")
     run = Path(os.environ["SIGNOFF_DIR"])
-    vvp = ROOT / "build" / "rtl" / f"sequencer_cosim_n{CLUSTERS}.vvp"
+    vvp = ROOT / "build" / "rtl" / f"sequencer_column_n{CLUSTERS}.vvp"
     if not vvp.exists():
         fail(f"{vvp} is missing: make column builds it")
     (run / "column.sp").write_text(deck(Path(os.environ["SIGNOFF_HEADER"]).read_text()))

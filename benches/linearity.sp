@@ -4,10 +4,14 @@ Clustershare linearity: integration-time sweep, 50 nA in the high range, 20 nA i
 * 500 nA, which saturates it in every frame and gives the full swing. nl_pct: largest distance of the
 * frames' outputs (mean of pixels 1 to 3) from their least-squares line over 10% to 90% of the swing, in %
 * of the swing. range: 1 high, 0 low.
+* The TINTs span the window at every corner: a frame's swing per TINT varies by 1.25 times over the
+* corners (1.40 to 1.75% of the swing a TINT high, 1.06 to 1.31% low, sign-off run of f9a1541), so the
+* lowest frame is above 10% where the swing is slowest and the highest below 90% where it is fastest:
+* the frames span 11 to 84% of the swing, and the highest is at 67% or more at every corner.
 .param range=1
 .param iph={range > 0.5 ? 50n : 20n}
-.param a1={range > 0.5 ? 10 : 12} a2={range > 0.5 ? 20 : 24} a3={range > 0.5 ? 30 : 36}
-.param a4={range > 0.5 ? 40 : 48}
+.param a1={range > 0.5 ? 8 : 10} a2={range > 0.5 ? 21 : 28} a3={range > 0.5 ? 34 : 46}
+.param a4={range > 0.5 ? 48 : 64}
 * frame k lasts 4 slots of (4 + 2 TINT) half cycles = (4 + 2 TINT) us; the run starts at 22.25 us, and
 * frame 4's pixel 4 is read 2 us into the next frame
 .param f0=22.25u f1={f0+(4+2*a1)*1u} f2={f1+(4+2*a2)*1u} f3={f2+(4+2*a3)*1u} f4={f3+(4+2*a4)*1u}

@@ -767,6 +767,14 @@ the swing. `signoff sim` of commit 13263aa with this bench: nl_pct 0.2268% at ss
 five-frame bench of d5f2d95), 0.1033% at ss_cold low, 0.0423% and 0.0224% at tt high and low; the four
 runs took 59 s side by side.
 
+Those TINTs (10 to 40 high, 12 to 48 low) were the five-frame bench's, and its frames reached only 51 to 70%
+of the swing (sign-off run of f9a1541): the top of the row's 10 to 90% window was never sampled. A frame's
+swing per TINT varies 1.25 times over the corners, so the TINTs are now set by the two extremes: the lowest
+above 10% of the swing at the slowest corner, the highest below 90% at the fastest, 8, 21, 34 and 48 high
+and 10, 28, 46 and 64 low. `signoff sim` at all five corners (commit f1518c3 with this deck): the frames
+span 11 to 84% of the swing, the highest at 67% or more; nl_pct 0.0342 to 0.2413%, the worst at ss_cold
+low (0.0485 and 0.0734% at tt low and high). The longer frames cost about 20% more simulated time.
+
 On the machine that runs the sign-off now, `.ci/run` on a clean clone of commit b8b01ed took 688 s with
 every bench dispatched in the locked rows' order on 8 cores. Its runs added up to about 5,000 CPU seconds:
 `powerup` 1,035 (five runs of 202 to 217 s), `array` 671, `offset` 502 (30 runs of 17 s), `linearity`
@@ -796,3 +804,13 @@ ran 260 s beside the benches and ended at 502 s, `array` ended the rows at 573 s
 after them. The CI's own last report, of 13263aa, was 2780 s, about four times what the development
 machine took for nearly the same work, so the 30-minute aim is still open there (`ci-time` in
 signoff/pending).
+
+**Lost sequencer events (not traced).** `signoff sim` of `linearity` at the five corners and both ranges,
+with four `make column` runs and two other `signoff sim` runs beside it (about 16 runs on 8 cores), failed
+at ff_hot in both ranges: post.py found no transfer ending where FVAL rises. The saved waveforms show that
+CR did not rise with RST1 at 1 ns (the sequencer's hold sets both) and that VSH1 did not rise at 23.01 us,
+while the sequencer raised FVAL as for a good frame: the analog side missed outputs that the sequencer had
+given, and the run's time points parted from a good run's at the sixth point (1 ns). The same deck through
+`signoff sim` alone, and 30 runs of it with signoff's ngspice settings (16 of them side by side), gave every
+event. The cause lies in ngspice's link to Icarus (d_cosim, ivlng); it is not traced. Here post.py failed
+the run; a lost event elsewhere need not stop a bench's post. Open item cosim-events.
