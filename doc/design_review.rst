@@ -310,3 +310,21 @@ a document is.
        runs follow the slot's timing (join 250 ns after RST1 opens) and fit the capacitance from the join.
      - ``model`` at tt: model_agreement 0.207% (row <= 1%, met), model_capacity 8.75 Me-, model_gain_ratio
        1.965 (met).
+   * - A8. Found in the sign-off run of commit f9a1541: the ``linearity`` bench's four in-range frames
+       reached only 51 to 70% of the swing over the corners, so the top of the nonlinearity row's 10 to 90%
+       window was never sampled.
+     - medium
+     - The TINTs are set by the corners' extremes of swing per TINT: the lowest frame above 10% of the
+       swing at the slowest corner, the highest below 90% at the fastest (8 to 48 high, 10 to 64 low).
+     - ``linearity`` through ``signoff sim`` at the five corners, both ranges (commit 5c67e31): frames
+       from 11 to 84% of the swing, the highest at 67% or more; nl_pct 0.0342 to 0.2413% (row <= 0.5%,
+       met).
+   * - A9. Found in ``signoff sim`` of ``linearity`` with about 16 runs on 8 cores: at ff_hot the analog
+       side missed two of the sequencer's output events (CR at 1 ns, VSH1 at 23.01 us) while the
+       sequencer ran on, and post.py failed the run.
+     - medium
+     - None in the project: the events are lost in ngspice's link to Icarus (d_cosim), not traced. 30
+       reruns of the deck, 16 of them side by side, lost none. Kept open as cosim-events in
+       ``signoff/pending``.
+     - post.py fails a run in which no transfer ends where FVAL rises, as it did here; a lost event
+       elsewhere need not stop a post. @CI@
