@@ -316,9 +316,9 @@ a document is.
      - medium
      - The TINTs are set by the corners' extremes of swing per TINT: the lowest frame above 10% of the
        swing at the slowest corner, the highest below 90% at the fastest (8 to 48 high, 10 to 64 low).
-     - ``linearity`` through ``signoff sim`` at the five corners, both ranges (commit 5c67e31): frames
-       from 11 to 84% of the swing, the highest at 67% or more; nl_pct 0.0342 to 0.2413% (row <= 0.5%,
-       met).
+     - ``linearity`` in the sign-off run of commit 896935a: frames from 11 to 84% of the swing over the
+       corners (``signoff sim`` of the same deck), the highest at 67% or more; nl_pct 0.0342 to 0.2413%
+       (row <= 0.5%, met).
    * - A9. Found in ``signoff sim`` of ``linearity`` with about 16 runs on 8 cores: at ff_hot the analog
        side missed two of the sequencer's output events (CR at 1 ns, VSH1 at 23.01 us) while the
        sequencer ran on, and post.py failed the run.
@@ -327,4 +327,6 @@ a document is.
        reruns of the deck, 16 of them side by side, lost none. Kept open as cosim-events in
        ``signoff/pending``.
      - post.py fails a run in which no transfer ends where FVAL rises, as it did here; a lost event
-       elsewhere need not stop a post. @CI@
+       elsewhere need not stop a post. The sign-off runs of f9a1541 and 896935a (clean clones through
+       ``.ci/run``) measured every run, and every figure of the second but the changed ``linearity``
+       bench's equals the first's to the printed digits.

@@ -215,7 +215,7 @@ are on VREF: the same bench on the schematic gives 69 fF at tt, against 103.8 fF
 ## Results
 
 <!-- RESULTS-BEGIN -->
-Made by `python3 doc/results.py` from the run `make test` that ended 2026-12-21 23:49 UTC on commit f9a1541. In the slice's table signoff writes "on the schematic" because bias, refs, ota, column_drivers and column_logic are schematic; the cluster core in every one of its rows is the C-only extraction of the drawn cell.
+Made by `python3 doc/results.py` from the run `make test` that ended 2026-12-22 00:23 UTC on commit 896935a. In the slice's table signoff writes "on the schematic" because bias, refs, ota, column_drivers and column_logic are schematic; the cluster core in every one of its rows is the C-only extraction of the drawn cell.
 
 The drawn cluster core alone (`signoff run signoff/cluster.toml`), extracted:
 
@@ -235,7 +235,7 @@ The slice (`signoff run signoff/clustershare.toml`): the cluster core from its C
 | Column stage phase margin in its charge-transfer loop, 10 pF load | at least 60 | 89.023 | deg | ff_cold | 89.023 | 89.828 | met on the schematic |
 | Column stage phase margin while CR shorts Cf (reset, unity feedback), 10 pF load | at least 60 | 66.564 | deg | ss_cold | 66.564 | 76.009 | met on the schematic |
 | Injection efficiency at 1 nA, detector 1 GOhm \|\| 500 fF (worst corner) | at least 90 | 96.594 | % | ss_hot | 96.594 | 99.16 | met on the schematic |
-| Nonlinearity from 10% to 90% of swing, % of full scale, each range (extracted) | at most 0.5 | 0.22675 | % | ss_cold range=1 | 0.0039819 | 0.22675 | met on the schematic |
+| Nonlinearity from 10% to 90% of swing, % of full scale, each range (extracted) | at most 0.5 | 0.24125 | % | ss_cold range=0 | 0.034184 | 0.24125 | met on the schematic |
 | Pixel-to-pixel output offset sigma within the cluster, uncorrected | at most 5 | 3.8417 | mV | tt, sigma of 30 samples | 3.8417 | 3.8417 | met on the schematic |
 | Slice power from VDD while reading the four pixels (typical) | at most 1 | 0.94051 | mW | tt | 0.94051 | 0.94051 | met on the schematic |
 | Python model against transistors: column output after 6 us at 50 nA, high range, % of full swing | at most 1 | 0.2073 | % | tt | 0.2073 | 0.2073 | met on the schematic |

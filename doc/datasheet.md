@@ -7,7 +7,7 @@ writes the node onto two sample capacitors (integrate-while-read), and a column 
 gain -1 reads each sample into 10 pF. A bias block with a standby pin and a SystemVerilog sequencer
 complete the slice. Two ranges are selected by RANGE: the high range holds at least 4.0 Me- a pixel.
 
-Every figure below comes from the sign-off run (`make test`) that ended 2026-12-21 23:49 UTC on commit f9a1541, read from its `spec/values.csv`, its report and the benches'
+Every figure below comes from the sign-off run (`make test`) that ended 2026-12-22 00:23 UTC on commit 896935a, read from its `spec/values.csv`, its report and the benches'
 waveforms. The cluster core is simulated from the C-only extraction of its drawn cell; bias, refs, the
 OTA, the column drivers and the column's logic from their schematics. Figures are the worst over the five corners of
 the specification (tt; ss and ff, each cold at -40 C and hot at 85 C, at 1.62 V for ss and 1.98 V for ff)
@@ -104,14 +104,14 @@ it at tt through the column's drivers and control lines, frame by frame:
 
 | Range | TINT | TINT x 500 ns (us) | Join to sample, measured (us) | Difference (ns) |
 |---|---|---|---|---|
-| high | 10 | 5 | 5.0000 | 0.00 |
-| high | 20 | 10 | 10.0000 | 0.00 |
-| high | 30 | 15 | 15.0000 | 0.00 |
-| high | 40 | 20 | 20.0000 | 0.00 |
-| low | 12 | 6 | 6.0000 | 0.00 |
-| low | 24 | 12 | 12.0000 | 0.00 |
-| low | 36 | 18 | 18.0000 | 0.00 |
-| low | 48 | 24 | 24.0000 | 0.00 |
+| high | 8 | 4 | 4.0000 | 0.00 |
+| high | 21 | 10.5 | 10.5000 | 0.00 |
+| high | 34 | 17 | 17.0000 | 0.00 |
+| high | 48 | 24 | 24.0000 | 0.00 |
+| low | 10 | 5 | 5.0000 | 0.00 |
+| low | 28 | 14 | 14.0000 | 0.00 |
+| low | 46 | 23 | 23.0000 | 0.00 |
+| low | 64 | 32 | 32.0000 | 0.00 |
 
 ![timing](plots/timing.png)
 
@@ -137,7 +137,7 @@ The slice (`signoff run signoff/clustershare.toml`), verdict OPEN:
 | Column stage phase margin in its charge-transfer loop, 10 pF load | >= 60 | 89.02 | deg | ff_cold | 89.02 to 89.83 | extracted cluster core, schematic others | loop | met |
 | Column stage phase margin while CR shorts Cf (reset, unity feedback), 10 pF load | >= 60 | 66.56 | deg | ss_cold | 66.56 to 76.01 | extracted cluster core, schematic others | loop | met |
 | Injection efficiency at 1 nA, detector 1 GOhm \|\| 500 fF (worst corner) | >= 90 | 96.59 | % | ss_hot | 96.59 to 99.16 | extracted cluster core, schematic others | injection | met |
-| Nonlinearity from 10% to 90% of swing, % of full scale, each range (extracted) | <= 0.5 | 0.2267 | % | ss_cold range=1 | 0.003982 to 0.2267 | extracted cluster core, schematic others | linearity | met |
+| Nonlinearity from 10% to 90% of swing, % of full scale, each range (extracted) | <= 0.5 | 0.2413 | % | ss_cold range=0 | 0.03418 to 0.2413 | extracted cluster core, schematic others | linearity | met |
 | Pixel-to-pixel output offset sigma within the cluster, uncorrected | <= 5 | 3.842 | mV | tt, sigma of 30 samples | 3.842 | extracted cluster core, schematic others | offset | met |
 | Slice power from VDD while reading the four pixels (typical) | <= 1 | 0.9405 | mW | tt | 0.9405 | extracted cluster core, schematic others | readout | met |
 | Python model against transistors: column output after 6 us at 50 nA, high range, % of full swing | <= 1 | 0.2073 | % | tt | 0.2073 | model fitted to block runs of the extracted cluster core and schematic others | model | met |
@@ -239,3 +239,5 @@ Rows, parts and faults of the specification not met or not built yet (`signoff/p
 | vrst-boost | A3: the drivers' boost now follows the sequencer's BOOST, on from each reset through the join (the tracking start), but not yet through a tracking window of gated followers, and a striped scene is not benched |
 | vdi-drive | A2: VDI is a filtered node with no drive at the foot, and a lit column pulls it down 149 to 172 mV (array, five corners; architecture budget 2 mV); it needs a follower on the filtered level with at least 1 mS |
 | cds | A4, A5: correlated double sampling at the column (the CDS pin, the plate swap and its switch in the cell, the CDS rows) is not built |
+| ci-time | `.ci/run` on a clean clone of f9a1541 took 625 s on the 8 cores of the machine where the project is developed, but the CI's last report, of 13263aa, was 2780 s, about four times the 688 s that the development machine took for nearly the same work (b8b01ed); if the CI machine is that slow, f9a1541 takes about 40 minutes there against the 30-minute aim. The run is CPU-bound, about 4,600 CPU seconds on the development machine: powerup 1,018 (five runs of 200 to 211 s), array 642, linearity 510, offset 490, flow 498 (on 4 threads), overload 264, readout 219. Kept, in doc/design-notes.md (Sign-off time): the power-up and standby benches merged with reltol at its default, KLU in the other system benches, four linearity frames, the flow on a sparser core. Tried and not kept, since each moved judged figures: a shorter wake hold in the benches, ngspice's trtol of 7 with the XSPICE bridges |
+| cosim-events | tool: a co-simulated run can lose the sequencer's output events: `signoff sim` of linearity at ff_hot, both ranges, about 16 runs on 8 cores, missed CR's rise at 1 ns and VSH1's at 23.01 us while the sequencer ran on as for a good frame (post.py then failed the run); 30 reruns of the same deck, 16 of them side by side, gave every event. The cause lies in ngspice's d_cosim link to Icarus Verilog and is not traced (doc/design-notes.md, Sign-off time); a run that loses an event can void or shift a sign-off figure |

@@ -803,7 +803,7 @@ Two further cuts were tried and not kept, since each moved figures that the rows
 ran 260 s beside the benches and ended at 502 s, `array` ended the rows at 573 s, and the faults took 52 s
 after them. The CI's own last report, of 13263aa, was 2780 s, about four times what the development
 machine took for nearly the same work, so the 30-minute aim is still open there (`ci-time` in
-signoff/pending).
+signoff/pending). With the linearity TINTs that span the window (below), `.ci/run` of 896935a took 640 s.
 
 **Lost sequencer events (not traced).** `signoff sim` of `linearity` at the five corners and both ranges,
 with four `make column` runs and two other `signoff sim` runs beside it (about 16 runs on 8 cores), failed
