@@ -286,8 +286,9 @@ verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that f
 
 `make seqtest` runs the sequencer's testbench and its reset test. `make model` runs the model's command
 bench at tt (about 2 minutes) and prints its table; `REUSE=1` prints it again from the parameters of that
-run. `make flow` takes about 6 minutes and needs FLOW_HOME (the OpenROAD flow scripts) and PDK_ROOT. The
-Python packages (numpy 2 or newer, scipy, matplotlib) are installed by `make pydeps` when missing.
+run. `make flow` takes about 3 minutes on 4 threads and needs FLOW_HOME (the OpenROAD flow scripts) and
+PDK_ROOT. The Python packages (numpy 2 or newer, scipy, matplotlib) are installed by `make pydeps` when
+missing.
 
 The benches are plain ngspice decks in `benches/`. The system benches run the slice with the sequencer in
 ngspice's d_cosim (Icarus Verilog, `make vvp` builds it), each control line through a driver's resistance
