@@ -135,8 +135,9 @@ FVAL. The slot then lasts 518 to 520 half cycles whatever TINT is, and a frame a
 
 The `array` bench runs the column at N = 4: four read clusters, each with its own row select and
 photocurrents, at the foot, a third, two thirds and the far end of the lines, and the other 124 as one
-multiplied instance at the middle, first dark, then at 500 nA. `make column` reads all 128 clusters in one
-frame, outside the sign-off (see `doc/design-notes.md` for its result).
+multiplied instance at the middle, first dark, then at 500 nA. `make column` reads every cluster of a
+column in one frame, outside the sign-off: at 128 clusters that is estimated at about 14 hours on one core,
+and `CLUSTERS=K` takes a shorter column (8, 16 and 32 clusters have been run: `doc/design-notes.md`).
 
 ## Layout
 
@@ -272,7 +273,7 @@ The slice (`signoff run signoff/clustershare.toml`): the cluster core from its C
     make test                        # the whole sign-off, then the list of what is still open
     make datasheet                   # doc/datasheet.md from the last sign-off run (runs make test if stale)
     make crossings                   # each block's shortest bench at the crossing corners (not a sign-off)
-    make column                      # a frame of a 128-cluster column, every cluster read (hours; CLUSTERS=K)
+    make column                      # a frame of a 128-cluster column, every cluster read (~14 h; CLUSTERS=K)
 
 `make test` is the project's test command. It runs the tests of the benches' measurement code
 (`make posttest`) and of the model's fits (`make modeltest`), draws the cluster (`make layout`), runs

@@ -742,6 +742,29 @@ tracks, and four reads a slot made every step dearer and every slot busier. Fix:
 on the same deck, the outputs within 1 uV), two frames (dark, then lit) instead of four, and TINT 9:
 7.3 CPU minutes at tt.
 
+**A frame of the whole column (`make column`) was run up to 32 clusters, not at 128.** The bench reads
+every cluster of a column of K (the sequencer at N = K, TINT 2, each cluster its own extraction, pixel 2
+saturated and pixel 3 at 50 + 3c nA in cluster c), outside the sign-off. At tt, commit 5c67e31:
+
+| K | Reads | gain_spread_pct | gain_mean_uv_per_ke | dark_spread_mv | swing_min_v | bp_lead_ns | Run |
+|---|---|---|---|---|---|---|---|
+| 8 | 32 | 1.7063 | 86.67 | 0.446 | 0.9045 | 7.43 | 158 s |
+| 16 | 64 | 1.9152 | 84.91 | 0.443 | 0.9114 | 7.32 | 737 s, beside 12 other runs |
+| 32 | 128 | 1.0838 | 81.55 | 0.436 | 0.9149 | 7.10 | about 3,050 s |
+
+Every cluster was read in its turn under FVAL, the sample order held at the last cluster (BPk 7.1 to 7.4 ns
+ahead of VSk), the dark level spread by 0.44 mV along the column and the full swing stayed above 0.90 V.
+The gains spread 1.1 to 1.9%, above the 0.5% of column_gain_spread; this bench spreads the clusters'
+currents from 50 to 143 nA at K = 32, so the fixed pixel 3 against pixel 1 offset (about 1.4 mV, not
+traced, as in `array`) passes for gain as it does there. The mean gain falls from 86.7 to 81.5 uV/ke- as
+K and the largest current grow; not traced. The run's time grew about four times for each doubling of K
+(twice the clusters and nearly twice the simulated frame), so a 128-cluster frame would take about 14
+hours on one core (an estimate from these runs); it was not run. ngspice's Icarus link (its source,
+icarus_shim.c and vpi.c, read) passes at most 32 bits a port, so with the row selects in one output of
+13 + K bits the selects above bit 31 would be lost from K = 20 on: the first runs of K = 32 and 128 were
+stopped unfinished. The column bench's sequencer now gives them in four 32-bit ports
+(`benches/sequencer_cosim_column.sv`), with the same figures at K = 8 to the printed digits.
+
 ## Sign-off time
 
 **The sign-off took 72 minutes on a clean clone** (`.ci/run` on commit d5f2d95, 4306 s, with two
