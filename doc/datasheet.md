@@ -239,5 +239,6 @@ Rows, parts and faults of the specification not met or not built yet (`signoff/p
 | vrst-boost | A3: the drivers' boost now follows the sequencer's BOOST, on from each reset through the join (the tracking start), but not yet through a tracking window of gated followers, and a striped scene is not benched |
 | vdi-drive | A2: VDI is a filtered node with no drive at the foot, and a lit column pulls it down 149 to 172 mV (array, five corners; architecture budget 2 mV); it needs a follower on the filtered level with at least 1 mS |
 | cds | A4, A5: correlated double sampling at the column (the CDS pin, the plate swap and its switch in the cell, the CDS rows) is not built |
-| ci-time | `.ci/run` on a clean clone of f9a1541 took 625 s on the 8 cores of the machine where the project is developed, but the CI's last report, of 13263aa, was 2780 s, about four times the 688 s that the development machine took for nearly the same work (b8b01ed); if the CI machine is that slow, f9a1541 takes about 40 minutes there against the 30-minute aim. The run is CPU-bound, about 4,600 CPU seconds on the development machine: powerup 1,018 (five runs of 200 to 211 s), array 642, linearity 510, offset 490, flow 498 (on 4 threads), overload 264, readout 219. Kept, in doc/design-notes.md (Sign-off time): the power-up and standby benches merged with reltol at its default, KLU in the other system benches, four linearity frames, the flow on a sparser core. Tried and not kept, since each moved judged figures: a shorter wake hold in the benches, ngspice's trtol of 7 with the XSPICE bridges |
+| ci-time | `.ci/run` on a clean clone of 896935a took 640 s (f9a1541: 625 s) on the 8 cores of the machine where the project is developed, but the CI's last report, of 13263aa, was 2780 s, about four times the 688 s that the development machine took for nearly the same work (b8b01ed); if the CI machine is that slow, 896935a takes about 40 minutes there against the 30-minute aim. The run is CPU-bound, about 4,400 CPU seconds on the development machine (896935a): powerup 1,072 (five runs of 203 to 223 s), array 666, linearity 524, offset 502, flow 450 (on 4 threads), overload 276, readout 236. Kept, in doc/design-notes.md (Sign-off time): the power-up and standby benches merged with reltol at its default, KLU in the other system benches, four linearity frames, the flow on a sparser core. Tried and not kept, since each moved judged figures: a shorter wake hold in the benches, ngspice's trtol of 7 with the XSPICE bridges |
 | cosim-events | tool: a co-simulated run can lose the sequencer's output events: `signoff sim` of linearity at ff_hot, both ranges, about 16 runs on 8 cores, missed CR's rise at 1 ns and VSH1's at 23.01 us while the sequencer ran on as for a good frame (post.py then failed the run); 30 reruns of the same deck, 16 of them side by side, gave every event. The cause lies in ngspice's d_cosim link to Icarus Verilog and is not traced (doc/design-notes.md, Sign-off time); a run that loses an event can void or shift a sign-off figure |
+| column-128 | `make column` (a frame that reads every cluster of the column, outside the sign-off) has been run at 8, 16 and 32 clusters (tt, commit 5c67e31: every cluster read, gains spread 1.1 to 1.9%, dark levels within 0.44 mV, BPk 7.1 to 7.4 ns ahead of VSk at the last cluster) but not at 128: its run time grew about four times for each doubling, about 14 hours on one core at 128 (doc/design-notes.md, A column of clusters) |
