@@ -330,3 +330,12 @@ a document is.
        elsewhere need not stop a post. The sign-off runs of f9a1541 and 896935a (clean clones through
        ``.ci/run``) measured every run, and every figure of the second but the changed ``linearity``
        bench's equals the first's to the printed digits.
+   * - A10. Found tracing the dark column's gain spread: the drawn core reads pixel 1 2.15 mV and pixel 3
+       0.21 mV above pixels 2 and 4 at equal light (``readout``, tt), where the schematic reads all four
+       alike; the extraction couples the pixels' own nodes unequally.
+     - medium
+     - None yet: the layout's pixel symmetry is to be redrawn with the cell's next change. Open as
+       pixel-coupling in ``signoff/pending``.
+     - ``readout`` at tt on the extraction and on the schematic (commit 7a07158): +2.15, -0.06, +0.21 and
+       -0.15 mV against 0.00 for all four; offset bench (sign-off run of 896935a): mean +2.11 mV, sigma
+       3.84 mV, RMS 4.33 mV (row <= 5 mV, met).

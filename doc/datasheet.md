@@ -160,7 +160,7 @@ The slice (`signoff run signoff/clustershare.toml`), verdict OPEN:
 | Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: a read cluster's INT at the end of reset | <= 0.2 | 2.014 | mV | ss_cold | 1.291 to 2.014 | four extracted cluster cores and 124 copies of one, schematic others | array | open: a read cluster's INT ends a reset 1.29 to 2.01 mV off its dark level when the other 124 clusters of the column are at 500 nA (array, N = 4, five corners). The photocurrent no longer flows through RST1 (the pixel joins after it opens), so what is left is the VRST line: each reset draws 124 x 1.6 pF x 1 V from it at once, and the drivers at the foot (boost 200 uA) leave it short at the reset's end. It needs VRST's drive and boost reworked for a lit column (A3), with the followers gated (the next part of the column's work); recorded attempts in doc/design-notes.md |
 | Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: VDUMP at the far cluster | <= 20 | 17.3 | mV | ss_hot | 7.773 to 17.3 | four extracted cluster cores and 124 copies of one, schematic others | array | met |
 | Column of 128 clusters read four to a slot: a read cluster's dark pixel with the other 124 at 500 nA against dark, % of full swing | <= 0.1 | 1.617 | % | ss_hot | 0.457 to 1.617 | four extracted cluster cores and 124 copies of one, schematic others | array | open: a read cluster's dark pixels move 0.46 to 1.62% of full swing when the other 124 clusters go from dark to 500 nA (array, five corners). The lit column drags VDI down 149 to 172 mV (VDI is a filtered node that 512 detectors pull through the DI devices' gates, A2: not driven yet) and moves the reset level by 1.3 to 2.0 mV (array_reset_error); both belong to the column's power and references, the next part of the work |
-| Column of 128 clusters read four to a slot: spread of the conversion gains of the clusters at the foot, a third, two thirds and the far end | <= 0.5 | 31.93 | % | ff_cold | 19.84 to 31.93 | four extracted cluster cores and 124 copies of one, schematic others | array | open: the four read clusters' conversion gains spread 0.54 to 1.30% in the dark column and 19.8 to 31.9% in the lit one (array, five corners). Lit: the 150 to 170 mV that VDI falls must come out of each detector's 500 fF before its DI conducts again, which takes a share of a 45 to 120 nA pixel's charge (A2, VDI not driven). Dark: pixel 3 and pixel 1 differ by a fixed offset of about 1.4 mV (tt), which the clusters' unequal currents turn into an apparent gain spread; not yet traced |
+| Column of 128 clusters read four to a slot: spread of the conversion gains of the clusters at the foot, a third, two thirds and the far end | <= 0.5 | 31.93 | % | ff_cold | 19.84 to 31.93 | four extracted cluster cores and 124 copies of one, schematic others | array | open: the four read clusters' conversion gains spread 0.54 to 1.30% in the dark column and 19.8 to 31.9% in the lit one (array, five corners). Lit: the 150 to 170 mV that VDI falls must come out of each detector's 500 fF before its DI conducts again, which takes a share of a 45 to 120 nA pixel's charge (A2, VDI not driven). Dark: pixel 3 and pixel 1 differ by a fixed offset of about 1.4 mV (tt), which the clusters' unequal currents turn into an apparent gain spread; it comes from the drawn core's unequal coupling of the pixels' nodes (pixel-coupling) |
 | Column of 128 clusters: lead of BPk's opening over VSk's at the far cluster, every sample | >= 1 | 3.683 | ns | ff_cold | 3.683 to 11.88 | four extracted cluster cores and 124 copies of one, schematic others | array | met |
 
 Planted faults, each a patch applied to a copy of the project, and the row that must catch it:
@@ -230,7 +230,7 @@ Rows, parts and faults of the specification not met or not built yet (`signoff/p
 |---|---|
 | clustershare:spec:array_reset_error | a read cluster's INT ends a reset 1.29 to 2.01 mV off its dark level when the other 124 clusters of the column are at 500 nA (array, N = 4, five corners). The photocurrent no longer flows through RST1 (the pixel joins after it opens), so what is left is the VRST line: each reset draws 124 x 1.6 pF x 1 V from it at once, and the drivers at the foot (boost 200 uA) leave it short at the reset's end. It needs VRST's drive and boost reworked for a lit column (A3), with the followers gated (the next part of the column's work); recorded attempts in doc/design-notes.md |
 | clustershare:spec:column_crosstalk | a read cluster's dark pixels move 0.46 to 1.62% of full swing when the other 124 clusters go from dark to 500 nA (array, five corners). The lit column drags VDI down 149 to 172 mV (VDI is a filtered node that 512 detectors pull through the DI devices' gates, A2: not driven yet) and moves the reset level by 1.3 to 2.0 mV (array_reset_error); both belong to the column's power and references, the next part of the work |
-| clustershare:spec:column_gain_spread | the four read clusters' conversion gains spread 0.54 to 1.30% in the dark column and 19.8 to 31.9% in the lit one (array, five corners). Lit: the 150 to 170 mV that VDI falls must come out of each detector's 500 fF before its DI conducts again, which takes a share of a 45 to 120 nA pixel's charge (A2, VDI not driven). Dark: pixel 3 and pixel 1 differ by a fixed offset of about 1.4 mV (tt), which the clusters' unequal currents turn into an apparent gain spread; not yet traced |
+| clustershare:spec:column_gain_spread | the four read clusters' conversion gains spread 0.54 to 1.30% in the dark column and 19.8 to 31.9% in the lit one (array, five corners). Lit: the 150 to 170 mV that VDI falls must come out of each detector's 500 fF before its DI conducts again, which takes a share of a 45 to 120 nA pixel's charge (A2, VDI not driven). Dark: pixel 3 and pixel 1 differ by a fixed offset of about 1.4 mV (tt), which the clusters' unequal currents turn into an apparent gain spread; it comes from the drawn core's unequal coupling of the pixels' nodes (pixel-coupling) |
 | vcm-window | architecture budget, not a row: VCM 1.06 to 1.12 V is missed at ss_cold (1.1217 V) and ff_cold (1.1361 V); three recorded searches of resistor-free level cores reached +-36 mV at best (doc/design-notes.md); loop gain at the dark level stays >= 77.5 dB at every corner |
 | refs-leakage | the filtered reference nodes (VCM, VDI, VRST's and VREF's gates) hold their dc level through pseudo-diodes whose ~1e12 Ohm comes from ngspice's gmin in simulation; their offset from leakage in silicon is not bounded by any bench yet |
 | power-budget | architecture budget, not a row: the slice draws 0.941 mW at tt against the 0.85 mW budget (readout, tt; row 1.0 mW met); the VREF replica's 24 uA for the 14.5 pF line, the OTA's reset-loop sizing, the column's VRST and VDUMP drivers and their boost through each join took it there, and ff_hot is higher (the row is judged at tt) |
@@ -242,3 +242,4 @@ Rows, parts and faults of the specification not met or not built yet (`signoff/p
 | ci-time | `.ci/run` on a clean clone of 896935a took 640 s (f9a1541: 625 s) on the 8 cores of the machine where the project is developed, but the CI's last report, of 13263aa, was 2780 s, about four times the 688 s that the development machine took for nearly the same work (b8b01ed); if the CI machine is that slow, 896935a takes about 40 minutes there against the 30-minute aim. The run is CPU-bound, about 4,400 CPU seconds on the development machine (896935a): powerup 1,072 (five runs of 203 to 223 s), array 666, linearity 524, offset 502, flow 450 (on 4 threads), overload 276, readout 236. Kept, in doc/design-notes.md (Sign-off time): the power-up and standby benches merged with reltol at its default, KLU in the other system benches, four linearity frames, the flow on a sparser core. Tried and not kept, since each moved judged figures: a shorter wake hold in the benches, ngspice's trtol of 7 with the XSPICE bridges |
 | cosim-events | tool: a co-simulated run can lose the sequencer's output events: `signoff sim` of linearity at ff_hot, both ranges, about 16 runs on 8 cores, missed CR's rise at 1 ns and VSH1's at 23.01 us while the sequencer ran on as for a good frame (post.py then failed the run); 30 reruns of the same deck, 16 of them side by side, gave every event. The cause lies in ngspice's d_cosim link to Icarus Verilog and is not traced (doc/design-notes.md, Sign-off time); a run that loses an event can void or shift a sign-off figure |
 | column-128 | `make column` (a frame that reads every cluster of the column, outside the sign-off) has been run at 8, 16 and 32 clusters (tt, commit 5c67e31: every cluster read, gains spread 1.1 to 1.9%, dark levels within 0.44 mV, BPk 7.1 to 7.4 ns ahead of VSk at the last cluster) but not at 128: its run time grew about four times for each doubling, about 14 hours on one core at 128 (doc/design-notes.md, A column of clusters) |
+| pixel-coupling | the drawn cluster core couples the four pixels' own nodes unequally (DI drain of pixel 1 3.15 fF to X1B and 3.12 fF to pixel 4's follower drain; follower drains 7.16 to 1.41 fF to SBUS), and pixel 1 reads 2.15 mV and pixel 3 0.21 mV above pixels 2 and 4 at equal light where the schematic reads all four alike (readout, tt, commit 7a07158). It puts a mean of +2.11 mV on the offset bench's figure (sigma about the mean 3.84 mV, RMS 4.33 mV, row 5 mV) and the dark column's apparent gain spread; the layout's pixel symmetry is to be redrawn with the cell's next change (the CDS switch) |

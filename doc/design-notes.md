@@ -742,6 +742,18 @@ tracks, and four reads a slot made every step dearer and every slot busier. Fix:
 on the same deck, the outputs within 1 uV), two frames (dark, then lit) instead of four, and TINT 9:
 7.3 CPU minutes at tt.
 
+**Pixel 1 reads 2.15 mV high, and the cause is the drawn core.** `readout` at tt (commit 7a07158), frame
+A (50 nA on each pixel in turn): on the extracted core the four pixels read 968.30, 966.09, 966.36 and
+966.00 mV, pixel 1 +2.15 mV and pixel 3 +0.21 mV against the mean of pixels 2 to 4; on the schematic
+(`--schematic`) all four read 955.67 mV. The extraction couples the pixels' own nodes unequally: the DI
+drain of pixel 1 (dr1) has 3.15 fF to X1B and 3.12 fF to pixel 4's follower drain (fd4), which the other
+drains lack, and the follower drains couple 7.16 (fd1), 3.44, 1.41 and 1.41 fF (fd4) to SBUS. Which
+coupling gives the 2.15 mV is not traced. The offset bench's figure is pixel 1 against the mean, so the
+30 samples of the sign-off run of 896935a have a mean of +2.11 mV; signoff's sigma is taken about the mean
+(3.842 mV), and the RMS about zero is 4.33 mV, both within the row's 5 mV. The same offset, pixel 3
+against pixel 1, is the dark column's apparent gain spread (`array`, `make column`). A layout that gives
+the four pixels' nodes equal coupling is the fix; it is not drawn yet (open item pixel-coupling).
+
 **A frame of the whole column (`make column`) was run up to 32 clusters, not at 128.** The bench reads
 every cluster of a column of K (the sequencer at N = K, TINT 2, each cluster its own extraction, pixel 2
 saturated and pixel 3 at 50 + 3c nA in cluster c), outside the sign-off. At tt, commit 5c67e31:
