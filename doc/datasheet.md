@@ -241,5 +241,5 @@ Rows, parts and faults of the specification not met or not built yet (`signoff/p
 | cds | A4, A5: correlated double sampling at the column (the CDS pin, the plate swap and its switch in the cell, the CDS rows) is not built |
 | ci-time | `.ci/run` on a clean clone of 896935a took 640 s (f9a1541: 625 s) on the 8 cores of the machine where the project is developed, but the CI's last report, of 13263aa, was 2780 s, about four times the 688 s that the development machine took for nearly the same work (b8b01ed); if the CI machine is that slow, 896935a takes about 40 minutes there against the 30-minute aim. The run is CPU-bound, about 4,400 CPU seconds on the development machine (896935a): powerup 1,072 (five runs of 203 to 223 s), array 666, linearity 524, offset 502, flow 450 (on 4 threads), overload 276, readout 236. Kept, in doc/design-notes.md (Sign-off time): the power-up and standby benches merged with reltol at its default, KLU in the other system benches, four linearity frames, the flow on a sparser core. Tried and not kept, since each moved judged figures: a shorter wake hold in the benches, ngspice's trtol of 7 with the XSPICE bridges |
 | cosim-events | tool: a co-simulated run can lose the sequencer's output events: `signoff sim` of linearity at ff_hot, both ranges, about 16 runs on 8 cores, missed CR's rise at 1 ns and VSH1's at 23.01 us while the sequencer ran on as for a good frame (post.py then failed the run); 30 reruns of the same deck, 16 of them side by side, gave every event. The cause lies in ngspice's d_cosim link to Icarus Verilog and is not traced (doc/design-notes.md, Sign-off time); a run that loses an event can void or shift a sign-off figure |
-| column-128 | `make column` (a frame that reads every cluster of the column, outside the sign-off) has been run at 8, 16 and 32 clusters (tt, commit 5c67e31: every cluster read, gains spread 1.1 to 1.9%, dark levels within 0.44 mV, BPk 7.1 to 7.4 ns ahead of VSk at the last cluster) but not at 128: its run time grew about four times for each doubling, about 14 hours on one core at 128 (doc/design-notes.md, A column of clusters) |
+| column-128 | `make column` (a frame that reads every cluster of the column, outside the sign-off) has been run at 8, 16 and 32 clusters (tt, commit 5c67e31: every cluster read, gains spread 1.1 to 1.9%, dark levels within 0.44 mV, BPk 7.1 to 7.4 ns ahead of VSk at the last cluster) but not at 128: its run time grew about four times for each doubling, about 14 hours on one core at 128 (a run of 64 clusters was stopped unfinished after 3 h 16 min) (doc/design-notes.md, A column of clusters) |
 | pixel-coupling | the drawn cluster core couples the four pixels' own nodes unequally (DI drain of pixel 1 3.15 fF to X1B and 3.12 fF to pixel 4's follower drain; follower drains 7.16 to 1.41 fF to SBUS), and pixel 1 reads 2.15 mV and pixel 3 0.21 mV above pixels 2 and 4 at equal light where the schematic reads all four alike (readout, tt, commit 7a07158). It puts a mean of +2.11 mV on the offset bench's figure (sigma about the mean 3.84 mV, RMS 4.33 mV, row 5 mV) and the dark column's apparent gain spread; the layout's pixel symmetry is to be redrawn with the cell's next change (the CDS switch) |

@@ -771,7 +771,8 @@ currents from 50 to 143 nA at K = 32, so the fixed pixel 3 against pixel 1 offse
 traced, as in `array`) passes for gain as it does there. The mean gain falls from 86.7 to 81.5 uV/ke- as
 K and the largest current grow; not traced. The run's time grew about four times for each doubling of K
 (twice the clusters and nearly twice the simulated frame), so a 128-cluster frame would take about 14
-hours on one core (an estimate from these runs); it was not run. ngspice's Icarus link (its source,
+hours on one core (an estimate from these runs); it was not run. A run of K = 64 was stopped unfinished
+after 3 h 16 min of CPU time (estimated at about 3 h 45 min). ngspice's Icarus link (its source,
 icarus_shim.c and vpi.c, read) passes at most 32 bits a port, so with the row selects in one output of
 13 + K bits the selects above bit 31 would be lost from K = 20 on: the first runs of K = 32 and 128 were
 stopped unfinished. The column bench's sequencer now gives them in four 32-bit ports
