@@ -162,8 +162,7 @@ def readout():
     iph = float(w["iph"][-1])
     rng = int(round(float(w["rangev"][-1])))
     good = r.good()
-    need(len(good) >= 8, f"{len(good)} reads under FVAL, 8 needed")
-    fa, fb = good[0:4], good[4:8]          # frame A (in range) and frame B (saturating)
+    fa, fb, fc, fd = frames(good, 4)       # A in range, B saturating, C and D at the shortest slots
     caps, cints, int_sw, out_sw, settle, errs = [], [], [], [], [], []
     for sa, sb in zip(fa, fb):
         # The column moves Csh x (VREF - CBUS - (T - B)) onto Cf, CBUS = OUT during CR. Its gain g from the
@@ -203,6 +202,11 @@ def readout():
     fig("settle_ns", max(settle))
     fig("sample_error_pct", (max(errs) - min(errs)) / fs * 100)
     fig("power_mw", r.power_mw(fa[3]["ts"], fb[3]["ts"]))     # frame B's four slots, sample to sample
+    # frames C (TINT 2) and D (TINT 3): the shortest slots, 12 and 10 half cycles
+    short = [r.power_mw(a[3]["ts"], b[3]["ts"]) for a, b in ((fb, fc), (fc, fd))]
+    fig("power_tint2_mw", short[0])
+    fig("power_tint3_mw", short[1])
+    fig("power_short_mw", max(short))
 
 
 def frames(reads, n):
