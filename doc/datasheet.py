@@ -308,7 +308,7 @@ SEQUENCER_PINS = [
     ("READY", "input", "from the slice; low holds every pixel in reset and dump"),
     ("TINT[7:0]", "input", "integration time in clock cycles (x 500 ns), latched at each frame start"),
     ("RST1 ... CT", "output", "to the slice's control pins of the same names"),
-    ("BOOST", "output", "the column drivers' boost, from each reset through the pixel's join"),
+    ("BOOST", "output", "the column drivers' boost: the reset's first two half cycles, the free half cycle and the join"),
     ("SEL[N-1:0]", "output", "SEL[r] high through read r (CR, gap, CT, hold): row r's select"),
     ("FVAL", "output", "rises at the end of read 0's transfer of pixel 1 in the first good frame"),
 ]
@@ -534,8 +534,10 @@ cycles to the end of the slot. The column reads the N samples just taken (N = 1 
 CR, a gap, CT and a hold in which OUT is taken, and SEL[r] high through read r; a read never takes the
 free half cycle or the join. With j = max(0, N - floor((2 TINT - 1) / 4)) reads before the join, a slot
 lasts 4 + 4j + 2 TINT half cycles: 4 + 2 TINT for the slice from TINT 3 on, 518 to 520 for N = 128.
-BOOST holds the column drivers' boost from each reset through the join. RANGE and TINT are latched at each
-frame start. FVAL rises at the end of read 0's transfer of pixel 1 in the first good frame. Reset, standby
+BOOST turns on the column drivers' boost for four half cycles a slot: the first two of the reset and the
+free half cycle with the join, all outside the reads. The slice's power is therefore highest in its
+shortest slot (TINT 3, 10 half cycles); the readout bench measures it there and at TINT 2 (Results).
+RANGE and TINT are latched at each frame start. FVAL rises at the end of read 0's transfer of pixel 1 in the first good frame. Reset, standby
 (SP low) and READY low hold every pixel in reset and dump; the hold ends a wake count of 40 clocks after
 all three are gone.
 

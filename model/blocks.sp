@@ -8,7 +8,8 @@ Clustershare model: block runs of the cluster, column stage and bias for the mod
 * for half a cycle, pixel 1 joins INT and Csh1 tracks at tj = 1.25 us, VSH1 falls at ts = tj + tint (the
 * sample), then pixel 1 to the dump line and INT reset from ts + 0.25 us to ts + 0.75 us, CR from the start
 * until ts + 1.5 us, CT from ts + 1.75 us for tct. BOOST runs from each reset through the join that follows
-* it. At t = 0 pixel 1 is on INT, for the DI device's operating points.
+* it, as in the sequencer's slot where no read comes before the join (h = 1 .. 4); the first reset, the
+* run's start, is boosted throughout. At t = 0 pixel 1 is on INT, for the DI device's operating points.
 .param ipix=0 tint=4u tct=250n rng=1
 .param tj=1.25u ts={tj + tint}
 .include @HEADER@

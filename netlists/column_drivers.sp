@@ -6,11 +6,12 @@
 * VRST is a push-pull source follower (native up, PMOS down) whose gates G and GP are set by a replica
 * branch: an amplifier holds the replica's output VREP at REFR, and the replica's current, set at GP,
 * sets the output stage's density. The output stage is outside the loop, so the column's load (3 pF for
-* one cluster, 300 pF for 128 behind the line) cannot make it ring. Its conductance sets the tail of
-* every reset, so while BOOST, SP and READY are high nine times more output fingers are switched in by
-* their drains: 20 uA at rest, 200 uA from the reset through the join, at the same density and so at the
-* same level. BOOST comes from the sequencer: high through each reset and the join that follows it, where
-* the column's sample capacitors start to track and kick the line through their bottom plates.
+* one cluster, 300 pF for 128 behind the line) cannot make it ring. Its conductance sets how fast the
+* line recovers where it takes charge, so while BOOST, SP and READY are high three times as many output
+* fingers are switched in by their drains: 20 uA at rest, 60 uA boosted, at the same density and so at
+* the same level. BOOST comes from the sequencer: high for the first two half cycles of each reset, where
+* INT returns to VRST, and for the free half cycle and the join, where the column's sample capacitors
+* start to track and kick the line through their bottom plates.
 *
 * VDUMP sources the dumped pixels' current (3 x 128 x 500 nA = 192 uA, 256 uA while a fourth pixel
 * goes to dump) through a native follower whose gate GD is driven by an amplifier comparing VDUMP with
@@ -62,19 +63,20 @@ XMR VDD G VREP VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 m=4 ad={10*0.29} as={1
 XPR GP GP VREP VREP sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=4 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
 XKQ GP IREFS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
-* Output stage at the replica's density: 20 fingers a side always on (20 uA), 180 more switched in by
-* their drains while EN is high (200 uA, ~10 mS). Switching widths, not currents, leaves G and GP where
-* they are, so the slow loop has nothing to follow at a reset.
+* Output stage at the replica's density: 20 fingers a side always on (20 uA), 40 more switched in by
+* their drains while EN is high (60 uA). Switching widths, not currents, leaves G and GP where they are,
+* so the slow loop has nothing to follow at a reset. 40, not more: the boost is on for 4 of the 10 half
+* cycles of the slice's shortest slot (TINT 3), which must stay within the slice's 1.0 mW at tt.
 XMF VDD G VRST VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 m=20 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
 XMP VSS GP VRST VRST sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=20 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
-XMFB DN G VRST VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 m=180 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
-XMPB DP GP VRST VRST sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=180 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
-XSN DN ENB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}
-XSP DP EN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}
+XMFB DN G VRST VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 m=40 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+XMPB DP GP VRST VRST sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=40 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+XSN DN ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad={4.4*0.29} as={4.4*0.29} pd={2*(4.4+0.29)} ps={2*(4.4+0.29)}
+XSP DP EN VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad={4.4*0.29} as={4.4*0.29} pd={2*(4.4+0.29)} ps={2*(4.4+0.29)}
 * The boost fingers' drains swing ~0.7 V at each edge and kick G up and GP down through their overlap
-* capacitance (18 mV on G at first). These 0.23 pF from the opposite enable take the charge back.
-XCCN G ENB sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
-XCCP GP EN sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
+* capacitance. These 0.05 pF from the opposite enable, in proportion to that overlap, take the charge back.
+XCCN G ENB sky130_fd_pr__cap_mim_m3_1 w=5.04 l=5.04
+XCCP GP EN sky130_fd_pr__cap_mim_m3_1 w=5.04 l=5.04
 * 3 pF reservoir bounds VRST's noise band for a single cluster, as the first driver's did
 XCVR VRST VSS sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 

@@ -2,9 +2,9 @@
 // In each of a frame's four pixel slots the previous pixel is sampled, INT is reset with every pixel on the
 // dump line, and the next pixel joins INT half a cycle after RST1 opens, for 2*TINT half cycles; meanwhile
 // the column reads the N samples just taken, one cluster after another (SEL), each with CR, a gap, CT and
-// a hold. The join falls between two reads, and BOOST holds the column's reset line from the reset through
-// the join, where every cluster's sample capacitor starts to track. RANGE and TINT are latched at each frame
-// start. Reset, standby or READY low hold every pixel in reset and dump until a wake count after all three
+// a hold. The join falls between two reads. BOOST stiffens the column's reset line where it takes charge:
+// the reset's first two half cycles, and the free half cycle and the join, where every cluster's sample
+// capacitor starts to track. RANGE and TINT are latched at each frame start. Reset, standby or READY low hold every pixel in reset and dump until a wake count after all three
 // are gone, and every output is the XOR of a rising-edge and a falling-edge flop, so it changes on either
 // clock edge without glitches.
 `timescale 1ns / 1ps
@@ -115,14 +115,16 @@ module sequencer #(
     endfunction
 
     // INT reset: h = 1 .. hj-2. RST1 then opens half a cycle before the pixel joins at hj, so that the
-    // pixel's photocurrent never flows through RST1 into the VRST line. The boost stays on through the join:
-    // the sample capacitors of the whole column start to track there and kick VRST through their bottom
-    // plates, and its end falls on the next read's CR.
+    // pixel's photocurrent never flows through RST1 into the VRST line.
+    // Boost: h = 1, 2 (INT returns to VRST) and hj-1, hj (the sample capacitors of the whole column start
+    // to track and kick VRST through their bottom plates), one run h = 1 .. 4 when no read comes before the
+    // join. It is off through the reads, so its edges fall on RST1's edges, on a CR or after the slot's
+    // last read, and it costs four half cycles a slot whatever N and TINT are.
     function automatic logic resetting(input logic [10:0] h, input logic [10:0] hj);
         return (h != 11'd0) && (h < hj - 11'd1);
     endfunction
     function automatic logic boosting(input logic [10:0] h, input logic [10:0] hj);
-        return (h != 11'd0) && (h <= hj);
+        return (h != 11'd0) && (h <= hj) && (h <= 11'd2 || h + 11'd1 >= hj);
     endfunction
 
     // Slot schedule by half cycle h: 0 sample, 1 .. hj-2 reset and dump, hj-1 INT released with no pixel,

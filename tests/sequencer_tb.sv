@@ -81,7 +81,7 @@ module sequencer_check #(
     int join_at[4];
     int last_sample = -1, last_pixel = 0, samples = 0, joins = 0;
     int first_integration = 0, first_rst2 = 0;
-    int read_phase = -1, read_index = 0, next_read = 0, last_join = -1;
+    int read_phase = -1, read_index = 0, next_read = 0, last_join = -1, boost_halves = 0;
 
     // A measured length against the frame's TINT (either latch candidate)
     function automatic bit integration_fits(input int got);
@@ -124,12 +124,20 @@ module sequencer_check #(
         check($countones(pix) <= 1, "two pixels on INT at once");
         check($countones(sel) <= 1, "two SEL lines high at once");
         check(!rst1 || rst2, "RST1 closed while RST2 is open");
-        check(!rst1 || boost, "RST1 closed without the boost");
+        check(!(rise || (rst1 && rst1_q && hc - last_rise == 1)) || boost,
+              "the boost is off in the reset's first two half cycles");
         check(!boost || pix == 0 || joined != 0, "the boost on while a pixel integrates past its join");
+        if (quiet && dut.run && fall)
+            check(boost, "the boost is off as RST1 opens");
+        if (quiet && dut.run && boost && !boost_q)
+            check(rise || fall, "the boost starts neither as RST1 closes nor as it opens");
         if (quiet && dut.run && boost_q && !boost) begin
-            check(last_join == hc - 1, "the boost does not end half a cycle after the join");
+            check(last_join == hc - 1 || (rst1 && hc - last_rise == 2),
+                  "the boost ends neither half a cycle after the join nor two after the reset starts");
             check(cr || next_read == N, "the boost does not end on a CR");
         end
+        if (boost)
+            boost_halves++;
         check(!vsh1 || pix[0] || pix[2], "VSH1 tracks with neither pixel 1 nor 3 on INT");
         check(!vsh2 || pix[1] || pix[3], "VSH2 tracks with neither pixel 2 nor 4 on INT");
         if (left != 0)
@@ -189,8 +197,11 @@ module sequencer_check #(
                     check(rst2 == first_rst2, "RST2 changes within a frame (R8)");
                 end
             end
-            if (samples > 0)
+            if (samples > 0) begin
                 check(slot_fits(hc - last_sample), "a slot of the wrong length");
+                check(boost_halves == 4, "the boost is not on for four half cycles of a slot");
+            end
+            boost_halves = 0;
             last_sample = hc;
             last_pixel  = pixel;
             samples++;
@@ -262,8 +273,10 @@ module sequencer_check #(
                     end
                 3:  check(!cr && !ct && sel == own, "no hold after CT (A1)");
             endcase
-            if (read_phase >= 0)
+            if (read_phase >= 0) begin
                 check(joined == 0 && !(rst1_q && !rst1), "a read runs through the free half cycle or the join");
+                check(!boost, "the boost is on during a read");
+            end
             if (read_phase == 2 && samples > 0)
                 check(sw == (last_pixel % 2 == 0), "CT reads the other capacitor");
         end

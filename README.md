@@ -64,7 +64,7 @@ half cycles, runs h = 0 .. L-1:
 | 1 .. hj-2 | RST1 closed (INT reset), every pixel on the dump line; RST2 closed too in the low range |
 | hj-1 | RST1 and RST2 (low range) open, no pixel on INT: INT holds its reset level |
 | hj .. L-1 | pixel q on INT and its sample capacitor tracking, exactly 2 TINT half cycles |
-| 1 .. hj | BOOST high: the column drivers' boost from the reset through the join |
+| 1, 2 and hj-1, hj | BOOST high: the column drivers' boost, one run h = 1 .. 4 when no read comes before the join |
 | reads | read r of the samples taken at h = 0: CR, a gap, CT and a hold in which OUT is taken, with SEL[r] high through all four; from h = 3 + 4r while it comes before the join, from h = 5 + 4r after it |
 
 The reads never take the free half cycle or the join: j = max(0, N - floor((2 TINT - 1) / 4)) of them come
@@ -86,9 +86,12 @@ the sequencer's outputs; at the far cluster of a column both edges come a few ns
 control tracks. `readout` measures it from the sequencer's edges (t0 to ts in `benches/post.py`).
 
 The pixel joins INT only after RST1 has opened, so that its photocurrent never flows through RST1 into the
-VRST line (in a column that would be N times the current on one line). The boost runs through the join
-because every sample capacitor of the column starts to track there with its bottom plate on VRST, and
-it ends on the next read's CR. The followers are unpowered from the sample to the join (their drain
+VRST line (in a column that would be N times the current on one line). The boost is on where VRST takes
+charge: the reset's first two half cycles, where INT returns to the reset level, and the free half cycle
+and the join, where every sample capacitor of the column starts to track with its bottom plate on VRST.
+It is off through every read, so it ends on a CR or after the slot's last read, and it costs four half
+cycles a slot whatever N and TINT are. The slice therefore draws most in its shortest slot, TINT 3
+(10 half cycles). The followers are unpowered from the sample to the join (their drain
 selects follow the pixel switches), so SBUS collapses and comes back with the join, and its step reaches
 the floating INT through the four followers' gates: INT starts each integration about 45 mV above VRST
 (tt), a pedestal that is the same for every pixel and signal and that the model carries.
