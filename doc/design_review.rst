@@ -339,3 +339,7 @@ a document is.
      - ``readout`` at tt on the extraction and on the schematic (commit 7a07158): +2.15, -0.06, +0.21 and
        -0.15 mV against 0.00 for all four; offset bench (sign-off run of 896935a): mean +2.11 mV, sigma
        3.84 mV, RMS 4.33 mV (row <= 5 mV, met).
+   * - A11. Slice power at TINT 2 and 3 was 1.173 and 1.086 mW (row 1.0 mW, tt).
+     - high
+     - BOOST four half cycles a slot, 40 boost fingers.
+     - ``readout`` slice_power_short, tt (commit 2ea90d3): 0.9856 mW, met.

@@ -33,7 +33,7 @@ XCREF REFR VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 *---------------------------------------------------------------------------------------------------
 * Boost enable: EN = BOOST and SP and READY. The sequencer holds every pixel in reset while READY is low
-* (after power-up and each wake), and a boost left on through that hold draws 200 uA for nothing.
+* (after power-up and each wake), and a boost left on through that hold draws 40 uA for nothing.
 * L=0.18 for leakage in standby.
 XNA1 ENB BOOST NA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 XNA2 NA SP NB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}

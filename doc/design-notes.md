@@ -850,3 +850,68 @@ given, and the run's time points parted from a good run's at the sixth point (1 
 `signoff sim` alone, and 30 runs of it with signoff's ngspice settings (16 of them side by side), gave every
 event. The cause lies in ngspice's link to Icarus (d_cosim, ivlng); it is not traced. Here post.py failed
 the run; a lost event elsewhere need not stop a bench's post. Open item cosim-events.
+
+## Slice power at short integration times
+
+**The slice drew 1.173 mW at TINT 2** (`readout`, tt, commit b562710: 1.1731 mW over a frame at TINT 2,
+1.0864 mW at TINT 3, 0.9405 mW at TINT 72). The readout bench took its power over the saturating frame at
+TINT 72 alone, where BOOST is high for 4 of 148 half cycles, so the row was met while the datasheet allowed
+TINT 2 to 255. The bench now runs a frame at TINT 2 and one at TINT 3 after frame B, and the row
+slice_power_short takes the larger (1.0 mW, tt); a single frame at a new TINT reads within 0.04% of the
+second one at the same TINT (1.1731 and 1.1727 mW at TINT 2).
+
+*Cause.* BOOST was high from each reset through the join. At TINT 2 the slot's one read comes before the
+join, inside the reset, so the boost ran for 8 of the 12 half cycles; at TINT 3 for 4 of 10. The drivers'
+180 boost fingers drew about 190 uA more meanwhile. With BOOST held low (a development copy of the
+sequencer) the same frames draw 0.9488 and 0.9551 mW, so the boost may add at most 25 uA averaged over the
+10 half cycles of a TINT 3 slot. At N = 128 and TINT 2 the old rule would have kept the boost on through
+516 of the 520 half cycles of a slot.
+
+*Attempts* (`readout` at tt, development copies of commit b562710, power at TINT 2 and TINT 3):
+
+| Boost windows | Boost fingers | TINT 2 (mW) | TINT 3 (mW) |
+|---|---|---|---|
+| from the reset through the join (as built) | 180 | 1.1731 | 1.0864 |
+| h = 1, 2 and hj-1, hj | 180 | 1.0572 | 1.0864 |
+| h = 1, 2 and hj-1, hj | 60 | 0.9873 | 1.0006 |
+| h = 1, 2 and hj-1, hj | 40 | 0.9747 | 0.9856 |
+| h = hj-2 .. hj (hj-1, hj with reads before the join) | 50 | 0.9647 | 0.9836 |
+
+*Fix.* The sequencer raises BOOST only where VRST takes charge: the first two half cycles of the reset,
+and the free half cycle with the join (one run, h = 1 to 4, when no read comes before the join). It is
+off through every read, so its cost is four half cycles a slot whatever N and TINT are, and TINT 3 has
+the slice's shortest slot. The drivers switch in 40 boost fingers (60 uA boosted), with the enable switches
+and the kick-cancelling capacitors scaled to them. The last row of the table put the boost on the reset's
+tail instead of its start and gave the column a larger reset error (`array`: 4.62, 16.83 and 20.25 mV at tt,
+ss_cold and ss_hot): the reset's first half cycle, where 124 lit INTs return to VRST, needs the boost most.
+
+`signoff sim` of every bench at the five corners on commit 2ea90d3 (the fix) held every row that was met
+before: slice_power_short 0.9856 mW at tt (TINT 3; TINT 2 0.9747 mW; in the low range 0.9912 and 0.9792 mW),
+power_mw 0.9337 mW at TINT 72, capacity 7.92 to 9.59 Me-, settle_ns 140.0 to 190.9 (`readout`) and
+131.3 to 189.2 (`settling`), phase margin 89.0 to 89.8 deg, injection 96.6 to 99.2%, gain ratio 1.944 to
+1.962, first_frame_error_pct 0.0030 to 0.0123%, wake_error_pct 0.0026 to 0.0159%, standby_ratio 0.01054
+to 0.01144, crosstalk 0.023 to 0.028%, nl_pct 0.031 to 0.239%, read noise 275.4 to 293.5 uV, offset
+sigma 3.842 mV (tt, 30 samples), model error 0.246% (tt), and the flow's setup and hold slack 22.569 and
+0.170 ns with no route violation (`make flow`). INT's reset level now moves less with TINT: 1.09144,
+1.09157 and 1.09149 V at TINT 12, 2 and 3, against 1.09126, 1.09047 and 1.09150 V before (`readout` at
+tt, development copies of both with INT printed before each join).
+Power at the other corners is not a row: 0.84 to 1.13 mW at TINT 3, the most at ff_hot.
+
+The weaker boost costs the column its reset level. `array` (N = 4, TINT 9, the boost h = 1 to 4 in both),
+runs of commit b562710 (before) and 2ea90d3 (after), all listed misses but the dump sag and sample order:
+
+| Corner | reset_error_mv | crosstalk_pct | gain_spread_pct (lit) | gain_spread_dark_pct | dump_sag_mv |
+|---|---|---|---|---|---|
+| tt | 1.773 / 3.468 | 0.652 / 0.762 | 28.23 / 24.57 | 0.797 / 0.661 | 12.29 / 12.28 |
+| ss_cold | 2.015 / 11.84 | 0.645 / 1.061 | 31.18 / 19.51 | 0.907 / 0.919 | 11.10 / 11.10 |
+| ss_hot | 1.456 / 17.79 | 1.617 / 1.415 | 19.84 / 4.640 | 1.295 / 1.361 | 17.30 / 17.32 |
+| ff_cold | 1.291 / 1.871 | 0.457 / 0.424 | 31.93 / 32.24 | 0.540 / 0.500 | 7.77 / 7.77 |
+| ff_hot | 1.692 / 3.921 | 1.110 / 0.660 | 23.73 / 20.47 | 0.791 / 0.680 | 12.40 / 12.39 |
+
+bp_lead_ns is unchanged (3.68 to 11.88 ns). With a third of the boost's conductance, the VRST line of a
+lit column has not recovered from the reset's charge when RST1 opens, most at the slow corners. The
+boost's charge a slot is bound by the slice's shortest slot, so the column's reset must come from the
+column's own rework of VRST (open item vrst-boost). `make column` at 8 clusters (tt, commit 2ea90d3, TINT 2,
+where the boost now spans 4 of the slot's 40 half cycles instead of 36) gave gain_spread_pct 1.7232,
+gain_mean_uv_per_ke 86.739, dark_spread_mv 0.4466, swing_min_v 0.9052 and bp_lead_ns 7.43, against 1.7063,
+86.67, 0.446, 0.9045 and 7.43 at commit 5c67e31.
