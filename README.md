@@ -219,7 +219,7 @@ are on VREF: the same bench on the schematic gives 69 fF at tt, against 103.8 fF
 ## Results
 
 <!-- RESULTS-BEGIN -->
-Made by `python3 doc/results.py` from the run `make test` that ended 2026-12-22 00:23 UTC on commit 896935a. In the slice's table signoff writes "on the schematic" because bias, refs, ota, column_drivers and column_logic are schematic; the cluster core in every one of its rows is the C-only extraction of the drawn cell.
+Made by `python3 doc/results.py` from the run `make test` that ended 2026-12-22 20:44 UTC on commit a33c148. In the slice's table signoff writes "on the schematic" because bias, refs, ota, column_drivers and column_logic are schematic; the cluster core in every one of its rows is the C-only extraction of the drawn cell.
 
 The drawn cluster core alone (`signoff run signoff/cluster.toml`), extracted:
 
@@ -233,37 +233,38 @@ The slice (`signoff run signoff/clustershare.toml`): the cluster core from its C
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Charge capacity, high range (extracted, worst corner) | at least 4 | 7.9224 | Me- | ff_cold | 7.9224 | 9.5827 | met on the schematic |
-| Low-range conversion gain over high-range (extracted) | at least 1.8, at most 2.2 | 1.9436 |  | ss_cold | 1.9436 | 1.963 | met on the schematic |
-| Column settling of a 0.5 V output step to 0.1% into 10 pF | at most 250 | 189.17 | ns | ss_hot | 131.31 | 189.17 | met on the schematic |
+| Charge capacity, high range (extracted, worst corner) | at least 4 | 7.9224 | Me- | ff_cold | 7.9224 | 9.5889 | met on the schematic |
+| Low-range conversion gain over high-range (extracted) | at least 1.8, at most 2.2 | 1.944 |  | ss_cold | 1.944 | 1.9622 | met on the schematic |
+| Column settling of a 0.5 V output step to 0.1% into 10 pF | at most 250 | 189.19 | ns | ss_hot | 131.31 | 189.19 | met on the schematic |
 | Column stage phase margin in its charge-transfer loop, 10 pF load | at least 60 | 89.023 | deg | ff_cold | 89.023 | 89.828 | met on the schematic |
-| Column stage phase margin while CR shorts Cf (reset, unity feedback), 10 pF load | at least 60 | 66.564 | deg | ss_cold | 66.564 | 76.009 | met on the schematic |
-| Injection efficiency at 1 nA, detector 1 GOhm \|\| 500 fF (worst corner) | at least 90 | 96.594 | % | ss_hot | 96.594 | 99.16 | met on the schematic |
-| Nonlinearity from 10% to 90% of swing, % of full scale, each range (extracted) | at most 0.5 | 0.24125 | % | ss_cold range=0 | 0.034184 | 0.24125 | met on the schematic |
-| Pixel-to-pixel output offset sigma within the cluster, uncorrected | at most 5 | 3.8417 | mV | tt, sigma of 30 samples | 3.8417 | 3.8417 | met on the schematic |
-| Slice power from VDD while reading the four pixels (typical) | at most 1 | 0.94051 | mW | tt | 0.94051 | 0.94051 | met on the schematic |
-| Python model against transistors: column output after 6 us at 50 nA, high range, % of full swing | at most 1 | 0.2073 | % | tt | 0.2073 | 0.2073 | met on the schematic |
-| Read noise, output-referred: .noise plus kT/C on the integration and sample capacitors | at most 300 | 293.44 | uV | ss_hot | 274.83 | 293.44 | met on the schematic (stretch) |
-| Column settling within 0.2 us | at most 200 | 189.17 | ns | ss_hot | 131.31 | 189.17 | met on the schematic (stretch) |
+| Column stage phase margin while CR shorts Cf (reset, unity feedback), 10 pF load | at least 60 | 66.626 | deg | ss_cold | 66.626 | 76.009 | met on the schematic |
+| Injection efficiency at 1 nA, detector 1 GOhm \|\| 500 fF (worst corner) | at least 90 | 96.599 | % | ss_hot | 96.599 | 99.158 | met on the schematic |
+| Nonlinearity from 10% to 90% of swing, % of full scale, each range (extracted) | at most 0.5 | 0.23914 | % | ss_cold range=0 | 0.031307 | 0.23914 | met on the schematic |
+| Pixel-to-pixel output offset sigma within the cluster, uncorrected | at most 5 | 3.8422 | mV | tt, sigma of 30 samples | 3.8422 | 3.8422 | met on the schematic |
+| Slice power from VDD while reading the four pixels (typical) | at most 1 | 0.9337 | mW | tt | 0.9337 | 0.9337 | met on the schematic |
+| Python model against transistors: column output after 6 us at 50 nA, high range, % of full swing | at most 1 | 0.24594 | % | tt | 0.24594 | 0.24594 | met on the schematic |
+| Read noise, output-referred: .noise plus kT/C on the integration and sample capacitors | at most 300 | 293.46 | uV | ss_hot | 275.42 | 293.46 | met on the schematic (stretch) |
+| Column settling within 0.2 us | at most 200 | 189.19 | ns | ss_hot | 131.31 | 189.19 | met on the schematic (stretch) |
 | The whole slice reads 50 nA on each pixel in turn under its sequencer: high-range capacity at tt | at least 4 | 8.7463 | Me- | tt | 8.7463 | 8.7463 | met on the schematic |
-| First frame under FVAL after the supply rises from 0 V against steady state, % of full swing | at most 0.1 | 0.015939 | % | ff_cold | 0.0076858 | 0.015939 | met on the schematic |
+| First frame under FVAL after the supply rises from 0 V against steady state, % of full swing | at most 0.1 | 0.012346 | % | ff_cold | 0.0030239 | 0.012346 | met on the schematic |
 | Sequencer testbench: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer reset test: clock edges after reset at which an output is x or z | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sequencer after the stock OpenROAD flow on sky130hd: worst setup slack, slow and fast corners, 5% derate | at least 0 | 22.526 | ns | tt | 22.526 | 22.526 | met |
-| Sequencer after the stock OpenROAD flow on sky130hd: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.203 | ns | tt | 0.203 | 0.203 | met |
+| Sequencer after the stock OpenROAD flow on sky130hd: worst setup slack, slow and fast corners, 5% derate | at least 0 | 22.569 | ns | tt | 22.569 | 22.569 | met |
+| Sequencer after the stock OpenROAD flow on sky130hd: worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.17 | ns | tt | 0.17 | 0.17 | met |
 | Sequencer after the stock OpenROAD flow on sky130hd: detailed-route DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| A dim or dark pixel after a saturated one against the same after a dark one, % of full swing | at most 0.1 | 0.028289 | % | ss_cold | 0.023363 | 0.028289 | met on the schematic |
-| First frame under FVAL after standby against steady state, % of full swing | at most 0.1 | 0.012172 | % | ss_cold | 0.0063651 | 0.012172 | met on the schematic |
-| Slice VDD current in standby over full current | at least 0.008, at most 0.012 | 0.011509 |  | ff_hot | 0.010534 | 0.011509 | met on the schematic |
+| A dim or dark pixel after a saturated one against the same after a dark one, % of full swing | at most 0.1 | 0.02785 | % | ss_cold | 0.022799 | 0.02785 | met on the schematic |
+| First frame under FVAL after standby against steady state, % of full swing | at most 0.1 | 0.01589 | % | ss_cold | 0.0026485 | 0.01589 | met on the schematic |
+| Slice VDD current in standby over full current | at least 0.008, at most 0.012 | 0.011435 |  | ff_hot | 0.010535 | 0.011435 | met on the schematic |
 | VREF line 250 ns after a transfer starts, from its final value: half of the 0.1% band of a 0.5 V step | at most 250 | 28 | uV | ss_hot | 0 | 28 | met on the schematic |
-| Held samples against the tracked sample at the sample instant, spread over 8 samples, % of full swing (R2) | at most 0.1 | 0.0725 | % | ff_cold | 0.063931 | 0.0725 | met on the schematic |
-| Python model's own high-range charge capacity, from its fitted parameters | at least 4 | 8.7502 | Me- | tt | 8.7502 | 8.7502 | met on the schematic |
-| Python model's own low-range over high-range conversion gain, from its fitted parameters | at least 1.8, at most 2.2 | 1.9649 |  | tt | 1.9649 | 1.9649 | met on the schematic |
-| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: a read cluster's INT at the end of reset | at most 0.2 | 2.0145 | mV | ss_cold | 1.2911 | 2.0145 | missed on the schematic |
-| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: VDUMP at the far cluster | at most 20 | 17.302 | mV | ss_hot | 7.7729 | 17.302 | met on the schematic |
-| Column of 128 clusters read four to a slot: a read cluster's dark pixel with the other 124 at 500 nA against dark, % of full swing | at most 0.1 | 1.6171 | % | ss_hot | 0.45698 | 1.6171 | missed on the schematic |
-| Column of 128 clusters read four to a slot: spread of the conversion gains of the clusters at the foot, a third, two thirds and the far end | at most 0.5 | 31.93 | % | ff_cold | 19.837 | 31.93 | missed on the schematic |
-| Column of 128 clusters: lead of BPk's opening over VSk's at the far cluster, every sample | at least 1 | 3.6835 | ns | ff_cold | 3.6835 | 11.88 | met on the schematic |
+| Held samples against the tracked sample at the sample instant, spread over 8 samples, % of full swing (R2) | at most 0.1 | 0.078383 | % | ff_cold | 0.065228 | 0.078383 | met on the schematic |
+| Slice power over a frame at the shortest slots (TINT 2 and 3), the larger, tt | at most 1 | 0.98563 | mW | tt | 0.98563 | 0.98563 | met on the schematic |
+| Python model's own high-range charge capacity, from its fitted parameters | at least 4 | 8.7965 | Me- | tt | 8.7965 | 8.7965 | met on the schematic |
+| Python model's own low-range over high-range conversion gain, from its fitted parameters | at least 1.8, at most 2.2 | 1.9662 |  | tt | 1.9662 | 1.9662 | met on the schematic |
+| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: a read cluster's INT at the end of reset | at most 0.2 | 17.793 | mV | ss_hot | 1.8707 | 17.793 | missed on the schematic |
+| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: VDUMP at the far cluster | at most 20 | 17.315 | mV | ss_hot | 7.7718 | 17.315 | met on the schematic |
+| Column of 128 clusters read four to a slot: a read cluster's dark pixel with the other 124 at 500 nA against dark, % of full swing | at most 0.1 | 1.4146 | % | ss_hot | 0.42415 | 1.4146 | missed on the schematic |
+| Column of 128 clusters read four to a slot: spread of the conversion gains of the clusters at the foot, a third, two thirds and the far end | at most 0.5 | 32.241 | % | ff_cold | 4.6402 | 32.241 | missed on the schematic |
+| Column of 128 clusters: lead of BPk's opening over VSk's at the far cluster, every sample | at least 1 | 3.6835 | ns | ff_cold | 3.6835 | 11.879 | met on the schematic |
 <!-- RESULTS-END -->
 
 ## Use

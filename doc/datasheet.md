@@ -7,7 +7,7 @@ writes the node onto two sample capacitors (integrate-while-read), and a column 
 gain -1 reads each sample into 10 pF. A bias block with a standby pin and a SystemVerilog sequencer
 complete the slice. Two ranges are selected by RANGE: the high range holds at least 4.0 Me- a pixel.
 
-Every figure below comes from the sign-off run (`make test`) that ended 2026-12-22 00:23 UTC on commit 896935a, read from its `spec/values.csv`, its report and the benches'
+Every figure below comes from the sign-off run (`make test`) that ended 2026-12-22 20:46 UTC on commit a33c148, read from its `spec/values.csv`, its report and the benches'
 waveforms. The cluster core is simulated from the C-only extraction of its drawn cell; bias, refs, the
 OTA, the column drivers and the column's logic from their schematics. Figures are the worst over the five corners of
 the specification (tt; ss and ff, each cold at -40 C and hot at 85 C, at 1.62 V for ss and 1.98 V for ff)
@@ -57,7 +57,7 @@ The sequencer (`rtl/sequencer.sv`):
 | READY | input | from the slice; low holds every pixel in reset and dump |
 | TINT[7:0] | input | integration time in clock cycles (x 500 ns), latched at each frame start |
 | RST1 ... CT | output | to the slice's control pins of the same names |
-| BOOST | output | the column drivers' boost, from each reset through the pixel's join |
+| BOOST | output | the column drivers' boost: the reset's first two half cycles, the free half cycle and the join |
 | SEL[N-1:0] | output | SEL[r] high through read r (CR, gap, CT, hold): row r's select |
 | FVAL | output | rises at the end of read 0's transfer of pixel 1 in the first good frame |
 
@@ -83,8 +83,10 @@ cycles to the end of the slot. The column reads the N samples just taken (N = 1 
 CR, a gap, CT and a hold in which OUT is taken, and SEL[r] high through read r; a read never takes the
 free half cycle or the join. With j = max(0, N - floor((2 TINT - 1) / 4)) reads before the join, a slot
 lasts 4 + 4j + 2 TINT half cycles: 4 + 2 TINT for the slice from TINT 3 on, 518 to 520 for N = 128.
-BOOST holds the column drivers' boost from each reset through the join. RANGE and TINT are latched at each
-frame start. FVAL rises at the end of read 0's transfer of pixel 1 in the first good frame. Reset, standby
+BOOST turns on the column drivers' boost for four half cycles a slot: the first two of the reset and the
+free half cycle with the join, all outside the reads. The slice's power is therefore highest in its
+shortest slot (TINT 3, 10 half cycles); the readout bench measures it there and at TINT 2 (Results).
+RANGE and TINT are latched at each frame start. FVAL rises at the end of read 0's transfer of pixel 1 in the first good frame. Reset, standby
 (SP low) and READY low hold every pixel in reset and dump; the hold ends a wake count of 40 clocks after
 all three are gone.
 
@@ -131,36 +133,37 @@ The slice (`signoff run signoff/clustershare.toml`), verdict OPEN:
 
 | Row | Limit | Worst | Unit | Where | Range over the corners | Simulated on | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| Charge capacity, high range (extracted, worst corner) | >= 4 | 7.922 | Me- | ff_cold | 7.922 to 9.583 | extracted cluster core, schematic others | readout | met |
-| Low-range conversion gain over high-range (extracted) | >= 1.8 and <= 2.2 | 1.944 |  | ss_cold | 1.944 to 1.963 | extracted cluster core, schematic others | ranges | met |
+| Charge capacity, high range (extracted, worst corner) | >= 4 | 7.922 | Me- | ff_cold | 7.922 to 9.589 | extracted cluster core, schematic others | readout | met |
+| Low-range conversion gain over high-range (extracted) | >= 1.8 and <= 2.2 | 1.944 |  | ss_cold | 1.944 to 1.962 | extracted cluster core, schematic others | ranges | met |
 | Column settling of a 0.5 V output step to 0.1% into 10 pF | <= 250 | 189.2 | ns | ss_hot | 131.3 to 189.2 | extracted cluster core, schematic others | settling | met |
 | Column stage phase margin in its charge-transfer loop, 10 pF load | >= 60 | 89.02 | deg | ff_cold | 89.02 to 89.83 | extracted cluster core, schematic others | loop | met |
-| Column stage phase margin while CR shorts Cf (reset, unity feedback), 10 pF load | >= 60 | 66.56 | deg | ss_cold | 66.56 to 76.01 | extracted cluster core, schematic others | loop | met |
-| Injection efficiency at 1 nA, detector 1 GOhm \|\| 500 fF (worst corner) | >= 90 | 96.59 | % | ss_hot | 96.59 to 99.16 | extracted cluster core, schematic others | injection | met |
-| Nonlinearity from 10% to 90% of swing, % of full scale, each range (extracted) | <= 0.5 | 0.2413 | % | ss_cold range=0 | 0.03418 to 0.2413 | extracted cluster core, schematic others | linearity | met |
+| Column stage phase margin while CR shorts Cf (reset, unity feedback), 10 pF load | >= 60 | 66.63 | deg | ss_cold | 66.63 to 76.01 | extracted cluster core, schematic others | loop | met |
+| Injection efficiency at 1 nA, detector 1 GOhm \|\| 500 fF (worst corner) | >= 90 | 96.6 | % | ss_hot | 96.6 to 99.16 | extracted cluster core, schematic others | injection | met |
+| Nonlinearity from 10% to 90% of swing, % of full scale, each range (extracted) | <= 0.5 | 0.2391 | % | ss_cold range=0 | 0.03131 to 0.2391 | extracted cluster core, schematic others | linearity | met |
 | Pixel-to-pixel output offset sigma within the cluster, uncorrected | <= 5 | 3.842 | mV | tt, sigma of 30 samples | 3.842 | extracted cluster core, schematic others | offset | met |
-| Slice power from VDD while reading the four pixels (typical) | <= 1 | 0.9405 | mW | tt | 0.9405 | extracted cluster core, schematic others | readout | met |
-| Python model against transistors: column output after 6 us at 50 nA, high range, % of full swing | <= 1 | 0.2073 | % | tt | 0.2073 | model fitted to block runs of the extracted cluster core and schematic others | model | met |
-| Read noise, output-referred: .noise plus kT/C on the integration and sample capacitors | <= 300 | 293.4 | uV | ss_hot | 274.8 to 293.4 | extracted cluster core, schematic others | noise | met (stretch) |
+| Slice power from VDD while reading the four pixels (typical) | <= 1 | 0.9337 | mW | tt | 0.9337 | extracted cluster core, schematic others | readout | met |
+| Python model against transistors: column output after 6 us at 50 nA, high range, % of full swing | <= 1 | 0.2459 | % | tt | 0.2459 | model fitted to block runs of the extracted cluster core and schematic others | model | met |
+| Read noise, output-referred: .noise plus kT/C on the integration and sample capacitors | <= 300 | 293.5 | uV | ss_hot | 275.4 to 293.5 | extracted cluster core, schematic others | noise | met (stretch) |
 | Column settling within 0.2 us | <= 200 | 189.2 | ns | ss_hot | 131.3 to 189.2 | extracted cluster core, schematic others | settling | met (stretch) |
 | The whole slice reads 50 nA on each pixel in turn under its sequencer: high-range capacity at tt | >= 4 | 8.746 | Me- | tt | 8.746 | extracted cluster core, schematic others | readout | met |
-| First frame under FVAL after the supply rises from 0 V against steady state, % of full swing | <= 0.1 | 0.01594 | % | ff_cold | 0.007686 to 0.01594 | extracted cluster core, schematic others | powerup | met |
+| First frame under FVAL after the supply rises from 0 V against steady state, % of full swing | <= 0.1 | 0.01235 | % | ff_cold | 0.003024 to 0.01235 | extracted cluster core, schematic others | powerup | met |
 | Sequencer testbench: failed checks | <= 0 | 0 |  | tt | 0 | RTL (Icarus Verilog) | sequencer | met |
 | Sequencer reset test: clock edges after reset at which an output is x or z | <= 0 | 0 |  | tt | 0 | RTL (Icarus Verilog) | sequencer | met |
-| Sequencer after the stock OpenROAD flow on sky130hd: worst setup slack, slow and fast corners, 5% derate | >= 0 | 22.53 | ns | tt | 22.53 | routed layout (OpenROAD) | flow | met |
-| Sequencer after the stock OpenROAD flow on sky130hd: worst hold slack, slow and fast corners, 5% derate | >= 0 | 0.203 | ns | tt | 0.203 | routed layout (OpenROAD) | flow | met |
+| Sequencer after the stock OpenROAD flow on sky130hd: worst setup slack, slow and fast corners, 5% derate | >= 0 | 22.57 | ns | tt | 22.57 | routed layout (OpenROAD) | flow | met |
+| Sequencer after the stock OpenROAD flow on sky130hd: worst hold slack, slow and fast corners, 5% derate | >= 0 | 0.17 | ns | tt | 0.17 | routed layout (OpenROAD) | flow | met |
 | Sequencer after the stock OpenROAD flow on sky130hd: detailed-route DRC and antenna violations | <= 0 | 0 |  | tt | 0 | routed layout (OpenROAD) | flow | met |
-| A dim or dark pixel after a saturated one against the same after a dark one, % of full swing | <= 0.1 | 0.02829 | % | ss_cold | 0.02336 to 0.02829 | extracted cluster core, schematic others | overload | met |
-| First frame under FVAL after standby against steady state, % of full swing | <= 0.1 | 0.01217 | % | ss_cold | 0.006365 to 0.01217 | extracted cluster core, schematic others | powerup | met |
-| Slice VDD current in standby over full current | >= 0.008 and <= 0.012 | 0.01151 |  | ff_hot | 0.01053 to 0.01151 | extracted cluster core, schematic others | powerup | met |
+| A dim or dark pixel after a saturated one against the same after a dark one, % of full swing | <= 0.1 | 0.02785 | % | ss_cold | 0.0228 to 0.02785 | extracted cluster core, schematic others | overload | met |
+| First frame under FVAL after standby against steady state, % of full swing | <= 0.1 | 0.01589 | % | ss_cold | 0.002649 to 0.01589 | extracted cluster core, schematic others | powerup | met |
+| Slice VDD current in standby over full current | >= 0.008 and <= 0.012 | 0.01144 |  | ff_hot | 0.01054 to 0.01144 | extracted cluster core, schematic others | powerup | met |
 | VREF line 250 ns after a transfer starts, from its final value: half of the 0.1% band of a 0.5 V step | <= 250 | 28 | uV | ss_hot | 0 to 28 | extracted cluster core, schematic others | settling | met |
-| Held samples against the tracked sample at the sample instant, spread over 8 samples, % of full swing (R2) | <= 0.1 | 0.0725 | % | ff_cold | 0.06393 to 0.0725 | extracted cluster core, schematic others | readout | met |
-| Python model's own high-range charge capacity, from its fitted parameters | >= 4 | 8.75 | Me- | tt | 8.75 | model fitted to block runs of the extracted cluster core and schematic others | model | met |
-| Python model's own low-range over high-range conversion gain, from its fitted parameters | >= 1.8 and <= 2.2 | 1.965 |  | tt | 1.965 | model fitted to block runs of the extracted cluster core and schematic others | model | met |
-| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: a read cluster's INT at the end of reset | <= 0.2 | 2.014 | mV | ss_cold | 1.291 to 2.014 | four extracted cluster cores and 124 copies of one, schematic others | array | open: a read cluster's INT ends a reset 1.29 to 2.01 mV off its dark level when the other 124 clusters of the column are at 500 nA (array, N = 4, five corners). The photocurrent no longer flows through RST1 (the pixel joins after it opens), so what is left is the VRST line: each reset draws 124 x 1.6 pF x 1 V from it at once, and the drivers at the foot (boost 200 uA) leave it short at the reset's end. It needs VRST's drive and boost reworked for a lit column (A3), with the followers gated (the next part of the column's work); recorded attempts in doc/design-notes.md |
-| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: VDUMP at the far cluster | <= 20 | 17.3 | mV | ss_hot | 7.773 to 17.3 | four extracted cluster cores and 124 copies of one, schematic others | array | met |
-| Column of 128 clusters read four to a slot: a read cluster's dark pixel with the other 124 at 500 nA against dark, % of full swing | <= 0.1 | 1.617 | % | ss_hot | 0.457 to 1.617 | four extracted cluster cores and 124 copies of one, schematic others | array | open: a read cluster's dark pixels move 0.46 to 1.62% of full swing when the other 124 clusters go from dark to 500 nA (array, five corners). The lit column drags VDI down 149 to 172 mV (VDI is a filtered node that 512 detectors pull through the DI devices' gates, A2: not driven yet) and moves the reset level by 1.3 to 2.0 mV (array_reset_error); both belong to the column's power and references, the next part of the work |
-| Column of 128 clusters read four to a slot: spread of the conversion gains of the clusters at the foot, a third, two thirds and the far end | <= 0.5 | 31.93 | % | ff_cold | 19.84 to 31.93 | four extracted cluster cores and 124 copies of one, schematic others | array | open: the four read clusters' conversion gains spread 0.54 to 1.30% in the dark column and 19.8 to 31.9% in the lit one (array, five corners). Lit: the 150 to 170 mV that VDI falls must come out of each detector's 500 fF before its DI conducts again, which takes a share of a 45 to 120 nA pixel's charge (A2, VDI not driven). Dark: pixel 3 and pixel 1 differ by a fixed offset of about 1.4 mV (tt), which the clusters' unequal currents turn into an apparent gain spread; it comes from the drawn core's unequal coupling of the pixels' nodes (pixel-coupling) |
+| Held samples against the tracked sample at the sample instant, spread over 8 samples, % of full swing (R2) | <= 0.1 | 0.07838 | % | ff_cold | 0.06523 to 0.07838 | extracted cluster core, schematic others | readout | met |
+| Slice power over a frame at the shortest slots (TINT 2 and 3), the larger, tt | <= 1 | 0.9856 | mW | tt | 0.9856 | extracted cluster core, schematic others | readout | met |
+| Python model's own high-range charge capacity, from its fitted parameters | >= 4 | 8.797 | Me- | tt | 8.797 | model fitted to block runs of the extracted cluster core and schematic others | model | met |
+| Python model's own low-range over high-range conversion gain, from its fitted parameters | >= 1.8 and <= 2.2 | 1.966 |  | tt | 1.966 | model fitted to block runs of the extracted cluster core and schematic others | model | met |
+| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: a read cluster's INT at the end of reset | <= 0.2 | 17.79 | mV | ss_hot | 1.871 to 17.79 | four extracted cluster cores and 124 copies of one, schematic others | array | open: a read cluster's INT ends a reset 1.87 to 17.79 mV off its dark level when the other 124 clusters of the column are at 500 nA (array, N = 4, five corners, commit 2ea90d3; the worst at ss_hot). The photocurrent no longer flows through RST1 (the pixel joins after it opens), so what is left is the VRST line: each reset draws 124 x 1.6 pF x 1 V from it at once, and the drivers at the foot (60 uA boosted, a third of the former boost, which the slice's power at TINT 3 allows) leave it short at the reset's end. It needs VRST's drive reworked for a lit column (A3), with the followers gated (the next part of the column's work); recorded attempts in doc/design-notes.md |
+| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: VDUMP at the far cluster | <= 20 | 17.31 | mV | ss_hot | 7.772 to 17.31 | four extracted cluster cores and 124 copies of one, schematic others | array | met |
+| Column of 128 clusters read four to a slot: a read cluster's dark pixel with the other 124 at 500 nA against dark, % of full swing | <= 0.1 | 1.415 | % | ss_hot | 0.4242 to 1.415 | four extracted cluster cores and 124 copies of one, schematic others | array | open: a read cluster's dark pixels move 0.42 to 1.41% of full swing when the other 124 clusters go from dark to 500 nA (array, five corners, commit 2ea90d3). The lit column drags VDI down 150 to 174 mV (VDI is a filtered node that 512 detectors pull through the DI devices' gates, A2: not driven yet) and moves the reset level by 1.9 to 17.8 mV (array_reset_error); both belong to the column's power and references, the next part of the work |
+| Column of 128 clusters read four to a slot: spread of the conversion gains of the clusters at the foot, a third, two thirds and the far end | <= 0.5 | 32.24 | % | ff_cold | 4.64 to 32.24 | four extracted cluster cores and 124 copies of one, schematic others | array | open: the four read clusters' conversion gains spread 0.50 to 1.36% in the dark column and 4.6 to 32.2% in the lit one (array, five corners, commit 2ea90d3). Lit: the 150 to 174 mV that VDI falls must come out of each detector's 500 fF before its DI conducts again, which takes a share of a 45 to 120 nA pixel's charge (A2, VDI not driven). Dark: pixel 3 and pixel 1 differ by a fixed offset of about 1.4 mV (tt), which the clusters' unequal currents turn into an apparent gain spread; it comes from the drawn core's unequal coupling of the pixels' nodes (pixel-coupling) |
 | Column of 128 clusters: lead of BPk's opening over VSk's at the far cluster, every sample | >= 1 | 3.683 | ns | ff_cold | 3.683 to 11.88 | four extracted cluster cores and 124 copies of one, schematic others | array | met |
 
 Planted faults, each a patch applied to a copy of the project, and the row that must catch it:
@@ -170,7 +173,7 @@ Planted faults, each a patch applied to a copy of the project, and the row that 
 | follower_finger_swap | pass | caught by lvs:cluster_core: XSF3 is nfet_03v3_nvt W=8 L=0.5 in the schematic and W=4 L=0.5 in the layout; XSF4 is nfet_03v3_nvt W=8 L=0.5 in the schematic and W=12 L=0.5 in the layout |
 | cr_overlaps_ct | pass | caught by spec:sequencer_bench: 51484 (at most 0) at tt |
 | cr_pmos_width | pass | caught by spec:column_reset_phase_margin: 49.3978 deg (at least 60) at ss_cold; 5 values from 49.398 to 75.468, 1 outside |
-| rst2_ports_swapped | pass | caught by spec:model_gain_ratio: 0.50784 (at least 1.8, at most 2.2) at tt |
+| rst2_ports_swapped | pass | caught by spec:model_gain_ratio: 0.512524 (at least 1.8, at most 2.2) at tt |
 
 ## In a column
 
@@ -182,10 +185,10 @@ thirds and the far end of the lines, with the other 124 on the same lines, first
 | Row | Limit | Over the corners | Status |
 |---|---|---|---|
 | Column of 128 clusters: lead of BPk's opening over VSk's at the far cluster, every sample | >= 1 ns | 3.683 to 11.88 ns | met |
-| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: VDUMP at the far cluster | <= 20 mV | 7.773 to 17.3 mV | met |
-| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: a read cluster's INT at the end of reset | <= 0.2 mV | 1.291 to 2.014 mV | open |
-| Column of 128 clusters read four to a slot: a read cluster's dark pixel with the other 124 at 500 nA against dark, % of full swing | <= 0.1 % | 0.457 to 1.617 % | open |
-| Column of 128 clusters read four to a slot: spread of the conversion gains of the clusters at the foot, a third, two thirds and the far end | <= 0.5 % | 19.84 to 31.93 % | open |
+| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: VDUMP at the far cluster | <= 20 mV | 7.772 to 17.31 mV | met |
+| Column of 128 clusters read four to a slot, the other 124 at 500 nA against dark: a read cluster's INT at the end of reset | <= 0.2 mV | 1.871 to 17.79 mV | open |
+| Column of 128 clusters read four to a slot: a read cluster's dark pixel with the other 124 at 500 nA against dark, % of full swing | <= 0.1 % | 0.4242 to 1.415 % | open |
+| Column of 128 clusters read four to a slot: spread of the conversion gains of the clusters at the foot, a third, two thirds and the far end | <= 0.5 % | 4.64 to 32.24 % | open |
 
 The rows left open stand in `signoff/pending` with their reasons, so a column is specified for its reads
 and its sample order, and not yet for a lit column's crosstalk, gain spread and reset level.
@@ -206,7 +209,7 @@ device's transconductance, and the efficiency falls.
 
 ![injection](plots/injection.png)
 
-Read noise over the five corners: 293.4 uV rms at OUT at the worst corner.
+Read noise over the five corners: 293.5 uV rms at OUT at the worst corner.
 
 ![noise](plots/noise.png)
 
@@ -228,18 +231,18 @@ Rows, parts and faults of the specification not met or not built yet (`signoff/p
 
 | Item | Reason |
 |---|---|
-| clustershare:spec:array_reset_error | a read cluster's INT ends a reset 1.29 to 2.01 mV off its dark level when the other 124 clusters of the column are at 500 nA (array, N = 4, five corners). The photocurrent no longer flows through RST1 (the pixel joins after it opens), so what is left is the VRST line: each reset draws 124 x 1.6 pF x 1 V from it at once, and the drivers at the foot (boost 200 uA) leave it short at the reset's end. It needs VRST's drive and boost reworked for a lit column (A3), with the followers gated (the next part of the column's work); recorded attempts in doc/design-notes.md |
-| clustershare:spec:column_crosstalk | a read cluster's dark pixels move 0.46 to 1.62% of full swing when the other 124 clusters go from dark to 500 nA (array, five corners). The lit column drags VDI down 149 to 172 mV (VDI is a filtered node that 512 detectors pull through the DI devices' gates, A2: not driven yet) and moves the reset level by 1.3 to 2.0 mV (array_reset_error); both belong to the column's power and references, the next part of the work |
-| clustershare:spec:column_gain_spread | the four read clusters' conversion gains spread 0.54 to 1.30% in the dark column and 19.8 to 31.9% in the lit one (array, five corners). Lit: the 150 to 170 mV that VDI falls must come out of each detector's 500 fF before its DI conducts again, which takes a share of a 45 to 120 nA pixel's charge (A2, VDI not driven). Dark: pixel 3 and pixel 1 differ by a fixed offset of about 1.4 mV (tt), which the clusters' unequal currents turn into an apparent gain spread; it comes from the drawn core's unequal coupling of the pixels' nodes (pixel-coupling) |
+| clustershare:spec:array_reset_error | a read cluster's INT ends a reset 1.87 to 17.79 mV off its dark level when the other 124 clusters of the column are at 500 nA (array, N = 4, five corners, commit 2ea90d3; the worst at ss_hot). The photocurrent no longer flows through RST1 (the pixel joins after it opens), so what is left is the VRST line: each reset draws 124 x 1.6 pF x 1 V from it at once, and the drivers at the foot (60 uA boosted, a third of the former boost, which the slice's power at TINT 3 allows) leave it short at the reset's end. It needs VRST's drive reworked for a lit column (A3), with the followers gated (the next part of the column's work); recorded attempts in doc/design-notes.md |
+| clustershare:spec:column_crosstalk | a read cluster's dark pixels move 0.42 to 1.41% of full swing when the other 124 clusters go from dark to 500 nA (array, five corners, commit 2ea90d3). The lit column drags VDI down 150 to 174 mV (VDI is a filtered node that 512 detectors pull through the DI devices' gates, A2: not driven yet) and moves the reset level by 1.9 to 17.8 mV (array_reset_error); both belong to the column's power and references, the next part of the work |
+| clustershare:spec:column_gain_spread | the four read clusters' conversion gains spread 0.50 to 1.36% in the dark column and 4.6 to 32.2% in the lit one (array, five corners, commit 2ea90d3). Lit: the 150 to 174 mV that VDI falls must come out of each detector's 500 fF before its DI conducts again, which takes a share of a 45 to 120 nA pixel's charge (A2, VDI not driven). Dark: pixel 3 and pixel 1 differ by a fixed offset of about 1.4 mV (tt), which the clusters' unequal currents turn into an apparent gain spread; it comes from the drawn core's unequal coupling of the pixels' nodes (pixel-coupling) |
 | vcm-window | architecture budget, not a row: VCM 1.06 to 1.12 V is missed at ss_cold (1.1217 V) and ff_cold (1.1361 V); three recorded searches of resistor-free level cores reached +-36 mV at best (doc/design-notes.md); loop gain at the dark level stays >= 77.5 dB at every corner |
 | refs-leakage | the filtered reference nodes (VCM, VDI, VRST's and VREF's gates) hold their dc level through pseudo-diodes whose ~1e12 Ohm comes from ngspice's gmin in simulation; their offset from leakage in silicon is not bounded by any bench yet |
-| power-budget | architecture budget, not a row: the slice draws 0.941 mW at tt against the 0.85 mW budget (readout, tt; row 1.0 mW met); the VREF replica's 24 uA for the 14.5 pF line, the OTA's reset-loop sizing, the column's VRST and VDUMP drivers and their boost through each join took it there, and ff_hot is higher (the row is judged at tt) |
+| power-budget | architecture budget, not a row: the slice draws 0.934 mW at TINT 72 and 0.986 mW at TINT 3, its shortest slot, at tt against the 0.85 mW budget (readout, tt, commit 2ea90d3; the rows' 1.0 mW met); the VREF replica's 24 uA for the 14.5 pF line, the OTA's reset-loop sizing and the column's VRST and VDUMP drivers with their boost took it there, and ff_hot is higher (1.13 mW at TINT 3; the rows are judged at tt) |
 | bench-start | the system benches other than powerup start from an operating point in which the start-up bypass is already open, CR is open with the OTA's output at its rail, and the sequencer's bridges hold every control line at VDD/2: at ss_cold the first CR lifts VCM by 24 mV, which its filter then holds, so those benches' absolute dark level at ss_cold is off by tens of millivolts; they should start with a start-up of the lines as powerup does |
 | follower-current | A3: a column of 128 clusters runs 128 followers at 4 uA (0.92 mW) all the time; their load is not switched to a tracking window yet, and the column's power and standby current are not measured (rows column_power, column_standby_ratio and column_efficiency are not built) |
-| vrst-boost | A3: the drivers' boost now follows the sequencer's BOOST, on from each reset through the join (the tracking start), but not yet through a tracking window of gated followers, and a striped scene is not benched |
+| vrst-boost | A3: the drivers' boost follows the sequencer's BOOST, on for the reset's first two half cycles and the free half cycle with the join (four half cycles a slot), at 60 uA, the most that the slice's power at TINT 3 allows; a lit column's reset needs more (array_reset_error), the boost is not yet on through a tracking window of gated followers, and a striped scene is not benched |
 | vdi-drive | A2: VDI is a filtered node with no drive at the foot, and a lit column pulls it down 149 to 172 mV (array, five corners; architecture budget 2 mV); it needs a follower on the filtered level with at least 1 mS |
 | cds | A4, A5: correlated double sampling at the column (the CDS pin, the plate swap and its switch in the cell, the CDS rows) is not built |
-| ci-time | `.ci/run` on a clean clone of 896935a took 640 s (f9a1541: 625 s) on the 8 cores of the machine where the project is developed, but the CI's last report, of 13263aa, was 2780 s, about four times the 688 s that the development machine took for nearly the same work (b8b01ed); if the CI machine is that slow, 896935a takes about 40 minutes there against the 30-minute aim. The run is CPU-bound, about 4,400 CPU seconds on the development machine (896935a): powerup 1,072 (five runs of 203 to 223 s), array 666, linearity 524, offset 502, flow 450 (on 4 threads), overload 276, readout 236. Kept, in doc/design-notes.md (Sign-off time): the power-up and standby benches merged with reltol at its default, KLU in the other system benches, four linearity frames, the flow on a sparser core. Tried and not kept, since each moved judged figures: a shorter wake hold in the benches, ngspice's trtol of 7 with the XSPICE bridges |
+| ci-time | `.ci/run` on a clean clone of a33c148 took 1937 s, exit 0, on the 8 cores of the development machine, which ran about 2.7 times slower than for the run of 896935a (640 s): its runs added up to about 12,000 CPU seconds, powerup 2,854 against 1,072 then, array 2,009 against 666, linearity 1,686, offset 1,431, readout 1,019 against 236 (readout now also runs the frames at TINT 2 and 3, about 60% more of its own time at this machine's ratio). The CI's report for the project's last landing was 805 s. Kept, in doc/design-notes.md (Sign-off time): the power-up and standby benches merged with reltol at its default, KLU in the other system benches, four linearity frames, the flow on a sparser core. Tried and not kept, since each moved judged figures: a shorter wake hold in the benches, ngspice's trtol of 7 with the XSPICE bridges |
 | cosim-events | tool: a co-simulated run can lose the sequencer's output events: `signoff sim` of linearity at ff_hot, both ranges, about 16 runs on 8 cores, missed CR's rise at 1 ns and VSH1's at 23.01 us while the sequencer ran on as for a good frame (post.py then failed the run); 30 reruns of the same deck, 16 of them side by side, gave every event. The cause lies in ngspice's d_cosim link to Icarus Verilog and is not traced (doc/design-notes.md, Sign-off time); a run that loses an event can void or shift a sign-off figure |
 | column-128 | `make column` (a frame that reads every cluster of the column, outside the sign-off) has been run at 8, 16 and 32 clusters (tt, commit 5c67e31: every cluster read, gains spread 1.1 to 1.9%, dark levels within 0.44 mV, BPk 7.1 to 7.4 ns ahead of VSk at the last cluster) but not at 128: its run time grew about four times for each doubling, about 14 hours on one core at 128 (a run of 64 clusters was stopped unfinished after 3 h 16 min) (doc/design-notes.md, A column of clusters) |
 | pixel-coupling | the drawn cluster core couples the four pixels' own nodes unequally (DI drain of pixel 1 3.15 fF to X1B and 3.12 fF to pixel 4's follower drain; follower drains 7.16 to 1.41 fF to SBUS), and pixel 1 reads 2.15 mV and pixel 3 0.21 mV above pixels 2 and 4 at equal light where the schematic reads all four alike (readout, tt, commit 7a07158). It puts a mean of +2.11 mV on the offset bench's figure (sigma about the mean 3.84 mV, RMS 4.33 mV, row 5 mV) and the dark column's apparent gain spread; the layout's pixel symmetry is to be redrawn with the cell's next change (the CDS switch) |
