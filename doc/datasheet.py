@@ -517,6 +517,7 @@ The sequencer (`rtl/sequencer.sv`):
 | Parameter | Value |
 |---|---|
 | Supply VDD | 1.62 to 1.98 V (1.8 V typical) |
+| Supply ramp | 0 to VDD within 40 us, or SP held low until VDD is within 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
 | Reference current IREF | 10 uA into the pin |
 | Clock CLK | 2 MHz (half cycles of 250 ns) |

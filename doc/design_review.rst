@@ -343,3 +343,7 @@ a document is.
      - high
      - BOOST four half cycles a slot, 40 boost fingers.
      - ``readout`` slice_power_short, tt (commit 2ea90d3): 0.9856 mW, met.
+   * - A12. No document gave the supply ramp that READY's 35 to 87 us needs.
+     - medium
+     - README, datasheet: 40 us ramp, or SP low until VDD is in range.
+     - ``powerup`` (a33c148): READY 35.5 to 86.5 us; no slower ramp run.

@@ -109,9 +109,13 @@ the floating INT through the four followers' gates: INT starts each integration 
   clocks no pixel is on INT and every SEL is low, and RST1 and BOOST already keep the slot's rhythm,
   phased so that the first frame's reset is the next in it: the column drivers' boost then meets the first
   frame's reset with the history it has before every other.
-- After power-up READY rises 35 to 87 us after the supply is up (the `powerup` bench); the sequencer
-  holds until then in the same way. The clock may be stopped during standby and until READY rises (the
-  `powerup` bench, which also runs 1 ms of standby and the wake, stops it).
+- After a supply ramp of 40 us READY rises 35 to 87 us after the supply is up (the `powerup` bench,
+  sign-off run of a33c148); the sequencer holds until then in the same way. The start-up is timed from
+  the bias current, not from the supply, so a slower supply needs SP held low until VDD is within 1.62 to
+  1.98 V; READY then rises 43 to 98 us after SP rises, as after standby. A 1 ms ramp with SP high fails:
+  READY rises before the supply is up, and every frame reads far off until a standby cycle. The clock may
+  be stopped during standby and until READY rises (the `powerup` bench, which also runs 1 ms of standby
+  and the wake, stops it).
 - The slot's half-cycle count is 11 bits wide and a slot is at most 4N + 8 half cycles, so N is 1 to 509;
   any other N stops elaboration with a message. A later CDS mode, whose slot is the reads plus the
   integration (about 1030 half cycles at N = 128 and TINT = 255), fits the same count.
